@@ -1,0 +1,293 @@
+import math
+from collections import defaultdict
+from dataclasses import dataclass
+
+import klayout.db as kdb
+from laygo2.object.database import Design
+
+from .. import templates
+from ..cell import Cell, Device
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import snap, snap_up
+
+
+@dataclass(frozen=True)
+class Size:
+    """One transistor: total width w and length l in um over ng fingers."""
+
+    w: float
+    l: float
+    ng: int = 1
+
+    def check(self, kind="nmos"):
+        templates.check_mos(kind, self.w, self.l, self.ng)
+        return self
+
+    @property
+    def drawn_w(self):
+        """The total width that layout and netlist both use: ng fingers on the 5 nm grid."""
+        return templates.finger_width(self.w, self.ng) * self.ng / 1000
+
+    def scaled(self, area):
+        """Same W/L at area times the gate area, each side rounded to the grid."""
+        factor = math.sqrt(area)
+        return Size(snap(self.w * factor * 1000) / 1000, snap(self.l * factor * 1000) / 1000, self.ng)
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Device sizes of the primitives. A sizing study replaces fields with dataclasses.replace."""
+
+    source: Size = Size(20, 3, 4)
+    cascode: Size = Size(10, 0.5, 2)
+    switch: Size = Size(4, 0.13, 2)
+    reference_area: int = 8
+    bias_sink: Size = Size(10, 3, 2)
+    bias_pmos: Size = Size(4, 1, 1)
+    bias_diode: Size = Size(0.5, 8, 1)
+    gate_filter: Size = Size(1, 0.5, 1)
+
+
+SIZES = Sizes()
+
+HALF_VIA = tech.rule("Vn.a") // 2
+VIA_END = HALF_VIA + tech.rule("Mn.c1")
+WIRE = tech.WIDTH["Metal3"]
+SPACE = tech.rule("Mn.b")
+SHORTEST = snap_up(tech.rule("Mn.d") / WIRE)
+
+
+def device(name, kind, size, d, g, s, b, m=1):
+    return Device(name, kind, d, g, s, b, size.drawn_w, size.l, size.ng, m)
+
+
+def tied_dummies(name, kind, size, count, drain, source, body):
+    """The dummy fingers that mos(tied=count) adds on each side of size, gates on the source.
+
+    With an odd finger count the right-hand dummy next to the device shares its drain.
+    """
+    if not count:
+        return []
+    finger = size.drawn_w / size.ng
+
+    def dummies(suffix, number, d):
+        return Device(f"{name}{suffix}", kind, d, source, source, body, round(finger * number, 6), size.l, number)
+
+    left = [dummies("L", count, source)]
+    if size.ng % 2 == 0:
+        return left + [dummies("R", count, source)]
+    return left + [dummies("R", 1, drain)] + ([dummies("RR", count - 1, source)] if count > 1 else [])
+
+
+class Floorplan:
+    """Rows of templates placed on their placement grids, centred over each other, and routed.
+
+    Pins of the templates are Metal2 straps. A net is routed with Metal3 trunks on the
+    Metal3 tracks, dropped onto each strap with a Via2, and trunks that cannot share a
+    track are joined with a Metal4 wire from the routing grid. The track search is done
+    here because laygo2's router only joins points of its own grid, and the straps lie
+    where the device drawing puts them.
+    """
+
+    def __init__(self, name):
+        self.name = name
+        self.lib = templates.Templates()
+        self.design = Design(name=name, libname=tech.NAME)
+        self.rows = []
+        self.inst = {}
+        self.grid = tech.routing_grids()["routing_34"]
+        self.m3 = defaultdict(list)
+        self.m4 = defaultdict(list)
+        self.nets = []
+        for via in tech.VIAS:
+            cell = self.lib.layout.create_cell(via.lower())
+            half = tech.rule("V1.a") // 2
+            cell.shapes(self.lib.layout.layer(*tech.layer(via))).insert(kdb.Box(-half, -half, half, half))
+
+    def mos(self, kind, size, dummies=0, tied=0):
+        return self.lib.mos(kind, size.w, size.l, size.ng, dummies, tied)
+
+    def row(self, *items, well=False):
+        """items are (instance name, template) pairs placed from left to right."""
+        self.rows.append((items, well))
+
+    def tap_row(self, name, kind):
+        """A tap row that spans the widest row of devices."""
+        self.rows.append((name, kind))
+
+    def place(self):
+        """Place the rows bottom to top."""
+        widths = []
+        for items, _ in self.rows:
+            x = 0
+            if isinstance(items, tuple):
+                for _, template in items:
+                    x = snap_up(x, template.pitch) + template.size[0]
+            widths.append(x)
+        width = max(widths)
+        for index, (name, kind) in enumerate(self.rows):
+            if isinstance(name, str):
+                template = self.lib.tap(kind, (width - 2 * (tech.rule("pSD.c1") + templates.TAP_MARGIN)) / 1000)
+                self.rows[index] = (((name, template),), kind == "ntap")
+                widths[index] = template.size[0]
+        y = 0
+        wells = []
+        for (items, well), row_width in zip(self.rows, widths):
+            x = (width - row_width) // 2
+            height = 0
+            placed = []
+            for name, template in items:
+                x = snap_up(x, template.pitch)
+                inst = template.generate(name)
+                self.design.place(inst, template.grid, [x // template.pitch, y // tech.ROW])
+                self.inst[name] = inst
+                placed.append(inst)
+                x += template.size[0]
+                height = max(height, template.size[1])
+            if well:
+                wells += placed
+            y += height
+        self.size = (width, y)
+        if wells:
+            x0 = min(int(inst.bbox[0][0]) for inst in wells)
+            y0 = min(int(inst.bbox[0][1]) for inst in wells)
+            x1 = max(int(inst.bbox[1][0]) for inst in wells)
+            y1 = max(int(inst.bbox[1][1]) for inst in wells)
+            self.design.append(templates.rect("NWell", (x0, y0, x1, y1)))
+
+    def strap(self, pin):
+        name, key = pin.split(".")
+        return tuple(int(v) for v in self.inst[name].pins[key].bbox.flatten())
+
+    @staticmethod
+    def _free(table, key, low, high, net):
+        """Other nets keep Mn.b away; the same net either overlaps or keeps Mn.b too."""
+        for a, b, other in table[key]:
+            if other == net and a <= high and low <= b:
+                continue
+            if not (high + SPACE <= a or low >= b + SPACE):
+                return False
+        return True
+
+    @staticmethod
+    def _tracks(straps):
+        """Metal3 tracks over every strap, nearest their middle first."""
+        left = max(s[0] for s in straps) + VIA_END
+        right = min(s[2] for s in straps) - VIA_END
+        pitch = tech.PITCH["Metal3"]
+        middle = (left + right) / 2
+        return sorted(range(-(-left // pitch), right // pitch + 1), key=lambda m: abs(m * pitch - middle))
+
+    @staticmethod
+    def _span(ys):
+        low, high = min(ys) - VIA_END, max(ys) + VIA_END
+        if high - low < SHORTEST:
+            grow = snap_up((SHORTEST - (high - low)) / 2)
+            low, high = low - grow, high + grow
+        return low, high
+
+    def _groups(self, straps):
+        ordered = sorted(straps, key=lambda s: (s[0] + s[2]) / 2)
+        groups = [[ordered[0]]]
+        for strap in ordered[1:]:
+            trial = groups[-1] + [strap]
+            if self._tracks(trial):
+                groups[-1] = trial
+            else:
+                groups.append([strap])
+        return groups
+
+    def _trunks(self, net, groups, extra=()):
+        found = []
+        for group in groups:
+            low, high = self._span([(s[1] + s[3]) // 2 for s in group] + list(extra))
+            m = next((m for m in self._tracks(group) if self._free(self.m3, m, low, high, net)), None)
+            if m is None:
+                self._undo(found)
+                return None
+            self.m3[m].append((low, high, net))
+            found.append((m, low, high, group))
+        return found
+
+    def _undo(self, found):
+        for m, low, high, _ in found:
+            self.m3[m] = [entry for entry in self.m3[m] if entry[:2] != (low, high)]
+
+    def _route(self, net, straps):
+        pitch = tech.PITCH["Metal3"]
+        for groups in (self._groups(straps), [[s] for s in straps]):
+            if len(groups) == 1:
+                trunks = self._trunks(net, groups)
+                if trunks:
+                    return trunks, None, None
+                continue
+            def reach(n):
+                y = n * tech.PITCH["Metal4"]
+                return sum(max(0, y - max(s[3] for s in g), min(s[1] for s in g) - y) for g in groups)
+
+            for row in sorted(range(self.size[1] // tech.PITCH["Metal4"] + 1), key=reach):
+                trunks = self._trunks(net, groups, extra=[row * tech.PITCH["Metal4"]])
+                if trunks is None:
+                    continue
+                ms = sorted(t[0] for t in trunks)
+                grow = max(VIA_END, snap_up((SHORTEST - (ms[-1] - ms[0]) * pitch) / 2))
+                x0, x1 = ms[0] * pitch - grow, ms[-1] * pitch + grow
+                if self._free(self.m4, row, x0, x1, net):
+                    self.m4[row].append((x0, x1, net))
+                    return trunks, row, grow
+                self._undo(trunks)
+        return None
+
+    def connect(self, net, *pins):
+        """Join the Metal2 straps of pins, given as 'instance.pin', when the cell is built."""
+        self.nets.append((net, [self.strap(pin) for pin in pins]))
+
+    def route(self):
+        """Route the nets whose narrowest strap has the fewest tracks first."""
+        for net, straps in sorted(self.nets, key=lambda item: min(len(self._tracks([s])) for s in item[1])):
+            self._join(net, straps)
+
+    def _join(self, net, straps):
+        if len(straps) < 2:
+            return
+        routes = [self._route(net, straps)]
+        if routes[0] is None:
+            ordered = sorted(straps, key=lambda s: s[1])
+            routes = [self._route(net, pair) for pair in zip(ordered, ordered[1:])]
+        if None in routes:
+            raise ValueError(f"{self.name}: no free Metal3 track for net {net}")
+        for trunks, row, grow in routes:
+            self._draw(net, trunks, row, grow)
+
+    def _draw(self, net, trunks, row, grow):
+        for m, low, high, group in trunks:
+            x = m * tech.PITCH["Metal3"]
+            self.design.append(templates.rect("Metal3", (x - WIRE // 2, low, x + WIRE // 2, high), net))
+            for strap in group:
+                y = (strap[1] + strap[3]) // 2
+                self.design.append(templates.rect("Via2", (x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA), net))
+        if row is not None:
+            ms = sorted(t[0] for t in trunks)
+            wire = self.grid.route(mn=[[ms[0], row], [ms[-1], row]], via_tag=[True, True])
+            wire += [self.grid.via(mn=[m, row]) for m in ms[1:-1]]
+            for element in wire:
+                if hasattr(element, "hextension"):
+                    element.hextension = grow
+                    element.netname = net
+                self.design.append(element)
+
+    def label(self, port, pin):
+        self.design.append(templates.pin(port, "Metal2", self.strap(pin)))
+
+    def build(self):
+        self.route()
+        templates.export(self.design, self.lib.layout, self.name)
+        return self.lib.layout
+
+
+class Primitive(Cell):
+    def layout(self):
+        plan = Floorplan(self.name)
+        self.draw(plan)
+        return plan.build()
+

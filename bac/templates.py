@@ -1,0 +1,317 @@
+import numbers
+
+import klayout.db as kdb
+import numpy as np
+
+from laygo2.object.physical import Pin, Rect
+from laygo2.object.template import NativeInstanceTemplate
+
+from .tech import sg13g2 as tech
+from .tech.sg13g2 import rule, snap, snap_up
+
+KINDS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+TAPS = ("ptap", "ntap")
+
+# fixed steps of the device drawing, in nm
+CONT = rule("Cnt.a")
+CONT_SPACE = rule("Cnt.b")
+CONT_ENCLOSURE = rule("Cnt.c")
+VIA = rule("V1.a")
+VIA_SPACE = rule("V1.b")
+STRIP = VIA + 2 * rule("V1.c")  # Metal1 over a contact column, wide enough for a Via1
+BAR = VIA + 2 * rule("V1.c1")  # horizontal Metal1 and Metal2 bars that hold a row of vias
+BAR_GAP = 240  # between the S/D strips and the source or gate bar, above M1.b and Mn.b
+MARGIN = 110  # from drawn shapes to the template edge, half of Act.b and Mn.b rounded up
+TAP_MARGIN = 160  # from a tap's pSD to its edge, so that abutted taps keep pSD.b
+MIN_TAP = CONT + 2 * CONT_ENCLOSURE
+
+
+def _count(length, size, space, enclosure):
+    return max(1, (length - 2 * enclosure + space) // (size + space))
+
+
+def _row(start, length, size, space, enclosure):
+    """Positions of the lower edges of a centred row of cuts along length."""
+    count = _count(length, size, space, enclosure)
+    span = count * size + (count - 1) * space
+    first = start + ((length - span) // (2 * tech.GRID)) * tech.GRID
+    return [first + index * (size + space) for index in range(count)]
+
+
+def finger_width(w, fingers):
+    """Width of one finger in nm, on the manufacturing grid."""
+    return snap(tech.nm(w) / fingers)
+
+
+def check_mos(kind, w, l, fingers, dummies=0, tied=0):
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind {kind!r}: use one of {', '.join(KINDS)}")
+    if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
+    for key, value in (("dummies", dummies), ("tied", tied)):
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < 0:
+            raise ValueError(f"{key} must be a whole number of at least 0, not {value!r}")
+    if not isinstance(w, numbers.Real) or not isinstance(l, numbers.Real):
+        raise ValueError("w and l are numbers in um")
+    if tech.nm(l) < tech.MIN_LENGTH:
+        raise ValueError(f"l = {l} um is below the minimum length of {tech.MIN_LENGTH / 1000} um")
+    if finger_width(w, fingers) < tech.MIN_FINGER_WIDTH:
+        raise ValueError(f"w = {w} um over {fingers} fingers is below the minimum finger width of "
+                         f"{tech.MIN_FINGER_WIDTH / 1000} um")
+
+
+class Drawing:
+    """Shapes of one template in nm, before they are moved onto its origin."""
+
+    def __init__(self):
+        self.shapes = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.shapes.append((layer, (x0, y0, x1, y1)))
+        return (x0, y0, x1, y1)
+
+    def cuts(self, layer, xs, ys, size):
+        for x in xs:
+            for y in ys:
+                self.box(layer, x, y, x + size, y + size)
+
+    def extent(self, layers=None):
+        boxes = [box for layer, box in self.shapes if layers is None or layer in layers]
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+class Template:
+    """A drawn device or tap: its klayout cell, its laygo2 template and its placement grid."""
+
+    def __init__(self, name, kind, params, drawing, pins, pitch, outer, wells=()):
+        self.name = name
+        self.kind = kind
+        self.params = params
+        self.pitch = pitch
+        x0, y0, x1, y1 = outer
+        width = snap_up(x1 - x0, pitch)
+        height = snap_up(y1 - y0, tech.ROW)
+        dx = snap((width - (x1 - x0)) / 2) - x0
+        dy = snap((height - (y1 - y0)) / 2) - y0
+        self.size = (width, height)
+        self.shapes = [(layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for layer, b in drawing.shapes]
+        self.pins = {key: (layer, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for key, (layer, b) in pins.items()}
+        self.grid = tech.placement_grid(pitch)
+        laygo_pins = {key: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "drawing"], netname=key)
+                      for key, (layer, b) in self.pins.items()}
+        self.native = NativeInstanceTemplate(libname=tech.NAME, cellname=name,
+                                             bbox=np.array([[0, 0], [width, height]]), pins=laygo_pins)
+
+    def draw(self, layout):
+        cell = layout.cell(self.name)
+        if cell is not None:
+            return cell
+        cell = layout.create_cell(self.name)
+        for name, box in self.shapes:
+            cell.shapes(layout.layer(*tech.layer(name))).insert(kdb.Box(*box))
+        return cell
+
+    def generate(self, name, transform="R0"):
+        return self.native.generate(name=name, transform=transform)
+
+
+def mos(kind, w, l, fingers=1, dummies=0, tied=0):
+    """sg13_lv_nmos or sg13_lv_pmos with S/D and gate contacts and Metal1, pins S, D and G on Metal2.
+
+    dummies are floating poly lines beyond the diffusion on each side. tied are dummy
+    fingers of the same diffusion on each side, with gate and S/D on the source bar.
+    """
+    check_mos(kind, w, l, fingers, dummies, tied)
+    finger = finger_width(w, fingers)
+    length = tech.nm(l)
+    name = f"{kind}_w{finger * fingers}_l{length}_f{fingers}_d{dummies}_t{tied}"
+    real = range(tied, tied + fingers)
+    total = fingers + 2 * tied
+    pad = CONT + 2 * CONT_ENCLOSURE
+    dogbone = finger < pad  # narrow fingers get contact pads wider than the channel
+    poly_cont = rule("Cnt.f") if not dogbone else rule("Gat.d") + CONT_ENCLOSURE
+    between = 2 * poly_cont + CONT
+    end = CONT_ENCLOSURE + CONT + poly_cont
+    pitch = length + between
+    active = 2 * end + total * length + (total - 1) * between
+    middle = (finger // (2 * tech.GRID)) * tech.GRID
+    d = Drawing()
+
+    # diffusion and S/D contacts
+    d.box("Activ", 0, 0, active, finger)
+    columns = [CONT_ENCLOSURE + index * pitch for index in range(total + 1)]
+    if dogbone:
+        rows = [middle - CONT // 2]
+        bottom, top = middle - pad // 2, middle + pad // 2
+        for x in columns:
+            d.box("Activ", x - CONT_ENCLOSURE, bottom, x + CONT + CONT_ENCLOSURE, top)
+    else:
+        rows = _row(0, finger, CONT, CONT_SPACE, CONT_ENCLOSURE)
+        bottom, top = 0, finger
+    d.cuts("Cont", columns, rows, CONT)
+
+    # Metal1 strips, each long enough for M1.d
+    half = snap_up(rule("M1.d") / STRIP / 2)
+    low, high = min(bottom, middle - half), max(top, middle + half)
+    source_top = low - BAR_GAP
+    source_bottom = source_top - BAR
+    gate_bottom = high + BAR_GAP
+    gate_top = gate_bottom + BAR
+    for index, x in enumerate(columns):
+        centre = x + CONT // 2
+        x0, x1 = centre - STRIP // 2, centre + STRIP // 2
+        if not tied <= index <= tied + fingers or (index - tied) % 2 == 0:
+            d.box("Metal1", x0, source_bottom, x1, high)
+            d.box("Via1", centre - VIA // 2, source_bottom + rule("V1.c1"), centre + VIA // 2, source_top - rule("V1.c1"))
+        else:
+            d.box("Metal1", x0, low, x1, high)
+            d.box("Via1", centre - VIA // 2, middle - VIA // 2, centre + VIA // 2, middle + VIA // 2)
+
+    # source bar and strap, drain strap
+    source = d.box("Metal1", 0, source_bottom, active, source_top)
+    d.box("Metal2", *source)
+    drain = d.box("Metal2", 0, middle - BAR // 2, active, middle + BAR // 2)
+
+    # gate fingers, gate bar with contacts and vias
+    poly_bottom = -rule("Gat.c")
+    poly_top = gate_top + rule("Cnt.d") - (BAR - CONT) // 2
+    starts = [end + index * pitch for index in real]
+    for x in starts:
+        d.box("GatPoly", x, poly_bottom, x + length, poly_top)
+
+    # tied dummy fingers reach down to a contact under the source bar
+    source_middle = source_bottom + BAR // 2
+    for index in [index for index in range(total) if index not in real]:
+        x = end + index * pitch
+        d.box("GatPoly", x, source_middle - pad // 2, x + length, finger + rule("Gat.c"))
+        if length < pad:
+            grow = snap_up((pad - length) / 2)
+            d.box("GatPoly", x - grow, source_middle - pad // 2, x + length + grow, source_middle + pad // 2)
+        centre = x + (length // (2 * tech.GRID)) * tech.GRID
+        d.box("Cont", centre - CONT // 2, source_middle - CONT // 2, centre + CONT // 2, source_middle + CONT // 2)
+    bar_left, bar_right = starts[0], starts[-1] + length
+    shortest = max(pad, snap_up(rule("M1.d") / BAR))
+    if bar_right - bar_left < shortest:
+        grow = snap_up((shortest - (bar_right - bar_left)) / 2)
+        bar_left, bar_right = bar_left - grow, bar_right + grow
+    d.box("GatPoly", bar_left, gate_bottom - (poly_top - gate_top), bar_right, poly_top)
+    contacts = _row(bar_left, bar_right - bar_left, CONT, CONT_SPACE, CONT_ENCLOSURE)
+    d.cuts("Cont", contacts, [gate_bottom + (BAR - CONT) // 2], CONT)
+    d.box("Metal1", bar_left, gate_bottom, bar_right, gate_top)
+    vias = _row(bar_left, bar_right - bar_left, VIA, VIA_SPACE, rule("V1.c1"))
+    d.cuts("Via1", vias, [gate_bottom + rule("V1.c1")], VIA)
+    gate = d.box("Metal2", 0, gate_bottom, active, gate_top)
+
+    # poly dummies, the first one Gat.d clear of the diffusion
+    first = min(end - between, -rule("Gat.d"))
+    for index in range(dummies):
+        right = first - index * pitch
+        d.box("GatPoly", right - length, poly_bottom, right, poly_top)
+        left = active - right
+        d.box("GatPoly", left, poly_bottom, left + length, poly_top)
+
+    x0, y0, x1, y1 = d.extent()
+    outer = (x0 - MARGIN, y0 - MARGIN, x1 + MARGIN, y1 + MARGIN)
+    if kind == "pmos":
+        active_bottom, active_top = min(0, bottom), max(finger, top)
+        d.box("pSD", -rule("pSD.c"), min(-rule("pSD.i"), active_bottom - rule("pSD.c")),
+              active + rule("pSD.c"), max(finger + rule("pSD.i"), active_top + rule("pSD.c")))
+        well = d.box("NWell", -rule("NW.c"), active_bottom - rule("NW.c"), active + rule("NW.c"), active_top + rule("NW.c"))
+        outer = (min(outer[0], well[0]), min(outer[1], well[1]), max(outer[2], well[2]), max(outer[3], well[3]))
+    params = {"w": finger * fingers / 1000, "l": length / 1000, "fingers": fingers, "dummies": dummies, "tied": tied}
+    pins = {"S": ("Metal2", source), "D": ("Metal2", drain), "G": ("Metal2", gate)}
+    return Template(name, kind, params, d, pins, pitch, outer)
+
+
+def tap(kind, length):
+    """Substrate (ptap) or n-well (ntap) tap row of length um, with contacts, Metal1, Via1 and a Metal2 strap, pin T."""
+    if kind not in TAPS:
+        raise ValueError(f"unknown tap kind {kind!r}: use one of {', '.join(TAPS)}")
+    if not isinstance(length, numbers.Real) or tech.nm(length) < MIN_TAP:
+        raise ValueError(f"a tap is at least {MIN_TAP / 1000} um long, not {length!r}")
+    size = tech.nm(length)
+    height = CONT + 2 * CONT_ENCLOSURE
+    d = Drawing()
+    d.box("Activ", 0, 0, size, height)
+    d.cuts("Cont", _row(0, size, CONT, CONT_SPACE, CONT_ENCLOSURE), [CONT_ENCLOSURE], CONT)
+    d.box("Metal1", 0, 0, size, height)
+    d.cuts("Via1", _row(0, size, VIA, VIA_SPACE, rule("V1.c1")), [(height - VIA) // 2], VIA)
+    strap = d.box("Metal2", 0, (height - BAR) // 2, size, (height + BAR) // 2)
+    if kind == "ptap":
+        implant = rule("pSD.c1")
+        outer = d.box("pSD", -implant, -implant, size + implant, height + implant)
+        outer = (outer[0] - TAP_MARGIN, outer[1] - TAP_MARGIN, outer[2] + TAP_MARGIN, outer[3] + TAP_MARGIN)
+    else:
+        well = rule("NW.e")
+        outer = d.box("NWell", -well, -well, size + well, height + well)
+    return Template(f"{kind}_{size}", kind, {"length": size / 1000}, d, {"T": ("Metal2", strap)}, tech.GRID, outer)
+
+
+class Templates:
+    """Templates drawn into one klayout layout, each once."""
+
+    def __init__(self, layout=None):
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = tech.DBU
+        self.layout = layout
+        self.made = {}
+
+    def _keep(self, template):
+        template = self.made.setdefault(template.name, template)
+        template.draw(self.layout)
+        return template
+
+    def mos(self, kind, w, l, fingers=1, dummies=0, tied=0):
+        return self._keep(mos(kind, w, l, fingers, dummies, tied))
+
+    def tap(self, kind, length):
+        return self._keep(tap(kind, length))
+
+
+# laygo2 transforms as klayout rotations and mirrors
+TRANSFORMS = {"R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
+              "MX": kdb.Trans.M0, "MY": kdb.Trans.M90}
+PURPOSES = {"drawing": 0, "pin": tech.PIN, "label": tech.LABEL}
+
+
+def export(design, layout, name):
+    """Turn a placed laygo2 design into a klayout cell of layout.
+
+    Instances become cell references, rects become boxes, and each pin becomes a
+    box of its metal, a box of the pin purpose and a text of the label purpose.
+    """
+    top = layout.create_cell(name)
+
+    def index(layer, purpose):
+        return layout.layer(tech.LAYERS[layer][0], PURPOSES[purpose])
+
+    for inst in design.instances.values():
+        cell = layout.cell(inst.cellname)
+        if cell is None:
+            raise ValueError(f"no cell {inst.cellname} for instance {inst.name}")
+        x, y = (int(v) for v in inst.xy)
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans(TRANSFORMS[inst.transform], x, y)))
+    for rect in design.rects.values():
+        (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy, dtype=int), axis=0)
+        dx, dy = int(rect.hextension), int(rect.vextension)
+        top.shapes(index(*rect.layer)).insert(kdb.Box(int(x0) - dx, int(y0) - dy, int(x1) + dx, int(y1) + dy))
+    for pin in design.pins.values():
+        (x0, y0), (x1, y1) = np.sort(np.asarray(pin.xy, dtype=int), axis=0)
+        box = kdb.Box(int(x0), int(y0), int(x1), int(y1))
+        metal = str(pin.layer[0])
+        top.shapes(index(metal, "drawing")).insert(box)
+        top.shapes(index(metal, "pin")).insert(box)
+        top.shapes(index(metal, "label")).insert(kdb.Text(pin.netname, kdb.Trans(box.center())))
+    for text in design.texts.values():
+        top.shapes(index(*text.layer)).insert(kdb.Text(text.text, kdb.Trans(*(int(v) for v in text.xy))))
+    return top
+
+
+def rect(layer, box, netname=None):
+    return Rect(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"], netname=netname)
+
+
+def pin(name, layer, box):
+    return Pin(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "pin"], netname=name, name=name)
+

@@ -1,0 +1,61 @@
+Design review
+=============
+
+The plan of the bitwise DAC was reviewed before design. Each finding below is a failing case worked through the plan, the fix taken into the design, and the test or run that covers it. A cover marked *open* does not exist yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A standard flip-flop in the release path takes 300 to 340 ps from clock to the output crossing at tt and spreads by over 100 ps between ss and ff, far outside the 40 ps timing window. A lead chosen at tt is not centred, and a one-pair group runs faster than the eight-pair MSB group.
+     - high
+     - Each bit waits in a latch that is transparent during its 500 ps phase pulse, so the edge passes one clocked gate and one driver. Each group's driver is sized for its load. The clock lead is the mean of the extracted ss and ff delays, and the sampling clock passes through the same bench driver as the phases. The release path must take 70 ps or less at tt.
+     - rows phase_msb, phase_bit2 and phase_lsb after extraction (*open*, bitwise_dac 4); schematic run of the release path at tt, ss and ff (*open*, bitwise_dac 3)
+   * - 2
+     - A 10 um2 current source mismatches by about 1.2% at ff, and a reference branch of one unit area adds its own error to every unit of a sample, so the bit 0 current scatters by 1.4% to 1.7%.
+     - high
+     - The source is 45 um2 to 80 um2, and the reference branch has eight unit areas at the unit's W/L.
+     - own row unit_mismatch on the extracted unit and mirror, 40 samples at 1.08 V at tt, ss and ff (this issue); row unit_sigma on the block (*open*, bitwise_dac 2 and 3)
+   * - 3
+     - At ss with OUTP at 0.4 V, a source at gm/Id of 8 and a short cascode need 0.51 V of headroom, and the unit current spans over 1% across the output range.
+     - high
+     - Source Vdsat of 0.15 V to 0.18 V at ss, cascode W/L near 20, a wide switch, and a cascode bias set for the 0.4 V end.
+     - own row unit_span on the extracted unit and mirror at tt, ss and ff, and the schematic sweep of doc/unit_sizing.rst (this issue); row compliance on the block (*open*, bitwise_dac 3)
+   * - 4
+     - Rail-to-rail gate signals cross at mid-rail, where a switch whose source sits at 0.37 V is nearly off at ss. The common-source node collapses, the cascode leaves saturation, and 1% settling comes 830 ps or more after the target phase.
+     - high
+     - Each group's driver crosses above 0.97 V at ss (or has a reduced low level) with edges of 40 ps or less, and the common-source nodes are kept small.
+     - row settling after extraction, and the lowest common-source voltage printed by the settle bench (*open*, bitwise_dac 4)
+   * - 5
+     - A transient linearity deck of 17 frames takes 27 s on 2 cores, so 120 mismatch samples alone fill most of the 60 minute CI budget.
+     - high
+     - DC benches hold the phase pulses high. Linearity is one run of 16 operating points for each sample, set by alterparam, which keeps the sample's mismatch. Transients are limited to 32 frames with a minutes budget.
+     - the whole CI run timed on 2 cores (*open*, bitwise_dac 4)
+   * - 6
+     - A partial sign-off run from the Python session empties the folder of the last full run, so the model loses the extracted delays.
+     - medium
+     - Partial runs write to their own folder. The model refuses a values file that is missing or older than the block's GDS.
+     - pytest of lvs from the library against the full run's folder, and of a missing and a stale values file (*open*, bac 5 and model 7)
+   * - 7
+     - Bits 1 and 0 share one latch and driver in the plan, and both transient benches toggle them together. A bit 0 released at PH2 in both views passes LVS, and the group's 50% level is still crossed on bit 1's edge, so lsb_error_ps and settling pass with bit 0 625 ps early.
+     - high
+     - Each bit gets its own latch and driver, sized for its own load. The timing and settle benches also toggle bit 1 alone and bit 0 alone, and the LSB and settling figures report the worst of all their steps.
+     - timing and settle benches with single-bit steps (*open*, bitwise_dac 3 and 4)
+   * - 8
+     - The guard-ring check runs only on test rings and on the faulted copy. A gap in the block's own ring passes DRC, LVS and every simulated row, and the planted fault still counts as caught.
+     - medium
+     - bac rules runs on the freshly built, unpatched block GDS in .ci/run and in make signoff, and a non-zero exit fails both.
+     - the CI step itself (*open*, bitwise_dac 2 and 3)
+   * - 9
+     - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
+     - medium
+     - The set-up time is what the extracted latch needs at ss plus a small margin. The timing and settle benches apply each bit at that latest instant and clear it at the next sampling edge.
+     - set-up run on the extracted latch and the bench stimulus (*open*, bitwise_dac 3 and 4)
+
+Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated yet, because the latches, drivers and transient benches are not built.
