@@ -58,17 +58,23 @@ def test_mirror_netlist():
     text = Mirror().netlist()
     assert ".subckt mirror IREF VBN VCAS VDD VSS" in text
     found = devices(text)
-    check(found["MSR"], "sg13_lv_nmos", SIZES.source.scaled(8))
+    for prefix, size in (("RW", SIZES.switch), ("RC", SIZES.cascode), ("RS", SIZES.source)):
+        for k in (1, 2, 3):
+            check(found[f"{prefix}{k}"], "sg13_lv_nmos", size)
+            assert found[f"{prefix}{k}"][2]["m"] == "3"
     check(found["MP1"], "sg13_lv_pmos", SIZES.bias_pmos)
     check(found["MB2"], "sg13_lv_nmos", SIZES.bias_diode)
     assert found["MB2"][0][:2] == ["VCAS", "VCAS"]
-    assert found["MSR"][0][1] == "VBN" and found["MSW"][0][:3] == ["IREF", "VDD", "csr"]
-    source = um(found["MSR"][2]["w"]) * um(found["MSR"][2]["l"])
-    assert source == pytest.approx(8 * SIZES.source.w * SIZES.source.l, rel=2e-3)
+
+    # IREF through the switch string to VBN, the cascode string to r1, the source string to VSS
+    assert found["RW1"][0][:3] == ["IREF", "VDD", "w1"] and found["RW3"][0][2] == "VBN"
+    assert found["RC1"][0][:3] == ["VBN", "VCAS", "c1"] and found["RC3"][0][2] == "r1"
+    assert found["RS1"][0][:3] == ["r1", "VBN", "s1"] and found["RS3"][0][2] == "VSS"
 
 
 @pytest.mark.parametrize("make", [lambda: SwitchPair(Size(0.1, 0.13, 1)), lambda: UnitSource(dummies=-1),
                                   lambda: Mirror(replace(SIZES, bias_diode=Size(0.5, 0.1, 1))),
+                                  lambda: Mirror(replace(SIZES, reference_series=0)),
                                   lambda: UnitSource(replace(SIZES, source=Size(20, 3, 0))),
                                   lambda: TapRow(1, "xtap")])
 def test_bad_sizes(make):

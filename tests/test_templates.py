@@ -8,12 +8,12 @@ from bac.primitives.unit_source import UnitSource
 from bac.tech import sg13g2 as tech
 
 DEVICES = [
-    ("nmos", 4, 0.13, 2, 0),
-    ("nmos", 0.15, 0.13, 1, 2),
-    ("nmos", 20, 3, 4, 1),
-    ("pmos", 4, 1, 1, 0),
-    ("pmos", 0.8, 0.13, 4, 2),
-    ("nmos", 10.005, 0.5, 2, 0),
+    ("nmos", 4, 0.13, 2, 0, 0),
+    ("nmos", 0.15, 0.13, 1, 2, 1),
+    ("nmos", 20, 3, 4, 1, 2),
+    ("pmos", 4, 1, 1, 0, 1),
+    ("pmos", 0.8, 0.13, 4, 2, 0),
+    ("nmos", 10.005, 0.485, 2, 0, 2),
 ]
 
 
@@ -27,9 +27,9 @@ def edges(template):
             yield from (box.left, box.bottom, box.right, box.top)
 
 
-@pytest.mark.parametrize("kind, w, l, fingers, dummies", DEVICES)
-def test_mos_on_grid(kind, w, l, fingers, dummies):
-    template = templates.mos(kind, w, l, fingers, dummies)
+@pytest.mark.parametrize("kind, w, l, fingers, dummies, tied", DEVICES)
+def test_mos_on_grid(kind, w, l, fingers, dummies, tied):
+    template = templates.mos(kind, w, l, fingers, dummies, tied)
     assert all(value % tech.GRID == 0 for value in edges(template))
     width, height = template.size
     assert width % template.pitch == 0 and height % tech.ROW == 0
@@ -56,6 +56,7 @@ def test_instances_on_placement_grid():
     (lambda: templates.mos("nmos", 1, 0.1), "minimum length"),
     (lambda: templates.mos("nmos", 1, 0.13, fingers=0), "fingers"),
     (lambda: templates.mos("nmos", 1, 0.13, dummies=-1), "dummies"),
+    (lambda: templates.mos("nmos", 1, 0.13, tied=1.5), "tied"),
     (lambda: templates.mos("nfet", 1, 0.13), "unknown device kind"),
     (lambda: templates.tap("ptap", 0.2), "tap"),
     (lambda: templates.tap("ring", 1), "unknown tap kind"),
@@ -96,7 +97,7 @@ def test_gds_same_bytes(tmp_path):
     assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["single.gds"] * 2 + ["single.spice"] * 2
 
 
-def test_scaled_size_keeps_ratio():
-    size = Size(20, 3, 4).scaled(8)
-    assert size.w / size.l == pytest.approx(20 / 3, rel=1e-3)
-    assert size.w * size.l == pytest.approx(8 * 60, rel=1e-3)
+def test_parallel_size_keeps_finger():
+    size = Size(18, 4.5, 2).parallel(3)
+    assert (size.w, size.l, size.ng) == (54, 4.5, 6)
+    assert size.drawn_w / size.ng == pytest.approx(Size(18, 4.5, 2).drawn_w / 2)

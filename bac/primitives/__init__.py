@@ -1,4 +1,3 @@
-import math
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -28,24 +27,23 @@ class Size:
         """The total width that layout and netlist both use: ng fingers on the 5 nm grid."""
         return templates.finger_width(self.w, self.ng) * self.ng / 1000
 
-    def scaled(self, area):
-        """Same W/L at area times the gate area, each side rounded to the grid."""
-        factor = math.sqrt(area)
-        return Size(snap(self.w * factor * 1000) / 1000, snap(self.l * factor * 1000) / 1000, self.ng)
+    def parallel(self, count):
+        """count copies side by side, as one device of count times the fingers."""
+        return Size(self.w * count, self.l, self.ng * count)
 
 
 @dataclass(frozen=True)
 class Sizes:
-    """Device sizes of the primitives. A sizing study replaces fields with dataclasses.replace."""
+    """Device sizes of the primitives, from the sizing study in doc/unit_sizing.rst."""
 
-    source: Size = Size(20, 3, 4)
-    cascode: Size = Size(10, 0.5, 2)
-    switch: Size = Size(4, 0.13, 2)
-    reference_area: int = 8
-    bias_sink: Size = Size(10, 3, 2)
-    bias_pmos: Size = Size(4, 1, 1)
-    bias_diode: Size = Size(0.5, 8, 1)
-    gate_filter: Size = Size(1, 0.5, 1)
+    source: Size = Size(18, 4.5, 2)
+    cascode: Size = Size(20, 1, 2)
+    switch: Size = Size(5, 0.13, 1)
+    reference_series: int = 3
+    reference_parallel: int = 3
+    bias_sink: Size = Size(2.25, 4.5, 1)
+    bias_pmos: Size = Size(2, 2, 1)
+    bias_diode: Size = Size(1, 8, 1)
 
 
 SIZES = Sizes()
@@ -101,7 +99,7 @@ class Floorplan:
         self.nets = []
         for via in tech.VIAS:
             cell = self.lib.layout.create_cell(via.lower())
-            half = tech.rule("V1.a") // 2
+            half = tech.rule("Vn.a") // 2
             cell.shapes(self.lib.layout.layer(*tech.layer(via))).insert(kdb.Box(-half, -half, half, half))
 
     def mos(self, kind, size, dummies=0, tied=0):
@@ -281,7 +279,10 @@ class Floorplan:
 
     def build(self):
         self.route()
-        templates.export(self.design, self.lib.layout, self.name)
+        top = templates.export(self.design, self.lib.layout, self.name)
+        for cell in self.lib.layout.top_cells():
+            if cell.cell_index() != top.cell_index():
+                self.lib.layout.prune_cell(cell.cell_index(), -1)
         return self.lib.layout
 
 

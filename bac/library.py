@@ -1,0 +1,58 @@
+import dataclasses
+import numbers
+
+from . import templates
+from .primitives import SIZES, Size
+from .primitives.mirror import Mirror
+from .primitives.switch_pair import SwitchPair
+from .primitives.unit_source import UnitSource
+
+KITS = ("sg13g2",)
+UNIT_CURRENT = 20e-6
+# the unit is simulated at 20 uA only; other currents scale its widths at the same overdrive
+CURRENT_RANGE = (10e-6, 40e-6)
+
+
+def scaled(size, factor):
+    """size at factor times its width, over enough fingers to keep each finger at most 10 um."""
+    w = size.w * factor
+    return Size(round(w, 3), size.l, max(size.ng, -(-int(w * 1000) // 10000)))
+
+
+class Library:
+    """The primitives and blocks of one kit."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        self.sizes = SIZES
+
+    def mos(self, kind, w, l, fingers=1, dummies=0):
+        return templates.mos(kind, w, l, fingers, dummies)
+
+    def switch_pair(self, dummies=0):
+        return SwitchPair(self.sizes.switch, dummies)
+
+    def unit_source(self, i=UNIT_CURRENT, dummies=2):
+        if not isinstance(i, numbers.Real) or isinstance(i, bool):
+            raise ValueError(f"i is a current in amperes, not {i!r}")
+        if i <= 0:
+            raise ValueError(f"i = {i} A: the unit sinks a current above zero")
+        low, high = CURRENT_RANGE
+        if not low <= i <= high:
+            raise ValueError(f"i = {i * 1e6:g} uA is outside the {low * 1e6:g} uA to {high * 1e6:g} uA "
+                             f"that the unit carries at its sized overdrive")
+        factor = i / UNIT_CURRENT
+        sizes = self.sizes
+        if factor != 1:
+            sizes = dataclasses.replace(sizes, source=scaled(sizes.source, factor),
+                                        cascode=scaled(sizes.cascode, factor), switch=scaled(sizes.switch, factor))
+        return UnitSource(sizes, dummies)
+
+    def mirror(self, series=None, parallel=None, dummies=1):
+        sizes = dataclasses.replace(self.sizes, reference_series=series or self.sizes.reference_series,
+                                    reference_parallel=parallel or self.sizes.reference_parallel)
+        return Mirror(sizes, dummies)
+
+    def cells(self):
+        """The cells that make gds builds and signoff checks, by name."""
+        return {"switch_pair": self.switch_pair(), "unit_source": self.unit_source(), "mirror": self.mirror()}

@@ -1,0 +1,12 @@
+* stand-in unit whose current rises with OUTP: 20 uA plus 1 uA/V, and a resistive mirror
+
+.subckt unit_source OUTP OUTN GP GN VBN VCAS VSS
+isrc OUTP VSS 20u
+rout OUTP VSS 1meg
+.ends unit_source
+
+.subckt mirror IREF VBN VCAS VDD VSS
+rin IREF VSS 10k
+rbn VBN VSS 1meg
+rcas VCAS VSS 1meg
+.ends mirror
