@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the bitwise DAC was reviewed before design. Each finding below is a failing case worked through the plan, the fix taken into the design, and the test or run that covers it. A cover marked *open* does not exist yet and stands in signoff/pending.
+Each finding below is a failing case worked through the plan of the bitwise DAC before design, the fix taken into the design, and the test or run that covers it. A cover marked *open* does not exist yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
