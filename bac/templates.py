@@ -116,15 +116,40 @@ class Template:
 
 
 def mos(kind, w, l, fingers=1, dummies=0, tied=0):
-    """sg13_lv_nmos or sg13_lv_pmos with S/D and gate contacts and Metal1, pins S, D and G on Metal2.
+    """sg13_lv_nmos or sg13_lv_pmos with S/D and gate contacts, pins S, D and G on Metal2.
 
     dummies are floating poly lines beyond the diffusion on each side. tied are dummy
     fingers of the same diffusion on each side, with gate and S/D on the source bar.
     """
     check_mos(kind, w, l, fingers, dummies, tied)
     finger = finger_width(w, fingers)
-    length = tech.nm(l)
-    name = f"{kind}_w{finger * fingers}_l{length}_f{fingers}_d{dummies}_t{tied}"
+    name = f"{kind}_w{finger * fingers}_l{tech.nm(l)}_f{fingers}_d{dummies}_t{tied}"
+    params = {"w": finger * fingers / 1000, "l": tech.nm(l) / 1000, "fingers": fingers, "dummies": dummies,
+              "tied": tied}
+    return _transistor(name, kind, params, finger, tech.nm(l), fingers, 1, dummies, tied)
+
+
+def check_stack(kind, w, l, fingers, series, dummies=0):
+    check_mos(kind, w, l, fingers, dummies)
+    if not isinstance(series, numbers.Integral) or isinstance(series, bool) or series < 1:
+        raise ValueError(f"series must be a whole number of at least 1, not {series!r}")
+
+
+def stack(kind, w, l, fingers=1, series=2, dummies=0):
+    """fingers chains of series gates in one diffusion, as mos draws fingers of one gate.
+
+    The diffusion between the gates of a chain has no contact, so a chain is series
+    devices of one finger's width in series, and only the chain ends reach S and D.
+    """
+    check_stack(kind, w, l, fingers, series, dummies)
+    finger = finger_width(w, fingers)
+    name = f"{kind}_w{finger * fingers}_l{tech.nm(l)}_f{fingers}_s{series}_d{dummies}"
+    params = {"w": finger * fingers / 1000, "l": tech.nm(l) / 1000, "fingers": fingers, "series": series,
+              "dummies": dummies}
+    return _transistor(name, kind, params, finger, tech.nm(l), fingers, series, dummies, 0)
+
+
+def _transistor(name, kind, params, finger, length, fingers, series, dummies, tied):
     real = range(tied, tied + fingers)
     total = fingers + 2 * tied
     pad = CONT + 2 * CONT_ENCLOSURE
@@ -132,8 +157,10 @@ def mos(kind, w, l, fingers=1, dummies=0, tied=0):
     poly_cont = rule("Cnt.f") if not dogbone else rule("Gat.d") + CONT_ENCLOSURE
     between = 2 * poly_cont + CONT
     end = CONT_ENCLOSURE + CONT + poly_cont
-    pitch = length + between
-    active = 2 * end + total * length + (total - 1) * between
+    gate_pitch = length + rule("Gat.b")
+    chain = series * length + (series - 1) * rule("Gat.b")
+    pitch = chain + between
+    active = 2 * end + total * chain + (total - 1) * between
     middle = (finger // (2 * tech.GRID)) * tech.GRID
     d = Drawing()
 
@@ -150,32 +177,42 @@ def mos(kind, w, l, fingers=1, dummies=0, tied=0):
         bottom, top = 0, finger
     d.cuts("Cont", columns, rows, CONT)
 
-    # Metal1 strips, each long enough for M1.d
+    # source bar below the diffusion, drain bar above it and the gate bar above that
     half = snap_up(rule("M1.d") / STRIP / 2)
     low, high = min(bottom, middle - half), max(top, middle + half)
     source_top = low - BAR_GAP
     source_bottom = source_top - BAR
-    gate_bottom = high + BAR_GAP
+    drain_bottom = high + BAR_GAP
+    drain_top = drain_bottom + BAR
+    gate_bottom = drain_top + BAR_GAP
     gate_top = gate_bottom + BAR
+
+    # S/D strips of Metal1 and Metal2, with Via1s all along
+    strip_vias = _row(bottom, top - bottom, VIA, VIA_SPACE, rule("V1.c1"))
     for index, x in enumerate(columns):
         centre = x + CONT // 2
         x0, x1 = centre - STRIP // 2, centre + STRIP // 2
         if not tied <= index <= tied + fingers or (index - tied) % 2 == 0:
-            d.box("Metal1", x0, source_bottom, x1, high)
-            d.box("Via1", centre - VIA // 2, source_bottom + rule("V1.c1"), centre + VIA // 2, source_top - rule("V1.c1"))
+            strip = (x0, source_bottom, x1, high)
         else:
-            d.box("Metal1", x0, low, x1, high)
-            d.box("Via1", centre - VIA // 2, middle - VIA // 2, centre + VIA // 2, middle + VIA // 2)
+            strip = (x0, low, x1, drain_top)
+        d.box("Metal1", *strip)
+        d.box("Metal2", *strip)
+        d.cuts("Via1", [centre - VIA // 2], strip_vias, VIA)
 
-    # source bar and strap, drain strap
+    # source and drain bars on both metals
+    bar_vias = _row(0, active, VIA, VIA_SPACE, rule("V1.c1"))
     source = d.box("Metal1", 0, source_bottom, active, source_top)
     d.box("Metal2", *source)
-    drain = d.box("Metal2", 0, middle - BAR // 2, active, middle + BAR // 2)
+    d.cuts("Via1", bar_vias, [source_bottom + rule("V1.c1")], VIA)
+    drain = d.box("Metal1", 0, drain_bottom, active, drain_top)
+    d.box("Metal2", *drain)
+    d.cuts("Via1", bar_vias, [drain_bottom + rule("V1.c1")], VIA)
 
-    # gate fingers, gate bar with contacts and vias
+    # gates, under the drain bar up to the gate bar
     poly_bottom = -rule("Gat.c")
     poly_top = gate_top + rule("Cnt.d") - (BAR - CONT) // 2
-    starts = [end + index * pitch for index in real]
+    starts = [end + index * pitch + step * gate_pitch for index in real for step in range(series)]
     for x in starts:
         d.box("GatPoly", x, poly_bottom, x + length, poly_top)
 
@@ -205,7 +242,7 @@ def mos(kind, w, l, fingers=1, dummies=0, tied=0):
     # poly dummies, the first one Gat.d clear of the diffusion
     first = min(end - between, -rule("Gat.d"))
     for index in range(dummies):
-        right = first - index * pitch
+        right = first - index * (length + between)
         d.box("GatPoly", right - length, poly_bottom, right, poly_top)
         left = active - right
         d.box("GatPoly", left, poly_bottom, left + length, poly_top)
@@ -218,9 +255,9 @@ def mos(kind, w, l, fingers=1, dummies=0, tied=0):
               active + rule("pSD.c"), max(finger + rule("pSD.i"), active_top + rule("pSD.c")))
         well = d.box("NWell", -rule("NW.c"), active_bottom - rule("NW.c"), active + rule("NW.c"), active_top + rule("NW.c"))
         outer = (min(outer[0], well[0]), min(outer[1], well[1]), max(outer[2], well[2]), max(outer[3], well[3]))
-    params = {"w": finger * fingers / 1000, "l": length / 1000, "fingers": fingers, "dummies": dummies, "tied": tied}
     pins = {"S": ("Metal2", source), "D": ("Metal2", drain), "G": ("Metal2", gate)}
-    return Template(name, kind, params, d, pins, pitch, outer)
+    placement = length + between if series == 1 else gate_pitch
+    return Template(name, kind, params, d, pins, placement, outer)
 
 
 def tap(kind, length):
@@ -264,6 +301,9 @@ class Templates:
 
     def mos(self, kind, w, l, fingers=1, dummies=0, tied=0):
         return self._keep(mos(kind, w, l, fingers, dummies, tied))
+
+    def stack(self, kind, w, l, fingers=1, series=2, dummies=0):
+        return self._keep(stack(kind, w, l, fingers, series, dummies))
 
     def tap(self, kind, length):
         return self._keep(tap(kind, length))

@@ -58,18 +58,49 @@ def test_mirror_netlist():
     text = Mirror().netlist()
     assert ".subckt mirror IREF VBN VCAS VDD VSS" in text
     found = devices(text)
-    for prefix, size in (("RW", SIZES.switch), ("RC", SIZES.cascode), ("RS", SIZES.source)):
-        for k in (1, 2, 3):
-            check(found[f"{prefix}{k}"], "sg13_lv_nmos", size)
-            assert found[f"{prefix}{k}"][2]["m"] == "3"
     check(found["MP1"], "sg13_lv_pmos", SIZES.bias_pmos)
     check(found["MB2"], "sg13_lv_nmos", SIZES.bias_diode)
     assert found["MB2"][0][:2] == ["VCAS", "VCAS"]
+    assert found["MB1"][0][:3] == ["pbias", "VBN", "VSS"]
+
+
+def walk(found, prefix, chain, top):
+    """Nets of one chain from its top net down, with the size of each device."""
+    nets, sizes, k = [top], set(), 1
+    while f"{prefix}{k}_{chain}" in found:
+        (d, g, s, b), model, size = found[f"{prefix}{k}_{chain}"]
+        assert d == nets[-1] and b == "VSS" and model == "sg13_lv_nmos"
+        nets.append(s)
+        sizes.add((round(um(size["w"]), 4), um(size["l"]), size["ng"], size["m"]))
+        k += 1
+    return nets, sizes
+
+
+@pytest.mark.parametrize("series, parallel", [(3, 3), (2, 1), (1, 2)])
+def test_mirror_chains(series, parallel):
+    sizes = replace(SIZES, reference_series=series, reference_parallel=parallel)
+    found = devices(Mirror(sizes).netlist())
 
     # IREF through the switch string to VBN, the cascode string to r1, the source string to VSS
-    assert found["RW1"][0][:3] == ["IREF", "VDD", "w1"] and found["RW3"][0][2] == "VBN"
-    assert found["RC1"][0][:3] == ["VBN", "VCAS", "c1"] and found["RC3"][0][2] == "r1"
-    assert found["RS1"][0][:3] == ["r1", "VBN", "s1"] and found["RS3"][0][2] == "VSS"
+    strings = [("RW", sizes.switch, "VDD", "IREF", "w", "VBN"), ("RC", sizes.cascode, "VCAS", "VBN", "c", "r1"),
+               ("RS", sizes.source, "VBN", "r1", "s", "VSS")]
+    for prefix, size, gate, top, letter, bottom in strings:
+        chains = parallel * size.ng
+        assert not any(name.startswith(f"{prefix}1_{chains + 1}") for name in found)
+        for chain in range(1, chains + 1):
+            nets, kinds = walk(found, prefix, chain, top)
+            assert nets == [top] + [f"{letter}{k}_{chain}" for k in range(1, series)] + [bottom]
+            assert kinds == {(round(size.drawn_w / size.ng, 4), size.l, "1", "1")}
+            assert all(found[f"{prefix}{k}_{chain}"][0][1] == gate for k in range(1, series + 1))
+
+    # the chains together have the unit's W/L at series times parallel unit areas
+    width = sum(um(entry[2]["w"]) for name, entry in found.items() if name.startswith("RS"))
+    assert width == pytest.approx(series * parallel * sizes.source.drawn_w)
+
+
+def test_mirror_layout_builds():
+    layout = Mirror().layout()
+    assert [cell.name for cell in layout.top_cells()] == ["mirror"]
 
 
 @pytest.mark.parametrize("make", [lambda: SwitchPair(Size(0.1, 0.13, 1)), lambda: UnitSource(dummies=-1),

@@ -105,6 +105,9 @@ class Floorplan:
     def mos(self, kind, size, dummies=0, tied=0):
         return self.lib.mos(kind, size.w, size.l, size.ng, dummies, tied)
 
+    def stack(self, kind, size, series, dummies=0):
+        return self.lib.stack(kind, size.w, size.l, size.ng, series, dummies)
+
     def row(self, *items, well=False):
         """items are (instance name, template) pairs placed from left to right."""
         self.rows.append((items, well))
@@ -195,27 +198,31 @@ class Floorplan:
                 groups.append([strap])
         return groups
 
-    def _trunks(self, net, groups, extra=()):
+    def _trunks(self, net, groups, extra=(), width=1):
         found = []
         for group in groups:
             low, high = self._span([(s[1] + s[3]) // 2 for s in group] + list(extra))
-            m = next((m for m in self._tracks(group) if self._free(self.m3, m, low, high, net)), None)
-            if m is None:
+            tracks = self._tracks(group)
+            bundles = [[m + k for k in range(count)] for count in range(width, 0, -1) for m in tracks]
+            bundle = next((b for b in bundles if all(m in tracks and self._free(self.m3, m, low, high, net) for m in b)),
+                          None)
+            if bundle is None:
                 self._undo(found)
                 return None
-            self.m3[m].append((low, high, net))
-            found.append((m, low, high, group))
+            for m in bundle:
+                self.m3[m].append((low, high, net))
+                found.append((m, low, high, group))
         return found
 
     def _undo(self, found):
         for m, low, high, _ in found:
             self.m3[m] = [entry for entry in self.m3[m] if entry[:2] != (low, high)]
 
-    def _route(self, net, straps):
+    def _route(self, net, straps, width=1):
         pitch = tech.PITCH["Metal3"]
         for groups in (self._groups(straps), [[s] for s in straps]):
             if len(groups) == 1:
-                trunks = self._trunks(net, groups)
+                trunks = self._trunks(net, groups, width=width)
                 if trunks:
                     return trunks, None, None
                 continue
@@ -224,7 +231,7 @@ class Floorplan:
                 return sum(max(0, y - max(s[3] for s in g), min(s[1] for s in g) - y) for g in groups)
 
             for row in sorted(range(self.size[1] // tech.PITCH["Metal4"] + 1), key=reach):
-                trunks = self._trunks(net, groups, extra=[row * tech.PITCH["Metal4"]])
+                trunks = self._trunks(net, groups, extra=[row * tech.PITCH["Metal4"]], width=width)
                 if trunks is None:
                     continue
                 ms = sorted(t[0] for t in trunks)
@@ -236,22 +243,35 @@ class Floorplan:
                 self._undo(trunks)
         return None
 
-    def connect(self, net, *pins):
-        """Join the Metal2 straps of pins, given as 'instance.pin', when the cell is built."""
-        self.nets.append((net, [self.strap(pin) for pin in pins]))
+    def connect(self, net, *pins, width=1):
+        """Join the Metal2 straps of pins, given as 'instance.pin', when the cell is built.
+
+        width is the number of side-by-side trunks, each with its Via2 on every strap,
+        for wires that carry a bias current. Straps too narrow for them get fewer.
+        """
+        self.nets.append((net, [self.strap(pin) for pin in pins], width))
+
+    def bridge(self, net, lower, upper):
+        """Fill Metal1 and Metal2 between two facing straps over the width they share, a path of almost no resistance."""
+        a, b = self.strap(lower), self.strap(upper)
+        box = (max(a[0], b[0]), min(a[1], b[1]), min(a[2], b[2]), max(a[3], b[3]))
+        if box[2] - box[0] < tech.WIDTH["Metal2"]:
+            raise ValueError(f"{self.name}: {lower} and {upper} share too little width for a bridge")
+        for layer in ("Metal1", "Metal2"):
+            self.design.append(templates.rect(layer, box, net))
 
     def route(self):
         """Route the nets whose narrowest strap has the fewest tracks first."""
-        for net, straps in sorted(self.nets, key=lambda item: min(len(self._tracks([s])) for s in item[1])):
-            self._join(net, straps)
+        for net, straps, width in sorted(self.nets, key=lambda item: min(len(self._tracks([s])) for s in item[1])):
+            self._join(net, straps, width)
 
-    def _join(self, net, straps):
+    def _join(self, net, straps, width=1):
         if len(straps) < 2:
             return
-        routes = [self._route(net, straps)]
+        routes = [self._route(net, straps, width)]
         if routes[0] is None:
             ordered = sorted(straps, key=lambda s: s[1])
-            routes = [self._route(net, pair) for pair in zip(ordered, ordered[1:])]
+            routes = [self._route(net, pair, width) for pair in zip(ordered, ordered[1:])]
         if None in routes:
             raise ValueError(f"{self.name}: no free Metal3 track for net {net}")
         for trunks, row, grow in routes:

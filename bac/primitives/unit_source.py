@@ -44,9 +44,10 @@ class UnitSource(Primitive):
         plan.tap_row("TAPT", "ptap")
         plan.place()
 
-        plan.connect("sd", "MS.D", "MC.S")
-        plan.connect("cs", "MC.D", "SWP.S", "SWN.S")
-        plan.connect("VSS", "TAPB.T", "MS.S", "TAPT.T")
+        plan.connect("sd", "MS.D", "MC.S", width=3)
+        plan.connect("cs", "MC.D", "SWP.S", "SWN.S", width=3)
+        plan.bridge("VSS", "TAPB.T", "MS.S")
+        plan.connect("VSS", "TAPB.T", "TAPT.T")
         for port, pin in (("OUTP", "SWP.D"), ("OUTN", "SWN.D"), ("GP", "SWP.G"), ("GN", "SWN.G"), ("VBN", "MS.G"),
                           ("VCAS", "MC.G"), ("VSS", "TAPB.T")):
             plan.label(port, pin)
