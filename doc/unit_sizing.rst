@@ -4,9 +4,8 @@ Unit cell and mirror sizing
 Each unit cell of bitwise_dac is an NMOS current source under an NMOS cascode and a
 differential switch pair. Every unit is biased from IREF by one low-voltage cascode mirror,
 whose reference branch repeats the unit stack and whose cascode bias VCAS is made inside the
-mirror from IREF. The schematic subcircuits ``unit_source`` and ``mirror`` are in
-``benches/sizing/cells.sp``, and the netlists that the library writes for these cells must
-contain the same devices.
+mirror from IREF. Every simulation here runs on the netlist views that the library writes for
+the cells ``unit_source`` and ``mirror``, the same netlists that LVS compares with the layouts.
 
 Devices
 -------
@@ -20,9 +19,9 @@ Device                            W um   L um    ng    m
 unit source MS                    18     4.5     2     1
 unit cascode MC                   20     1       2     1
 unit switches MP, MN              5      0.13    1     1
-reference source, 3 in series     18     4.5     2     3
-reference cascode, 3 in series    20     1       2     3
-reference switch, 3 in series     5      0.13    1     3
+reference source, 6 chains of 3   9      4.5     1     1
+reference cascode, 6 chains of 3  10     1       1     1
+reference switch, 3 chains of 3   5      0.13    1     1
 bias leg MB1                      2.25   4.5     1     1
 bias mirror MP1, MP2 (PMOS)       2      2       1     1
 VCAS diode MB2                    1      8       1     1
@@ -30,16 +29,18 @@ VCAS diode MB2                    1      8       1     1
 
 The reference branch runs from IREF through the always-on switch (gate at VDD) to VBN, and from
 VBN through the cascode (gate at VCAS) and the source (gate at VBN) to VSS. Each of these three
-devices is three positions in series, and each position is three unit devices in parallel, so the
-branch has the unit's W/L at nine unit areas. The intermediate nodes of the three strings
-are shared, as in the netlist. MB1 is one eighth of the unit source and sinks about 2.1 uA, MP1
+devices is three unit devices in parallel, each of them three in series, so the branch has the
+unit's W/L at nine unit areas. In the layout every finger of the reference is a chain of three
+gates on one diffusion, with contacts only at the chain's ends, so the series nodes carry no
+wiring resistance that the unit source does not see. The netlist lists each chain as three
+devices of one finger's width in series. MB1 is one eighth of the unit source and sinks about 2.1 uA, MP1
 and MP2 copy it into MB2, and MB2 sets VCAS.
 
 Operation
 ---------
 
 The source is sized for mismatch first. Its area of 81 um2 and its Vdsat of 0.22 V at ss give a
-sigma of the unit current of 0.64 % to 0.69 % at ff, where the cold device has its highest
+sigma of the unit current of 0.54 % to 0.62 % at ff, where the cold device has its highest
 gm/Id. A lower Vdsat is not used, because in the low-voltage mirror the reference cascode has only
 VBN less the source's Vds across it, and with these long lv devices VBN falls almost as fast as
 the Vdsat. At ss the source gate sits at 0.38 V, so the reference cascode already runs at 0.13 V.
@@ -83,7 +84,8 @@ ff       -0.04 %         -16.5 %         -12.9 %         0.193 V   0.181 V   0.1
 Results
 -------
 
-The figures below come from ``python3 benches/sizing/run.py`` in the repository root, with
+The figures below come from ``make sizing`` (``benches/sizing/run.py`` in the project's virtual
+environment), run in the repository root with
 PDK_ROOT set. The operating point is at OUTP = OUTN = 0.6 V with GP at VDD, at each corner's
 supply and temperature. The mismatch rows use 40 samples (seeds 1 to 40) at 1.08 V and each
 corner's temperature.
@@ -94,8 +96,8 @@ Figure                                         tt         ss         ff
 unit current                                   20.06 uA   20.07 uA   19.99 uA
 systematic error                               +0.28 %    +0.36 %    -0.04 %
 compliance span, 0.4 V to 0.8 V                0.36 %     0.26 %     0.45 %
-sigma/mean of the unit current                 0.51 %     0.42 %     0.64 %
-mean of the 40 samples                         20.04 uA   20.07 uA   19.96 uA
+sigma/mean of the unit current                 0.49 %     0.40 %     0.62 %
+mean of the 40 samples                         20.04 uA   20.08 uA   19.97 uA
 VBN                                            0.355 V    0.379 V    0.334 V
 VCAS                                           0.521 V    0.572 V    0.471 V
 source Vds, Vdsat                              0.222 V,   0.254 V,   0.185 V,
@@ -110,11 +112,11 @@ reference cascode Vds                          0.142 V    0.133 V    0.159 V
 reference switch Vds, IREF less VBN            5.7 mV     14.4 mV    3.3 mV
 bias current (MB1 and MB2 legs)                4.21 uA    4.08 uA    4.36 uA
 mirror total, IREF included                    24.21 uA   24.08 uA   24.36 uA
-time of one mismatch sample                    0.34 s     0.36 s     0.31 s
+time of one mismatch sample                    0.55 s     0.55 s     0.59 s
 =============================================  =========  =========  =========
 
 Vdsat is the model's saturation voltage (``vdss``). A second set of samples, from
-``python3 benches/sizing/run.py --first-seed 41``, gives 0.55 %, 0.45 % and 0.69 %. A sigma from
+``.venv/bin/python benches/sizing/run.py --first-seed 41``, gives 0.43 %, 0.35 % and 0.54 %. A sigma from
 40 samples is itself uncertain by about 11 %.
 
 Mismatch samples
@@ -125,7 +127,8 @@ sg13_lv_nmos and sg13_lv_pmos instance in agauss() draws of its threshold shift 
 the square root of W L m for NMOS), its mobility factor (0.5 % um) and absolute shifts of W (4 nm)
 and L (2 nm), as set in the kit's ``sg13g2_moslv_mismatch.lib`` and
 ``sg13g2_moslv_mod_mismatch.lib``. Every instance gets its own draw, and an instance with m > 1
-gets one draw scaled for its whole area. ``.option seed=N`` in the deck fixes the draws, so a seed gives the same
+gets one draw scaled for its whole area, so the reference's chains of one finger each draw
+alone. ``.option seed=N`` in the deck fixes the draws, so a seed gives the same
 sample in every run. Without a seed ngspice takes one from the process, and two runs differ.
 
 Testbenches
@@ -135,8 +138,8 @@ Testbenches
 two cells. They load no models and read the supply from ``{vdd}``. They print ``span_pct`` and
 ``unit_ua``. Both set a first guess for VBN and VCAS with ``.nodeset``, because without it a few
 mismatch samples find their operating point only by source stepping. The runner in
-``benches/sizing/`` puts the corner's model section, temperature, supply, seed and
-``cells.sp`` after each deck's title line and runs each deck and each sample in a folder of its
+``benches/sizing/`` puts the corner's model section, temperature, supply, seed and the
+library's netlists after each deck's title line and runs each deck and each sample in a folder of its
 own under ``build/sizing/``, beside a copy of the kit's ``.spiceinit``, at most four ngspice runs
 at once.
 

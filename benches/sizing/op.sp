@@ -21,9 +21,9 @@ let unit_ua = -i(voutp) * 1e6
 let error_pct = (unit_ua / 20 - 1) * 100
 let vbn = v(VBN)
 let vcas = v(VCAS)
-let vds_source = v(xu.n1)
+let vds_source = v(xu.sd)
 let vdsat_source = @n.xu.xms.nsg13_lv_nmos[vdss]
-let vds_cascode = v(xu.cs) - v(xu.n1)
+let vds_cascode = v(xu.cs) - v(xu.sd)
 let vdsat_cascode = @n.xu.xmc.nsg13_lv_nmos[vdss]
 let vds_ref_source = v(xmir.r1)
 let vds_ref_cascode = v(VBN) - v(xmir.r1)
@@ -36,8 +36,8 @@ print vds_ref_source vds_ref_cascode vds_ref_switch mirror_ua bias_ua
 alter voutp dc=0.4
 op
 let vcs_04 = v(xu.cs)
-let vds_source_04 = v(xu.n1)
-let vds_cascode_04 = v(xu.cs) - v(xu.n1)
+let vds_source_04 = v(xu.sd)
+let vds_cascode_04 = v(xu.cs) - v(xu.sd)
 let vdsat_cascode_04 = @n.xu.xmc.nsg13_lv_nmos[vdss]
 print vcs_04 vds_source_04 vds_cascode_04 vdsat_cascode_04
 .endc

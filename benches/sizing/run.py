@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run the sizing decks and the unit benches at tt, ss and ff."""
+"""Run the sizing decks and the unit benches at tt, ss and ff on the library's netlists."""
 
 import argparse
 import os
@@ -39,11 +39,20 @@ def spiceinit():
     return path
 
 
-def prepare(folder, init):
+def cells():
+    """The unit and mirror subcircuits exactly as bac gds writes them."""
+    sys.path.insert(0, str(ROOT))
+    import bac
+
+    lib = bac.open('sg13g2')
+    return lib.unit_source().netlist() + lib.mirror().netlist()
+
+
+def prepare(folder, init, netlist):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(init, folder / '.spiceinit')
-    shutil.copy(HERE / 'cells.sp', folder / 'cells.sp')
+    (folder / 'cells.sp').write_text(netlist)
 
 
 def wrap(deck, lib, vdd, temp, seed=None):
@@ -78,17 +87,18 @@ def main():
     args = parser.parse_args()
 
     init = spiceinit()
+    netlist = cells()
     out = ROOT / 'build' / 'sizing'
     jobs = []
     for corner in args.corners:
         lib, vdd, temp = CORNERS[corner]
         for deck in DECKS:
             folder = out / corner / deck.stem
-            prepare(folder, init)
+            prepare(folder, init, netlist)
             jobs.append((corner, deck.stem, folder, deck.name, wrap(deck, lib, vdd, temp)))
         for seed in range(args.first_seed, args.first_seed + args.samples):
             folder = out / f'{corner}_mismatch' / f'seed{seed}'
-            prepare(folder, init)
+            prepare(folder, init, netlist)
             text = wrap(MISMATCH_DECK, lib + '_mismatch', MISMATCH_VDD, temp, seed)
             jobs.append((corner, 'mismatch', folder, 'unit_mismatch.sp', text))
 

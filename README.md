@@ -13,7 +13,7 @@ Two commands cover the project, each from a fresh clone:
 | `make signoff` | makes the virtual environment, builds every layout and netlist from source, and runs the sign-off |
 | `make test` | makes the virtual environment and runs the tests (pytest) |
 
-`make gds` builds the layouts into build/gds and the netlists into build/netlists. `make sizing` reruns the schematic simulations that chose the device sizes (doc/unit_sizing.rst).
+`make gds` builds the layouts into build/gds and the netlists into build/netlists. `make sizing` reruns the schematic simulations that chose the device sizes (doc/unit_sizing.rst). `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
 A session in Python:
 
