@@ -2,8 +2,10 @@ PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bitwise_dac.toml
+# layouts whose guard ring and n-well taps bac rules checks
+RULED := build/gds/centroid_array.gds
 
-.PHONY: venv gds signoff test sizing clean
+.PHONY: venv gds rules signoff test sizing picture clean
 
 venv: $(VENV)/.installed
 
@@ -16,11 +18,17 @@ $(VENV)/.installed: pyproject.toml
 gds: venv
 	$(PY) -m bac gds
 
-signoff: gds
+rules: gds
+	$(PY) -m bac rules $(RULED)
+
+signoff: rules
 	signoff run $(CONFIG)
 
 test: venv
 	$(PY) -m pytest -q
+
+picture: gds
+	$(PY) doc/picture.py build/gds/centroid_array.gds doc/centroid_array.png
 
 sizing: venv
 	$(PY) benches/sizing/run.py

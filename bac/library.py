@@ -3,8 +3,10 @@ import numbers
 
 from . import templates
 from .primitives import SIZES, Size
+from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.switch_pair import SwitchPair
+from .primitives.taps import GuardRing, TapRow
 from .primitives.unit_source import UnitSource
 
 KITS = ("sg13g2",)
@@ -53,6 +55,18 @@ class Library:
                                     reference_parallel=parallel or self.sizes.reference_parallel)
         return Mirror(sizes, dummies)
 
+    def centroid_array(self, cell, weights=(8, 4, 2, 1)):
+        return CentroidArray(cell, list(weights) if isinstance(weights, tuple) else weights, self.mirror())
+
+    def tap_row(self, width, kind="ptap"):
+        return TapRow(width, kind)
+
+    def guard_ring(self, cell, kind="ptap"):
+        return GuardRing(cell, kind)
+
     def cells(self):
         """The cells that make gds builds and signoff checks, by name."""
-        return {"switch_pair": self.switch_pair(), "unit_source": self.unit_source(), "mirror": self.mirror()}
+        unit = self.unit_source()
+        switch = self.switch_pair()
+        return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
+                "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap")}

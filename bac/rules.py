@@ -87,31 +87,33 @@ def enclosing(region, box):
     return found
 
 
-def connected(shapes, start):
-    """The metal regions joined to start, a Metal1 region, through vias."""
-    net = {"Metal1": start}
-    for _ in range(len(METALS) * 4):
-        grown = False
-        for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
-            cuts = shapes.region(cut)
-            for a, b in ((lower, upper), (upper, lower)):
-                if a not in net:
-                    continue
-                reached = shapes.region(b).interacting(cuts.interacting(net[a]))
-                if b not in net or (reached - net[b]).count():
-                    net[b] = (net.get(b, kdb.Region()) + reached).merged()
-                    grown = grown or not reached.is_empty()
-        if not grown:
+def net_names(shapes, region):
+    """Names that labels give to the net of the Metal1 shapes of region."""
+    layout, top = shapes.layout, shapes.top
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {}
+    for name in METALS + CUTS:
+        index = layout.find_layer(*tech.layer(name))
+        layers[name] = l2n.make_polygon_layer(index, name) if index is not None else l2n.make_layer(name)
+        l2n.connect(layers[name])
+    for lower, cut, upper in zip(METALS, CUTS, METALS[1:]):
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    for name in METALS:
+        for purpose in (0, tech.PIN, tech.LABEL):
+            index = layout.find_layer(*tech.layer(name, purpose))
+            if index is not None:
+                text = l2n.make_text_layer(index, f"{name}_{purpose}")
+                l2n.connect(layers[name], text)
+    l2n.extract_netlist()
+    names = set()
+    for polygon in region.each():
+        for inner in kdb.Region(polygon).sized(-2).each():
+            net = l2n.probe_net(layers["Metal1"], next(inner.each_point_hull()))
+            if net is not None:
+                names.update(net.expanded_name().split(","))
             break
-    return net
-
-
-def on_net(net, shapes, name):
-    for metal, region in net.items():
-        for text, point in shapes.labels(metal):
-            if text == name and region.interacting(kdb.Region(kdb.Box(point, point).enlarged(1))).count():
-                return True
-    return False
+    return names
 
 
 def guard_ring(shapes, box):
@@ -132,7 +134,7 @@ def guard_ring(shapes, box):
         gaps = uncovered.interacting(inner).interacting(outer)
         if gaps.count():
             failures.append(f"guard ring: {gaps.count()} part(s) of the ring without contacts, within {gaps.bbox()}")
-        if not on_net(connected(shapes, metal[0]), shapes, "VSS"):
+        if "VSS" not in net_names(shapes, metal[0]):
             failures.append("guard ring: it is not connected to a VSS label")
         if not failures:
             return []

@@ -21,12 +21,12 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - A 10 um2 current source mismatches by about 1.2% at ff, and a reference branch of one unit area adds its own error to every unit of a sample, so the bit 0 current scatters by 1.4% to 1.7%.
      - high
      - The source is 45 um2 to 80 um2, and the reference branch has eight unit areas at the unit's W/L.
-     - own row unit_mismatch on the extracted unit and mirror, 40 samples at 1.08 V at tt, ss and ff (this issue); row unit_sigma on the block (*open*, bitwise_dac 2 and 3)
+     - own rows unit_mismatch on the extracted unit and mirror and array_unit_sigma on the extracted array, 40 samples at 1.08 V at tt, ss and ff; row unit_sigma on the block (*open*, bitwise_dac 3)
    * - 3
      - At ss with OUTP at 0.4 V, a source at gm/Id of 8 and a short cascode need 0.51 V of headroom, and the unit current spans over 1% across the output range.
      - high
      - Source Vdsat of 0.15 V to 0.18 V at ss, cascode W/L near 20, a wide switch, and a cascode bias set for the 0.4 V end.
-     - own row unit_span on the extracted unit and mirror at tt, ss and ff, and the schematic sweep of doc/unit_sizing.rst (this issue); row compliance on the block (*open*, bitwise_dac 3)
+     - own row unit_span on the extracted unit and mirror at tt, ss and ff, and the schematic sweep of unit_sizing.rst; row compliance on the block (*open*, bitwise_dac 3)
    * - 4
      - Rail-to-rail gate signals cross at mid-rail, where a switch whose source sits at 0.37 V is nearly off at ss. The common-source node collapses, the cascode leaves saturation, and 1% settling comes 830 ps or more after the target phase.
      - high
@@ -36,7 +36,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - A transient linearity deck of 17 frames takes 27 s on 2 cores, so 120 mismatch samples alone fill most of the 60 minute CI budget.
      - high
      - DC benches hold the phase pulses high. Linearity is one run of 16 operating points for each sample, set by alterparam, which keeps the sample's mismatch. Transients are limited to 32 frames with a minutes budget.
-     - the whole CI run timed on 2 cores (*open*, bitwise_dac 4)
+     - the array's linearity bench (own rows array_inl, array_dnl, array_unit_sigma), one run of 16 operating points a sample; the whole CI run timed on 2 cores (*open*, bitwise_dac 4)
    * - 6
      - A partial sign-off run from the Python session empties the folder of the last full run, so the model loses the extracted delays.
      - medium
@@ -51,11 +51,21 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The guard-ring check runs only on test rings and on the faulted copy. A gap in the block's own ring passes DRC, LVS and every simulated row, and the planted fault still counts as caught.
      - medium
      - bac rules runs on the freshly built, unpatched block GDS in .ci/run and in make signoff, and a non-zero exit fails both.
-     - the CI step itself (*open*, bitwise_dac 2 and 3)
+     - make rules on the unit array in .ci/run and make signoff; the same on the block (*open*, bitwise_dac 3)
    * - 9
      - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
      - medium
      - The set-up time is what the extracted latch needs at ss plus a small margin. The timing and settle benches apply each bit at that latest instant and clear it at the next sampling edge.
      - set-up run on the extracted latch and the bench stimulus (*open*, bitwise_dac 3 and 4)
+   * - 10
+     - The mirror's reference branch is three unit devices in series. Drawn as three devices joined by metal, its two series nodes and its VSS and VBN wires carried the reference current through single vias and long narrow straps, and the extracted unit current came out 3.3 % to 4.1 % above the schematic's.
+     - high
+     - Each finger of the reference is a chain of three gates on one diffusion, so the series nodes carry no metal. VBN is a Kelvin connection, with the gates tapped off the current path at one point, and every wire that carries a unit's or the reference's current has vias along its whole length.
+     - own row unit_current on the extracted unit and mirror (19.4 uA to 20.6 uA) at tt, ss and ff
+   * - 11
+     - On the extracted array every operating point started with gmin stepping, because the mirror's bias loop has no current at the zero start, and alterparam with reset reads the circuit again for every code. One linearity sample took 59 s, so 120 samples would not fit the CI budget on 2 cores.
+     - high
+     - The linearity bench gives the mirror's inner nodes a first guess, sets the codes with alter on the gate sources within one run, and uses the KLU solver. One sample takes about 8 s.
+     - the array's linearity bench in every sign-off run
 
-Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated yet, because the latches, drivers and transient benches are not built.
+Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated yet, because the latches, drivers and transient benches are not built. Findings 10 and 11 were found while the unit, the mirror and the array were built.

@@ -307,8 +307,12 @@ class Floorplan:
 
 
 class Primitive(Cell):
-    def layout(self):
+    def floorplan(self):
+        """The placed floorplan, with its nets still to be routed by build()."""
         plan = Floorplan(self.name)
         self.draw(plan)
-        return plan.build()
+        return plan
+
+    def layout(self):
+        return self.floorplan().build()
 

@@ -1,5 +1,7 @@
 import numbers
 
+from .. import templates
+from ..cell import Device
 from . import SIZES, Primitive, device, tied_dummies
 
 
@@ -35,7 +37,7 @@ class UnitSource(Primitive):
             device("SWN", "nmos", self.switch, "OUTN", "GN", "cs", "VSS"),
         ] + tied_dummies("MSD", "nmos", self.source, self.dummies, "sd", "VSS", "VSS")
 
-    def draw(self, plan):
+    def rows(self, plan):
         plan.tap_row("TAPB", "ptap")
         plan.row(("MS", plan.mos("nmos", self.source, tied=self.dummies)))
         plan.row(("MC", plan.mos("nmos", self.cascode)))
@@ -44,6 +46,8 @@ class UnitSource(Primitive):
         plan.tap_row("TAPT", "ptap")
         plan.place()
 
+    def draw(self, plan):
+        self.rows(plan)
         plan.connect("sd", "MS.D", "MC.S", width=3)
         plan.connect("cs", "MC.D", "SWP.S", "SWN.S", width=3)
         plan.bridge("VSS", "TAPB.T", "MS.S")
@@ -51,3 +55,33 @@ class UnitSource(Primitive):
         for port, pin in (("OUTP", "SWP.D"), ("OUTN", "SWN.D"), ("GP", "SWP.G"), ("GN", "SWN.G"), ("VBN", "MS.G"),
                           ("VCAS", "MC.G"), ("VSS", "TAPB.T")):
             plan.label(port, pin)
+
+
+class DummyUnit(Primitive):
+    """The devices of unit, drawn as in the unit, with every terminal on VSS.
+
+    The straps of each device are joined by a Metal2 bar over its first S/D strip, and
+    the devices are bridged to each other and to the tap rows on Metal1 and Metal2, so
+    the cell has no Metal3 or Metal4 and array wiring can pass over it.
+    """
+
+    ports = ("VSS",)
+
+    def __init__(self, unit, name=None):
+        self.unit = unit
+        self.name = name or f"{unit.name}_dummy"
+
+    def devices(self):
+        return [Device(entry.name, entry.kind, "VSS", "VSS", "VSS", "VSS", entry.w, entry.l, entry.ng, entry.m)
+                for entry in self.unit.devices()]
+
+    def draw(self, plan):
+        self.unit.rows(plan)
+        for name in ("MS", "MC", "SWP", "SWN"):
+            source, gate = plan.strap(f"{name}.S"), plan.strap(f"{name}.G")
+            left = source[0] + templates.CONT_ENCLOSURE + templates.CONT // 2 - templates.STRIP // 2
+            plan.design.append(templates.rect("Metal2", (left, source[1], left + templates.STRIP, gate[3]), "VSS"))
+        for lower, upper in (("TAPB.T", "MS.S"), ("MS.G", "MC.S"), ("MC.G", "SWP.S"), ("MC.G", "SWN.S"),
+                             ("SWP.G", "TAPT.T"), ("SWN.G", "TAPT.T")):
+            plan.bridge("VSS", lower, upper)
+        plan.label("VSS", "TAPB.T")

@@ -87,6 +87,7 @@ RULES = {rule.name: rule for rule in (
     Rule(50, "V1.c1", "5.19"),
     Rule(190, "Vn.a", "5.20"),
     Rule(220, "Vn.b", "5.20"),
+    Rule(5, "Vn.c", "5.20"),
     Rule(50, "Vn.c1", "5.20"),
 )}
 

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. Its current source, cascode, switch pair and bias mirror are built so far. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst.
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. Its unit cell (current source, cascode and switch pair), bias mirror and common-centroid unit array with its guard ring are built so far. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ Two commands cover the project, each from a fresh clone:
 | `make signoff` | makes the virtual environment, builds every layout and netlist from source, and runs the sign-off |
 | `make test` | makes the virtual environment and runs the tests (pytest) |
 
-`make gds` builds the layouts into build/gds and the netlists into build/netlists. `make sizing` reruns the schematic simulations that chose the device sizes (doc/unit_sizing.rst). `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
+`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks the array with `bac rules`, as `make signoff` does before the sign-off. `make sizing` reruns the schematic simulations that chose the device sizes (doc/unit_sizing.rst). `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
 A session in Python:
 
@@ -21,7 +21,9 @@ A session in Python:
 import bac
 lib = bac.open('sg13g2')
 cs = lib.unit_source(i=20e-6, dummies=2)
-cs.gds()
+arr = lib.centroid_array(cs, weights=[8, 4, 2, 1])
+ring = lib.guard_ring(cs, kind='ptap')
+arr.gds()
 ```
 
 ## Tools
