@@ -23,6 +23,7 @@ def run_deck(deck, cells, folder, vdd=1.2):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / 'deck.sp').write_text(text)
     done = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True, timeout=120)
+    (folder / 'deck.log').write_text(done.stdout + done.stderr)
     figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
     if done.returncode != 0 or 'error' in (done.stdout + done.stderr).lower() or not figures:
         raise DeckFailed(f'{deck} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}')

@@ -1,0 +1,29 @@
+bitwise_dac full-scale current, code 15 with the phase pulses held high
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+iref VDD IREF 20u
+xdac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS bitwise_dac
+
+vd3 D3 0 {vdd}
+vd2 D2 0 {vdd}
+vd1 D1 0 {vdd}
+vd0 D0 0 {vdd}
+vph1 PH1 0 {vdd}
+vph2 PH2 0 {vdd}
+vph3 PH3 0 {vdd}
+
+voutp OUTP 0 0.6
+voutn OUTN 0 0.6
+
+* the mirror's inner nodes need a first guess, or the operating point takes gmin stepping
+.nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
+
+.control
+set num_threads=1
+op
+let ifs_ua = -i(voutp) * 1e6
+print ifs_ua
+.endc
+
+.end
