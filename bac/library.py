@@ -5,6 +5,7 @@ from . import templates
 from .primitives import SIZES, Size
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
+from .primitives.retiming_latch import RetimingLatch
 from .primitives.switch_pair import SwitchPair
 from .primitives.taps import GuardRing, TapRow
 from .primitives.unit_source import UnitSource
@@ -58,6 +59,9 @@ class Library:
     def centroid_array(self, cell, weights=(8, 4, 2, 1)):
         return CentroidArray(cell, list(weights) if isinstance(weights, tuple) else weights, self.mirror())
 
+    def retiming_latch(self, pairs):
+        return RetimingLatch(pairs)
+
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
 
@@ -69,4 +73,5 @@ class Library:
         unit = self.unit_source()
         switch = self.switch_pair()
         return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
-                "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap")}
+                "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
+                **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)}}

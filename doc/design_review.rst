@@ -46,7 +46,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Bits 1 and 0 share one latch and driver in the plan, and both transient benches toggle them together. A bit 0 released at PH2 in both views passes LVS, and the group's 50% level is still crossed on bit 1's edge, so lsb_error_ps and settling pass with bit 0 625 ps early.
      - high
      - Each bit gets its own latch and driver, sized for its own load. The timing and settle benches also toggle bit 1 alone and bit 0 alone, and the LSB and settling figures report the worst of all their steps.
-     - timing and settle benches with single-bit steps (*open*, bitwise_dac 3 and 4)
+     - one latch cell for each bit in the block's netlist (test_block.py) and single-bit steps in the schematic release bench (release_path.rst); timing and settle benches with single-bit steps (*open*, bitwise_dac 4)
    * - 8
      - The guard-ring check runs only on test rings and on the faulted copy. A gap in the block's own ring passes DRC, LVS and every simulated row, and the planted fault still counts as caught.
      - medium
@@ -67,5 +67,10 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - high
      - The linearity bench gives the mirror's inner nodes a first guess, sets the codes with alter on the gate sources within one run, and uses the KLU solver. One sample takes about 8 s.
      - the array's linearity bench in every sign-off run
+   * - 12
+     - The schematic release path (PH through the bench driver, the latch, the driver and 8, 4, 2 or 1 unit pairs into 100 Ohm and 300 fF) takes 150 ps to 185 ps at tt, not 70 ps. With ideal 10 ps gate steps the switches and the output load alone take 69 ps, because the charge that the switch overlap capacitance injects into the outputs runs the wrong way through the 100 Ohm load. The gate part spreads like two or three gate delays, so with one 187 ps lead the error reaches +60 ps at ss and -83 ps at ff.
+     - high
+     - None yet. Candidates are a reduced swing on the switch gates, charge-cancelling switches in the unit, and one gate fewer in the latch; each must also keep the gate lines crossing above 0.97 V at ss.
+     - release_path.rst (attempt 1); rows phase_msb, phase_bit2 and phase_lsb (*open*, bitwise_dac 4)
 
-Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated yet, because the latches, drivers and transient benches are not built. Findings 10 and 11 were found while the unit, the mirror and the array were built.
+Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built.

@@ -92,6 +92,7 @@ class Floorplan:
         self.lib = templates.Templates()
         self.design = Design(name=name, libname=tech.NAME)
         self.rows = []
+        self.flipped = set()
         self.inst = {}
         self.grid = tech.routing_grids()["routing_34"]
         self.m3 = defaultdict(list)
@@ -108,8 +109,13 @@ class Floorplan:
     def stack(self, kind, size, series, dummies=0):
         return self.lib.stack(kind, size.w, size.l, size.ng, series, dummies)
 
-    def row(self, *items, well=False):
-        """items are (instance name, template) pairs placed from left to right."""
+    def row(self, *items, well=False, flip=False):
+        """items are (instance name, template) pairs placed from left to right.
+
+        A flipped row is mirrored about its middle, so its source straps face the row above.
+        """
+        if flip:
+            self.flipped.add(len(self.rows))
         self.rows.append((items, well))
 
     def tap_row(self, name, kind):
@@ -133,14 +139,18 @@ class Floorplan:
                 widths[index] = template.size[0]
         y = 0
         wells = []
-        for (items, well), row_width in zip(self.rows, widths):
+        for index, ((items, well), row_width) in enumerate(zip(self.rows, widths)):
             x = (width - row_width) // 2
             height = 0
             placed = []
             for name, template in items:
                 x = snap_up(x, template.pitch)
-                inst = template.generate(name)
-                self.design.place(inst, template.grid, [x // template.pitch, y // tech.ROW])
+                if index in self.flipped:
+                    inst = template.generate(name, transform="MX")
+                    self.design.place(inst, template.grid, [x // template.pitch, (y + template.size[1]) // tech.ROW])
+                else:
+                    inst = template.generate(name)
+                    self.design.place(inst, template.grid, [x // template.pitch, y // tech.ROW])
                 self.inst[name] = inst
                 placed.append(inst)
                 x += template.size[0]
