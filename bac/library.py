@@ -3,6 +3,7 @@ import numbers
 
 from . import templates
 from .primitives import SIZES, Size
+from .blocks.bitwise_dac import BITS, BitwiseDac
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.retiming_latch import RetimingLatch
@@ -68,10 +69,17 @@ class Library:
     def guard_ring(self, cell, kind="ptap"):
         return GuardRing(cell, kind)
 
+    def bitwise_dac(self, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75)):
+        unit = self.unit_source()
+        weights = [2 ** bit for bit in reversed(range(BITS))]
+        latches = {bit: self.retiming_latch(2 ** bit) for bit in range(BITS)}
+        return BitwiseDac(self.centroid_array(unit, weights), latches, fs, groups, phases)
+
     def cells(self):
         """The cells that make gds builds and signoff checks, by name."""
         unit = self.unit_source()
         switch = self.switch_pair()
         return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
-                **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)}}
+                **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
+                "bitwise_dac": self.bitwise_dac()}

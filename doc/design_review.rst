@@ -51,7 +51,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The guard-ring check runs only on test rings and on the faulted copy. A gap in the block's own ring passes DRC, LVS and every simulated row, and the planted fault still counts as caught.
      - medium
      - bac rules runs on the freshly built, unpatched block GDS in .ci/run and in make signoff, and a non-zero exit fails both.
-     - make rules on the unit array in .ci/run and make signoff; the same on the block (*open*, bitwise_dac 3)
+     - make rules on the unit array and on the block in .ci/run and make signoff
    * - 9
      - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
      - medium
@@ -66,7 +66,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - On the extracted array every operating point started with gmin stepping, because the mirror's bias loop has no current at the zero start, and alterparam with reset reads the circuit again for every code. One linearity sample took 59 s, so 120 samples would not fit the CI budget on 2 cores.
      - high
      - The linearity bench gives the mirror's inner nodes a first guess, sets the codes with alter on the gate sources within one run, and uses the KLU solver. One sample takes about 8 s.
-     - the array's linearity bench in every sign-off run
+     - the array's linearity bench in every sign-off run; the block's linearity bench, whose latches defeat a single first guess (*open*, bitwise_dac 3)
    * - 12
      - The schematic release path (PH through the bench driver, the latch, the driver and 8, 4, 2 or 1 unit pairs into 100 Ohm and 300 fF) takes 150 ps to 185 ps at tt, not 70 ps. With ideal 10 ps gate steps the switches and the output load alone take 69 ps, because the charge that the switch overlap capacitance injects into the outputs runs the wrong way through the 100 Ohm load. The gate part spreads like two or three gate delays, so with one 187 ps lead the error reaches +60 ps at ss and -83 ps at ff.
      - high

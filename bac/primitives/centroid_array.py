@@ -47,6 +47,24 @@ def adopt(layout, source, name):
     return layout.cell(mapping[top.cell_index()])
 
 
+def pin_boxes(layout, cell):
+    """{port: (metal, kdb.Box)} of the labelled pins in cell's own shapes."""
+    found = {}
+    for metal in tech.METALS:
+        labels = layout.find_layer(*tech.layer(metal, tech.LABEL))
+        pins = layout.find_layer(*tech.layer(metal, tech.PIN))
+        if labels is None or pins is None:
+            continue
+        boxes = [shape.bbox() for shape in cell.shapes(pins).each() if not shape.is_text()]
+        for shape in cell.shapes(labels).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                box = next((box for box in boxes if box.contains(kdb.Point(point.x, point.y))), None)
+                if box is not None:
+                    found[shape.text_string] = (metal, box)
+    return found
+
+
 def region(layout, cell, name):
     found = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
     return found.merged()
