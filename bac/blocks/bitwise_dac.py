@@ -69,8 +69,9 @@ class BitwiseDac(Cell):
     The layout puts the array at the origin, a channel of output and gate tracks over its
     port pins, and the latch row in a p+ ring of its own above the channel. The gate wires
     are routed out of the latches by a small maze search, and every one of them is brought
-    to the length of the longest with a detour over a second track, so that the four drivers
-    see the same wiring load.
+    to the length of the longest with a detour over a second track, so that the eight gate
+    wires have one drawn length. Their loads still differ, because the array's GP and GN
+    wires have different neighbours.
     """
 
     def __init__(self, array, latches, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75), name="bitwise_dac"):
