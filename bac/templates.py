@@ -348,6 +348,15 @@ def export(design, layout, name):
     return top
 
 
+def export_alone(design, layout, name):
+    """export(), then drop every other top cell, so that the layout holds this cell and what it calls."""
+    top = export(design, layout, name)
+    for cell in layout.top_cells():
+        if cell.cell_index() != top.cell_index():
+            layout.prune_cell(cell.cell_index(), -1)
+    return layout
+
+
 def rect(layer, box, netname=None):
     return Rect(xy=[[box[0], box[1]], [box[2], box[3]]], layer=[layer, "drawing"], netname=netname)
 

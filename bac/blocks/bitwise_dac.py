@@ -138,11 +138,7 @@ class BitwiseDac(Cell):
         self.route_reference(array)
         self.check_spacing()
 
-        top = templates.export(self.design, layout, self.name)
-        for cell in layout.top_cells():
-            if cell.cell_index() != top.cell_index():
-                layout.prune_cell(cell.cell_index(), -1)
-        return layout
+        return templates.export_alone(self.design, layout, self.name)
 
     def place(self, layout, cell, name, origin, source=None):
         """Adopt cell's layout at origin, and note its pins and metal in block coordinates."""

@@ -309,11 +309,7 @@ class Floorplan:
 
     def build(self):
         self.route()
-        top = templates.export(self.design, self.lib.layout, self.name)
-        for cell in self.lib.layout.top_cells():
-            if cell.cell_index() != top.cell_index():
-                self.lib.layout.prune_cell(cell.cell_index(), -1)
-        return self.lib.layout
+        return templates.export_alone(self.design, self.lib.layout, self.name)
 
 
 class Primitive(Cell):

@@ -188,11 +188,7 @@ class CentroidArray(Cell):
         self.tap_stripes(unit)
         self.place_mirror(mirror)
         self.draw_ring()
-        top = templates.export(self.design, layout, self.name)
-        for cell in layout.top_cells():
-            if cell.cell_index() != top.cell_index():
-                layout.prune_cell(cell.cell_index(), -1)
-        return layout
+        return templates.export_alone(self.design, layout, self.name)
 
     def add(self, layer, shape, net=None):
         self.design.append(templates.rect(layer, shape, net))
