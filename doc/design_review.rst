@@ -36,7 +36,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - A transient linearity deck of 17 frames takes 27 s on 2 cores, so 120 mismatch samples alone fill most of the 60 minute CI budget.
      - high
      - DC benches hold the phase pulses high. Linearity is one run of 16 operating points for each sample, set by alterparam, which keeps the sample's mismatch. Transients are limited to 32 frames with a minutes budget.
-     - the array's linearity bench (own rows array_inl, array_dnl, array_unit_sigma), one run of 16 operating points a sample; the whole CI run timed on 2 cores: 20 min without the transient benches (verification.rst), again with them (*open*, bitwise_dac 4)
+     - the array's linearity bench (own rows array_inl, array_dnl, array_unit_sigma), one run of 16 operating points a sample; the whole CI run timed on 2 cores: 14 min without the transient benches (verification.rst), again with them (*open*, bitwise_dac 4)
    * - 6
      - A partial sign-off run from the Python session empties the folder of the last full run, so the model loses the extracted delays.
      - medium

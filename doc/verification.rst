@@ -1,7 +1,7 @@
 Verification time
 =================
 
-The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took 20 min 4 s on a clean clone of commit 9620c67 with an empty HOME, confined to 2 cores with ``taskset -c 0,1``. That run had the unit, array and block DC benches and no transient bench. Of the sign-off, DRC took 53 s, LVS 85 s, extraction 99 s, the benches 1074 s and the two faults 33 s, as signoff printed them.
+The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took 13 min 46 s on a clean clone of commit 5f39ed3 with an empty HOME, confined to 2 cores with ``taskset -c 0,1``. That run had the unit, array and block DC benches and no transient bench. Of the sign-off, DRC took 99 s, LVS 77 s, extraction 83 s, the benches 696 s and the two faults 32 s, as signoff printed them. The same run on commit 9620c67, before the full-scale bench had a first guess for the latches, took 20 min 4 s.
 
 One extracted run of each bench, at tt on one core of an idle machine, rerun from the folders of that sign-off:
 
