@@ -348,6 +348,56 @@ def export(design, layout, name):
     return top
 
 
+def adopt(layout, source, name):
+    """Copy cell name of source and the cells under it into layout, reusing cells that layout already has by name.
+
+    Template and via cells are named after their parameters, so two cells of one name are the same drawing.
+    """
+    top = source.cell(name)
+    wanted = set(top.called_cells()) | {top.cell_index()}
+    mapping = {}
+    for index in source.each_cell_bottom_up():
+        if index not in wanted:
+            continue
+        cell = source.cell(index)
+        target = layout.cell(cell.name)
+        if target is None:
+            target = layout.create_cell(cell.name)
+            for layer in source.layer_indexes():
+                shapes = cell.shapes(layer)
+                if not shapes.is_empty():
+                    target.shapes(layout.layer(source.get_info(layer))).insert(shapes)
+            for inst in cell.each_inst():
+                array = inst.cell_inst.dup()
+                array.cell_index = mapping[inst.cell_index]
+                target.insert(array)
+        mapping[index] = target.cell_index()
+    return layout.cell(mapping[top.cell_index()])
+
+
+def pin_boxes(layout, cell):
+    """{port: (metal, kdb.Box)} of the labelled pins in cell's own shapes."""
+    found = {}
+    for metal in tech.METALS:
+        labels = layout.find_layer(*tech.layer(metal, tech.LABEL))
+        pins = layout.find_layer(*tech.layer(metal, tech.PIN))
+        if labels is None or pins is None:
+            continue
+        boxes = [shape.bbox() for shape in cell.shapes(pins).each() if not shape.is_text()]
+        for shape in cell.shapes(labels).each():
+            if shape.is_text():
+                point = shape.text.trans.disp
+                box = next((box for box in boxes if box.contains(kdb.Point(point.x, point.y))), None)
+                if box is not None:
+                    found[shape.text_string] = (metal, box)
+    return found
+
+
+def region(layout, cell, name):
+    found = kdb.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name))))
+    return found.merged()
+
+
 def export_alone(design, layout, name):
     """export(), then drop every other top cell, so that the layout holds this cell and what it calls."""
     top = export(design, layout, name)

@@ -9,7 +9,8 @@ from laygo2.object.template import NativeInstanceTemplate
 from .. import templates
 from ..cell import Cell
 from ..primitives import HALF_VIA, SHORTEST, SPACE, VIA_END, WIRE
-from ..primitives.centroid_array import CLEAR, PIN, adopt, pin_boxes, region
+from ..primitives.centroid_array import CLEAR, PIN
+from ..templates import adopt, pin_boxes, region
 from ..primitives.taps import RING, ring_shapes
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import snap, snap_up

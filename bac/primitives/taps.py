@@ -83,12 +83,10 @@ class GuardRing(Cell):
         return "\n".join(lines) + self.cell.netlist()
 
     def layout(self):
-        from .centroid_array import adopt
-
         source = self.cell.layout()
         layout = kdb.Layout()
         layout.dbu = tech.DBU
-        inner = adopt(layout, source, self.cell.name)
+        inner = templates.adopt(layout, source, self.cell.name)
         top = layout.create_cell(self.name)
         top.insert(kdb.CellInstArray(inner.cell_index(), kdb.Trans()))
 
@@ -111,21 +109,12 @@ class GuardRing(Cell):
     def tie(self, layout, top, inner, ring):
         """Join the ring to the cell's own supply pin, which must lie at the cell's edge."""
         edge = inner.bbox()
-        for metal in ("Metal1", "Metal2"):
-            labels = layout.find_layer(*tech.layer(metal, tech.LABEL))
-            pins = layout.find_layer(*tech.layer(metal, tech.PIN))
-            if labels is None or pins is None:
-                continue
-            points = [shape.text.trans.disp for shape in inner.shapes(labels).each() if shape.is_text() and shape.text_string == self.net]
-            for pin in inner.shapes(pins).each():
-                box = pin.bbox()
-                if not any(box.contains(kdb.Point(p.x, p.y)) for p in points):
-                    continue
-                gaps = {"bottom": box.bottom - edge.bottom, "top": edge.top - box.top,
-                        "left": box.left - edge.left, "right": edge.right - box.right}
-                side = min(gaps, key=gaps.get)
-                if gaps[side] > BRIDGE_REACH:
-                    continue
+        metal, box = templates.pin_boxes(layout, inner).get(self.net, (None, None))
+        if metal in ("Metal1", "Metal2"):
+            gaps = {"bottom": box.bottom - edge.bottom, "top": edge.top - box.top,
+                    "left": box.left - edge.left, "right": edge.right - box.right}
+            side = min(gaps, key=gaps.get)
+            if gaps[side] <= BRIDGE_REACH:
                 bridge = {"bottom": kdb.Box(box.left, ring.bottom, box.right, box.bottom),
                           "top": kdb.Box(box.left, box.top, box.right, ring.top),
                           "left": kdb.Box(ring.left, box.bottom, box.left, box.top),
