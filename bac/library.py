@@ -53,8 +53,9 @@ class Library:
         return UnitSource(sizes, dummies)
 
     def mirror(self, series=None, parallel=None, dummies=1):
-        sizes = dataclasses.replace(self.sizes, reference_series=series or self.sizes.reference_series,
-                                    reference_parallel=parallel or self.sizes.reference_parallel)
+        sizes = dataclasses.replace(self.sizes,
+                                    reference_series=self.sizes.reference_series if series is None else series,
+                                    reference_parallel=self.sizes.reference_parallel if parallel is None else parallel)
         return Mirror(sizes, dummies)
 
     def centroid_array(self, cell, weights=(8, 4, 2, 1)):

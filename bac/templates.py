@@ -43,14 +43,20 @@ def finger_width(w, fingers):
     return snap(tech.nm(w) / fingers)
 
 
+def check_whole(name, value, low, high=None):
+    """value, when it is a whole number from low up (to high); a ValueError that names it otherwise."""
+    if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < low or (high is not None and value > high):
+        reach = f"from {low} to {high}" if high is not None else f"of at least {low}"
+        raise ValueError(f"{name} must be a whole number {reach}, not {value!r}")
+    return value
+
+
 def check_mos(kind, w, l, fingers, dummies=0, tied=0):
     if kind not in KINDS:
         raise ValueError(f"unknown device kind {kind!r}: use one of {', '.join(KINDS)}")
-    if not isinstance(fingers, numbers.Integral) or isinstance(fingers, bool) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, not {fingers!r}")
-    for key, value in (("dummies", dummies), ("tied", tied)):
-        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < 0:
-            raise ValueError(f"{key} must be a whole number of at least 0, not {value!r}")
+    check_whole("fingers", fingers, 1)
+    check_whole("dummies", dummies, 0)
+    check_whole("tied", tied, 0)
     if not isinstance(w, numbers.Real) or not isinstance(l, numbers.Real):
         raise ValueError("w and l are numbers in um")
     if tech.nm(l) < tech.MIN_LENGTH:
@@ -131,8 +137,7 @@ def mos(kind, w, l, fingers=1, dummies=0, tied=0):
 
 def check_stack(kind, w, l, fingers, series, dummies=0):
     check_mos(kind, w, l, fingers, dummies)
-    if not isinstance(series, numbers.Integral) or isinstance(series, bool) or series < 1:
-        raise ValueError(f"series must be a whole number of at least 1, not {series!r}")
+    check_whole("series", series, 1)
 
 
 def stack(kind, w, l, fingers=1, series=2, dummies=0):

@@ -44,3 +44,9 @@ def test_cli_unknown_cell_writes_nothing(tmp_path, capsys):
 def test_cli_builds_one_cell(tmp_path):
     assert main(["gds", "switch_pair", "--out", str(tmp_path)]) == 0
     assert sorted(path.name for path in tmp_path.rglob("*") if path.is_file()) == ["switch_pair.gds", "switch_pair.spice"]
+
+
+@pytest.mark.parametrize("options", [{"series": 0}, {"parallel": 0}, {"series": 2.5}])
+def test_mirror_of_no_reference_devices_is_refused(options):
+    with pytest.raises(ValueError, match="whole number"):
+        bac.open("sg13g2").mirror(**options)

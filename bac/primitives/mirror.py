@@ -1,14 +1,7 @@
-import numbers
-
+from .. import templates
 from ..cell import Device
 from . import SIZES, Primitive, device
 from .unit_source import check_dummies
-
-
-def check_count(name, value):
-    if not isinstance(value, numbers.Integral) or isinstance(value, bool) or value < 1:
-        raise ValueError(f"{name} must be a whole number of at least 1, not {value!r}")
-    return value
 
 
 class Mirror(Primitive):
@@ -30,8 +23,8 @@ class Mirror(Primitive):
     ports = ("IREF", "VBN", "VCAS", "VDD", "VSS")
 
     def __init__(self, sizes=SIZES, dummies=1, name=None):
-        self.series = check_count("reference_series", sizes.reference_series)
-        self.parallel = check_count("reference_parallel", sizes.reference_parallel)
+        self.series = templates.check_whole("reference_series", sizes.reference_series, 1)
+        self.parallel = templates.check_whole("reference_parallel", sizes.reference_parallel, 1)
         self.source = sizes.source.check()
         self.cascode = sizes.cascode.check()
         self.switch = sizes.switch.check()

@@ -1,6 +1,6 @@
-import numbers
 from dataclasses import dataclass
 
+from .. import templates
 from . import Primitive, Size, device
 
 LOADS = (1, 2, 4, 8)
@@ -28,9 +28,7 @@ LATCH_SIZES = LatchSizes()
 
 
 def check_pairs(pairs):
-    if not isinstance(pairs, numbers.Integral) or isinstance(pairs, bool) or not 1 <= pairs <= max(LOADS):
-        raise ValueError(f"pairs must be a whole number of switch pairs from 1 to {max(LOADS)}, not {pairs!r}")
-    return pairs
+    return templates.check_whole("pairs", pairs, 1, max(LOADS))
 
 
 def sized(width, length):

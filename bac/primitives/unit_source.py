@@ -1,14 +1,10 @@
-import numbers
-
 from .. import templates
 from ..cell import Device
 from . import SIZES, Primitive, device, tied_dummies
 
 
 def check_dummies(dummies):
-    if not isinstance(dummies, numbers.Integral) or isinstance(dummies, bool) or dummies < 0:
-        raise ValueError(f"dummies must be a whole number of at least 0, not {dummies!r}")
-    return dummies
+    return templates.check_whole("dummies", dummies, 0)
 
 
 class UnitSource(Primitive):
