@@ -38,7 +38,37 @@ Release timing
 
 The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 is released at 0.25 Ts, bit 2 at 0.5 Ts and bits 1 and 0 at 0.75 Ts. Every bit has its own latch, transparent while its group's phase pulse is high, and its own switch driver sized for its own load (8, 4, 2 or 1 switch pairs with their wiring), so that all four paths have one delay. Bits 1 and 0 share the phase PH3 but never a latch or a driver, because they carry different data.
 
-A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. The transient benches apply each bit at that latest instant and clear it at the next sampling edge. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It is the mean of the extracted ss and ff delays from the phase pin to the output's 50% crossing, so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
+
+A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. That set-up time is not resolved yet, so the transient benches change each bit 200 ps before its phase pulse rises and hold it for one frame. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+
+Transient testbenches
+---------------------
+
+The timing, settle, glitch and power benches share one clock generator (benches/clock.sp). The sampling clock and the three phase pulses each pass through the same two-inverter driver of kit devices, on a supply of its own, and the sampling clock's driver carries 300 fF, about the switching load of PH1. The frame starts at the 50% crossing of the driven sampling clock. The phase pulses are high when the transient starts, so the operating point sees the latches transparent at code 0. The bits pass through the same drivers, and their sources are written by benches/stimulus.py from a list of codes. Each output is loaded by 200 fF to ground and 100 Ohm to a 0.6 V source, whose current is the output current.
+
+benches/transient.py reads the waveforms that each deck writes and prints the figures. A bit is read at the falling edge of its phase, and a group's step is taken where its bits change between frames. The step's 50% level lies halfway between the ideal levels of the codes before and after it, on the staircase through the first frame's level, in which every code adds two unit currents. The step's error is its first crossing of that level after the sampling edge, less the target phase. A step that is never crossed gets the end of the waveform as its crossing, so its error is a lower bound and is marked so in the log. Because the staircase does not depend on later frames, a group released on the wrong phase still shows as late or early.
+
+The settling time runs from the target phase to the last instant at which the differential current lies more than 1% of the step away from its final value. The final value is averaged over the 100 ps that end 20 ps before the next bit or phase edge that can move the output. A step still moving there has not settled inside its window, and its figure is the window's length, a lower bound marked so in the log. The glitch figure is the charge of the differential current less an ideal step at the target phase over the step's frame, signed so that a late step is negative in both directions. Power is the supply voltage times the mean current drawn from VDD, IREF included, and from both output sources, over every frame but the first. The power bench runs 16 frames rather than the plan's 32, to keep the CI run within 60 minutes on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Codes, one a frame
+     - Figures
+   * - timing
+     - 0 15 0 2 0 1 0
+     - msb_error_ps, bit2_error_ps and lsb_error_ps for every step, and each step's delay from its phase pin (msb_delay_ps, bit2_delay_ps, lsb_delay_ps)
+   * - settle
+     - 0 8 0 4 0 3 0 2 0 1 0 0
+     - t1pct_ps for every step, and cs_min_v, the lowest common-source voltage of the bit 0 pair
+   * - glitch
+     - 0 8 0
+     - msb_fc for the rising and the falling MSB step
+   * - power
+     - 16 pseudo-random codes (stimulus.py --random 16 --seed 1)
+     - total_uw
 
 Layout checks
 -------------

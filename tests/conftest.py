@@ -1,6 +1,9 @@
+import os
 import re
 import shutil
 import subprocess
+import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -33,3 +36,43 @@ def run_deck(deck, cells, folder, vdd=1.2):
 @pytest.fixture
 def deck_runner(tmp_path):
     return lambda deck, cells, **options: run_deck(ROOT / deck, CASES / cells, tmp_path / Path(cells).stem, **options)
+
+
+CONFIG = ROOT / 'signoff' / 'bitwise_dac.toml'
+MODELS = 'ihp-sg13g2/libs.tech/ngspice'
+
+
+def kit_header(vdd):
+    """What signoff puts ahead of a deck at tt: the kit's models, the supply and the configuration's includes."""
+    kit = os.environ.get('PDK_ROOT')
+    if not kit or not (Path(kit) / MODELS).is_dir():
+        raise DeckFailed(f'PDK_ROOT does not hold {MODELS}')
+    models = Path(kit) / MODELS
+    includes = tomllib.loads(CONFIG.read_text()).get('spice', {}).get('include', [])
+    lines = [f'.lib {models}/models/cornerMOSlv.lib mos_tt', '.temp 27', f'.param vdd={vdd}']
+    lines += [f'.include {ROOT / path}' for path in includes]
+    init = ['set num_threads=1', 'set ng_nomodcheck'] + [f'osdi {models}/osdi/{name}.osdi' for name in ('psp103', 'psp103_nqs')]
+    return lines, '\n'.join(init) + '\n'
+
+
+def run_transient(deck, cells, folder, bench, vdd=1.2):
+    """Run a transient bench deck on stand-in cells with the kit's drivers, then its post script."""
+    if shutil.which('ngspice') is None:
+        raise DeckFailed('ngspice is not on PATH')
+    header, init = kit_header(vdd)
+    title, body = Path(deck).read_text().split('\n', 1)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / '.spiceinit').write_text(init)
+    (folder / 'deck.sp').write_text('\n'.join([title, *header, f'.include {Path(cells).resolve()}', body]))
+    done = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / 'deck.log').write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r'^error', done.stdout + done.stderr, re.I | re.M):
+        raise DeckFailed(f'{deck} failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}')
+    post = subprocess.run([sys.executable, str(ROOT / 'benches' / 'transient.py'), bench], cwd=ROOT,
+                          env={**os.environ, 'SIGNOFF_DIR': str(folder)}, capture_output=True, text=True, timeout=60)
+    if post.returncode != 0:
+        raise DeckFailed(f'transient.py {bench} failed: {post.stderr}')
+    figures = {}
+    for name, value in FIGURE.findall(post.stdout):
+        figures.setdefault(name, []).append(float(value))
+    return figures

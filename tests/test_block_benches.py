@@ -1,8 +1,9 @@
+import math
 import re
 
 import pytest
 
-from conftest import CASES, ROOT, run_deck
+from conftest import CASES, ROOT, run_deck, run_transient
 
 
 def test_fullscale_is_the_current_sunk_from_outp(deck_runner):
@@ -21,3 +22,52 @@ def test_block_linearity_codes_drive_d_inputs(deck_runner):
     log = deck_runner("benches/linearity.sp", "dac_ideal.sp")
     assert log["ip_0"] == pytest.approx(0, abs=1e-6) and log["ip_15"] == pytest.approx(300, rel=1e-6)
     assert log["ip_6"] == pytest.approx(120, rel=1e-6) and log["in_6"] == pytest.approx(180, rel=1e-6)
+
+
+# the stand-in releases each bit the instant its phase crosses 0.6 V, into 100 Ohm and 1.2 pF per
+# output, so the differential current follows with tau = 120 ps. The deck's 20 ps time step moves
+# a release by up to about 10 ps, which sets the tolerances; a factor of 2 or a swapped edge is
+# still far outside them.
+TAU = 120e-12
+
+
+@pytest.fixture(scope="module")
+def latched(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latched")
+    return {bench: run_transient(ROOT / f"benches/{bench}.sp", CASES / "dac_latched.sp", folder / bench, bench)
+            for bench in ("timing", "settle", "glitch", "power")}
+
+
+def test_timing_delay_against_hand_calculation(latched):
+    # 50% at tau ln 2 after the phase pin crosses
+    for group in ("msb", "bit2", "lsb"):
+        for delay in latched["timing"][f"{group}_delay_ps"]:
+            assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=10)
+
+
+def test_settling_against_hand_calculation(latched):
+    # 1% at tau ln 100 after the release, which lies tau ln 2 ahead of the 50% point
+    errors = latched["timing"]
+    # settle steps: msb up and down, bit 2 up and down, then six steps of the lsb group
+    releases = errors["msb_error_ps"] + errors["bit2_error_ps"] + [errors["lsb_error_ps"][0]] * 6
+    settled = latched["settle"]["t1pct_ps"]
+    assert len(settled) == 10
+    for value, error in zip(settled, releases):
+        assert value == pytest.approx(error + TAU * math.log(50) * 1e12, abs=25)
+
+
+def test_glitch_against_hand_calculation(latched):
+    # released early by -release, so the output leads the ideal step by 320 uA * (-release - tau)
+    release = latched["timing"]["msb_error_ps"][0] - TAU * math.log(2) * 1e12
+    for charge in latched["glitch"]["msb_fc"]:
+        assert charge == pytest.approx(-320e-6 * (release * 1e-12 + TAU) * 1e15, rel=0.03)
+
+
+def test_power_against_hand_calculation(latched):
+    # 300 uA into the outputs and 20 uA of IREF, all at 1.2 V
+    assert latched["power"]["total_uw"] == [pytest.approx(1.2 * 320, abs=0.1)]
+
+
+def test_common_source_probe_reaches_the_unit(latched):
+    # the held bit undershoots by a few mV as the MSB falls
+    assert latched["settle"]["cs_min_v"] == [pytest.approx(0.2, abs=0.01)]

@@ -1,0 +1,58 @@
+bitwise_dac settling, one group toggles per frame: codes 0 8 0 4 0 3 0 2 0 1 0 0
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+vdr VDR 0 {vdd}
+iref VDD IREF 20u
+xdac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS bitwise_dac
+xclocks CLK PH1 PH2 PH3 VDR VSS bench_clocks
+
+* bits of codes 0 8 0 4 0 3 0 2 0 1 0 0, written by benches/stimulus.py 0 8 0 4 0 3 0 2 0 1 0 0
+vd3 d3_in 0 pwl(0 0
++ {t0+1*ts+ts/4-lead-tsetup} 0 {t0+1*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/4-lead-tsetup} {vdd} {t0+2*ts+ts/4-lead-tsetup+tedge} 0)
+vd2 d2_in 0 pwl(0 0
++ {t0+3*ts+ts/2-lead-tsetup} 0 {t0+3*ts+ts/2-lead-tsetup+tedge} {vdd} {t0+4*ts+ts/2-lead-tsetup} {vdd} {t0+4*ts+ts/2-lead-tsetup+tedge} 0)
+vd1 d1_in 0 pwl(0 0
++ {t0+5*ts+3*ts/4-lead-tsetup} 0 {t0+5*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+6*ts+3*ts/4-lead-tsetup} {vdd} {t0+6*ts+3*ts/4-lead-tsetup+tedge} 0
++ {t0+7*ts+3*ts/4-lead-tsetup} 0 {t0+7*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+8*ts+3*ts/4-lead-tsetup} {vdd} {t0+8*ts+3*ts/4-lead-tsetup+tedge} 0)
+vd0 d0_in 0 pwl(0 0
++ {t0+5*ts+3*ts/4-lead-tsetup} 0 {t0+5*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+6*ts+3*ts/4-lead-tsetup} {vdd} {t0+6*ts+3*ts/4-lead-tsetup+tedge} 0
++ {t0+9*ts+3*ts/4-lead-tsetup} 0 {t0+9*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+10*ts+3*ts/4-lead-tsetup} {vdd} {t0+10*ts+3*ts/4-lead-tsetup+tedge} 0)
+xdd3 d3_in D3 VDR VSS clock_driver
+xdd2 d2_in D2 VDR VSS clock_driver
+xdd1 d1_in D1 VDR VSS clock_driver
+xdd0 d0_in D0 VDR VSS clock_driver
+
+* KLU takes a third less time than the default solver on the extracted block
+.option klu
+
+* outputs: load and the integrator's virtual ground
+cop OUTP 0 200f
+con OUTN 0 200f
+rtp OUTP TP 100
+rtn OUTN TN 100
+vtp TP 0 0.6
+vtn TN 0 0.6
+
+* code 0 with the latches transparent
+.nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
++ v(xdac.xl3.db)=1 v(xdac.xl3.phb)=0 v(xdac.xl3.xp)=1 v(xdac.xl3.ap)=0.7 v(xdac.xl3.bp)=1
++ v(xdac.GP3)=0 v(xdac.xl3.xn)=0 v(xdac.xl3.an)=0 v(xdac.xl3.bn)=0.3 v(xdac.GN3)=1
++ v(xdac.xl2.db)=1 v(xdac.xl2.phb)=0 v(xdac.xl2.xp)=1 v(xdac.xl2.ap)=0.7 v(xdac.xl2.bp)=1
++ v(xdac.GP2)=0 v(xdac.xl2.xn)=0 v(xdac.xl2.an)=0 v(xdac.xl2.bn)=0.3 v(xdac.GN2)=1
++ v(xdac.xl1.db)=1 v(xdac.xl1.phb)=0 v(xdac.xl1.xp)=1 v(xdac.xl1.ap)=0.7 v(xdac.xl1.bp)=1
++ v(xdac.GP1)=0 v(xdac.xl1.xn)=0 v(xdac.xl1.an)=0 v(xdac.xl1.bn)=0.3 v(xdac.GN1)=1
++ v(xdac.xl0.db)=1 v(xdac.xl0.phb)=0 v(xdac.xl0.xp)=1 v(xdac.xl0.ap)=0.7 v(xdac.xl0.bp)=1
++ v(xdac.GP0)=0 v(xdac.xl0.xn)=0 v(xdac.xl0.an)=0 v(xdac.xl0.bn)=0.3 v(xdac.GN0)=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 30.05n
+let idiff = i(vtn) - i(vtp)
+let cs = v(xdac.xarray.xu3_2.cs)
+wrdata transient.dat CLK PH1 PH2 PH3 D3 D2 D1 D0 idiff cs
+.endc
+
+.end

@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""Release timing, settling, glitch and power of bitwise_dac from the waveforms that a transient deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# group name, bits, phase column, target phase as a fraction of the frame
+GROUPS = (("msb", (3,), "ph1", 0.25), ("bit2", (2,), "ph2", 0.5), ("lsb", (1, 0), "ph3", 0.75))
+PHASE_OF_BIT = {bit: phase for _, bits, phase, _ in GROUPS for bit in bits}
+BITS = 4
+WINDOW = 100e-12  # averaging time of a settled level
+GUARD = 20e-12  # a settled level ends this long before the next release edge
+LATEST = 100e-12  # a step not crossed this long after its target is reported as late by at least that
+BAND = 0.01
+
+
+class Unreadable(Exception):
+    pass
+
+
+def read(path):
+    """{column name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise Unreadable(f"{path}: {error.strerror}")
+    if len(lines) < 3:
+        raise Unreadable(f"{path}: no waveform")
+    names = [name.lower() for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise Unreadable(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise Unreadable(f"{path}:{number}: not a number in {line.strip()!r}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise Unreadable(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise Unreadable(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(waves, name):
+    if name not in waves:
+        raise Unreadable(f"no column {name}: the deck wrote {', '.join(waves)}")
+    return waves[name]
+
+
+def crossings(time, values, level, rising=True):
+    """Times where values cross level in one direction, linearly interpolated."""
+    above = values >= level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def midpoint(values):
+    if values.max() - values.min() < 0.5:
+        raise Unreadable("the sampling clock swings by less than 0.5 V")
+    return (values.min() + values.max()) / 2
+
+
+def integral(time, values, start, stop):
+    """Integral of the piecewise-linear waveform from start to stop, both inside the waveform."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise Unreadable(f"{start * 1e9:.3f} ns to {stop * 1e9:.3f} ns is not inside the waveform")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    points = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    return np.trapezoid(points, times)
+
+
+def mean_over(time, values, start, stop):
+    return integral(time, values, start, stop) / (stop - start)
+
+
+class Frames:
+    """The frames of a transient: sampling edges, the code that each phase took, and the settled levels."""
+
+    def __init__(self, waves):
+        self.time = column(waves, "time")
+        self.idiff = column(waves, "idiff")
+        clock = column(waves, "clk")
+        # every logic input is judged at half the sampling clock's swing, because a bit that never
+        # moves has no swing of its own
+        self.threshold = midpoint(clock)
+        self.edges = crossings(self.time, clock, self.threshold)
+        if len(self.edges) < 2:
+            raise Unreadable("fewer than two sampling edges")
+        self.period = float(np.mean(np.diff(self.edges)))
+        self.end = self.time[-1]
+        self.phase_edges, self.phase_ends = {}, {}
+        for _, _, phase, _ in GROUPS:
+            wave = column(waves, phase)
+            self.phase_edges[phase] = crossings(self.time, wave, self.threshold)
+            self.phase_ends[phase] = crossings(self.time, wave, self.threshold, rising=False)
+        self.codes = [self.code(waves, frame) for frame in range(len(self.edges))]
+        self.bit_edges = np.sort(np.concatenate([crossings(self.time, column(waves, f"d{bit}"), self.threshold, rising)
+                                                 for bit in PHASE_OF_BIT for rising in (True, False)]))
+
+    def stop(self, frame):
+        return self.edges[frame + 1] if frame + 1 < len(self.edges) else self.end
+
+    def phase_edge(self, phase, frame, edges=None):
+        edges = self.phase_edges if edges is None else edges
+        inside = [t for t in edges[phase] if self.edges[frame] <= t < self.stop(frame)]
+        if len(inside) != 1:
+            raise Unreadable(f"{phase} {'rises' if edges is self.phase_edges else 'falls'} {len(inside)} times in frame {frame}")
+        return inside[0]
+
+    def code(self, waves, frame):
+        """Each bit as its group's latch holds it, at the 50% fall of the group's phase in the frame."""
+        code = 0
+        for bit, phase in PHASE_OF_BIT.items():
+            wave = column(waves, f"d{bit}")
+            at = self.phase_edge(phase, frame, self.phase_ends)
+            if np.interp(at, self.time, wave) > self.threshold:
+                code |= 1 << bit
+        return code
+
+    def level(self, frame):
+        """Settled differential current at the end of a frame, ahead of the next frame's bits."""
+        closed = max(self.phase_edge(phase, frame, self.phase_ends) for _, _, phase, _ in GROUPS)
+        stop = min([t - GUARD for t in self.bit_edges if closed < t < self.stop(frame)] + [self.stop(frame)])
+        return mean_over(self.time, self.idiff, stop - WINDOW, stop)
+
+    def ideal(self, code):
+        """Differential current of code on the ideal staircase through the first frame's level.
+
+        Each code adds two unit currents, and the first frame's code lies (2 code - 15) units from
+        zero, so the staircase needs no later frame to have settled.
+        """
+        first = 2 * self.codes[0] - (1 << BITS) + 1
+        unit = self.level(0) / first
+        if unit <= 0:
+            raise Unreadable(f"the first frame's level {self.level(0) * 1e6:.2f} uA does not fit code {self.codes[0]}")
+        return (2 * code - (1 << BITS) + 1) * unit
+
+    def steps(self):
+        """(frame, group, change in units, target time) of every group whose code changes, in time order."""
+        found = []
+        for frame in range(1, len(self.edges)):
+            before, after = self.codes[frame - 1], self.codes[frame]
+            for name, bits, phase, target in GROUPS:
+                change = sum(((after >> bit & 1) - (before >> bit & 1)) << bit for bit in bits)
+                moved = any((after ^ before) >> bit & 1 for bit in bits)
+                if moved and change == 0:
+                    raise Unreadable(f"frame {frame}: the bits of group {name} move in opposite directions")
+                if change:
+                    found.append((frame, name, phase, change, self.edges[frame] + target * self.period))
+        if not found:
+            raise Unreadable("no group changes its code between frames")
+        return found
+
+
+def timing(frames):
+    """(name, change, error from the target phase, delay from the phase pin, crossed) of every group step.
+
+    A step that the waveform never crosses gets the waveform's end as its crossing, so its error is a
+    lower bound, and crossed is False.
+
+    The step's midpoint lies halfway between the ideal levels of the codes before and after it, so
+    an earlier step that has not settled, or a group released on the wrong phase, does not move it.
+    """
+    results = []
+    released = {}
+    for frame, name, phase, change, target in frames.steps():
+        code = released.setdefault(frame, frames.codes[frame - 1])
+        level = (frames.ideal(code) + frames.ideal(code + change)) / 2
+        released[frame] += change
+        found = crossings(frames.time, frames.idiff, level, rising=change > 0)
+        found = found[found > frames.edges[frame]]
+        if len(found):
+            crossed, seen = found[0], True
+        elif frames.end - target >= LATEST:
+            crossed, seen = frames.end, False
+        else:
+            raise Unreadable(f"frame {frame}: the waveform ends {(frames.end - target) * 1e12:.0f} ps after the "
+                             f"target of the {name} step, before it could be judged")
+        results.append((name, change, crossed - target, crossed - frames.phase_edge(phase, frame), seen))
+    return results
+
+
+def settling(frames):
+    """(name, change, time from the target phase until the output stays within 1% of the step, settled).
+
+    The final value is the mean over the 100 ps before the next bit or phase edge that can move the
+    output. A step still moving there has not settled inside its window: its time is the window's
+    length, a lower bound, and settled is False.
+    """
+    unit = frames.ideal(1) - frames.ideal(0)
+    steps = frames.steps()
+    releases = [frames.phase_edge(phase, frame) for frame, _, phase, _, _ in steps]
+    results = []
+    for index, (frame, name, phase, change, target) in enumerate(steps):
+        start = releases[index]
+        later = [t for t in releases[index + 1:] if t > start] + [t for t in frames.bit_edges if t > start]
+        stop = min(later) - GUARD if later else frames.end
+        if stop - WINDOW <= start:
+            raise Unreadable(f"frame {frame}: the {name} step has less than {WINDOW * 1e12:.0f} ps before the next change")
+        final = mean_over(frames.time, frames.idiff, stop - WINDOW, stop)
+        band = BAND * abs(change * unit)
+        drift = (mean_over(frames.time, frames.idiff, stop - WINDOW / 2, stop)
+                 - mean_over(frames.time, frames.idiff, stop - WINDOW, stop - WINDOW / 2))
+        inside = (frames.time >= start) & (frames.time <= stop)
+        time, error = frames.time[inside], np.abs(frames.idiff[inside] - final)
+        outside = np.flatnonzero(error > band)
+        if not len(outside):
+            raise Unreadable(f"frame {frame}: the {name} step never leaves its final band")
+        last = outside[-1]
+        if abs(drift) > band / 2 or last + 1 >= len(time):
+            results.append((name, change, stop - target, False))
+            continue
+        fraction = (error[last] - band) / (error[last] - error[last + 1])
+        settled = time[last] + fraction * (time[last + 1] - time[last])
+        results.append((name, change, settled - target, True))
+    return results
+
+
+def glitch(frames, group="msb"):
+    """(change, charge of the output less an ideal step at the target phase over the step's frame, in C),
+    signed so that a late step is negative in both directions."""
+    results = []
+    for frame, name, _, change, target in frames.steps():
+        if name != group:
+            continue
+        before, after = frames.level(frame - 1), frames.level(frame)
+        start, stop = frames.edges[frame], frames.stop(frame)
+        ideal = before * (target - start) + after * (stop - target)
+        charge = integral(frames.time, frames.idiff, start, stop) - ideal
+        results.append((change, charge * np.sign(after - before)))
+    if not results:
+        raise Unreadable(f"the {group} group never steps")
+    return results
+
+
+def power(waves, frames):
+    """Mean power from VDD, IREF included, and of both output currents, over every frame but the first."""
+    start = frames.edges[1]
+    drawn = -column(waves, "ivdd") - column(waves, "ivtp") - column(waves, "ivtn")
+    supply = mean_over(frames.time, column(waves, "vdd"), start, frames.end)
+    return supply * mean_over(frames.time, drawn, start, frames.end)
+
+
+def report(bench, waves):
+    """Lines 'name = value' for a bench."""
+    frames = Frames(waves)
+    lines = []
+    if bench == "timing":
+        for name, change, error, delay, crossed in timing(frames):
+            lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units"
+                         + ("" if crossed else ", not crossed before the waveform ends: the error is a lower bound"))
+            lines += [f"{name}_error_ps = {error * 1e12:.2f}", f"{name}_delay_ps = {delay * 1e12:.2f}"]
+    elif bench == "settle":
+        for name, change, time, settled in settling(frames):
+            lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units"
+                         + ("" if settled else ", not settled before the next change: the time is a lower bound"))
+            lines.append(f"t1pct_ps = {time * 1e12:.2f}")
+        lowest = column(waves, "cs")[frames.time >= frames.edges[1]].min()
+        lines.append(f"cs_min_v = {lowest:.4f}")
+    elif bench == "glitch":
+        for change, charge in glitch(frames):
+            lines.append(f"* msb {'rise' if change > 0 else 'fall'}")
+            lines.append(f"msb_fc = {charge * 1e15:.3f}")
+    elif bench == "power":
+        lines.append(f"total_uw = {power(waves, frames) * 1e6:.2f}")
+    else:
+        raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch and power")
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: transient.py timing|settle|glitch|power", file=sys.stderr)
+        return 2
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transient.dat"
+    try:
+        lines = report(argv[1], read(path))
+    except Unreadable as error:
+        print(f"transient {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

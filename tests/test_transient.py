@@ -1,0 +1,273 @@
+import importlib.util
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("transient", ROOT / "benches/transient.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+transient = load()
+
+TS = 2.5e-9
+STEP = 0.1e-12
+UNIT = 40e-6  # differential current of one unit
+TARGETS = {3: 0.25, 2: 0.5, 1: 0.75, 0: 0.75}
+SWAPPED = {3: 0.75, 2: 0.5, 1: 0.25, 0: 0.25}
+
+
+def pulse(time, starts, width, rise=10e-12):
+    """0 to 1 pulses of the given width from each start, with linear edges."""
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave = np.maximum(wave, np.clip((time - start) / rise, 0, 1) * np.clip((start + width - time) / rise, 0, 1))
+    return wave
+
+
+def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
+    """Waveforms of an ideal DAC: each bit's current follows its phase edge after delay with time constant tau.
+
+    bump=(height, width) adds a triangle of that height and base at the MSB edges, in the step's direction.
+    swap releases bit 3 on the third phase and bits 1 and 0 on the first.
+    """
+    frames = len(codes)
+    time = np.arange(0, frames * TS + STEP / 2, STEP)
+    edges = [k * TS + 20e-12 for k in range(frames)]
+    # pulses rise over 10 ps, so each starts 5 ps ahead of its 50% point
+    columns = {"time": time, "clk": 1.2 * pulse(time, [e - 5e-12 for e in edges], TS / 2), "vdd": np.full_like(time, 1.2)}
+    for phase, fraction in (("ph1", 0.25), ("ph2", 0.5), ("ph3", 0.75)):
+        columns[phase] = 1.2 * pulse(time, [e + fraction * TS - lead - 5e-12 for e in edges], 500e-12)
+    idiff = np.full_like(time, -15 * UNIT / 2)
+    for bit in range(4):
+        level = [(code >> bit & 1) for code in codes]
+        columns[f"d{bit}"] = 1.2 * pulse(time, [edges[k] + 100e-12 for k in range(frames) if level[k]], TS)
+        fraction = (SWAPPED if swap else TARGETS)[bit]
+        for k in range(1, frames):
+            change = level[k] - level[k - 1]
+            if change:
+                start = edges[k] + fraction * TS + delay
+                shape = 1 - np.exp(-np.clip(time - start, 0, None) / tau)
+                idiff += change * (1 << bit) * UNIT * shape
+                if bump and bit == 3:
+                    height, width = bump
+                    idiff += change * height * np.clip(1 - np.abs(time - start - width / 2) / (width / 2), 0, None)
+    # bit states before the first frame
+    idiff += sum((codes[0] >> bit & 1) * (1 << bit) for bit in range(4)) * UNIT
+    columns["idiff"] = idiff
+    columns["cs"] = 0.4 - 0.1 * pulse(time, [edges[-1] + 0.3e-9], 50e-12)
+    columns["ivdd"] = np.full_like(time, -350e-6)
+    columns["ivtp"] = np.full_like(time, -100e-6)
+    columns["ivtn"] = np.full_like(time, -200e-6)
+    return columns
+
+
+def write(columns, path):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+    return path
+
+
+def figures(lines):
+    found = {}
+    for line in lines:
+        if not line.startswith("*"):
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def test_exponential_step_against_hand_calculation():
+    # 50% at delay + tau ln 2, 1% at delay + tau ln 100, charge behind an ideal step at the target: step times (delay + tau)
+    delay, tau = 50e-12, 20e-12
+    frames = transient.Frames(waves([0, 8, 0], delay=delay, tau=tau))
+    errors = transient.timing(frames)
+    assert [(name, change) for name, change, _, _, _ in errors] == [("msb", 8), ("msb", -8)]
+    for _, _, error, _, crossed in errors:
+        assert crossed and error == pytest.approx(delay + tau * math.log(2), abs=0.2e-12)
+    for _, _, settled, inside in transient.settling(frames):
+        assert inside and settled == pytest.approx(delay + tau * math.log(100), abs=0.3e-12)
+    for _, charge in transient.glitch(frames):
+        assert charge == pytest.approx(-8 * UNIT * (delay + tau), rel=2e-3)
+
+
+def test_step_with_known_overshoot_against_hand_calculation():
+    # a 40 uA, 200 ps triangle on a sharp step: 4 fC more charge, and the 3.2 uA band is left for the last time
+    # on the triangle's falling side, 100 ps * (2 - 3.2 / 40) after the step starts
+    height, width, delay, tau = 40e-6, 200e-12, 30e-12, 0.2e-12
+    frames = transient.Frames(waves([0, 8, 0], delay=delay, tau=tau, bump=(height, width)))
+    for change, charge in transient.glitch(frames):
+        assert charge == pytest.approx(height * width / 2 - 8 * UNIT * (delay + tau), rel=5e-3)
+    band = 0.01 * 8 * UNIT
+    for _, _, settled, inside in transient.settling(frames):
+        assert inside and settled == pytest.approx(delay + width / 2 * (2 - band / height), abs=0.5e-12)
+
+
+def test_every_group_and_direction_is_timed():
+    frames = transient.Frames(waves([0, 15, 0, 2, 0, 1, 0], delay=60e-12))
+    found = [(name, change) for name, change, _, _, _ in transient.timing(frames)]
+    assert found == [("msb", 8), ("bit2", 4), ("lsb", 3), ("msb", -8), ("bit2", -4), ("lsb", -3),
+                     ("lsb", 2), ("lsb", -2), ("lsb", 1), ("lsb", -1)]
+    for _, _, error, delay, _ in transient.timing(frames):
+        assert error == pytest.approx(60e-12 + 20e-12 * math.log(2), abs=0.3e-12)
+        # the phase pin rises 150 ps ahead of the target
+        assert delay == pytest.approx(error + 150e-12, abs=0.3e-12)
+
+
+def test_swapped_phases_move_the_msb_step_by_a_quarter_frame():
+    # with bits 1 and 0 released first, the MSB midpoint is crossed when bit 2 steps at 0.5 Ts
+    frames = transient.Frames(waves([0, 15, 0], delay=50e-12, tau=0.1e-12, swap=True))
+    errors = {(name, change > 0): error for name, change, error, _, _ in transient.timing(frames)}
+    assert errors["msb", True] == pytest.approx(0.25 * TS + 50e-12, abs=0.2e-12)
+    assert errors["msb", False] == pytest.approx(0.25 * TS + 50e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("delay", [80e-12, -30e-12])
+def test_late_and_early_steps_keep_their_sign(delay):
+    # tau of 0.1 ps puts the 50% point 0.07 ps after the step starts
+    _, _, error, from_pin, _ = transient.timing(transient.Frames(waves([0, 8], delay=delay, tau=0.1e-12, lead=250e-12)))[0]
+    assert error == pytest.approx(delay, abs=0.2e-12)
+    assert from_pin == pytest.approx(delay + 250e-12, abs=0.2e-12)
+
+
+def test_power_against_hand_calculation():
+    # 350 uA from VDD and 300 uA into the outputs at 1.2 V
+    columns = waves([0, 5, 10])
+    frames = transient.Frames(columns)
+    assert transient.power(columns, frames) == pytest.approx(1.2 * 650e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_lowest_common_source_in_either_order(tmp_path, first, second):
+    columns = waves([0, 8, 0])
+    time, edges = columns["time"], [20e-12, TS + 20e-12, 2 * TS + 20e-12]
+    columns["cs"] = 0.4 - first * pulse(time, [edges[1] + 0.3e-9], 50e-12) - second * pulse(time, [edges[2] + 0.3e-9], 50e-12)
+    lines = transient.report("settle", transient.read(write(columns, tmp_path / "transient.dat")))
+    assert figures(lines)["cs_min_v"] == [pytest.approx(0.4 - max(first, second), abs=1e-4)]
+
+
+def test_report_prints_each_step(tmp_path):
+    path = write(waves([0, 15, 0]), tmp_path / "transient.dat")
+    timing = figures(transient.report("timing", transient.read(path)))
+    assert len(timing["msb_error_ps"]) == 2 and len(timing["lsb_error_ps"]) == 2
+    assert len(figures(transient.report("settle", transient.read(path)))["t1pct_ps"]) == 6
+    assert len(figures(transient.report("glitch", transient.read(path)))["msb_fc"]) == 2
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(transient.Unreadable):
+        transient.read(tmp_path / "transient.dat")
+
+
+def test_garbled_value_fails(tmp_path):
+    path = write(waves([0, 8]), tmp_path / "transient.dat")
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(transient.Unreadable, match="not a number"):
+        transient.read(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = write(waves([0, 8]), tmp_path / "transient.dat")
+    lines = path.read_text().splitlines()
+    lines[40] = " ".join(lines[40].split()[:-1])
+    path.write_text("\n".join(lines))
+    with pytest.raises(transient.Unreadable, match="values under"):
+        transient.read(path)
+
+
+def test_missing_column_fails():
+    columns = waves([0, 8])
+    del columns["ph2"]
+    with pytest.raises(transient.Unreadable, match="ph2"):
+        transient.Frames(columns)
+
+
+def test_step_never_crossed_is_late_by_the_rest_of_the_waveform():
+    # the bits ask for code 3 but the output never moves, so the lsb step is late by at least
+    # the 0.25 Ts less 20 ps that the waveform runs past its target
+    columns = waves([0, 3])
+    columns["idiff"] = waves([0, 0])["idiff"]
+    (name, change, error, _, crossed), = transient.timing(transient.Frames(columns))
+    assert (name, change, crossed) == ("lsb", 3, False)
+    assert error == pytest.approx(0.25 * TS - 20e-12, abs=0.5e-12)
+
+
+def test_waveform_too_short_to_judge_a_step_fails():
+    # with a 500 ps lead the third phase falls at the lsb target; the waveform stops 60 ps later
+    columns = waves([0, 3], lead=500e-12)
+    columns["idiff"] = waves([0, 0], lead=500e-12)["idiff"]
+    keep = columns["time"] <= TS + 20e-12 + 0.75 * TS + 60e-12
+    frames = transient.Frames({name: values[keep] for name, values in columns.items()})
+    with pytest.raises(transient.Unreadable, match="before it could be judged"):
+        transient.timing(frames)
+
+
+def test_no_step_fails():
+    with pytest.raises(transient.Unreadable, match="no group"):
+        transient.timing(transient.Frames(waves([0, 0, 0])))
+
+
+def test_first_level_of_the_wrong_sign_fails():
+    columns = waves([0, 8, 0])
+    columns["idiff"] = -columns["idiff"]
+    with pytest.raises(transient.Unreadable, match="does not fit code 0"):
+        transient.timing(transient.Frames(columns))
+
+
+def test_step_still_moving_gives_its_window_as_a_lower_bound():
+    # tau of 2 ns: the MSB step of frame 2 is still moving when the waveform ends, 2.5 ns less
+    # 0.25 Ts after its target
+    frames = transient.Frames(waves([0, 0, 8], tau=2e-9))
+    (_, _, time, settled), = transient.settling(frames)
+    assert not settled
+    assert time == pytest.approx(0.75 * TS - 20e-12, abs=0.2e-12)
+
+
+def test_bit_edge_closes_the_window():
+    # bit 3 falls 95 ps after the next frame's edge (its 10 ps ramp ends at 100 ps), ahead of its
+    # phase, so the window of the step before ends 20 ps before that
+    frames = transient.Frames(waves([0, 8, 0], tau=2e-9))
+    _, _, time, settled = transient.settling(frames)[0]
+    assert not settled
+    assert time == pytest.approx(0.75 * TS + 95e-12 - 20e-12, abs=0.5e-12)
+
+
+def test_unknown_bench_fails():
+    with pytest.raises(transient.Unreadable, match="no bench"):
+        transient.report("noise", waves([0, 8]))
+
+
+STIMULUS = ROOT / "benches" / "stimulus.py"
+
+
+@pytest.mark.parametrize("bench", ["timing", "settle", "glitch", "power"])
+def test_bit_sources_are_the_generators(bench):
+    import re
+    import subprocess
+    import sys
+
+    text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    found = re.search(r"^\* bits of codes .*? written by benches/stimulus.py (.*)$", text, re.M)
+    assert found, f"{bench}.sp names no stimulus command"
+    made = subprocess.run([sys.executable, str(STIMULUS), *found.group(1).split()], capture_output=True, text=True, check=True)
+    assert made.stdout in text
+
+
+@pytest.mark.parametrize("args", [["7"], ["0", "16"], ["0", "-1"], ["--random", "1"], ["0", "3", "--random", "4"]])
+def test_stimulus_refuses_bad_codes(args, capsys):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("stimulus", STIMULUS)
+    stimulus = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stimulus)
+    assert stimulus.main(args) == 2
+    assert "stimulus:" in capsys.readouterr().err
