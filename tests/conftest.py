@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import re
 import shutil
@@ -15,6 +16,15 @@ FIGURE = re.compile(r'^(\w+) = (\S+)$', re.M)
 
 class DeckFailed(RuntimeError):
     pass
+
+
+def load_script(path):
+    """A script of the project, such as a bench's post, imported as a module."""
+    path = ROOT / path
+    spec = importlib.util.spec_from_file_location(path.stem, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def run_deck(deck, cells, folder, vdd=1.2):

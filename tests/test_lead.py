@@ -1,18 +1,9 @@
-import importlib.util
-
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("lead", ROOT / "benches/lead.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-lead = load()
+lead = load_script("benches/lead.py")
 GROUPS = ["msb", "bit2", "lsb", "msb", "bit2", "lsb", "lsb", "lsb", "lsb", "lsb"]
 
 

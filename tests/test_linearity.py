@@ -1,18 +1,9 @@
-import importlib.util
-
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("linearity", ROOT / "benches/linearity.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-linearity = load()
+linearity = load_script("benches/linearity.py")
 
 
 def printed(weights, unit=20.0):

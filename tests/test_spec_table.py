@@ -1,18 +1,9 @@
-import importlib.util
-
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("spec_table", ROOT / "doc/spec_table.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-spec_table = load()
+spec_table = load_script("doc/spec_table.py")
 TIMING = {"name": "phase_msb", "min": -40, "max": 40, "unit": "ps"}
 POWER = {"name": "power", "max": 1000, "unit": "uW"}
 SCALE = {"name": "full_scale", "min": 291, "max": 309, "unit": "uA"}

@@ -1,20 +1,15 @@
-import importlib.util
 import math
+import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, load_script
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("transient", ROOT / "benches/transient.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-transient = load()
+transient = load_script("benches/transient.py")
 
 TS = 2.5e-9
 STEP = 0.1e-12
@@ -251,10 +246,6 @@ STIMULUS = ROOT / "benches" / "stimulus.py"
 
 @pytest.mark.parametrize("bench", ["timing", "settle", "glitch", "power"])
 def test_bit_sources_are_the_generators(bench):
-    import re
-    import subprocess
-    import sys
-
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     found = re.search(r"^\* bits of codes .*? written by benches/stimulus.py (.*)$", text, re.M)
     assert found, f"{bench}.sp names no stimulus command"
@@ -264,10 +255,6 @@ def test_bit_sources_are_the_generators(bench):
 
 @pytest.mark.parametrize("args", [["7"], ["0", "16"], ["0", "-1"], ["--random", "1"], ["0", "3", "--random", "4"]])
 def test_stimulus_refuses_bad_codes(args, capsys):
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("stimulus", STIMULUS)
-    stimulus = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(stimulus)
+    stimulus = load_script("benches/stimulus.py")
     assert stimulus.main(args) == 2
     assert "stimulus:" in capsys.readouterr().err
