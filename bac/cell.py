@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import gdsio
+from . import gdsio, signoff
 from .templates import KINDS
 
 
@@ -56,3 +56,21 @@ class Cell:
         gds = gdsio.write_gds(layout, out / "gds" / f"{self.name}.gds")
         spice = gdsio.write_text(out / "netlists" / f"{self.name}.spice", text)
         return gds, spice
+
+    # signoff calls, from the project's root; each returns signoff's exit status
+
+    def lvs(self, root=None):
+        """LVS of the views that gds() wrote, into build/signoff/NAME.lvs."""
+        return signoff.lvs(self, root)
+
+    def pex(self, root=None):
+        """Extraction of the views that gds() wrote, into build/extracted/NAME.spice."""
+        return signoff.pex(self, root)
+
+    def bench(self, name, corner="tt", root=None):
+        """One bench of the configuration at one corner, into build/signoff/NAME.BENCH.CORNER."""
+        return signoff.bench(self, name, corner, root)
+
+    def mc(self, runs=40, vdd=1.08, bench="linearity", root=None):
+        """A bench's mismatch samples at one supply, into build/signoff/NAME.BENCH.mc."""
+        return signoff.mc(self, runs, vdd, bench, root)

@@ -13,7 +13,7 @@ def build(args):
         return 2
     for name in args.cells or cells:
         gds, spice = cells[name].gds(args.out)
-        print(f"{name}: {gds} {spice}")
+        print(f"{name}: {gds} {spice}", flush=True)
     return 0
 
 
@@ -30,20 +30,75 @@ def check_rules(args):
     return 1 if failed else 0
 
 
+def cell(args):
+    cells = bac.open(args.kit).cells()
+    if args.cell not in cells:
+        raise ValueError(f"unknown cell {args.cell!r}: cells are {', '.join(cells)}")
+    return cells[args.cell]
+
+
+def measured_cell(args, bench):
+    """The cell that --cell names, or else the one cell whose rows the bench measures."""
+    if args.cell is None:
+        from .signoff import Project
+        cells = Project().benches().get(bench)
+        if cells is None:
+            Project().check_bench(bench)
+        if len(cells) != 1:
+            raise ValueError(f"bench {bench} measures {', '.join(sorted(cells)) or 'no cell'}: name one with --cell")
+        args.cell = next(iter(cells))
+    return cell(args)
+
+
+def samples(args):
+    from .signoff import Project, check_runs
+    project = Project()
+    check_runs(args.runs)
+    project.check_supply(args.vdd)
+    sampled = project.sampled_benches()
+    if args.bench not in sampled:
+        raise ValueError(f"no bench {args.bench!r} with mismatch samples: such benches are {', '.join(sampled)}")
+    return measured_cell(args, args.bench).mc(args.runs, args.vdd, args.bench)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bac", description="layout generators for IHP SG13G2")
     parser.add_argument("--kit", default="sg13g2")
     commands = parser.add_subparsers(dest="command", required=True)
+
     gds = commands.add_parser("gds", help="write the layouts and netlists of the cells")
     gds.add_argument("cells", nargs="*", help="cells to build, all when none is named")
     gds.add_argument("--out", default="build", help="folder that receives gds/ and netlists/")
     gds.set_defaults(run=build)
+
     check = commands.add_parser("rules", help="check the guard ring and the n-well taps of GDS files")
     check.add_argument("gds", nargs="+")
     check.set_defaults(run=check_rules)
+
+    lvs = commands.add_parser("lvs", help="signoff's LVS of one cell, into build/signoff/CELL.lvs")
+    lvs.add_argument("cell", nargs="?", default="bitwise_dac")
+    lvs.set_defaults(run=lambda args: cell(args).lvs())
+
+    pex = commands.add_parser("pex", help="signoff's extraction of one cell, into build/extracted/CELL.spice")
+    pex.add_argument("cell", nargs="?", default="bitwise_dac")
+    pex.set_defaults(run=lambda args: cell(args).pex())
+
+    bench = commands.add_parser("bench", help="one bench of the configuration at one corner")
+    bench.add_argument("name")
+    bench.add_argument("--corner", default="tt")
+    bench.add_argument("--cell", help="the cell the bench measures, when its rows measure more than one")
+    bench.set_defaults(run=lambda args: measured_cell(args, args.name).bench(args.name, args.corner))
+
+    mc = commands.add_parser("mc", help="mismatch samples of a bench at one supply")
+    mc.add_argument("--runs", type=int, default=40)
+    mc.add_argument("--vdd", type=float, default=1.08)
+    mc.add_argument("--bench", default="linearity")
+    mc.add_argument("--cell")
+    mc.set_defaults(run=samples)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
     except ValueError as error:
-        print(f"bac: {error}", file=sys.stderr)
+        print(f"bac {args.command}: {error}", file=sys.stderr)
         return 2

@@ -16,7 +16,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - A standard flip-flop in the release path takes 300 to 340 ps from clock to the output crossing at tt and spreads by over 100 ps between ss and ff, far outside the 40 ps timing window. A lead chosen at tt is not centred, and a one-pair group runs faster than the eight-pair MSB group.
      - high
      - Each bit waits in a latch that is transparent during its 500 ps phase pulse, so the edge passes one clocked gate and one driver. Each group's driver is sized for its load. The clock lead is the mean of the extracted ss and ff delays, and the sampling clock passes through the same bench driver as the phases. The release path must take 70 ps or less at tt.
-     - rows phase_msb, phase_bit2 and phase_lsb after extraction (*open*, bitwise_dac 4); schematic run of the release path at tt, ss and ff (*open*, bitwise_dac 3)
+     - rows phase_msb, phase_bit2 and phase_lsb on the extracted block with the lead of the datasheet, missed (*open*, finding 13); schematic run of the release path at tt, ss and ff (release_path.rst, attempt 1)
    * - 2
      - A 10 um2 current source mismatches by about 1.2% at ff, and a reference branch of one unit area adds its own error to every unit of a sample, so the bit 0 current scatters by 1.4% to 1.7%.
      - high
@@ -31,22 +31,22 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Rail-to-rail gate signals cross at mid-rail, where a switch whose source sits at 0.37 V is nearly off at ss. The common-source node collapses, the cascode leaves saturation, and 1% settling comes 830 ps or more after the target phase.
      - high
      - Each group's driver crosses above 0.97 V at ss (or has a reduced low level) with edges of 40 ps or less, and the common-source nodes are kept small.
-     - row settling after extraction, and the lowest common-source voltage printed by the settle bench (*open*, bitwise_dac 4)
+     - row settling on the extracted block, missed (*open*); the settle bench prints the lowest common-source voltage of the bit 0 pair, and an MSB pair has no name to probe yet (*open*)
    * - 5
      - A transient linearity deck of 17 frames takes 27 s on 2 cores, so 120 mismatch samples alone fill most of the 60 minute CI budget.
      - high
      - DC benches hold the phase pulses high. Linearity is one run of 16 operating points for each sample, set by alterparam, which keeps the sample's mismatch. Transients are limited to 32 frames with a minutes budget.
-     - the array's linearity bench (own rows array_inl, array_dnl, array_unit_sigma), one run of 16 operating points a sample; the whole CI run timed on 2 cores: 14 min without the transient benches (verification.rst), again with them (*open*, bitwise_dac 4)
+     - the array's linearity bench (own rows array_inl, array_dnl, array_unit_sigma), one run of 16 operating points a sample; the whole CI run with the transient benches timed on 2 cores (verification.rst)
    * - 6
      - A partial sign-off run from the Python session empties the folder of the last full run, so the model loses the extracted delays.
      - medium
      - Partial runs write to their own folder. The model refuses a values file that is missing or older than the block's GDS.
-     - pytest of lvs from the library against the full run's folder, and of a missing and a stale values file (*open*, bac 5 and model 7)
+     - test_session.py, which runs lvs, pex and a bench from the library and finds the full run's folder unchanged; pytest cases for a missing and a stale values file (*open*, model 7)
    * - 7
      - Bits 1 and 0 share one latch and driver in the plan, and both transient benches toggle them together. A bit 0 released at PH2 in both views passes LVS, and the group's 50% level is still crossed on bit 1's edge, so lsb_error_ps and settling pass with bit 0 625 ps early.
      - high
      - Each bit gets its own latch and driver, sized for its own load. The timing and settle benches also toggle bit 1 alone and bit 0 alone, and the LSB and settling figures report the worst of all their steps.
-     - one latch cell for each bit in the block's netlist (test_block.py) and single-bit steps in the schematic release bench (release_path.rst); timing and settle benches with single-bit steps (*open*, bitwise_dac 4)
+     - one latch cell for each bit in the block's netlist (test_block.py), single-bit steps in the schematic release bench (release_path.rst), and bit 1 alone and bit 0 alone in the timing and settle benches on the extracted block
    * - 8
      - The guard-ring check runs only on test rings and on the faulted copy. A gap in the block's own ring passes DRC, LVS and every simulated row, and the planted fault still counts as caught.
      - medium
@@ -56,7 +56,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
      - medium
      - The set-up time is what the extracted latch needs at ss plus a small margin. The timing and settle benches apply each bit at that latest instant and clear it at the next sampling edge.
-     - set-up run on the extracted latch and the bench stimulus (*open*, bitwise_dac 3 and 4)
+     - set-up run on the extracted latch (*open*); the transient benches set each bit 200 ps ahead of its phase until then
    * - 10
      - The mirror's reference branch is three unit devices in series. Drawn as three devices joined by metal, its two series nodes and its VSS and VBN wires carried the reference current through single vias and long narrow straps, and the extracted unit current came out 3.3 % to 4.1 % above the schematic's.
      - high
@@ -71,6 +71,11 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The schematic release path (PH through the bench driver, the latch, the driver and 8, 4, 2 or 1 unit pairs into 100 Ohm and 300 fF) takes 150 ps to 185 ps at tt, not 70 ps. With ideal 10 ps gate steps the switches and the output load alone take 69 ps, because the charge that the switch overlap capacitance injects into the outputs runs the wrong way through the 100 Ohm load. The gate part spreads like two or three gate delays, so with one 187 ps lead the error reaches +60 ps at ss and -83 ps at ff.
      - high
      - None yet. Candidates are a reduced swing on the switch gates, charge-cancelling switches in the unit, and one gate fewer in the latch; each must also keep the gate lines crossing above 0.97 V at ss.
-     - release_path.rst (attempt 1); rows phase_msb, phase_bit2 and phase_lsb (*open*, bitwise_dac 4)
+     - release_path.rst (attempt 1); rows phase_msb, phase_bit2 and phase_lsb on the extracted block, missed (*open*, finding 13)
+   * - 13
+     - The extracted block takes 376 ps to 655 ps from the phase pin to the output's 50% crossing over tt, ss and ff, three to four times the schematic path of release_path.rst, which carried the wiring capacitance but no wiring resistance. A probe of the extracted netlist at tt showed the MSB gate line rising within about 100 ps at its driver and over about 500 ps at the switch gates. With one lead the errors spread from -124 ps to +100 ps, and the falling steps settle with long tails. The latches and drivers charging these lines draw 1.6 mW to 2.3 mW in all, against 1 mW.
+     - high
+     - None in this layout. The release path is redesigned with one clocked gate per gate line and short gate lines (bitwise_dac 3c to 3e).
+     - rows phase_msb, phase_bit2, phase_lsb, settling and power on the extracted block, missed (*open*)
 
-Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built.
+Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block.

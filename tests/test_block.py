@@ -27,10 +27,9 @@ def test_each_bit_has_its_own_latch_on_its_groups_phase():
                        "XL1 D1 PH3 GP1 GN1 VDD VSS retiming_latch_2", "XL0 D0 PH3 GP0 GN0 VDD VSS retiming_latch_1"]
 
 
-def test_four_groups_give_four_phase_ports():
-    dac = block(groups=[[3], [2], [1], [0]], phases=[0.2, 0.4, 0.6, 0.8])
-    assert dac.ports[6:10] == ("PH1", "PH2", "PH3", "PH4")
-    assert "XL0 D0 PH4" in dac.netlist()
+def test_four_groups_are_refused_because_the_layout_routes_three_phases():
+    with pytest.raises(ValueError, match="routes 3 phase pins"):
+        block(groups=[[3], [2], [1], [0]], phases=[0.2, 0.4, 0.6, 0.8])
 
 
 @pytest.mark.parametrize("options, words", [

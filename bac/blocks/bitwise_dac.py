@@ -16,6 +16,7 @@ from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import snap, snap_up
 
 BITS = 4
+ROUTED_PHASES = 3
 PITCH = tech.PITCH["Metal3"]  # Metal3 and Metal4 alike
 ORDER = (2, 3, 1, 0)  # latches from left to right: the MSB over the array's gate pins, bits 1 and 0 side by side on PH3
 GAP = 2 * CLEAR  # between latches, wider than NW.b because their n-wells reach their edges
@@ -77,6 +78,9 @@ class BitwiseDac(Cell):
 
     def __init__(self, array, latches, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75), name="bitwise_dac"):
         self.groups = check_groups(groups)
+        if len(self.groups) != ROUTED_PHASES:
+            raise ValueError(f"groups {groups!r} form {len(self.groups)} groups, but the layout routes "
+                             f"{ROUTED_PHASES} phase pins (PH1 to PH{ROUTED_PHASES}), so give {ROUTED_PHASES} groups")
         self.phases = check_phases(phases, self.groups)
         self.fs = check_rate(fs)
         self.array = array

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. Its full-scale and compliance rows are met; its linearity rows on the whole block and its transient rows are still open. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst.
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst.
 
 ## Set-up and use
 
@@ -13,19 +13,35 @@ Two commands cover the project, each from a fresh clone:
 | `make signoff` | makes the virtual environment, builds every layout and netlist from source, and runs the sign-off |
 | `make test` | makes the virtual environment and runs the tests (pytest) |
 
-`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks the array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing` and `.venv/bin/python benches/release/run.py` rerun the schematic studies of doc/unit_sizing.rst and doc/release_path.rst. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
+`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks the array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing` and `.venv/bin/python benches/release/run.py` rerun the schematic studies of doc/unit_sizing.rst and doc/release_path.rst.
 
-A session in Python:
+The transient benches (timing, settle, glitch, power) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing` prints the clock lead that the run's ss and ff delays give, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
+
+A session in Python, from the project's root after `make signoff` has run once:
 
 ```python
 import bac
 lib = bac.open('sg13g2')
 cs = lib.unit_source(i=20e-6, dummies=2)
 arr = lib.centroid_array(cs, weights=[8, 4, 2, 1])
-ring = lib.guard_ring(cs, kind='ptap')
+ring = lib.guard_ring(arr, kind='ptap')
 dac = lib.bitwise_dac(fs=400e6, groups=[[3], [2], [1, 0]], phases=[0.25, 0.5, 0.75])
-dac.gds()
+dac.gds(); dac.lvs(); dac.pex(); dac.bench('settle', corner='ss')
 ```
+
+Each cell writes its views with `gds()` to build/gds/NAME.gds and build/netlists/NAME.spice, each through a temporary name, so a failed write leaves the previous views whole. `lvs()`, `pex()`, `bench(name, corner)` and `mc(runs, vdd, bench)` call signoff on the views that `gds()` wrote and return its exit status, with its output passed through. Each writes to a folder of its own under build/signoff (NAME.lvs, NAME.pex, NAME.BENCH.CORNER, NAME.BENCH.mc), so the last full run's build/signoff/bitwise_dac stays as it was. lvs and pex check the cell alone, through a configuration of the cell that they write to build/signoff/NAME.cell.toml. The layout routes three phase pins, so `bitwise_dac` takes three groups and refuses any other number.
+
+The command line has the same steps:
+
+| Command | What it does |
+| --- | --- |
+| `bac gds [CELL ...]` | writes the views of the named cells, or of all |
+| `bac lvs [CELL]`, `bac pex [CELL]` | signoff's LVS or extraction of one cell, bitwise_dac when none is named |
+| `bac bench NAME --corner C` | one bench of signoff/bitwise_dac.toml at one corner, on the cell its rows measure |
+| `bac mc --runs 40 --vdd 1.08 --bench B` | a bench's mismatch samples at one supply; the default bench, linearity, is not in the configuration yet |
+| `bac rules FILE.gds ...` | the library's own ring and tap check |
+
+An unknown kit, cell, bench or corner, fewer than one run, or a supply outside the corners' 1.08 V to 1.32 V gets a message and exit status 2, and nothing is written.
 
 ## Tools
 
