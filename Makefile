@@ -5,7 +5,7 @@ CONFIG := signoff/bitwise_dac.toml
 # layouts whose guard ring and n-well taps bac rules checks
 RULED := build/gds/centroid_array.gds build/gds/bitwise_dac.gds
 
-.PHONY: venv gds rules signoff test sizing picture clean
+.PHONY: venv gds rules signoff test sizing model picture clean
 
 venv: $(VENV)/.installed
 
@@ -32,6 +32,9 @@ picture: gds
 
 sizing: venv
 	$(PY) benches/sizing/run.py
+
+model: venv
+	$(PY) -m bac model swing
 
 clean:
 	rm -rf build

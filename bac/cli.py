@@ -61,6 +61,11 @@ def samples(args):
     return measured_cell(args, args.bench).mc(args.runs, args.vdd, args.bench)
 
 
+def model_swing(args):
+    from .model import study
+    return study.run_swing(args.frames, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bac", description="layout generators for IHP SG13G2")
     parser.add_argument("--kit", default="sg13g2")
@@ -95,6 +100,13 @@ def main(argv=None):
     mc.add_argument("--bench", default="linearity")
     mc.add_argument("--cell")
     mc.set_defaults(run=samples)
+
+    model = commands.add_parser("model", help="behavioural model of the second-order modulator")
+    studies = model.add_subparsers(dest="study", required=True)
+    swing = studies.add_parser("swing", help="integrator swings of every ELD case, histograms into build/model/")
+    swing.add_argument("--frames", type=int, default=2 ** 16)
+    swing.add_argument("--out", default="build/model")
+    swing.set_defaults(run=model_swing)
 
     args = parser.parse_args(argv)
     try:
