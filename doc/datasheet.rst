@@ -1,7 +1,7 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in bitwise_dac.rst. The whole block is laid out and passes DRC, LVS and extraction, with its unit cell, switch pair, bias mirror, unit array and four retiming latches signed off as cells too. Its full-scale and compliance rows of the specification are met. The linearity rows on the whole block and every transient row stand open in signoff/pending, with their reasons.
+The block is described in bitwise_dac.rst. The whole block is laid out and passes DRC, LVS and extraction, with its unit cell, switch pair, bias mirror, unit array and four retiming latches signed off as cells too. Its full-scale and compliance rows of the specification are met. Its timing, settling and power rows are measured on the extracted block and missed, and its linearity rows are not yet measured on the whole block. Every one of them stands in signoff/pending with its reason.
 
 Block
 -----
@@ -33,6 +33,69 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - none
 
 The linearity rows inl, dnl and unit_sigma are not yet measured on the whole block (see signoff/pending). The array's own rows below measure the same units and mirror with their gates driven directly.
+
+Transient figures
+-----------------
+
+The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit 8f347db on 2 cores, on the extracted block with R and C, read from the post logs of its timing, settle, glitch and power runs. The benches and the way each figure is taken are described in bitwise_dac.rst. Each column gives the worst step at that corner; the timing rows list the most negative and the most positive error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - MSB error from 0.25 Ts (row phase_msb)
+     - -53 ps to -43 ps
+     - +67 ps to +80 ps
+     - -126 ps to -118 ps
+     - -40 ps to 40 ps
+   * - bit 2 error from 0.5 Ts (row phase_bit2)
+     - -76 ps to -65 ps
+     - +27 ps to +30 ps
+     - -45 ps to -28 ps
+     - -40 ps to 40 ps
+   * - bits 1 and 0 error from 0.75 Ts, group and each bit alone (row phase_lsb)
+     - -128 ps to -30 ps
+     - +20 ps to +77 ps
+     - -189 ps to +14 ps
+     - -40 ps to 40 ps
+   * - delay from phase pin to output, every step
+     - 444 ps to 542 ps
+     - 599 ps to 656 ps
+     - 377 ps to 581 ps
+     -
+   * - 1% settling from the target phase, worst step (row settling)
+     - 2543 ps
+     - 2680 ps
+     - 2576 ps
+     - at most 400 ps
+   * - lowest common-source voltage of the bit 0 pair
+     - 0.368 V
+     - 0.328 V
+     - 0.400 V
+     -
+   * - power from VDD with IREF and both output currents, 16 random codes (row power)
+     - 1945 uW
+     - 1604 uW
+     - 2336 uW
+     - at most 1000 uW
+   * - glitch charge at the MSB edge, rise and fall (stretch row glitch_msb)
+     - -9.6 fC, -23.2 fC
+     - -31.4 fC, -45.1 fC
+     - -8.8 fC, -22.5 fC
+     - none
+
+The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches; ``benches/lead.py`` on the ss and ff timing runs of the CI run above gives 557.8 ps, with the delays spread over 278 ps (377 ps to 656 ps). With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+
+Table of rows
+-------------
+
+Every row of the specification and the project's own rows, with the worst corner or sample, its figure and its margin to the nearest limit (negative where the row is missed). The table is written by ``doc/spec_table.py`` from the spec/table.md and spec/values.csv of the run named in its first line.
+
+.. include:: spec_table.rst
 
 Unit cell and mirror
 --------------------

@@ -73,7 +73,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - None yet. Candidates are a reduced swing on the switch gates, charge-cancelling switches in the unit, and one gate fewer in the latch; each must also keep the gate lines crossing above 0.97 V at ss.
      - release_path.rst (attempt 1); rows phase_msb, phase_bit2 and phase_lsb on the extracted block, missed (*open*, finding 13)
    * - 13
-     - The extracted block takes 376 ps to 655 ps from the phase pin to the output's 50% crossing over tt, ss and ff, three to four times the schematic path of release_path.rst, which carried the wiring capacitance but no wiring resistance. A probe of the extracted netlist at tt showed the MSB gate line rising within about 100 ps at its driver and over about 500 ps at the switch gates. With one lead the errors spread from -124 ps to +100 ps, and the falling steps settle with long tails. The latches and drivers charging these lines draw 1.6 mW to 2.3 mW in all, against 1 mW.
+     - The extracted block takes 377 ps to 656 ps from the phase pin to the output's 50% crossing over tt, ss and ff, three to four times the schematic path of release_path.rst, which carried the wiring capacitance but no wiring resistance. A probe of the extracted netlist at tt showed the MSB gate line rising within about 100 ps at its driver and over about 500 ps at the switch gates. With one lead the errors spread from -189 ps to +80 ps, and the falling steps settle with long tails. The block draws 1.6 mW to 2.3 mW in all, against 1 mW, most of it in the latches and drivers that charge these lines.
      - high
      - None in this layout. The release path is redesigned with one clocked gate per gate line and short gate lines (bitwise_dac 3c to 3e).
      - rows phase_msb, phase_bit2, phase_lsb, settling and power on the extracted block, missed (*open*)

@@ -1,9 +1,11 @@
 Verification time
 =================
 
-The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took 13 min 46 s on a clean clone of commit 5f39ed3 with an empty HOME, confined to 2 cores with ``taskset -c 0,1``. That run had the unit, array and block DC benches and no transient bench. Of the sign-off, DRC took 99 s, LVS 77 s, extraction 83 s, the benches 696 s and the two faults 32 s, as signoff printed them. The same run on commit 9620c67, before the full-scale bench had a first guess for the latches, took 20 min 4 s.
+The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took 45 min 10 s on a clean clone of commit 8f347db with an empty HOME, confined to 2 cores with ``taskset -c 0,1``. That run had every bench of the configuration, the four transient benches among them, and the three faults. Of the sign-off, DRC took 50 s, LVS 75 s, extraction 94 s, the benches 2016 s and the faults 570 s, as signoff printed them, and the tests took 45 s. Most of the fault time is clocks_swapped, which rebuilds and extracts the block and reruns the timing bench at three corners.
 
-One extracted run of each bench, at tt on one core of an idle machine, rerun from the folders of that sign-off:
+The commits after 8f347db add the session, command-line and model tests (about 30 s) and no bench. The run before the transient benches, on commit 5f39ed3, took 13 min 46 s.
+
+One extracted run of each bench, each on one core, from the file times of the same CI run:
 
 .. list-table::
    :header-rows: 1
@@ -11,26 +13,44 @@ One extracted run of each bench, at tt on one core of an idle machine, rerun fro
    * - Bench
      - Cell
      - Runs a corner
-     - One run
+     - One run, tt / ss / ff
    * - unit_mismatch
      - unit_source, mirror
      - 1 and 40 samples
-     - 0.7 s
+     - about 1 s
    * - unit_compliance
      - unit_source, mirror
      - 1
-     - 0.9 s
+     - about 1 s
    * - array_linearity
      - centroid_array
      - 40 samples
-     - 8.8 s
-   * - compliance
-     - bitwise_dac
-     - 1
-     - 45.8 s
+     - 9 s at tt
    * - fullscale
      - bitwise_dac
      - 1
-     - 140.2 s, then 24 s once the latches' nodes had a first guess
+     - 16 s / 14 s / 14 s
+   * - compliance
+     - bitwise_dac
+     - 1
+     - 35 s / 52 s / 43 s
+   * - timing, 7 frames
+     - bitwise_dac
+     - 1
+     - 169 s / 181 s / 186 s
+   * - settle, 12 frames
+     - bitwise_dac
+     - 1
+     - 265 s / 271 s / 286 s
+   * - glitch, 3 frames
+     - bitwise_dac
+     - 1
+     - 66 s / 73 s / 65 s
+   * - power, 16 frames
+     - bitwise_dac
+     - 1
+     - 347 s / 352 s / 391 s
 
-The array's 120 linearity samples dominate the run. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
+A transient frame of the extracted block costs about 22 s to 25 s of one core, so the four transient benches take about 45 minutes of core time at three corners, and the 32 frames that the plan gives the power bench would have added about 19 more. The power bench therefore runs 16 frames. The transient decks use the KLU solver and a 20 ps largest time step. In a trial on an earlier version of the timing deck at tt, a 10 ps step moved the figures by up to 2.5 ps and took 34 % longer.
+
+The array's 120 linearity samples take about 18 minutes of core time. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
