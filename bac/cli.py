@@ -66,6 +66,16 @@ def model_swing(args):
     return study.run_swing(args.frames, args.out)
 
 
+def model_msa(args):
+    from .model import msa
+    return msa.run_msa(args.orders, args.frames, args.lowest)
+
+
+def model_delays(args):
+    from .model import delays
+    return delays.run_delays(args.values, args.gds, args.frames, args.msa_frames, args.lowest)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bac", description="layout generators for IHP SG13G2")
     parser.add_argument("--kit", default="sg13g2")
@@ -101,12 +111,24 @@ def main(argv=None):
     mc.add_argument("--cell")
     mc.set_defaults(run=samples)
 
-    model = commands.add_parser("model", help="behavioural model of the second-order modulator")
+    model = commands.add_parser("model", help="behavioural model of the modulator")
     studies = model.add_subparsers(dest="study", required=True)
     swing = studies.add_parser("swing", help="integrator swings of every ELD case, histograms into build/model/")
     swing.add_argument("--frames", type=int, default=2 ** 16)
     swing.add_argument("--out", default="build/model")
     swing.set_defaults(run=model_swing)
+    msa = studies.add_parser("msa", help="MSA of every ELD case at orders 2 to 4, beside the paper's Table I")
+    msa.add_argument("--orders", type=int, nargs="+", default=[2, 3, 4])
+    msa.add_argument("--frames", type=int, default=2 ** 13)
+    msa.add_argument("--lowest", type=float, default=-30.0, help="lowest input level of the sweep in dBFS")
+    msa.set_defaults(run=model_msa)
+    delays = studies.add_parser("delays", help="SQNR, swings and MSA with the DAC's extracted delays at tt, ss and ff")
+    delays.add_argument("--values", default="build/signoff/bitwise_dac/spec/values.csv")
+    delays.add_argument("--gds", default="build/gds/bitwise_dac.gds")
+    delays.add_argument("--frames", type=int, default=2 ** 14, help="frames of the SQNR and swing run")
+    delays.add_argument("--msa-frames", type=int, default=2 ** 13)
+    delays.add_argument("--lowest", type=float, default=-20.0, help="lowest input level of the MSA sweep in dBFS")
+    delays.set_defaults(run=model_delays)
 
     args = parser.parse_args(argv)
     try:

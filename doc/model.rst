@@ -6,7 +6,8 @@ as set up in the bitwise ELD paper, Section IV-A. The loop has two ideal unit in
 (1/(s Ts)), a 16-level quantizer sampled at t = n Ts and NRZ feedback DACs. Signals are in DAC
 full scale, so the DAC levels are (2 code - 15) / 15 and the quantizer step is 2/15. Bit m
 contributes 2^m / 15 (2 d_m - 1), and each group of bits has its own DAC on every feedback path.
-The input enters the first integrator with the outer coefficient k2.
+The input enters the first integrator with the outer coefficient k2. The MSA study also runs
+the third and fourth orders with the same NTF settings.
 
 Noise transfer function
 -----------------------
@@ -136,11 +137,153 @@ paper's delays and the lower one the DAC's phases, each with the ELD-free loop. 
 and III-B give the same integrator 1 output, because their outer paths are the same, so their
 curves coincide there.
 
+Maximum stable amplitude
+------------------------
+
+The MSA is found as in the bitwise ELD paper, Section IV-B. Every integrator output is scaled so
+that its largest magnitude in the ELD-free loop at the ELD-free MSA is the quantizer's full scale
+over two, and every integrator clips at that level in every case. In DAC full scale, with the
+quantizer input scaled alike, this is the same as clipping each integrator at its own ELD-free
+peak, which is how the model applies it. The ELD-free MSA for the scaling is taken without
+clipping, and the peaks come from the exact simulation on the 10 fs grid.
+
+The input is swept from -30 to 0 dBFS in 0.05 dB steps, and the MSA is the level of the highest
+centred 5-point moving average of the SQNR. Of equal peaks the lowest level is taken. A sweep with
+a missing level or SQNR, and a peak at either end of the sweep, raise a ValueError. Each run lasts
+8192 frames.
+
+The sine is placed in the highest prime bin at or below the band edge (bin 251 of 8192, against
+256 at the band edge). A tone exactly at the band edge repeats every 32 frames, and a loop that
+clips can then lock into a square wave whose harmonics all fall out of band, which read as an
+SQNR above 200 dB in a first attempt. The SQNR takes the signal in the tone's bin and its two
+neighbours, and the noise in the other bins from 2 up to the band edge, both with a Hann window.
+
+``sweep`` runs every level of the sweep at once as one array. Each frame is split at its feedback
+edges and each part into equal sub-steps of at most Ts / 20. The DACs and the sine are integrated
+exactly over each sub-step, and the outputs are clipped at its end. Without clipping the codes are
+those of ``simulate``. At 8192 frames the MSA of the second-order direct path, III-A and III-B loops
+with the paper's delays came out the same with Ts / 20 and Ts / 50.
+
+The table was printed by ``bac model msa`` (8192 frames, ``taskset -c 4``). One cell took 15.8 to
+26.7 s on one core and the whole command 7 min 53 s. The paper's figures are those of its Table I
+(bitwise ELD paper, Section IV-B, Table I), shown for comparison only.
+
+========================  ==============  =========  ==============  =========  ==============  =========
+Case                      Order 2         Paper      Order 3         Paper      Order 4         Paper
+========================  ==============  =========  ==============  =========  ==============  =========
+ELD-free                  -0.50           -1.55      -0.95           -1.95      -1.65           -2.15
+direct path 0.8 Ts        -8.45           -9.45      -10.30          -11.95     -13.10          -13
+III-A 0.2/0.4/0.6/0.8 Ts  -4.30           -5.05      -5.00           -5.75      -5.85           -6.45
+III-B 0.2/0.4/0.6/0.8 Ts  -4.15           -5         -4.95           -5.7       -5.80           -6.5
+III-A 0.25/0.5/0.75 Ts    -4.55                      -5.25                      -6.00
+III-B 0.25/0.5/0.75 Ts    -4.15                      -5.10                      -6.00
+direct path 0.75 Ts       -8.30                      -10.00                     -11.45
+digital differentiator    not modelled    -6.1       not modelled    -9.7       not modelled    -10.95
+capacitive feed-in        not modelled    -5         not modelled    -7.45      not modelled    -8.45
+========================  ==============  =========  ==============  =========  ==============  =========
+
+All values are in dBFS. The ELD-free MSA without clipping was -0.45, -0.85 and -1.35 dBFS for
+orders 2, 3 and 4, and the clip levels (integrator 1 first, DAC full scale) were the following.
+
+=====  ==============================
+Order  Clip levels
+=====  ==============================
+2      1.460, 1.121
+3      1.216, 1.530, 1.141
+4      0.727, 1.356, 1.542, 1.109
+=====  ==============================
+
+The SQNR of one 8192-frame run varies by about 2 dB from one level to the next, so an MSA can move
+by a few tenths of a dB with the run length. The 20 and 50 sub-step runs above agree, and a
+1024-frame run of the second-order direct path gave -9.5 dBFS against -8.45 dBFS here.
+
+The digital differentiator and the capacitive feed-in are left out. The paper's text names them
+and cites their sources, but gives neither their DAC pulses, their delays nor their coefficients,
+so they cannot be modelled from it without invention. Their rows of Table I are printed for
+comparison only.
+
+``tests/fixtures/paper_table_one.csv`` holds Table I. It was written by
+``python -m bac.model.paper_table REFERENCE``, which takes the path of the paper's text and reads
+the table from it. ``bac model msa`` reads the fixture.
+
+Extracted group delays
+----------------------
+
+``bac model delays`` reads the timing rows of spec/values.csv of the last full sign-off run
+(build/signoff/bitwise_dac/spec/values.csv, or ``--values`` with ``--gds``). The rows phase_msb, phase_bit2 and phase_lsb at tt,
+ss and ff give the error in ps of each group's 50 % crossing from its target phase of 0.25, 0.5 or
+0.75 Ts, with Ts = 2.5 ns. Each group's delay is its target plus the error.
+
+A corner holds several values of a row: the rising and the falling step, and for phase_lsb also
+bit 1 alone and bit 0 alone. The model takes their mean, and also the worst value, which is the one
+farthest from the target (the later one of two equally far). The file is refused when it is
+missing or older than build/gds/bitwise_dac.gds, with a message that names ``make signoff``, and
+when its header is not row,where,value,unit,netlist, a line lacks a field, a timing value is no
+finite number in ps of the layout netlist, or a timing row is missing at a corner.
+
+The second-order loops with the DAC's grouping are designed for the target phases and run with the
+extracted delays, in both bitwise configurations. The SQNR and the largest output of each
+integrator are taken at -2 dBFS over 16384 frames (sine in bin 509), and the MSA as above, with
+the second-order clip levels. A set of delays that leaves (0, Ts) or breaks the MSB-to-LSB order
+is printed as a fault with the reason and is not run, and the command then returns 1. Nothing is
+clipped to fit.
+
+The tables below were printed by ``bac model delays --values VALUES --gds GDS`` with the
+values.csv and the GDS of the sign-off run in the CI run of commit 8f347db on 2 cores, the run of
+the datasheet's transient figures, in a clean clone of that commit. The command took 266 s on one
+core.
+
+==========  =========  ======  =======  ========  ========  =========
+Group       Target Ts  Corner  Mean ps  Worst ps  Mean Ts   Worst Ts
+==========  =========  ======  =======  ========  ========  =========
+phase_msb   0.25       tt      -48.0    -53.3     0.2308    0.2287
+phase_bit2  0.5        tt      -70.5    -76.2     0.4718    0.4695
+phase_lsb   0.75       tt      -74.2    -128.2    0.7203    0.6987
+phase_msb   0.25       ss      73.6     79.8      0.2794    0.2819
+phase_bit2  0.5        ss      28.5     30.4      0.5114    0.5122
+phase_lsb   0.75       ss      54.3     77.3      0.7717    0.7809
+phase_msb   0.25       ff      -121.8   -126.0    0.2013    0.1996
+phase_bit2  0.5        ff      -36.2    -44.5     0.4855    0.4822
+phase_lsb   0.75       ff      -78.6    -189.3    0.7186    0.6743
+==========  =========  ======  =======  ========  ========  =========
+
+phase_msb and phase_bit2 hold two values at each corner and phase_lsb six. Every corner keeps its
+delays inside (0, Ts) and in order, so every case was run. The MSA runs clip the integrators at
+1.460 and 1.121 of full scale.
+
+=======  ========  =====  =====================  =======  ======  ======  ========
+Delays   Combined  Paths  Delays Ts              SQNR dB  Int. 1  Int. 2  MSA dBFS
+=======  ========  =====  =====================  =======  ======  ======  ========
+target             III-A  0.2500/0.5000/0.7500   69.25    1.494   1.486   -4.55
+target             III-B  0.2500/0.5000/0.7500   69.25    1.777   1.432   -4.15
+tt       mean      III-A  0.2308/0.4718/0.7203   68.91    1.516   1.520   -4.65
+tt       mean      III-B  0.2308/0.4718/0.7203   68.98    1.780   1.450   -4.25
+tt       worst     III-A  0.2287/0.4695/0.6987   69.03    1.510   1.507   -4.65
+tt       worst     III-B  0.2287/0.4695/0.6987   69.32    1.782   1.482   -4.55
+ss       mean      III-A  0.2794/0.5114/0.7717   68.79    1.480   1.474   -4.75
+ss       mean      III-B  0.2794/0.5114/0.7717   68.98    1.786   1.417   -4.45
+ss       worst     III-A  0.2819/0.5122/0.7809   69.40    1.489   1.480   -4.55
+ss       worst     III-B  0.2819/0.5122/0.7809   69.76    1.792   1.431   -4.65
+ff       mean      III-A  0.2013/0.4855/0.7186   68.04    1.492   1.478   -4.50
+ff       mean      III-B  0.2013/0.4855/0.7186   68.81    1.771   1.419   -4.15
+ff       worst     III-A  0.1996/0.4822/0.6743   68.31    1.537   1.557   -5.45
+ff       worst     III-B  0.1996/0.4822/0.6743   70.07    1.785   1.498   -4.35
+=======  ========  =====  =====================  =======  ======  ======  ========
+
+The swings are the largest magnitude of each integrator's output in DAC full scale, unclipped. With
+the extracted delays the SQNR stays within 1.3 dB of the targets' and the MSA within 0.9 dB, which is
+about the scatter of the MSA itself. The largest change of swing is that of integrator 2 with the
+ff worst delays in III-A, 5 % above the targets'. In the model, today's timing errors therefore
+cost at most 1.2 dB of SQNR and 0.9 dB of MSA, although the specification still rejects them at
+40 ps.
+
 Checks
 ------
 
 The tests are tests/test_model_ntf.py, test_model_cifb.py, test_model_derive.py,
-test_model_simulate.py and test_model_study.py. Runs in the tests are 128 to 16384 frames long.
+test_model_simulate.py, test_model_study.py, test_model_msa.py, test_model_delays.py and
+test_model_paper_table.py. Runs in the tests are 128 to 16384 frames long. The 195 tests took
+34 s and 40 s in two runs on one core.
 
 ==============================  ======================================================  ==============
 Check                           Compared with                                           Tolerance
@@ -158,12 +301,30 @@ bitwise coefficients            Eqs. (1) to (4), symbolically and at both delay 
 ELD-free SQNR                   the linear prediction, 16384 frames                     1 dB
 swing                           classical Runge-Kutta at a fixed step of Ts / 100,      1e-3
                                 128 frames, four cases
+sweep codes, unclipped          ``simulate`` at two levels, four cases, 512 frames      identical
+sweep clipping                  clip 0.1 % above each peak against no clip, and one     identical,
+                                integrator at 90 % of its peak                          different
+MSA search                      synthetic SQNR curves: a parabola, a one-point spike,   exact
+                                two equal and two unequal peaks in both orders
+ELD-free MSA                    first level of quantizer overload (input beyond         1 dB
+                                +-16/15) by bisection with ``simulate``, 1024 frames
+reduced MSA cells               order 2, 1024 frames, -14 to 0 dBFS: ELD-free within    0.5 dB, 4 dB
+                                0.5 dB of its unclipped MSA, direct path 4 dB below
+Table I script                  an excerpt of the paper in tests/fixtures against the      identical
+                                committed fixture
+values.csv reader               the fixture against its hand-read means and worsts      exact
 ==============================  ======================================================  ==============
 
 Bad input is refused in tests just past each limit: delays of 0 and 1 Ts and 1e-12 beyond them,
 equal or falling delays, groups that miss a bit, name one twice, name bit 4 or run out of order,
 orders 0 and 5, h_inf of 1 and 2^N, frame counts that do not hold whole band-edge periods, and
-garbled numbers and lists.
+garbled numbers and lists. The MSA search refuses a missing level, a missing SQNR and a peak at
+either end of the sweep (and finds one just inside it), and a sweep of six levels. The values.csv
+reader refuses a missing file or GDS, a file 10 ms older than the GDS (and takes one of the same
+age), a line with too many or too few fields, a value that is no number, a unit other than ps, a
+netlist other than layout, a wrong header, a file without the timing rows and one missing row at
+one corner. Delays of 0 and 1 Ts, equal delays and falling delays are reported as faults, and a
+values.csv with the ff LSB group 800 ps late gives a fault in the report and a status of 1.
 
 Interface
 ---------
@@ -178,18 +339,27 @@ cifb_coefficients(ntf)                               (k0, k1, k2), k0 = 0
 eld_free(k), direct_path(k, delay)                   Loop
 bitwise(k, groups, delays, paths)                    Loop, paths 'all' (III-A) or 'inner' (III-B)
 pulse_response(loop, group, samples)                 sampled loop-filter response to one group's pulse
-simulate(loop, frames, osr, dbfs)                    Run: codes, output(), states(frames, times), swing(),
+simulate(loop, frames, osr, dbfs, tone)              Run: codes, output(), states(frames, times), swing(),
                                                      histograms()
 Run.swing()                                          one Swing (lowest, highest, largest) per integrator
 sqnr(run, osr)                                       in-band SQNR in dB
 simulate_stepped(loop, frames, steps)                codes and states of the Runge-Kutta reference
 derive.all_paths(), derive.inner_paths()             sympy (K0, K1, K2)
 bac model swing [--frames N] [--out DIR]             the results table and the two histograms
+msa.sweep(loop, dbfs, frames, clip, tone=)           codes [level, frame] of a whole sweep, clipped or not
+msa.sweep_sqnr(codes, tone), msa.find_msa(dbfs, q)   SQNR of each run, and (MSA, averaged SQNR)
+msa.order_study(order, grid, frames)                 unclipped ELD-free MSA, clip levels and one Cell per case
+delays.read_timing(values, gds)                      {corner: Timing of the MSB, bit 2 and LSB groups}
+delays.delay_study(timings)                          clip levels and one Result per corner, combination, paths
+bac model msa [--orders] [--frames] [--lowest]       the MSA table beside Table I
+bac model delays [options]                           group delays, SQNR, swings and MSA at tt, ss and ff,
+                                                     status 1 when a corner cannot be run
+python -m bac.model.paper_table REFERENCE [OUT]      Table I from the paper's text into the fixture
 ===================================================  =======================================================
 
 Not yet modelled
 ----------------
 
-The MSA search of Section IV-B, the digital differentiator and capacitive feed-in cases, the
-third and fourth orders in time, and the extracted group delays from the last sign-off run are
-not part of the model yet.
+The digital differentiator and capacitive feed-in cases are not modelled, for the reason given
+under Maximum stable amplitude. The swing study covers the second order only, and the extracted
+delays are applied to the second-order loop.

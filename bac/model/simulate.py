@@ -232,13 +232,18 @@ class Run:
         return self.coarse(points)[2]
 
 
-def simulate(loop, frames, osr=16, dbfs=-2.0):
-    """Run the loop for frames Ts with a sine at the band edge fs / (2 osr) of dbfs full scale.
+def simulate(loop, frames, osr=16, dbfs=-2.0, tone=None):
+    """Run the loop for frames Ts with a sine at the band edge fs / (2 osr) of dbfs full scale,
+    or at bin tone when it is given.
 
     The feedback is piecewise constant between edges and the sine's share of each state is
     taken in closed form, so the states at the edges are exact.
     """
-    frames, tone = check_frames(frames, osr)
+    frames, edge = check_frames(frames, osr)
+    if tone is None:
+        tone = edge
+    elif isinstance(tone, bool) or not isinstance(tone, numbers.Integral) or not 1 <= tone <= edge:
+        raise ValueError(f"tone bin {tone!r} lies outside 1 .. {edge}")
     dbfs = number(dbfs, "dbfs")
     if dbfs > 0:
         raise ValueError(f"input of {dbfs} dBFS exceeds full scale")

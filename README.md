@@ -41,6 +41,8 @@ The command line has the same steps:
 | `bac mc --runs 40 --vdd 1.08 --bench B` | a bench's mismatch samples at one supply; the default bench, linearity, is not in the configuration yet |
 | `bac rules FILE.gds ...` | the library's own ring and tap check |
 | `bac model swing` | the behavioural model's integrator swings for every ELD case (doc/model.rst), histograms into build/model; `make model` runs it |
+| `bac model msa` | the MSA of every case and order, beside the paper's Table I for comparison |
+| `bac model delays` | the loop run with the extracted group delays of the last full sign-off run |
 
 An unknown kit, cell, bench or corner, fewer than one run, or a supply outside the corners' 1.08 V to 1.32 V gets a message and exit status 2, and nothing is written.
 
