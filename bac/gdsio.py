@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 
-def _replace(path, write):
+def replace(path, write):
+    """Run write(name) on a temporary name beside path, then rename it to path; a failure leaves path as it was."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
@@ -25,8 +26,8 @@ def write_gds(layout, path):
     options.format = "GDS2"
     options.gds2_write_timestamps = False
     options.gds2_libname = "bac"
-    return _replace(path, lambda name: layout.write(name, options))
+    return replace(path, lambda name: layout.write(name, options))
 
 
 def write_text(path, text):
-    return _replace(path, lambda name: Path(name).write_text(text))
+    return replace(path, lambda name: Path(name).write_text(text))

@@ -86,3 +86,16 @@ def run_transient(deck, cells, folder, bench, vdd=1.2):
     for name, value in FIGURE.findall(post.stdout):
         figures.setdefault(name, []).append(float(value))
     return figures
+
+
+@pytest.fixture(scope="module")
+def ntf():
+    """NTF of the paper's modulator: order 2, OSR 16, |H_inf| 3.5."""
+    from bac.model.ntf import synthesize_ntf
+    return synthesize_ntf(2, 16, 3.5)
+
+
+@pytest.fixture(scope="module")
+def coefficients(ntf):
+    from bac.model import cifb
+    return cifb.cifb_coefficients(ntf)

@@ -4,18 +4,8 @@ import pytest
 from bac.model import cifb
 from bac.model.ntf import Ntf, synthesize_ntf
 
-PAPER = ([[3], [2], [1], [0]], [0.2, 0.4, 0.6, 0.8])
-DAC = ([[3], [2], [1, 0]], [0.25, 0.5, 0.75])
-
-
-@pytest.fixture(scope="module")
-def ntf():
-    return synthesize_ntf(2, 16, 3.5)
-
-
-@pytest.fixture(scope="module")
-def coefficients(ntf):
-    return cifb.cifb_coefficients(ntf)
+from bac.model.study import DAC_DELAYS as DAC
+from bac.model.study import PAPER_DELAYS as PAPER
 
 
 def test_paper_coefficients_match_hand_calculation(ntf, coefficients):

@@ -7,18 +7,8 @@ from bac.model import cifb
 from bac.model.ntf import predicted_sqnr, synthesize_ntf
 from bac.model.simulate import BINS, COARSE, Swing, simulate, simulate_stepped, sqnr
 
-PAPER = ([[3], [2], [1], [0]], [0.2, 0.4, 0.6, 0.8])
-DAC = ([[3], [2], [1, 0]], [0.25, 0.5, 0.75])
-
-
-@pytest.fixture(scope="module")
-def ntf():
-    return synthesize_ntf(2, 16, 3.5)
-
-
-@pytest.fixture(scope="module")
-def coefficients(ntf):
-    return cifb.cifb_coefficients(ntf)
+from bac.model.study import DAC_DELAYS as DAC
+from bac.model.study import PAPER_DELAYS as PAPER
 
 
 @pytest.fixture(scope="module")

@@ -1,11 +1,10 @@
-import os
-import tempfile
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .. import gdsio
 from . import cifb
 from .ntf import synthesize_ntf
 from .simulate import BINS, COARSE, simulate, sqnr
@@ -105,16 +104,7 @@ def report(ntf, coefficients, cases):
 
 def write_png(figure, path):
     """Save figure to path through a temporary name."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".png", dir=path.parent)
-    os.close(handle)
-    try:
-        figure.savefig(temporary, format="png", dpi=120)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-    return path
+    return gdsio.replace(path, lambda name: figure.savefig(name, format="png", dpi=120))
 
 
 def write_histograms(cases, folder):
