@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 tran 20p 30.05n
 let idiff = i(vtn) - i(vtp)
-let cs = v(xdac.xarray.xu3_2.cs)
+let cs = v(xdac.CS3)
 wrdata transient.dat CLK PH1 PH2 PH3 D3 D2 D1 D0 idiff cs
 .endc
 

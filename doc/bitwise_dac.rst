@@ -62,7 +62,7 @@ The settling time runs from the target phase to the last instant at which the di
      - msb_error_ps, bit2_error_ps and lsb_error_ps for every step, and each step's delay from its phase pin (msb_delay_ps, bit2_delay_ps, lsb_delay_ps)
    * - settle
      - 0 8 0 4 0 3 0 2 0 1 0 0
-     - t1pct_ps for every step, and cs_min_v, the lowest common-source voltage of the bit 0 pair
+     - t1pct_ps for every step, and cs_min_v, the lowest common-source voltage of one MSB pair
    * - glitch
      - 0 8 0
      - msb_fc for the rising and the falling MSB step
@@ -72,5 +72,7 @@ The settling time runs from the target phase to the last instant at which the di
 
 Layout checks
 -------------
+
+The common source of one MSB pair carries the net label CS3 on its Metal2 strap in the block's top cell. It is no port, and LVS passes with it, but it gives that net a name in the extracted netlist, where the eight alike MSB units otherwise leave their inner nets unnamed, so the settle bench can probe it as xdac.CS3.
 
 The unit array is enclosed by a closed p+ guard ring tied to VSS, and every n-well has a tap. signoff does not judge either, so the library's own check (bac rules) runs on the freshly built, unpatched block GDS in .ci/run and in make signoff, and a failure there fails both.

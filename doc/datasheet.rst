@@ -72,10 +72,10 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - 2680 ps
      - 2576 ps
      - at most 400 ps
-   * - lowest common-source voltage of the bit 0 pair
-     - 0.368 V
-     - 0.328 V
-     - 0.400 V
+   * - lowest common-source voltage of one MSB pair (CS3), from the settle run named below
+     - 0.377 V
+     - 0.341 V
+     - 0.399 V
      -
    * - power from VDD with IREF and both output currents, 16 random codes (row power)
      - 1945 uW
@@ -88,7 +88,7 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - -8.8 fC, -22.5 fC
      - none
 
-The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches; ``benches/lead.py`` on the ss and ff timing runs of the CI run above gives 557.8 ps, with the delays spread over 278 ps (377 ps to 656 ps). With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches; ``benches/lead.py`` on the ss and ff timing runs of the CI run above gives 557.8 ps, with the delays spread over 278 ps (377 ps to 656 ps). With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
 
 Table of rows
 -------------

@@ -31,7 +31,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Rail-to-rail gate signals cross at mid-rail, where a switch whose source sits at 0.37 V is nearly off at ss. The common-source node collapses, the cascode leaves saturation, and 1% settling comes 830 ps or more after the target phase.
      - high
      - Each group's driver crosses above 0.97 V at ss (or has a reduced low level) with edges of 40 ps or less, and the common-source nodes are kept small.
-     - row settling on the extracted block, missed (*open*); the settle bench prints the lowest common-source voltage of the bit 0 pair, and an MSB pair has no name to probe yet (*open*)
+     - row settling on the extracted block, missed (*open*); the settle bench prints the lowest common-source voltage of one MSB pair, labelled CS3 in the layout
    * - 5
      - A transient linearity deck of 17 frames takes 27 s on 2 cores, so 120 mismatch samples alone fill most of the 60 minute CI budget.
      - high

@@ -22,7 +22,9 @@ def test_both_views_carry_the_ports_in_order(built):
     assert text.splitlines()[1] == f".subckt bitwise_dac {' '.join(PORTS)}"
     layout, top = rules.read(gds)
     labels = [shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(labels) == sorted(PORTS)
+    # every port, and the probe label on one MSB pair's common source, which is no port
+    assert sorted(labels) == sorted(PORTS + ["CS3"])
+    assert "CS3" not in text.splitlines()[1]
 
 
 def test_rings_close_around_the_array_and_the_latch_row(built):

@@ -3,7 +3,6 @@ import pytest
 
 from bac.model import cifb
 from bac.model.ntf import Ntf, synthesize_ntf
-
 from bac.model.study import DAC_DELAYS as DAC
 from bac.model.study import PAPER_DELAYS as PAPER
 

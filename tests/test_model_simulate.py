@@ -4,9 +4,8 @@ import numpy as np
 import pytest
 
 from bac.model import cifb
-from bac.model.ntf import predicted_sqnr, synthesize_ntf
+from bac.model.ntf import predicted_sqnr
 from bac.model.simulate import BINS, COARSE, Swing, simulate, simulate_stepped, sqnr
-
 from bac.model.study import DAC_DELAYS as DAC
 from bac.model.study import PAPER_DELAYS as PAPER
 

@@ -6,7 +6,7 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.template import NativeInstanceTemplate
 
-from .. import templates
+from .. import centroid, templates
 from ..cell import Cell
 from ..primitives import HALF_VIA, SHORTEST, SPACE, VIA_END, WIRE
 from ..primitives.centroid_array import CLEAR, PIN
@@ -17,6 +17,7 @@ from ..tech.sg13g2 import snap, snap_up
 
 BITS = 4
 ROUTED_PHASES = 3
+PROBE = "CS3"  # net label on the common source of one MSB pair
 PITCH = tech.PITCH["Metal3"]  # Metal3 and Metal4 alike
 ORDER = (2, 3, 1, 0)  # latches from left to right: the MSB over the array's gate pins, bits 1 and 0 side by side on PH3
 GAP = 2 * CLEAR  # between latches, wider than NW.b because their n-wells reach their edges
@@ -143,7 +144,21 @@ class BitwiseDac(Cell):
         self.route_reference(array)
         self.check_spacing()
 
-        return templates.export_alone(self.design, layout, self.name)
+        made = templates.export_alone(self.design, layout, self.name)
+        self.label_common_source(made)
+        return made
+
+    def label_common_source(self, layout):
+        """Name the common source of one MSB pair CS3, on its Metal2 strap, so that benches can probe it.
+
+        The eight MSB units are alike, so the extracted netlist gives their inner nets no name of the schematic's.
+        """
+        slot = next(slot for slot, group in sorted(self.array.slots().items())
+                    if group != centroid.DUMMY and self.array.bit(group) == BITS - 1)
+        x, y = self.array.positions()[slot]
+        strap = self.array.unit.floorplan().strap("SWP.S")
+        where = kdb.Trans(x + (strap[0] + strap[2]) // 2, y + (strap[1] + strap[3]) // 2)
+        layout.cell(self.name).shapes(layout.layer(*tech.layer("Metal2", tech.LABEL))).insert(kdb.Text(PROBE, where))
 
     def place(self, layout, cell, name, origin, source=None):
         """Adopt cell's layout at origin, and note its pins and metal in block coordinates."""

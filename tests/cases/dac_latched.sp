@@ -1,16 +1,8 @@
 * stand-in block for the transient benches: each bit is held on a node that follows D through
 * 10 Ohm while its phase is above 0.6 V, and steers its weight times 20 uA ideally; the common
-* source of one unit follows the MSB's held bit from 0.2 V. Each output has 1 pF of its own, so
+* source of one MSB pair (CS3) follows the MSB's held bit from 0.2 V. Each output has 1 pF of its own, so
 * that with the bench's 200 fF and 100 Ohm it settles with tau = 120 ps, slow enough for the
 * bench's time step.
-
-.subckt standin_unit held
-bcs cs 0 v = 0.2 + 0.25 * v(held)
-.ends standin_unit
-
-.subckt standin_array held
-xu3_2 held standin_unit
-.ends standin_array
 
 .subckt bitwise_dac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS
 rin IREF VSS 10k
@@ -32,5 +24,5 @@ b0p OUTP VSS i = 20u * v(h0) / v(VDD)
 b0n OUTN VSS i = 20u * (1 - v(h0) / v(VDD))
 cpo OUTP VSS 1p
 cno OUTN VSS 1p
-xarray h3 standin_array
+bcs CS3 VSS v = 0.2 + 0.25 * v(h3)
 .ends bitwise_dac
