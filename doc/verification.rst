@@ -3,7 +3,7 @@ Verification time
 
 The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took 45 min 10 s on a clean clone of commit 8f347db with an empty HOME, confined to 2 cores with ``taskset -c 0,1``. That run had every bench of the configuration, the four transient benches among them, and the three faults. Of the sign-off, DRC took 50 s, LVS 75 s, extraction 94 s, the benches 2016 s and the faults 570 s, as signoff printed them, and the tests took 45 s. Most of the fault time is clocks_swapped, which rebuilds and extracts the block and reruns the timing bench at three corners.
 
-The commits after 8f347db add the session, command-line and model tests (about 30 s) and no bench. The run before the transient benches, on commit 5f39ed3, took 13 min 46 s.
+The commits after 8f347db add the session, command-line and model tests, about 1 minute on one core, and no bench. The run before the transient benches, on commit 5f39ed3, took 13 min 46 s.
 
 One extracted run of each bench, each on one core, from the file times of the same CI run:
 
