@@ -41,9 +41,9 @@ def measured_cell(args, bench):
     """The cell that --cell names, or else the one cell whose rows the bench measures."""
     if args.cell is None:
         from .signoff import Project
-        cells = Project().benches().get(bench)
-        if cells is None:
-            Project().check_bench(bench)
+        project = Project()
+        project.check_bench(bench)
+        cells = project.benches()[bench]
         if len(cells) != 1:
             raise ValueError(f"bench {bench} measures {', '.join(sorted(cells)) or 'no cell'}: name one with --cell")
         args.cell = next(iter(cells))

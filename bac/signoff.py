@@ -5,7 +5,6 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("signoff") / "bitwise_dac.toml"
-FULL = Path("build") / "signoff" / "bitwise_dac"
 
 
 class Project:
@@ -43,8 +42,9 @@ class Project:
 
     def sampled_benches(self):
         """Benches with a row that takes mismatch samples."""
-        return list(dict.fromkeys(row["figure"].split(".")[0] for row in self.entries("spec") if "samples" in row
-                                  and row["figure"].split(".")[0] in self.benches()))
+        benches = self.benches()
+        sampled = (row["figure"].split(".")[0] for row in self.entries("spec") if "samples" in row)
+        return list(dict.fromkeys(bench for bench in sampled if bench in benches))
 
     def check_corner(self, corner):
         if corner not in self.corners():

@@ -12,7 +12,7 @@ GROUPS = (("msb", (3,), "ph1", 0.25), ("bit2", (2,), "ph2", 0.5), ("lsb", (1, 0)
 PHASE_OF_BIT = {bit: phase for _, bits, phase, _ in GROUPS for bit in bits}
 BITS = 4
 WINDOW = 100e-12  # averaging time of a settled level
-GUARD = 20e-12  # a settled level ends this long before the next release edge
+GUARD = 20e-12  # a settled level ends this long before the next bit or release edge
 LATEST = 100e-12  # a step not crossed this long after its target is reported as late by at least that
 BAND = 0.01
 
