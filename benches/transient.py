@@ -15,6 +15,7 @@ WINDOW = 100e-12  # averaging time of a settled level
 GUARD = 20e-12  # a settled level ends this long before the next bit or release edge
 LATEST = 100e-12  # a step not crossed this long after its target is reported as late by at least that
 BAND = 0.01
+SHORTEST = 1e-9  # an unsettled step's window must be this long for its length to bound the settling time
 
 
 class Unreadable(Exception):
@@ -216,6 +217,10 @@ def settling(frames):
             raise Unreadable(f"frame {frame}: the {name} step never leaves its final band")
         last = outside[-1]
         if abs(drift) > band / 2 or last + 1 >= len(time):
+            # a short window would report a small lower bound, which reads as settled
+            if stop - target < SHORTEST:
+                raise Unreadable(f"frame {frame}: the {name} step is still moving when its window closes "
+                                 f"{(stop - target) * 1e12:.0f} ps after its target, too soon to bound its settling")
             results.append((name, change, stop - target, False))
             continue
         fraction = (error[last] - band) / (error[last] - error[last + 1])

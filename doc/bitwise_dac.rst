@@ -40,7 +40,24 @@ The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 i
 
 The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It is the mean of the extracted ss and ff delays from the phase pin to the output's 50% crossing, so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
 
-A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. That set-up time is not resolved yet, so the transient benches change each bit 200 ps before its phase pulse rises and hold it for one frame. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. The extracted latch's set-up time is not measured; the stage chosen for the next block needs 130 ps at ss on the schematic (release_path.rst). The transient benches change each bit 200 ps before its phase pulse rises and hold it for one frame. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+
+Release architecture of the next block
+--------------------------------------
+
+Today's block carries attempt 1 of the release path, a latch and a driver for each bit in a row
+above the array, and its long gate lines miss the timing, settling and power rows. The schematic
+study of release_path.rst chose attempt 2 for the next block (bitwise_dac 3d and 3e). Every unit
+cell holds its own release pair beside its switch pair: a local inverter, two clocked inverters
+whose clock devices take PH and PHB, a weak keeper, and two static drivers that drive the switch
+gates through stubs of about 8 um. Each bit has one input inverter that drives DB over a balanced
+tree to its units, and each group's PH and PHB reach its units over balanced trees from the pins
+above the array. The block then gains the ports PH1B, PH2B and PH3B, the complements of the phases
+from the clock generator, and the lighter phase pins carry dummy load up to the heaviest.
+
+The array is four rows of four slots of 22 um by 30 um, in which bit 3 takes a checkerboard and bits
+2, 1 and 0 lie about the centre, with one dummy slot and a ring of dummy sources. The map, the
+wiring and the figures of the study are in release_path.rst.
 
 Transient testbenches
 ---------------------

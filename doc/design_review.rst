@@ -56,7 +56,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
      - medium
      - The set-up time is what the extracted latch needs at ss plus a small margin. The timing and settle benches apply each bit at that latest instant and clear it at the next sampling edge.
-     - set-up run on the extracted latch (*open*); the transient benches set each bit 200 ps ahead of its phase until then
+     - set-up run on the extracted latch (*open*); the schematic set-up sweep of attempt 2's stage at ss, 130 ps (release_path.rst); the transient benches set each bit 200 ps ahead of its phase
    * - 10
      - The mirror's reference branch is three unit devices in series. Drawn as three devices joined by metal, its two series nodes and its VSS and VBN wires carried the reference current through single vias and long narrow straps, and the extracted unit current came out 3.3 % to 4.1 % above the schematic's.
      - high
@@ -70,12 +70,28 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 12
      - The schematic release path (PH through the bench driver, the latch, the driver and 8, 4, 2 or 1 unit pairs into 100 Ohm and 300 fF) takes 150 ps to 185 ps at tt, not 70 ps. With ideal 10 ps gate steps the switches and the output load alone take 69 ps, because the charge that the switch overlap capacitance injects into the outputs runs the wrong way through the 100 Ohm load. The gate part spreads like two or three gate delays, so with one 187 ps lead the error reaches +60 ps at ss and -83 ps at ff.
      - high
-     - None yet. Candidates are a reduced swing on the switch gates, charge-cancelling switches in the unit, and one gate fewer in the latch; each must also keep the gate lines crossing above 0.97 V at ss.
-     - release_path.rst (attempt 1); rows phase_msb, phase_bit2 and phase_lsb on the extracted block, missed (*open*, finding 13)
+     - The spread, not the delay, is the designed figure. Attempt 2 puts a clocked inverter and a static driver beside every switch pair, with PH and PHB from the clock generator, and spreads by 69.3 ps on the schematic (findings 14 to 16).
+     - release_path.rst (attempts 1 and 2); rows phase_msb, phase_bit2 and phase_lsb on the extracted block, missed (*open*, finding 13)
    * - 13
      - The extracted block takes 377 ps to 656 ps from the phase pin to the output's 50% crossing over tt, ss and ff, three to four times the schematic path of release_path.rst, which carried the wiring capacitance but no wiring resistance. A probe of the extracted netlist at tt showed the MSB gate line rising within about 100 ps at its driver and over about 500 ps at the switch gates. With one lead the errors spread from -189 ps to +80 ps, and the falling steps settle with long tails. The block draws 1.6 mW to 2.3 mW in all, against 1 mW, most of it in the latches and drivers that charge these lines.
      - high
-     - None in this layout. The release path is redesigned with one clocked gate per gate line and short gate lines (bitwise_dac 3c to 3e).
+     - None in this layout. Attempt 2 puts the release stages beside the switch pairs, so every gate line is a stub of about 8 um, and the long lines become phase and data trees driven from outside the block's supply or only when a bit changes (bitwise_dac 3c to 3e).
      - rows phase_msb, phase_bit2, phase_lsb, settling and power on the extracted block, missed (*open*)
 
-Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block.
+   * - 14
+     - A clocked inverter that drives a switch gate puts its clock devices on that gate, and on every held unit the high line moves by 50 mV to 90 mV at each edge of its phase. At ff the eight held MSB units move the output by 91 uA at a PH1 edge, so a one-unit step of bit 0 crosses its 50% level more than 1.4 ns early in the sign-off timing bench whatever the lead, and no step settles within 1% (schematic release study, candidates unit, keeper and bit).
+     - high
+     - A static driver between each clocked inverter and its switch gate, so no clock device touches a switch gate. The output then moves by 1.9 uA to 3.2 uA at an edge, which still misses 1% of a one-unit step (0.4 uA).
+     - feedthrough, settling and sign-off timing figures of every candidate in the release study (release_path.rst); rows phase_lsb and settling on the block of bitwise_dac 3e (*open*)
+   * - 15
+     - With bits 3 and 2 at code 0, OUTN sits 30 mV below OUTP, and the switches work only 30 mV to 60 mV above triode at tt and ff. A step of bit 1 or bit 0 alone rises 24 ps to 27 ps sooner than it falls at tt, and the eight-unit MSB step runs 15 ps to 20 ps ahead of bits 2, 1 and 0, against 10 ps for each.
+     - medium
+     - None yet. Switches of 2.5 um halve the difference but widen the spread to 84 ps; a switch that stays saturated with the compliance row met is the work of the unit cell (bitwise_dac 3d).
+     - per-step delays of the release study (*open*)
+   * - 16
+     - The data path from a bit pin to its stages took over 200 ps at ss: each bit's input inverter was sized like bit 3's for each unit although bits 1 and 0 carry more tree wire a unit, two inverters sat at the pin, and wide single fingers, which the kit's models do not scale (a 66 um PMOS finger gave 1.74 mA at ss, seven fingers of the same width 6.23 mA), weakened the drivers. Bits reached their stages after the phase edge, which also lengthened the falling steps of bits 1 and 0.
+     - medium
+     - One input inverter at each pin, sized for its tree's load, and no finger wider than 4 um. The set-up time at ss is 130 ps.
+     - set-up sweep at ss in the release study; the extracted stage's set-up (*open*, bitwise_dac 3e)
+
+Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.

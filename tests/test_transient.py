@@ -236,6 +236,13 @@ def test_bit_edge_closes_the_window():
     assert time == pytest.approx(0.75 * TS + 95e-12 - 20e-12, abs=0.5e-12)
 
 
+def test_step_still_moving_in_a_short_window_fails():
+    # the lsb step of frame 1 has only 0.25 Ts and 75 ps before bit 3 moves in frame 2, 700 ps in all
+    frames = transient.Frames(waves([0, 3, 11], tau=2e-9))
+    with pytest.raises(transient.Unreadable, match="too soon to bound"):
+        transient.settling(frames)
+
+
 def test_unknown_bench_fails():
     with pytest.raises(transient.Unreadable, match="no bench"):
         transient.report("noise", waves([0, 8]))

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Schematic study of the release candidates of attempt 2 at tt, ss and ff.
+
+    .venv/bin/python benches/release/study.py [--candidates unit driven] [--jobs 7] [--lead 208.3]
+
+Each candidate is simulated with benches/release/one_gate.sp on the library's unit and mirror
+netlists, with the wiring of its floorplan (floorplan.py). The figures are printed as
+'candidate.corner.name = value' lines, and the runs stay in build/release/study unless --out
+names another folder.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+
+import floorplan  # noqa: E402
+import stimulus  # noqa: E402
+import transient  # noqa: E402
+
+CORNERS = {
+    "tt": ("mos_tt", 1.2, 27),
+    "ss": ("mos_ss", 1.08, 85),
+    "ff": ("mos_ff", 1.32, -40),
+}
+TIMING_CODES = (0, 15, 0, 2, 0, 1, 0)
+SETTLE_CODES = (0, 8, 0, 4, 0, 3, 0, 2, 0, 1, 0, 0)
+HOLD_CODES = (0, 0, 0)
+POWER_FRAMES, POWER_SEED = 16, 1
+LEAD = 150e-12  # lead of the runs; the study derives the best one from them
+PROVISIONAL_CCLOCK = 100e-15
+PINS = ("ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b")
+# set-up sweep: bit 3 changes this long before PH1 rises, rising in odd frames and falling in even ones
+SETUP_PS = (400, 350, 200, 180, 160, 140, 120, 100, 80, 60, 40, 20)
+SETUP_SHIFT = 5e-12
+# hold sweep: bit 3 toggles this long after PH1 starts to fall, so each frame holds the code of the one before
+HOLD_PS = (100, 50, 30, 15)
+EDGE = 30e-12
+
+
+@dataclass(frozen=True)
+class Candidate:
+    name: str
+    plan: str
+    params: dict = field(default_factory=dict)
+    about: str = ""
+    pair: str = "release_pair"
+    switch: float = 0.0  # switch width in um, 0 for the library's
+
+
+CANDIDATES = {
+    "unit": Candidate("unit", "unit", {}, "a clocked stage beside every switch pair, weak keeper"),
+    "keeper": Candidate("keeper", "unit", {"wkp": "2u", "lkp": "0.13u"},
+                        "as unit, with a strong cross-coupled PMOS keeper on the gate lines"),
+    "bit": Candidate("bit", "bit", {}, "one clocked stage for every bit in a digital row"),
+    "driven": Candidate("driven", "unit", {"sdrv": "1"}, "as unit, with a static driver between each stage and its "
+                        "switch gate", "release_pair_driven"),
+    "narrow": Candidate("narrow", "unit", {"sdrv": "1"}, "as driven, with switches of 2.5 um", "release_pair_driven", 2.5),
+}
+
+
+class StudyError(Exception):
+    pass
+
+
+def with_params(text, params):
+    """text with the values of params put into its .param lines; every name must be set exactly once."""
+    lines = text.split("\n")
+    for name, value in params.items():
+        pattern = re.compile(r"(?<![\w.])(" + re.escape(name) + r"=)\S+")
+        found = 0
+        for index, line in enumerate(lines):
+            if line.startswith(".param"):
+                lines[index], count = pattern.subn(lambda match: match.group(1) + value, line)
+                found += count
+        if found != 1:
+            raise StudyError(f"parameter {name} is set {found} times, not once")
+    return "\n".join(lines)
+
+
+def setup_bits(vdd):
+    """PWL of bit 3 for the set-up sweep: frame k sets bit 3 to k % 2, SETUP_PS[k - 1] ahead of PH1."""
+    points = ["0 0"]
+    for frame, ahead in enumerate(SETUP_PS, start=1):
+        # the bit's ramp starts where PH1's would, ahead of it, so their 50% points are ahead apart
+        start = f"t0+{frame}*ts+ts/4-lead-{ahead}p"
+        old, new = (frame - 1) % 2, frame % 2
+        points += [f"{{{start}}} {old * vdd}", f"{{{start}+{EDGE * 1e12:g}p}} {new * vdd}"]
+    lines = ["* bit 3 of the set-up sweep, written by benches/release/study.py", "vd3 d3_in 0 pwl(" + points[0]]
+    lines += ["+ " + " ".join(points[index:index + 4]) for index in range(1, len(points), 4)]
+    lines[-1] += ")"
+    lines += [f"vd{bit} d{bit}_in 0 0" for bit in (2, 1, 0)]
+    return "\n".join(lines) + "\n"
+
+
+def hold_bits(vdd):
+    """PWL of bit 3 for the hold sweep: set in frame 1 ahead of PH1, then toggled HOLD_PS[k] after PH1 falls."""
+    points = ["0 0", f"{{t0+1*ts+ts/4-lead-tsetup}} 0", f"{{t0+1*ts+ts/4-lead-tsetup+tedge}} {vdd}"]
+    for frame, after in enumerate(HOLD_PS, start=2):
+        start = f"t0+{frame}*ts+ts/4-lead+pulse+{after}p"
+        old, new = (frame - 1) % 2, frame % 2
+        points += [f"{{{start}}} {old * vdd}", f"{{{start}+{EDGE * 1e12:g}p}} {new * vdd}"]
+    lines = ["* bit 3 of the hold sweep, written by benches/release/study.py", "vd3 d3_in 0 pwl(" + points[0]]
+    lines += ["+ " + " ".join(points[index:index + 4]) for index in range(1, len(points), 4)]
+    lines[-1] += ")"
+    lines += [f"vd{bit} d{bit}_in 0 0" for bit in (2, 1, 0)]
+    return "\n".join(lines) + "\n"
+
+
+def bits(kind, vdd):
+    if kind == "setup":
+        return setup_bits(vdd), len(SETUP_PS) + 1
+    if kind == "hold":
+        return hold_bits(vdd), len(HOLD_PS) + 2
+    if kind == "power":
+        codes = stimulus.codes_from(argparse.Namespace(codes=[], random=POWER_FRAMES, seed=POWER_SEED))
+        argv = ["--random", str(POWER_FRAMES), "--seed", str(POWER_SEED)]
+    else:
+        codes = {"timing": TIMING_CODES, "settle": SETTLE_CODES, "hold": HOLD_CODES}[kind]
+        argv = [str(code) for code in codes]
+    return "\n".join(stimulus.deck_lines(list(codes), argv)) + "\n", len(codes)
+
+
+def cells(switch=0.0):
+    sys.path.insert(0, str(ROOT))
+    import dataclasses
+
+    import bac
+    from bac.primitives import Size
+
+    lib = bac.open("sg13g2")
+    mirror = lib.mirror().netlist()
+    if switch:
+        lib.sizes = dataclasses.replace(lib.sizes, switch=Size(switch, lib.sizes.switch.l, 1))
+    return lib.unit_source().netlist() + mirror
+
+
+def prepare(folder, candidate, corner, kind, cclock, lead, netlist, balance=None):
+    lib, vdd, temp = CORNERS[corner]
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise StudyError("PDK_ROOT is not set")
+    shutil.copy(Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "cells.sp").write_text(netlist)
+    text, _ = floorplan.netlist(floorplan.FLOORPLANS[candidate.plan], candidate.pair, balance)
+    (folder / "candidate.sp").write_text(text)
+    (folder / "stages.sp").write_text(with_params((HERE / "stages.sp").read_text(), candidate.params))
+    clocks = with_params((HERE / "clock_pairs.sp").read_text(),
+                         {"lead": f"{lead * 1e12:.1f}p", "cclock": f"{cclock * 1e15:.1f}f"})
+    (folder / "clock_pairs.sp").write_text(clocks)
+    source, frames = bits(kind, vdd)
+    (folder / "bits.sp").write_text(source)
+    title, body = (HERE / "one_gate.sp").read_text().split("\n", 1)
+    stop = 50e-12 + frames * 2.5e-9 + 50e-12
+    header = [f"{title}, {candidate.name} {kind} at {corner}", f".lib cornerMOSlv.lib {lib}", f".temp {temp}",
+              f".param vdd={vdd}", ".include cells.sp", ".option klu"]
+    # a 5 ps step with KLU gave the delays of a 2 ps step to 0.1 ps on candidate unit at tt
+    body = body.replace("tran 2p STOP 0 2p", f"tran 5p {stop * 1e9:.3f}n 0 5p")
+    if "tran 5p" not in body:
+        raise StudyError("one_gate.sp has no 'tran 2p STOP 0 2p' line")
+    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body)
+
+
+def simulate(folder):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
+    (folder / "deck.log").write_text(done.stdout + done.stderr)
+    data = folder / "transient.dat"
+    if done.returncode != 0 or not data.is_file():
+        raise StudyError(f"{folder / 'deck.sp'} failed, see deck.log")
+    return transient.read(data)
+
+
+# figures
+
+
+def pin_capacitance(waves, vdd, window=200e-12):
+    """{pin: charge into the pin over each rising edge of its driver, averaged and divided by vdd}.
+
+    A phase pin rises once a frame and a complement falls; either way the charge moved in the edge,
+    taken positive, over the supply is the pin's effective capacitance."""
+    frames = transient.Frames(waves)
+    time = frames.time
+    result = {}
+    for pin in PINS:
+        phase = pin[:3]
+        charges = []
+        for edge in frames.phase_edges[phase]:
+            if edge - window / 4 < time[0] or edge + window > time[-1]:
+                continue
+            charges.append(abs(transient.integral(time, transient.column(waves, "i" + pin), edge - window / 4,
+                                                  edge + window)))
+        if not charges:
+            raise transient.Unreadable(f"no whole edge of {pin} in the waveform")
+        result[pin] = float(np.mean(charges)) / vdd
+    return result
+
+
+def releases(frames):
+    """(group, change, delay from the phase pin, delay from the sampling edge less the target) of every step,
+    taking the first crossing after the group's phase edge."""
+    found = []
+    released = {}
+    for frame, name, phase, change, target in frames.steps():
+        code = released.setdefault(frame, frames.codes[frame - 1])
+        level = (frames.ideal(code) + frames.ideal(code + change)) / 2
+        released[frame] += change
+        edge = frames.phase_edge(phase, frame)
+        crossed = transient.crossings(frames.time, frames.idiff, level, rising=change > 0)
+        crossed = crossed[crossed > edge]
+        if not len(crossed):
+            raise transient.Unreadable(f"frame {frame}: the {name} step never crosses its midpoint after its phase")
+        found.append((name, change, crossed[0] - edge, crossed[0] - target))
+    return found
+
+
+def spread(errors):
+    """(spread, best lead shift, worst error at the best lead) of errors taken at one lead.
+
+    A later phase edge (a shorter lead) moves every error by the same amount, so the best lead
+    centres the errors, and the worst error left is half the spread."""
+    if not errors:
+        raise StudyError("no errors to judge")
+    low, high = min(errors), max(errors)
+    return high - low, (high + low) / 2, (high - low) / 2
+
+
+def gate_crossings(waves, frames, bits=(3, 2, 1, 0)):
+    """{(bit, 'rise' or 'fall'): voltage where GP and GN of the bit's first unit cross}, the first step of each."""
+    result = {}
+    time = frames.time
+    for bit in bits:
+        gp, gn = transient.column(waves, f"gp{bit}"), transient.column(waves, f"gn{bit}")
+        for direction, rising in (("rise", True), ("fall", False)):
+            found = transient.crossings(time, gp - gn, 0.0, rising=rising)
+            found = found[found > frames.edges[1]]
+            if len(found):
+                result[(bit, direction)] = float(np.interp(found[0], time, gp))
+    return result
+
+
+def feedthrough(frames):
+    """Largest departure of the output from its level in frames where no group steps, in A."""
+    time, idiff = frames.time, frames.idiff
+    worst = 0.0
+    held = [frame for frame in range(1, len(frames.edges)) if frames.codes[frame] == frames.codes[frame - 1]]
+    if not held:
+        raise transient.Unreadable("no frame holds its code")
+    for frame in held:
+        inside = (time >= frames.edges[frame]) & (time < frames.stop(frame))
+        level = frames.ideal(frames.codes[frame])
+        worst = max(worst, float(np.abs(idiff[inside] - level).max()))
+    return worst
+
+
+def hold_excursions(frames):
+    """{ps after PH1 falls: largest departure of the output from its frame's level after that fall, in A}.
+
+    Frame k of the hold sweep toggles bit 3 HOLD_PS[k - 2] after PH1 falls; a stage that is still
+    open lets the new bit through, and the output leaves the level that the frame's code gives."""
+    time, idiff = frames.time, frames.idiff
+    result = {}
+    for frame, after in enumerate(HOLD_PS, start=2):
+        if frame >= len(frames.edges):
+            raise transient.Unreadable(f"the hold sweep has no frame {frame}")
+        closed = frames.phase_edge("ph1", frame, frames.phase_ends)
+        inside = (time >= closed) & (time < frames.stop(frame))
+        result[after] = float(np.abs(idiff[inside] - frames.level(frame)).max())
+    return result
+
+
+def setup_time(frames):
+    """(set-up in s, {(ahead in ps, direction): delay}) of the set-up sweep.
+
+    The set-up time is the largest offset ahead of PH1 at which the release delay has moved more
+    than 5 ps from its value with the bit set earliest, in either direction."""
+    delays = {}
+    for (name, change, delay, _), ahead in zip(releases(frames), SETUP_PS):
+        delays[(ahead, "rise" if change > 0 else "fall")] = delay
+    if len(delays) != len(SETUP_PS):
+        raise transient.Unreadable(f"{len(delays)} steps in the set-up sweep, not {len(SETUP_PS)}")
+    return setup_from(delays), delays
+
+
+def setup_from(delays):
+    """Set-up time from {(ahead in ps, direction): delay in s}, each direction against its own earliest point.
+
+    Walking from the earliest offset to the latest, the set-up time lies where the delay's move
+    from the reference first passes 5 ps, interpolated between the two offsets around it. The
+    sweep alternates direction, so each direction has its own reference. A sweep that never moves
+    5 ps gives its latest offset, a bound."""
+    worst = 0.0
+    for direction in ("rise", "fall"):
+        points = sorted(((ahead, delay) for (ahead, turn), delay in delays.items() if turn == direction), reverse=True)
+        if len(points) < 2:
+            raise StudyError(f"fewer than two {direction} points in the set-up sweep")
+        reference = points[0][1]
+        found = points[-1][0]
+        for (before, old), (ahead, delay) in zip(points, points[1:]):
+            moved, last = abs(delay - reference), abs(old - reference)
+            if moved > SETUP_SHIFT:
+                found = before + (ahead - before) * (SETUP_SHIFT - last) / (moved - last)
+                break
+        worst = max(worst, found * 1e-12)
+    return worst
+
+
+# runs
+
+
+def run_all(jobs, workers):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(simulate, jobs))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES), choices=list(CANDIDATES))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
+    parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="lead of the runs in ps")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "release" / "study", help="folder of the runs")
+    args = parser.parse_args(argv)
+    lead = args.lead * 1e-12
+    out = args.out
+    netlists = {name: cells(CANDIDATES[name].switch) for name in args.candidates}
+
+    # pin loads first: the lighter phase nets then get a dummy load up to the heaviest, which the
+    # sampling clock's driver also carries
+    first = [(name, out / name / "pins") for name in args.candidates]
+    for name, folder in first:
+        prepare(folder, CANDIDATES[name], "tt", "timing", PROVISIONAL_CCLOCK, lead, netlists[name])
+    waves = run_all([folder for _, folder in first], args.jobs)
+    cclock, balance = {}, {}
+    for (name, _), wave in zip(first, waves):
+        loads = pin_capacitance(wave, CORNERS["tt"][1])
+        for pin, value in loads.items():
+            print(f"{name}.tt.{pin}_ff = {value * 1e15:.1f}")
+        cclock[name] = max(loads.values())
+        balance[name] = {pin.upper(): cclock[name] - value for pin, value in loads.items()}
+        print(f"{name}.cclock_ff = {cclock[name] * 1e15:.1f}")
+
+    plan = [(name, corner, kind) for name in args.candidates
+            for kind, corners in (("timing", CORNERS), ("settle", CORNERS), ("power", ("ff",)), ("setup", ("ss",)),
+                                  ("hold", ("ff",)))
+            for corner in corners]
+    folders = [out / name / f"{kind}_{corner}" for name, corner, kind in plan]
+    for (name, corner, kind), folder in zip(plan, folders):
+        prepare(folder, CANDIDATES[name], corner, kind, cclock[name], lead, netlists[name], balance[name])
+    results = dict(zip(plan, run_all(folders, args.jobs)))
+
+    for name in args.candidates:
+        errors, bench, pin_delays = [], [], {}
+        for corner in CORNERS:
+            wave = results[(name, corner, "timing")]
+            frames = transient.Frames(wave)
+            if corner == "tt":
+                for pin, value in pin_capacitance(wave, CORNERS["tt"][1]).items():
+                    print(f"{name}.tt.{pin}_balanced_ff = {value * 1e15:.1f}")
+            for group, change, delay, error in releases(frames):
+                direction = "rise" if change > 0 else "fall"
+                print(f"{name}.{corner}.{group}_{direction}_{abs(change)}.delay_ps = {delay * 1e12:.1f}")
+                print(f"{name}.{corner}.{group}_{direction}_{abs(change)}.error_ps = {error * 1e12:.1f}")
+                errors.append(error)
+                pin_delays.setdefault(corner, []).append(delay)
+            bench += [error for _, _, error, _, _ in transient.timing(frames)]
+            for (bit, direction), volts in gate_crossings(wave, frames).items():
+                print(f"{name}.{corner}.bit{bit}_{direction}.crossing_v = {volts:.3f}")
+            lowest = transient.column(wave, "cs")[frames.time >= frames.edges[1]].min()
+            print(f"{name}.{corner}.cs_min_v = {lowest:.3f}")
+            settle = results[(name, corner, "settle")]
+            frames = transient.Frames(settle)
+            times = transient.settling(frames)
+            worst = max(times, key=lambda item: item[2])
+            print(f"{name}.{corner}.settle_worst_ps = {worst[2] * 1e12:.1f}"
+                  f"{'' if worst[3] else ' (not settled in its window, a lower bound)'}")
+            print(f"{name}.{corner}.feedthrough_ua = {feedthrough(frames) * 1e6:.1f}")
+        width, shift, worst = spread(errors)
+        print(f"{name}.spread_ps = {width * 1e12:.1f}")
+        print(f"{name}.best_lead_ps = {(lead + shift) * 1e12:.1f}")
+        print(f"{name}.worst_error_at_best_lead_ps = {worst * 1e12:.1f}")
+        rule = float(np.mean(pin_delays["ss"] + pin_delays["ff"]))
+        at_rule = [error - (rule - lead) for error in errors]
+        print(f"{name}.plan_lead_ps = {rule * 1e12:.1f}")
+        print(f"{name}.worst_error_at_plan_lead_ps = {max(at_rule, key=abs) * 1e12:.1f}")
+        print(f"{name}.bench_worst_error_at_best_lead_ps = {max((e - shift for e in bench), key=abs) * 1e12:.1f}")
+        power = results[(name, "ff", "power")]
+        frames = transient.Frames(power)
+        drawn = transient.mean_over(frames.time, -transient.column(power, "ivdd"), frames.edges[1], frames.end)
+        print(f"{name}.ff.vdd_ua = {drawn * 1e6:.1f}")
+        print(f"{name}.ff.power_uw = {transient.power(power, frames) * 1e6:.1f}")
+        setup, delays = setup_time(transient.Frames(results[(name, "ss", "setup")]))
+        for (ahead, direction), delay in sorted(delays.items(), reverse=True):
+            print(f"{name}.ss.setup_{ahead}ps_{direction}.delay_ps = {delay * 1e12:.1f}")
+        print(f"{name}.ss.setup_ps = {setup * 1e12:.1f}")
+        for after, excursion in hold_excursions(transient.Frames(results[(name, "ff", "hold")])).items():
+            print(f"{name}.ff.hold_{after}ps_ua = {excursion * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (StudyError, transient.Unreadable) as error:
+        print(f"study: {error}", file=sys.stderr)
+        sys.exit(1)
