@@ -51,9 +51,8 @@ Each bit has one input inverter at its pin, NMOS n um and PMOS 2n um, which driv
 tree to the bit's units. n is the tree's load over 10 fF: 16.6 for bit 3, 9.6 for bit 2, 6.6 for
 bit 1 and 3.0 for bit 0. One gate between the pin and the tree keeps the set-up time short, and the
 pin of bit 3 then presents about 60 fF to the quantizer. No finger is wider than 4 um, because the
-kit's models do not scale a single wide finger (one 66 um PMOS finger gave 1.74 mA at ss and 0.54 V,
-where seven
-fingers of the same width gave 6.23 mA).
+kit's models do not scale a single wide finger: one PMOS finger of 66 um gave 1.74 mA at ss with
+0.54 V across it, and seven fingers of the same total width gave 6.23 mA.
 
 Ports
 ~~~~~
