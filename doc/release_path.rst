@@ -265,11 +265,12 @@ VDD, IREF included, and from both outputs.
      - Spread ps
      - Best lead ps
      - Worst error at best lead ps
-     - Worst error at the plan's lead ps
+     - Worst error at the plan's lead (that lead) ps
      - Sign-off timing rule at best lead ps
      - Crossing at ss V
      - Lowest common source at ss V
      - Feedthrough uA
+     - VDD current at ff uA
      - Power at ff uW
      - Set-up at ss ps
    * - unit
@@ -281,6 +282,7 @@ VDD, IREF included, and from both outputs.
      - 0.56 to 0.57
      - 0.413
      - 90.9 (ff)
+     - 229.5
      - 699
      - 127
    * - keeper
@@ -292,6 +294,7 @@ VDD, IREF included, and from both outputs.
      - 0.66
      - 0.415
      - 42.7 (ff)
+     - 268.1
      - 750
      - 131
    * - bit
@@ -303,6 +306,7 @@ VDD, IREF included, and from both outputs.
      - 0.56 to 0.58
      - 0.411
      - 84.8 (ff)
+     - 211.4
      - 675
      - 124
    * - driven
@@ -314,6 +318,7 @@ VDD, IREF included, and from both outputs.
      - 0.70 to 0.71
      - 0.469
      - 3.2 (ff)
+     - 293.6
      - 784
      - 130
    * - narrow
@@ -325,10 +330,13 @@ VDD, IREF included, and from both outputs.
      - 0.69 to 0.70
      - 0.422
      - 2.0 (ff)
+     - 278.2
      - 763
      - 130
 
-The mean current from VDD at ff is 294 uA for driven, of which 20 uA is IREF. Every candidate
+The VDD current includes the 20 uA of IREF, which the bench draws from VDD. The delay from the
+driven sampling clock is the error plus the target phase: with the phases 150 ps ahead, the errors
+of driven run from 23.7 ps to 93.0 ps. Every candidate
 settles its steps outside 400 ps in the settle run, because the last frame's phase edges move the
 output by more than 1% of a one-unit step (0.4 uA); driven settles the MSB steps in 183 ps to 411 ps
 and misses every smaller step for the same reason.
