@@ -93,5 +93,32 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - medium
      - One input inverter at each pin, sized for its tree's load, and no finger wider than 4 um. The set-up time at ss is 130 ps.
      - set-up sweep at ss in the release study; the extracted stage's set-up (*open*, bitwise_dac 3e)
+   * - 17
+     - The timing figures of attempt 2 rest on the bench's own skew between PH and PHB: PHB crosses 2.6 ps to 8.9 ps after PH at the pins, and nothing bounds that skew. In the reviewer's runs with every PHB 10 ps later at tt, ss and ff, the spread grew from 69.3 ps to 89.2 ps, a worst error of 44.6 ps at the best lead, about 2 ps of spread for each ps of lag.
+     - high
+     - The next block's ports require PHB within 3 ps of the bench's skew at every corner, and a PHB made from PH by an inverter is ruled out (release_path.rst, attempt 2).
+     - study runs with PHB shifted by -10, -5, +5 and +10 ps at tt, ss and ff (*open*); sign-off timing with the clock generator's PHB path (*open*, bitwise_dac 3e)
+   * - 18
+     - The plan's lead, the mean of the ss and ff delays, leaves driven 1.1 ps of the 40 ps window. With 2 fF more on each of D, XP, XN, GP and GN of every unit, the reviewer's runs lengthened the delays by 6 ps to 15 ps, and at the plan's lead of 223.2 ps bit 0 rising at ff erred by -43.8 ps, while the best lead kept 39.3 ps.
+     - high
+     - The next block takes its lead as the midpoint of the extreme errors on the extracted block, and the rise and fall fix of finding 15 is needed for margin.
+     - the best lead taken from the extracted timing run (*open*, bitwise_dac 3e); the local-capacitance case kept as a study run (*open*)
+   * - 19
+     - The six phase pins draw 546 uA at ff from the clock generator's supply in the power run (721 uW), which the power row does not count, and the dummy phase load is a third of it. Attempt 1 made PHB inside the block, where it was counted; counted the same way, the three PHB pins would bring driven to 1145 uW.
+     - medium
+     - release_path.rst gives the clock generator's share beside the power row. Drivers sized for each pin, not dummy load, are the clock generator's task.
+     - the power bench printing the phase drivers' supply current beside total_uw (*open*)
+   * - 20
+     - The sign-off benches load the sampling clock's driver with 300 fF, while the next block's phase pins carry about 159 fF. The heavier load delays the reference edge by 13.4 ps at ss, 8.8 ps at tt and 6.0 ps at ff, so it narrows the spread by 7.4 ps and hides 3.7 ps of worst error.
+     - medium
+     - benches/clock.sp gets the extracted block's measured phase pin load and PHB drivers with the next block (bitwise_dac 3e).
+     - sign-off timing with the sampling clock's load equal to the measured pin load (*open*, bitwise_dac 3e)
+   * - 21
+     - The study's settle runs use a lead of 150 ps, at which PH1 falls 350 ps after the target, and its kick holds the falling MSB step outside its band until 405 ps at tt and 411 ps at ff.
+     - low
+     - release_path.rst gives settling at the best lead of 208.3 ps (125 ps to 353 ps for the MSB steps) and states that leads under about 170 ps with 500 ps pulses fail.
+     - the settle runs of the lead check (release_path.rst); sign-off settling at the extracted lead (*open*, bitwise_dac 3e)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
+
+Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.

@@ -76,6 +76,12 @@ The block gains the complements of the phases. Every other port stays as in bitw
      - input
      - bits, stable from the set-up time before their phase rises until 100 ps after it falls
 
+The timing figures hold for the bench's own skew between each phase and its complement: PHB crosses
+2.6 ps to 8.9 ps after PH at the pins (6.2 ps at tt), from the drivers' unequal rise and fall. The
+review delayed every PHB by 10 ps more and the spread grew to 89.2 ps, about 2 ps for each ps of
+lag, while a PHB 10 ps early narrowed it to 61.4 ps. The clock generator must therefore hold each
+PHB within 3 ps of that skew at every corner, and a PHB made from PH by an inverter would fail.
+
 Floorplan
 ~~~~~~~~~
 
@@ -334,12 +340,21 @@ VDD, IREF included, and from both outputs.
      - 763
      - 130
 
-The VDD current includes the 20 uA of IREF, which the bench draws from VDD. The delay from the
-driven sampling clock is the error plus the target phase: with the phases 150 ps ahead, the errors
-of driven run from 23.7 ps to 93.0 ps. Every candidate
-settles its steps outside 400 ps in the settle run, because the last frame's phase edges move the
-output by more than 1% of a one-unit step (0.4 uA); driven settles the MSB steps in 183 ps to 411 ps
-and misses every smaller step for the same reason.
+The VDD current includes the 20 uA of IREF, which the bench draws from VDD. The phase pins draw
+another 546 uA at ff from the clock generator's supply (721 uW), which the power row does not
+count. The dummy phase load is about a third of it, and drivers sized for each pin would save that
+third.
+
+The delay from the driven sampling clock is the error plus the target phase. With the phases 150 ps
+ahead, the errors of driven run from 23.7 ps to 93.0 ps.
+
+Every candidate misses 400 ps in the settle run on some step, because the last frame's phase edges
+move the output by more than 1% of a one-unit step (0.4 uA), and driven misses every step smaller
+than the MSB's for that reason. The settle runs use the study's lead of 150 ps, at which PH1 falls
+350 ps after the target and kicks the falling MSB step outside its band until 405 ps at tt and
+411 ps at ff. At the best lead of 208.3 ps (the lead check below) the MSB steps of driven settle in
+125 ps to 353 ps, so with 500 ps pulses a lead under about 170 ps puts the MSB fall over the
+limit.
 
 .. list-table:: Delay of driven from the phase pin to the output's 50% crossing, ps
    :header-rows: 1
@@ -373,6 +388,13 @@ The gate lines of driven cross at 0.82 V to 0.83 V at tt, 0.70 V to 0.71 V at ss
 0.88 V at ff. A second run of driven with the phases at the best lead of 208.3 ps
 (``study.py --candidates driven --lead 208.3 --out build/release/lead_check``) gave errors from -34.6 ps
 to +34.6 ps, as the first run predicts.
+
+The plan's lead, the mean of the ss and ff delays from the phase pin, leaves only 1.1 ps of the
+40 ps window for driven. In the review, 2 fF more on each of D, XP, XN, GP and GN of every unit
+lengthened the delays by 8 ps at tt, 15 ps at ss and 6 ps at ff; the spread became 78.6 ps, still
+inside the window at the best lead (39.3 ps), but the plan's lead then left -43.8 ps. The next
+block therefore takes its lead as the midpoint of the extreme errors measured on the extracted
+block, the best lead of this study.
 
 Clock feedthrough
 ~~~~~~~~~~~~~~~~~
