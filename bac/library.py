@@ -6,6 +6,7 @@ from .primitives import SIZES, Size
 from .blocks.bitwise_dac import BITS, BitwiseDac
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
+from .primitives.release_pair import ReleasePair
 from .primitives.retiming_latch import RetimingLatch
 from .primitives.switch_pair import SwitchPair
 from .primitives.taps import GuardRing, TapRow
@@ -64,6 +65,9 @@ class Library:
     def retiming_latch(self, pairs):
         return RetimingLatch(pairs)
 
+    def release_pair(self):
+        return ReleasePair()
+
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
 
@@ -83,4 +87,5 @@ class Library:
         return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
                 **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
+                "release_pair": self.release_pair(),
                 "bitwise_dac": self.bitwise_dac()}

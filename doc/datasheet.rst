@@ -215,8 +215,12 @@ Cells
      - 385.9 um2
      - 93.2 fF
      - 20
+   * - release_pair
+     - 179.6 um2
+     - 42.4 fF
+     - 18
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. ``bac rules`` finds the array's guard ring closed, contacted and tied to VSS, in the array and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. ``bac rules`` finds the array's guard ring closed, contacted and tied to VSS, in the array and in the block.
 
 Bias
 ----

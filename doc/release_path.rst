@@ -47,6 +47,10 @@ output at every edge of its phase.
      - 1
      - 4
 
+The release pair is drawn as the library cell release_pair, 15.4 um by 11.7 um, which passes DRC,
+LVS and extraction as a cell and carries 42.4 fF of extracted wiring inside it (datasheet). Its
+netlist matches the study's release_pair_driven device for device (tests/test_release_pair.py).
+
 Each bit has one input inverter at its pin, NMOS n um and PMOS 2n um, which drives DB over a balanced
 tree to the bit's units. n is the tree's load over 10 fF: 16.6 for bit 3, 9.6 for bit 2, 6.6 for
 bit 1 and 3.0 for bit 0. One gate between the pin and the tree keeps the set-up time short, and the
