@@ -7,6 +7,7 @@ from .blocks.bitwise_dac import BITS, BitwiseDac
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.release_pair import ReleasePair
+from .primitives.release_unit import ReleaseUnit
 from .primitives.retiming_latch import RetimingLatch
 from .primitives.switch_pair import SwitchPair
 from .primitives.taps import GuardRing, TapRow
@@ -68,6 +69,9 @@ class Library:
     def release_pair(self):
         return ReleasePair()
 
+    def release_unit(self, dummies=1):
+        return ReleaseUnit(self.sizes, dummies=dummies)
+
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
 
@@ -87,5 +91,5 @@ class Library:
         return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
                 **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
-                "release_pair": self.release_pair(),
+                "release_pair": self.release_pair(), "release_unit": self.release_unit(),
                 "bitwise_dac": self.bitwise_dac()}

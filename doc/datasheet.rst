@@ -219,8 +219,12 @@ Cells
      - 179.6 um2
      - 42.4 fF
      - 18
+   * - release_unit
+     - 555.1 um2
+     - 87.8 fF
+     - 24, of which 2 are tied dummies
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. ``bac rules`` finds the array's guard ring closed, contacted and tied to VSS, in the array and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). ``bac rules`` finds the array's guard ring closed, contacted and tied to VSS, in the array and in the block.
 
 Bias
 ----

@@ -50,6 +50,8 @@ output at every edge of its phase.
 The release pair is drawn as the library cell release_pair, 15.4 um by 11.7 um, which passes DRC,
 LVS and extraction as a cell and carries 42.4 fF of extracted wiring inside it (datasheet). Its
 netlist matches the study's release_pair_driven device for device (tests/test_release_pair.py).
+The unit cell release_unit joins it to the unit's source, cascode and switch pair in 21.0 um by
+26.4 um, inside the 22 um by 30 um slot of the floorplan.
 
 Each bit has one input inverter at its pin, NMOS n um and PMOS 2n um, which drives DB over a balanced
 tree to the bit's units. n is the tree's load over 10 fF: 16.6 for bit 3, 9.6 for bit 2, 6.6 for
