@@ -144,6 +144,17 @@ class Frames:
             raise Unreadable(f"the first frame's level {self.level(0) * 1e6:.2f} uA does not fit code {self.codes[0]}")
         return (2 * code - (1 << BITS) + 1) * unit
 
+    def midpoints(self):
+        """(frame, group, phase, change, target, 50% level) of every step, in time order.
+
+        The step's midpoint lies halfway between the ideal levels of the codes before and after it,
+        and a group that steps after another in the same frame starts from the code that one left."""
+        released = {}
+        for frame, name, phase, change, target in self.steps():
+            code = released.setdefault(frame, self.codes[frame - 1])
+            released[frame] += change
+            yield frame, name, phase, change, target, (self.ideal(code) + self.ideal(code + change)) / 2
+
     def steps(self):
         """(frame, group, change in units, target time) of every group whose code changes, in time order."""
         found = []
@@ -171,11 +182,7 @@ def timing(frames):
     an earlier step that has not settled, or a group released on the wrong phase, does not move it.
     """
     results = []
-    released = {}
-    for frame, name, phase, change, target in frames.steps():
-        code = released.setdefault(frame, frames.codes[frame - 1])
-        level = (frames.ideal(code) + frames.ideal(code + change)) / 2
-        released[frame] += change
+    for frame, name, phase, change, target, level in frames.midpoints():
         found = crossings(frames.time, frames.idiff, level, rising=change > 0)
         found = found[found > frames.edges[frame]]
         if len(found):

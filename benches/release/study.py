@@ -90,33 +90,36 @@ def with_params(text, params):
     return "\n".join(lines)
 
 
-def setup_bits(vdd):
-    """PWL of bit 3 for the set-up sweep: frame k sets bit 3 to k % 2, SETUP_PS[k - 1] ahead of PH1."""
-    points = ["0 0"]
-    for frame, ahead in enumerate(SETUP_PS, start=1):
-        # the bit's ramp starts where PH1's would, ahead of it, so their 50% points are ahead apart
-        start = f"t0+{frame}*ts+ts/4-lead-{ahead}p"
-        old, new = (frame - 1) % 2, frame % 2
-        points += [f"{{{start}}} {old * vdd}", f"{{{start}+{EDGE * 1e12:g}p}} {new * vdd}"]
-    lines = ["* bit 3 of the set-up sweep, written by benches/release/study.py", "vd3 d3_in 0 pwl(" + points[0]]
+def bit_source(title, points):
+    """Source lines of a bit 3 sweep from its PWL points, with the other bits held at 0."""
+    lines = [f"* bit 3 of the {title}, written by benches/release/study.py", "vd3 d3_in 0 pwl(" + points[0]]
     lines += ["+ " + " ".join(points[index:index + 4]) for index in range(1, len(points), 4)]
     lines[-1] += ")"
     lines += [f"vd{bit} d{bit}_in 0 0" for bit in (2, 1, 0)]
     return "\n".join(lines) + "\n"
+
+
+def toggles(vdd, starts, first):
+    """PWL points that toggle bit 3 at each start, frame first onwards."""
+    points = []
+    for frame, start in enumerate(starts, start=first):
+        old, new = (frame - 1) % 2, frame % 2
+        points += [f"{{{start}}} {old * vdd}", f"{{{start}+{EDGE * 1e12:g}p}} {new * vdd}"]
+    return points
+
+
+def setup_bits(vdd):
+    """PWL of bit 3 for the set-up sweep: frame k sets bit 3 to k % 2, SETUP_PS[k - 1] ahead of PH1."""
+    # the bit's ramp starts where PH1's would, ahead of it, so their 50% points are ahead apart
+    starts = [f"t0+{frame}*ts+ts/4-lead-{ahead}p" for frame, ahead in enumerate(SETUP_PS, start=1)]
+    return bit_source("set-up sweep", ["0 0"] + toggles(vdd, starts, 1))
 
 
 def hold_bits(vdd):
     """PWL of bit 3 for the hold sweep: set in frame 1 ahead of PH1, then toggled HOLD_PS[k] after PH1 falls."""
-    points = ["0 0", f"{{t0+1*ts+ts/4-lead-tsetup}} 0", f"{{t0+1*ts+ts/4-lead-tsetup+tedge}} {vdd}"]
-    for frame, after in enumerate(HOLD_PS, start=2):
-        start = f"t0+{frame}*ts+ts/4-lead+pulse+{after}p"
-        old, new = (frame - 1) % 2, frame % 2
-        points += [f"{{{start}}} {old * vdd}", f"{{{start}+{EDGE * 1e12:g}p}} {new * vdd}"]
-    lines = ["* bit 3 of the hold sweep, written by benches/release/study.py", "vd3 d3_in 0 pwl(" + points[0]]
-    lines += ["+ " + " ".join(points[index:index + 4]) for index in range(1, len(points), 4)]
-    lines[-1] += ")"
-    lines += [f"vd{bit} d{bit}_in 0 0" for bit in (2, 1, 0)]
-    return "\n".join(lines) + "\n"
+    points = ["0 0", "{t0+1*ts+ts/4-lead-tsetup} 0", f"{{t0+1*ts+ts/4-lead-tsetup+tedge}} {vdd}"]
+    starts = [f"t0+{frame}*ts+ts/4-lead+pulse+{after}p" for frame, after in enumerate(HOLD_PS, start=2)]
+    return bit_source("hold sweep", points + toggles(vdd, starts, 2))
 
 
 def bits(kind, vdd):
@@ -214,11 +217,7 @@ def releases(frames):
     """(group, change, delay from the phase pin, delay from the sampling edge less the target) of every step,
     taking the first crossing after the group's phase edge."""
     found = []
-    released = {}
-    for frame, name, phase, change, target in frames.steps():
-        code = released.setdefault(frame, frames.codes[frame - 1])
-        level = (frames.ideal(code) + frames.ideal(code + change)) / 2
-        released[frame] += change
+    for frame, name, phase, change, target, level in frames.midpoints():
         edge = frames.phase_edge(phase, frame)
         crossed = transient.crossings(frames.time, frames.idiff, level, rising=change > 0)
         crossed = crossed[crossed > edge]
