@@ -37,7 +37,6 @@ CORNERS = {
 }
 TIMING_CODES = (0, 15, 0, 2, 0, 1, 0)
 SETTLE_CODES = (0, 8, 0, 4, 0, 3, 0, 2, 0, 1, 0, 0)
-HOLD_CODES = (0, 0, 0)
 POWER_FRAMES, POWER_SEED = 16, 1
 LEAD = 150e-12  # lead of the runs; the study derives the best one from them
 PROVISIONAL_CCLOCK = 100e-15
@@ -171,7 +170,7 @@ def prepare(folder, candidate, corner, kind, cclock, lead, netlist, balance=None
     stop = 50e-12 + frames * 2.5e-9 + 50e-12
     header = [f"{title}, {candidate.name} {kind} at {corner}", f".lib cornerMOSlv.lib {lib}", f".temp {temp}",
               f".param vdd={vdd}", ".include cells.sp", ".option klu"]
-    # a 5 ps step with KLU gave the delays of a 2 ps step to 0.1 ps on candidate unit at tt
+    # in a probe of an early candidate at tt, a 5 ps step with KLU gave the delays of a 2 ps step within 0.1 ps
     body = body.replace("tran 2p STOP 0 2p", f"tran 5p {stop * 1e9:.3f}n 0 5p")
     if "tran 5p" not in body:
         raise StudyError("one_gate.sp has no 'tran 2p STOP 0 2p' line")
