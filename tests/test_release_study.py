@@ -298,3 +298,17 @@ def test_hold_excursion_is_the_largest_departure_after_ph1_falls(first, second):
 def test_hold_sweep_too_short_fails():
     with pytest.raises(transient.Unreadable, match="no frame"):
         study.hold_excursions(transient.Frames(waves([0, 8, 8, 0])))
+
+
+# run folders
+
+@pytest.mark.parametrize("kind, frames", [("timing", 7), ("settle", 12), ("power", 16), ("setup", 13), ("hold", 6)])
+def test_every_run_gets_its_bits_and_a_deck(kind, frames, tmp_path):
+    text, count = study.bits(kind, 1.2)
+    assert count == frames and len(re.findall(r"^vd[0-3] d[0-3]_in 0 ", text, re.M)) == 4
+    study.prepare(tmp_path / kind, study.CANDIDATES["driven"], "ss", kind, 150e-15, 200e-12, "* cells\n",
+                  {"PH2": 30e-15})
+    deck = (tmp_path / kind / "deck.sp").read_text()
+    assert f"tran 5p {(0.1e-9 + frames * 2.5e-9) * 1e9:.3f}n 0 5p" in deck
+    assert "cbalanceph2 cPH2 VSS 3e-14" in (tmp_path / kind / "candidate.sp").read_text()
+    assert "lead=200.0p" in (tmp_path / kind / "clock_pairs.sp").read_text()

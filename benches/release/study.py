@@ -130,7 +130,7 @@ def bits(kind, vdd):
         codes = stimulus.codes_from(argparse.Namespace(codes=[], random=POWER_FRAMES, seed=POWER_SEED))
         argv = ["--random", str(POWER_FRAMES), "--seed", str(POWER_SEED)]
     else:
-        codes = {"timing": TIMING_CODES, "settle": SETTLE_CODES, "hold": HOLD_CODES}[kind]
+        codes = {"timing": TIMING_CODES, "settle": SETTLE_CODES}[kind]
         argv = [str(code) for code in codes]
     return "\n".join(stimulus.deck_lines(list(codes), argv)) + "\n", len(codes)
 
