@@ -82,8 +82,14 @@ class Drawing:
                 self.box(layer, x, y, x + size, y + size)
 
     def extent(self, layers=None):
-        boxes = [box for layer, box in self.shapes if layers is None or layer in layers]
-        return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+        return extent([(layer, box) for layer, box in self.shapes if layers is None or layer in layers])
+
+
+def extent(shapes, grow=0):
+    """Box around (layer, box) shapes, grown by grow on every side."""
+    boxes = [box for _, box in shapes]
+    return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
+            max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
 
 
 class Template:

@@ -37,15 +37,9 @@ def check_source(size):
     return size
 
 
-def extent(shapes, grow=0):
-    boxes = [box for _, box in shapes]
-    return (min(b[0] for b in boxes) - grow, min(b[1] for b in boxes) - grow,
-            max(b[2] for b in boxes) + grow, max(b[3] for b in boxes) + grow)
-
-
 def footprint(template):
     """Drawn shapes of an NMOS template and the margin around them, in its own coordinates."""
-    return extent(template.shapes, templates.MARGIN)
+    return templates.extent(template.shapes, templates.MARGIN)
 
 
 def place(plan, name, template, x, y):
@@ -108,7 +102,7 @@ class Region:
                 shapes += [(layer, (b[0] + x, y - b[3], b[2] + x, y - b[1])) for layer, b in template.shapes]
             else:
                 shapes += [(layer, (b[0] + x, b[1] + y, b[2] + x, b[3] + y)) for layer, b in template.shapes]
-        box = extent(shapes, templates.MARGIN)
+        box = templates.extent(shapes, templates.MARGIN)
         wells = [rect.xy for rect in self.local.design.rects.values() if rect.layer[0] == "NWell"]
         for (x0, y0), (x1, y1) in wells:
             box = (min(box[0], x0 - WELL_CLEARANCE), min(box[1], y0 - WELL_CLEARANCE),
@@ -136,7 +130,7 @@ class ReleaseUnit(Primitive):
             self.name = name
         slot = templates.mos("nmos", SOURCE_LIMIT, SOURCE_LENGTH, SOURCE_FINGERS, tied=self.dummies)
         drawn = templates.mos("nmos", self.source.w, self.source.l, self.source.ng, tied=self.dummies)
-        room, need = extent(slot.shapes), extent(drawn.shapes)
+        room, need = templates.extent(slot.shapes), templates.extent(drawn.shapes)
         if need[2] - need[0] > room[2] - room[0] or need[3] - need[1] > room[3] - room[1]:
             raise ValueError(f"a source of {self.source.w} um over {self.source.ng} fingers does not fit the source "
                              f"row, drawn for {SOURCE_LIMIT} um over {SOURCE_FINGERS} fingers")
@@ -175,7 +169,7 @@ class ReleaseUnit(Primitive):
         place(plan, "TAP", tap, 0, 0)
         left = (width - (slot_box[2] - slot_box[0])) // 2 - slot_box[0]
         gate_top = tap_height - slot_box[1] + slot.pins["G"][1][3]
-        drawn = extent(source.shapes)
+        drawn = templates.extent(source.shapes)
         middle = left + (slot_box[0] + slot_box[2]) // 2
         place(plan, "MS", source, snap(middle - (drawn[0] + drawn[2]) / 2), gate_top - source.pins["G"][1][3])
 
