@@ -6,6 +6,7 @@ from .primitives import SIZES, Size
 from .blocks.bitwise_dac import BITS, BitwiseDac
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
+from .primitives.release_array import ReleaseArray
 from .primitives.release_pair import ReleasePair
 from .primitives.release_unit import ReleaseUnit
 from .primitives.retiming_latch import RetimingLatch
@@ -69,8 +70,13 @@ class Library:
     def release_pair(self):
         return ReleasePair()
 
-    def release_unit(self, dummies=1):
-        return ReleaseUnit(self.sizes, dummies=dummies)
+    def release_unit(self, dummies=1, name=None):
+        return ReleaseUnit(self.sizes, dummies=dummies, name=name)
+
+    def release_array(self, bits=4):
+        """The next block's unit array, one unit cell for each bit, so that a bit's unit can be sized alone."""
+        units = {bit: self.release_unit(name=f"release_unit_{bit}") for bit in reversed(range(bits))}
+        return ReleaseArray(units, self.mirror())
 
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
@@ -92,4 +98,5 @@ class Library:
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
                 **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
                 "release_pair": self.release_pair(), "release_unit": self.release_unit(),
+                "release_array": self.release_array(),
                 "bitwise_dac": self.bitwise_dac()}

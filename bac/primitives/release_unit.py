@@ -10,6 +10,7 @@ from ..tech.sg13g2 import snap, snap_up
 from . import SIZES, Floorplan, Primitive, Size
 from .release_pair import RELEASE_SIZES, ReleasePair
 from .unit_source import UnitSource, check_dummies
+from ..cell import Device
 
 SOURCE_LIMIT = 24.0  # um, the widest source that the source row is drawn for
 SOURCE_LENGTH = 4.5
@@ -138,7 +139,11 @@ class ReleaseUnit(Primitive):
     def devices(self):
         return self.unit.devices() + self.stage.devices()
 
-    def draw(self, plan):
+    def frame(self, plan, band=True):
+        """Place the bottom tap, the source and, with band, the cascode and switches; set plan.size.
+
+        Returns the offset of the release stage.
+        """
         unit = self.unit
         slot = plan.mos("nmos", Size(SOURCE_LIMIT, SOURCE_LENGTH, SOURCE_FINGERS), tied=self.dummies)
         source = plan.mos("nmos", unit.source, tied=self.dummies)
@@ -149,19 +154,20 @@ class ReleaseUnit(Primitive):
         scratch = Region(Floorplan(self.stage.name))
         self.stage.draw(scratch)
         stage_box = scratch.footprint()
-        band = [(name, template, footprint(template)) for name, template in (("MC", cascode), ("SWP", switch),
-                                                                             ("SWN", switch))]
+        devices = [(name, template, footprint(template)) for name, template in (("MC", cascode), ("SWP", switch),
+                                                                                ("SWN", switch))]
         slot_box = footprint(slot)
         tap_height = plan.lib.tap("ptap", 1).size[1]
         bottom = tap_height + slot_box[3] - slot_box[1]
         x = 0
-        for name, template, box in band:
-            place(plan, name, template, x - box[0], bottom - box[1])
+        for name, template, box in devices:
+            if band:
+                place(plan, name, template, x - box[0], bottom - box[1])
             x += box[2] - box[0]
         pitch = tech.PITCH["Metal3"]
         offset = (snap_up(x - stage_box[0], pitch), bottom - stage_box[1])
         width = max(offset[0] + stage_box[2], slot_box[2] - slot_box[0])
-        height = max([offset[1] + stage_box[3]] + [bottom + box[3] - box[1] for _, _, box in band])
+        height = max([offset[1] + stage_box[3]] + [bottom + box[3] - box[1] for _, _, box in devices])
         plan.size = (width, height)
 
         # bottom tap and the source, its straps at the widest source's height
@@ -170,8 +176,13 @@ class ReleaseUnit(Primitive):
         left = (width - (slot_box[2] - slot_box[0])) // 2 - slot_box[0]
         gate_top = tap_height - slot_box[1] + slot.pins["G"][1][3]
         drawn = templates.extent(source.shapes)
-        middle = left + (slot_box[0] + slot_box[2]) // 2
-        place(plan, "MS", source, snap(middle - (drawn[0] + drawn[2]) / 2), gate_top - source.pins["G"][1][3])
+        self.middle = left + (slot_box[0] + slot_box[2]) // 2
+        place(plan, "MS", source, snap(self.middle - (drawn[0] + drawn[2]) / 2), gate_top - source.pins["G"][1][3])
+        return offset
+
+    def draw(self, plan):
+        offset = self.frame(plan)
+        middle = self.middle
 
         # the stage's own nets are routed first, as the stage alone routes them
         self.stage.draw(Region(plan, offset, internal=("GP", "GN")))
@@ -193,3 +204,31 @@ class ReleaseUnit(Primitive):
         gate = plan.strap("MS.G")
         pin = (middle - VBN_PIN // 2, gate[1], middle + VBN_PIN // 2, gate[3])
         plan.design.append(templates.pin("VBN", "Metal2", pin))
+
+
+class ReleaseDummy(Primitive):
+    """The source row of unit and its bottom tap in unit's outline, every terminal on VSS.
+
+    The array's ring of dummies is made of this cell, which gives the outer units' sources
+    neighbours of the same kind; it has no cascode, switches or stage, and no Metal3 or Metal4.
+    """
+
+    ports = ("VSS",)
+
+    def __init__(self, unit, name=None):
+        if not isinstance(unit, ReleaseUnit):
+            raise ValueError(f"a release dummy copies a ReleaseUnit, not {type(unit).__name__}")
+        self.unit = unit
+        self.name = name or f"{unit.name}_dummy"
+
+    def devices(self):
+        return [Device(entry.name, entry.kind, "VSS", "VSS", "VSS", "VSS", entry.w, entry.l, entry.ng, entry.m)
+                for entry in self.unit.unit.devices() if entry.name == "MS" or entry.name.startswith("MSD")]
+
+    def draw(self, plan):
+        self.unit.frame(plan, band=False)
+        source, gate = plan.strap("MS.S"), plan.strap("MS.G")
+        left = source[0] + templates.CONT_ENCLOSURE + templates.CONT // 2 - templates.STRIP // 2
+        plan.design.append(templates.rect("Metal2", (left, source[1], left + templates.STRIP, gate[3]), "VSS"))
+        plan.bridge("VSS", "TAP.T", "MS.S")
+        plan.label("VSS", "TAP.T")

@@ -24,12 +24,15 @@ LAYERS = {
     "NWell": (31, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
     "TEXT": (63, 0),
 }
 PIN = 2
 LABEL = 25
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
+        "Via4": ("Metal4", "Metal5")}
 
 
 def layer(name, purpose=0):
@@ -81,6 +84,7 @@ RULES = {rule.name: rule for rule in (
     Rule(210, "Mn.b", "5.17"),
     Rule(50, "Mn.c1", "5.17"),
     Rule(144000, "Mn.d", "5.17"),
+    Rule(240, "Mn.e", "5.17"),  # beside a line wider than 0.195 um over a parallel run above 1 um
     Rule(190, "V1.a", "5.19"),
     Rule(220, "V1.b", "5.19"),
     Rule(10, "V1.c", "5.19"),
@@ -101,12 +105,14 @@ MIN_FINGER_WIDTH = 150
 MIN_LENGTH = 130
 
 # wire widths and pitches of the routing layers
-WIDTH = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a"), "Metal3": rule("Mn.a"), "Metal4": rule("Mn.a")}
+WIDTH = {"Metal1": rule("M1.a"), "Metal2": rule("Mn.a"), "Metal3": rule("Mn.a"), "Metal4": rule("Mn.a"),
+         "Metal5": rule("Mn.a")}
 PITCH = {
     "Metal1": rule("M1.a") + rule("M1.b"),
     "Metal2": rule("Mn.a") + rule("Mn.b"),
     "Metal3": rule("Mn.a") + rule("Mn.b"),
     "Metal4": rule("Mn.a") + rule("Mn.b"),
+    "Metal5": rule("Mn.a") + rule("Mn.b"),
 }
 
 # rows of a placement grid are one Metal2 pitch apart

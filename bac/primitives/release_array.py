@@ -1,0 +1,446 @@
+import numbers
+
+import klayout.db as kdb
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.grid import OneDimGrid, PlacementGrid
+from laygo2.object.template import NativeInstanceTemplate
+
+from .. import templates
+from ..cell import Cell
+from ..templates import adopt
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import rule, snap
+from . import HALF_VIA, SPACE, VIA_END, WIRE, taps
+from .centroid_array import CLEAR, PIN, Built, box, column, first, via
+from .mirror import Mirror
+from .release_unit import ReleaseDummy, ReleaseUnit
+from .taps import RING
+
+# the floorplan of the release study (doc release_path, Floorplan): rows from the top, a bit's units
+# by its number and the dummy slot by x
+MAP = ("3231",
+       "23x3",
+       "3032",
+       "1323")
+PHASES = {3: 1, 2: 2, 1: 3, 0: 3}  # the phase that releases each bit
+WIDE_SPACE = rule("Mn.e")  # between long parallel Metal4 or Metal5 wires
+PITCH = WIRE + WIDE_SPACE  # of the array's Metal4 and Metal5 wiring
+ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under it
+LANE = 6000  # x in a unit of the first tree's Metal5 lane, nm
+BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
+OUTPUT_BUS = 6000  # height in the top dummy row of the lowest output bus, nm
+POWER = 600  # width of the VDD tracks and spines, nm
+ROW_NETS = ("OUTP", "OUTN", "VDD", "VCAS", "VBN")  # spines from the field outwards
+
+
+def check_map(grid, bits):
+    """grid as rows of marks, each bit's units counted and their centroid within half a pitch of the centre."""
+    if not isinstance(grid, (list, tuple)) or not grid or not all(isinstance(line, str) for line in grid):
+        raise ValueError(f"the map is a list of rows of marks, not {grid!r}")
+    side = len(grid)
+    if any(len(line) != side for line in grid):
+        raise ValueError(f"the map {list(grid)} is not square")
+    marks = {str(bit) for bit in bits} | {"x"}
+    stray = sorted({mark for line in grid for mark in line} - marks)
+    if stray:
+        raise ValueError(f"the map holds {', '.join(stray)}, where only bits {sorted(bits)} and x may stand")
+    centre = (side - 1) / 2
+    for bit in bits:
+        slots = [(row, column) for row, line in enumerate(grid) for column, mark in enumerate(line) if mark == str(bit)]
+        if len(slots) != 2 ** bit:
+            raise ValueError(f"bit {bit} has {len(slots)} slots in the map, not {2 ** bit}")
+        dy = abs(sum(row for row, _ in slots) / len(slots) - centre)
+        dx = abs(sum(column for _, column in slots) / len(slots) - centre)
+        if max(dx, dy) > 0.5 + 1e-9:
+            raise ValueError(f"bit {bit}'s centroid lies {dx:g} and {dy:g} pitches from the centre, more than half")
+    return tuple(grid)
+
+
+class ReleaseArray(Cell):
+    """The units of every bit in a common-centroid map, in one ring of dummy sources, inside a p+ guard ring.
+
+    Each unit takes the data line of its bit and the phase and complement of its group, over a
+    balanced tree for each of these nets: an H-tree over the map, horizontal on Metal4 in the free
+    height under the stage band and vertical on Metal5, pruned to the units of the net, so that
+    every unit sees the same wire from the pin. The trees' tops are pins above the ring. OUTP,
+    OUTN, VDD, VCAS and VBN run on Metal4 tracks along every unit row to Metal5 spines over the
+    dummy columns; the outputs meet on buses in the top dummy row and leave as pins above the
+    ring, and the bias and supply come from the mirror below the ring over buses in the bottom
+    dummy row.
+    """
+
+    def __init__(self, units, mirror, grid=MAP, phases=PHASES, name="release_array"):
+        if not isinstance(units, dict) or not units:
+            raise ValueError(f"units is a map of bit to its ReleaseUnit, not {units!r}")
+        for bit, unit in units.items():
+            if not isinstance(bit, numbers.Integral) or isinstance(bit, bool) or bit < 0:
+                raise ValueError(f"bit {bit!r} is not a bit number")
+            if not isinstance(unit, ReleaseUnit):
+                raise ValueError(f"the unit of bit {bit} must be a ReleaseUnit, not {type(unit).__name__}")
+        if len({unit.name for unit in units.values()}) != len(units):
+            raise ValueError("every bit's unit needs a name of its own")
+        if not isinstance(mirror, Mirror):
+            raise ValueError(f"the array's mirror must be a Mirror, not {type(mirror).__name__}")
+        if sorted(phases) != sorted(units):
+            raise ValueError(f"phases {dict(phases)} do not name the bits {sorted(units)}")
+        self.units = dict(sorted(units.items(), reverse=True))
+        self.mirror = mirror
+        self.grid = check_map(grid, list(units))
+        self.phases = dict(phases)
+        self.dummy = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_dummy")
+        self.name = name
+        groups = sorted(set(self.phases.values()))
+        self.trees = [f"PH{group}{side}" for group in groups for side in ("", "B")] + [f"DB{bit}" for bit in self.units]
+        self.ports = (*[f"DB{bit}" for bit in self.units], *[f"PH{group}{side}" for group in groups for side in ("", "B")],
+                      "OUTP", "OUTN", "IREF", "VDD", "VSS")
+
+    @property
+    def side(self):
+        return len(self.grid) + 2
+
+    def slots(self):
+        """{(row, column): bit} of the whole field, rows counted from the bottom, None on the dummy slots."""
+        found = {(row, column): None for row in range(self.side) for column in range(self.side)}
+        for index, line in enumerate(self.grid):
+            for column, mark in enumerate(line):
+                found[(len(self.grid) - index, column + 1)] = None if mark == "x" else int(mark)
+        return found
+
+    def unit_nets(self, bit):
+        group = self.phases[bit]
+        return {"DB": f"DB{bit}", "PH": f"PH{group}", "PHB": f"PH{group}B"}
+
+    # netlist
+
+    def netlist(self):
+        lines = [f"* {self.name}", f".subckt {self.name} {' '.join(self.ports)}"]
+        for (row, column), bit in sorted(self.slots().items()):
+            if bit is None:
+                lines.append(f"XD{row}_{column} VSS {self.dummy.name}")
+                continue
+            unit = self.units[bit]
+            nets = self.unit_nets(bit)
+            lines.append(f"XU{row}_{column} {' '.join(nets.get(port, port) for port in unit.ports)} {unit.name}")
+        lines.append(f"XMIRROR {' '.join(self.mirror.ports)} {self.mirror.name}")
+        lines += [f".ends {self.name}", ""]
+        cells = [unit.netlist() for unit in self.units.values()] + [self.dummy.netlist(), self.mirror.netlist()]
+        return "\n".join(lines) + "\n".join(cells)
+
+    # layout
+
+    def layout(self):
+        built = {bit: Built(unit) for bit, unit in self.units.items()}
+        dummy, mirror = Built(self.dummy), Built(self.mirror)
+        sizes = {item.cell.name: item.size for item in (*built.values(), dummy)}
+        if len(set(sizes.values())) != 1:
+            raise ValueError(f"the units and the dummy differ in outline: {sizes}")
+        layout = kdb.Layout()
+        layout.dbu = tech.DBU
+        for item in (*built.values(), dummy, mirror):
+            adopt(layout, item.layout, item.cell.name)
+
+        self.design = Design(name=self.name, libname=tech.NAME)
+        self.pitch = dummy.size
+        self.plan_heights(next(iter(built.values())))
+        self.place_units(built, dummy)
+        self.access = {bit: self.plan_access(item) for bit, item in built.items()}
+        self.route_trees()
+        self.route_rows()
+        self.tap_stripes(dummy)
+        self.place_mirror(mirror)
+        self.draw_ring()
+        return templates.export_alone(self.design, layout, self.name)
+
+    def add(self, layer, shape, net=None):
+        self.design.append(templates.rect(layer, shape, net))
+
+    def wire(self, layer, a, b, net, width=WIRE):
+        """A horizontal (Metal4) or vertical (Metal3, Metal5) wire between two via centres."""
+        (x0, y0), (x1, y1) = sorted([a, b])
+        half = width // 2
+        if y0 == y1:
+            self.add(layer, (x0 - VIA_END, y0 - half, x1 + VIA_END, y0 + half), net)
+        elif x0 == x1:
+            low, high = min(y0, y1), max(y0, y1)
+            self.add(layer, (x0 - half, low - VIA_END, x0 + half, high + VIA_END), net)
+        else:
+            raise ValueError(f"{net}: a wire from {a} to {b} is neither horizontal nor vertical")
+
+    def cut(self, name, point, net):
+        self.add(name, via(*point), net)
+
+    def plan_heights(self, unit):
+        """Heights in a unit row of the pads, the tree wires and the row tracks, from the unit's Metal4."""
+        width, height = self.pitch
+        band = unit.metal4.bbox()
+        first_pad = band.top + WIDE_SPACE + WIRE // 2
+        self.pad_y = {net: first_pad + index * PITCH for index, net in enumerate(self.trees)}
+        self.lane_x = {net: LANE + index * PITCH for index, net in enumerate(self.trees)}
+        self.track = {"VCAS": first_pad + len(self.trees) * PITCH}
+        self.track["VDD"] = height + POWER
+        self.track["OUTP"] = self.track["VDD"] + POWER // 2 + WIDE_SPACE + WIRE // 2 + PITCH
+        self.track["OUTN"] = self.track["OUTP"] + PITCH
+        self.track["VBN"] = band.bottom - WIDE_SPACE - WIRE // 2 - PITCH
+        lowest = min(self.pad_y.values()) - height // 2
+        if lowest - WIRE // 2 - WIDE_SPACE < self.track["OUTN"] - height + WIRE // 2:
+            raise ValueError("the tree wires under the stage band would meet the output tracks")
+        if max(self.pad_y.values()) - height // 2 + WIRE // 2 + WIDE_SPACE > self.track["VBN"] - WIRE // 2:
+            raise ValueError("the tree wires under the stage band would meet the VBN track")
+        if self.track["VCAS"] + WIRE // 2 + WIDE_SPACE > height:
+            raise ValueError(f"the pads and the VCAS track need more than the unit's {height} nm")
+        if max(self.lane_x.values()) + width // 2 + WIRE // 2 + WIDE_SPACE > width:
+            raise ValueError("the trees' lanes do not fit a unit")
+
+    def place_units(self, built, dummy):
+        width, height = self.pitch
+        grid = PlacementGrid(name="units", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[0]),
+                             hgrid=OneDimGrid(name="y", scope=[0, height], elements=[0]))
+        made = {}
+        for (row, column), bit in sorted(self.slots().items()):
+            item = dummy if bit is None else built[bit]
+            if item.cell.name not in made:
+                made[item.cell.name] = NativeInstanceTemplate(libname=tech.NAME, cellname=item.cell.name,
+                                                              bbox=np.array([[0, 0], list(item.size)]))
+            prefix = "XD" if bit is None else "XU"
+            self.design.place(made[item.cell.name].generate(name=f"{prefix}{row}_{column}"), grid, [column, row])
+
+    def origin(self, slot):
+        return slot[1] * self.pitch[0], slot[0] * self.pitch[1]
+
+    def plan_access(self, unit):
+        """{net: (x, contact y, Metal2 extension or None)} of the Metal3 risers from a unit's straps to its wiring.
+
+        Each riser is the free track over its strap nearest a preferred x, clear of the unit's own
+        Metal3, of the neighbours' and of the risers before it.
+        """
+        width, height = self.pitch
+        blocked = kdb.Region()
+        for dx, dy in ((0, 0), (-width, 0), (width, 0), (0, height), (0, -height)):
+            blocked += unit.metal3.moved(dx, dy)
+        keep = blocked.sized(SPACE)
+        found = {}
+
+        def union(*pins):
+            boxes = [unit.strap(pin) for pin in pins]
+            return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+        drain = unit.strap("SWN.D")
+        extension = (drain[2] - WIRE, drain[1], drain[2] + 2 * ENCLOSED, drain[3])
+        stage = unit.strap("MPCN.G")
+        wanted = [("OUTP", unit.strap("SWP.D"), self.track["OUTP"], None, None),
+                  ("OUTN", (drain[0], drain[1], extension[2], drain[3]), self.track["OUTN"], None, extension),
+                  ("PH", union("MPCN.G", "MNCN.G"), None, stage[2], None),
+                  ("PHB", union("MPCP.G", "MNCP.G"), None, stage[2], None),
+                  ("DB", unit.strap("MLN.G"), None, None, None),
+                  ("VCAS", unit.strap("MC.G"), self.track["VCAS"], None, None),
+                  ("VBN", unit.strap("MS.G"), self.track["VBN"], None, None),
+                  ("VDD", unit.strap("TAPT.T"), self.track["VDD"], unit.strap("TAPT.T")[0] + width // 3, None),
+                  ("VDD2", unit.strap("TAPT.T"), self.track["VDD"], unit.strap("TAPT.T")[0] + width // 2, None)]
+        reach = max(self.pad_y.values())
+        for net, strap, top, prefer, extra in wanted:
+            y = (strap[1] + strap[3]) // 2
+            end = reach if top is None else top
+            low, high = strap[0] + ENCLOSED, strap[2] - ENCLOSED
+            middle = (low + high) // 2 if prefer is None else prefer
+            candidates = sorted(range(low + (-low) % tech.GRID, high + 1, tech.GRID), key=lambda x: (abs(x - middle), x))
+            x = first(candidates, lambda x: (keep & box(*column(x, y, end))).is_empty())
+            if x is None:
+                raise ValueError(f"no free Metal3 track from {net} of {unit.cell.name} to its wiring")
+            found[net] = (x, y, extra)
+            shape = box(*column(x, y, end))
+            keep += shape.sized(SPACE)
+        if not (unit.metal4 & box(0, min(self.pad_y.values()) - WIRE, width, height)).is_empty():
+            raise ValueError(f"{unit.cell.name} has Metal4 where the pads go")
+        return found
+
+    def riser(self, slot, net, key, top):
+        """Via2 on the strap of key in the unit at slot, a Metal3 riser up to top and a Via3 there."""
+        x0, y0 = self.origin(slot)
+        x, y, extra = self.access[self.slots()[slot]][key]
+        if extra is not None:
+            self.add("Metal2", (x0 + extra[0], y0 + extra[1], x0 + extra[2], y0 + extra[3]), net)
+        self.cut("Via2", (x0 + x, y0 + y), net)
+        self.add("Metal3", column(x0 + x, y0 + y, top), net)
+        self.cut("Via3", (x0 + x, top), net)
+        return x0 + x
+
+    # trees
+
+    def leaf(self, net, row, column):
+        """Leaf point of net in the unit at core row and column (0 at the bottom left)."""
+        width, height = self.pitch
+        return (column + 1) * width + self.lane_x[net], (row + 1) * height + self.pad_y[net]
+
+    def tree(self, net, leaves):
+        """Segments ((x, y), (x, y)) of the H-tree over the core, pruned to leaves, and its root."""
+        side = len(self.grid)
+        segments = []
+
+        def node(columns, rows):
+            xs = [self.leaf(net, 0, c)[0] for c in columns]
+            ys = [self.leaf(net, r, 0)[1] for r in rows]
+            return snap(sum(xs) / len(xs)), snap(sum(ys) / len(ys))
+
+        def build(columns, rows, depth):
+            here = node(columns, rows)
+            if len(columns) == 1 and len(rows) == 1:
+                return
+            across = len(rows) == 1 or (depth % 2 == 0 and len(columns) > 1)
+            if across:
+                half = len(columns) // 2
+                parts = [(columns[:half], rows), (columns[half:], rows)]
+            else:
+                half = len(rows) // 2
+                parts = [(columns, rows[:half]), (columns, rows[half:])]
+            for cols, rws in parts:
+                if any((r, c) in leaves for r in rws for c in cols):
+                    segments.append((here, node(cols, rws)))
+                    build(cols, rws, depth + 1)
+
+        build(list(range(side)), list(range(side)), 0)
+        return segments, node(list(range(side)), list(range(side)))
+
+    def route_trees(self):
+        width, height = self.pitch
+        self.roots = {}
+        core = {}
+        for (row, column), bit in self.slots().items():
+            if bit is not None:
+                for key, net in self.unit_nets(bit).items():
+                    core.setdefault(net, []).append(((row - 1, column - 1), (row, column), key))
+        self.top = self.side * height + CLEAR + RING + CLEAR + PIN
+        for net in self.trees:
+            leaves = {position for position, _, _ in core[net]}
+            segments, root = self.tree(net, leaves)
+            nodes = {root}
+            for a, b in segments:
+                self.wire("Metal4" if a[1] == b[1] else "Metal5", a, b, net)
+                nodes.update((a, b))
+            for point in nodes:
+                self.cut("Via4", point, net)
+            for (row, column), slot, key in core[net]:
+                point = self.leaf(net, row, column)
+                x = self.riser(slot, net, key, point[1])
+                self.wire("Metal4", point, (x, point[1]), net)
+            self.wire("Metal5", root, (root[0], self.top - VIA_END), net)
+            self.design.append(templates.pin(net, "Metal5", (root[0] - WIRE // 2, self.top - PIN,
+                                                             root[0] + WIRE // 2, self.top)))
+            self.roots[net] = root
+
+    # rows, spines and buses
+
+    def spine_x(self, net, right):
+        """x of the Metal5 spine of net over the left or right dummy column, the field's nets nearest the field."""
+        offset = CLEAR
+        for other in ROW_NETS:
+            size = POWER if other == "VDD" else WIRE
+            if other == net:
+                offset += size // 2
+                break
+            offset += size + WIDE_SPACE
+        return (self.side - 1) * self.pitch[0] + offset if right else self.pitch[0] - offset
+
+    def route_rows(self):
+        width, height = self.pitch
+        reach = {net: [] for net in ROW_NETS}
+        for row in range(1, self.side - 1):
+            y0 = row * height
+            for net in ROW_NETS:
+                y = y0 + self.track[net]
+                reach[net].append(y)
+                self.row_track(net, y)
+            for column in range(1, self.side - 1):
+                slot = (row, column)
+                if self.slots()[slot] is None:
+                    continue
+                for net in ("OUTP", "OUTN", "VCAS", "VBN"):
+                    self.riser(slot, net, net, y0 + self.track[net])
+                for key in ("VDD", "VDD2"):
+                    self.riser(slot, "VDD", key, y0 + self.track["VDD"])
+
+        # outputs meet above the field and leave as pins over the ring; bias and supply come from below
+        self.buses = {"OUTP": (self.side - 1) * height + OUTPUT_BUS, "OUTN": (self.side - 1) * height + OUTPUT_BUS + PITCH,
+                      "VBN": BIAS_BUS, "VCAS": BIAS_BUS + PITCH, "VDD": BIAS_BUS + 2 * PITCH + (POWER - WIRE) // 2}
+        for net, y in self.buses.items():
+            self.row_track(net, y)
+            low, high = min(reach[net] + [y]), max(reach[net] + [y])
+            size = POWER if net == "VDD" else WIRE
+            for right in (False, True):
+                self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net, size)
+        middle = self.side * width // 2  # right of every tree's trunk
+        if max(self.roots[net][0] for net in self.trees) + PITCH > middle:
+            raise ValueError("the output pins would meet the trees' trunks")
+        for index, net in enumerate(("OUTP", "OUTN")):
+            x = middle + (index + 1) * PITCH
+            self.cut("Via4", (x, self.buses[net]), net)
+            self.wire("Metal5", (x, self.buses[net]), (x, self.top - VIA_END), net)
+            self.design.append(templates.pin(net, "Metal5", (x - WIRE // 2, self.top - PIN, x + WIRE // 2, self.top)))
+
+    def row_track(self, net, y):
+        """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""
+        size = POWER if net == "VDD" else WIRE
+        left, right = self.spine_x(net, False), self.spine_x(net, True)
+        self.wire("Metal4", (left, y), (right, y), net, size)
+        for x in (left, right):
+            self.cut("Via4", (x, y), net)
+
+    # supplies, ring and mirror
+
+    def tap_stripes(self, dummy):
+        """The bottom tap strap of each slot row, joined across the field and out to the ring on Metal2."""
+        width, height = self.pitch
+        self.inner = (-CLEAR, -CLEAR, self.side * width + CLEAR, self.side * height + CLEAR)
+        self.outer = (self.inner[0] - RING, self.inner[1] - RING, self.inner[2] + RING, self.inner[3] + RING)
+        strap = dummy.strap("TAP.T")
+        self.stripes = [(self.outer[0], row * height + strap[1], self.outer[2], row * height + strap[3])
+                        for row in range(self.side)]
+        for stripe in self.stripes:
+            self.add("Metal2", stripe, "VSS")
+        self.design.append(templates.pin("VSS", "Metal2", (self.inner[0], strap[1], strap[0] - CLEAR // 2, strap[3])))
+
+    def draw_ring(self):
+        for layer, shape in taps.ring_shapes("ptap", self.inner, RING):
+            self.add(layer, shape, None if layer == "pSD" else "VSS")
+
+    def place_mirror(self, mirror):
+        width, height = mirror.size
+        x = snap((self.side * self.pitch[0] - width) / 2)
+        y = self.outer[1] - CLEAR - height
+        template = NativeInstanceTemplate(libname=tech.NAME, cellname=mirror.cell.name,
+                                          bbox=np.array([[0, 0], [width, height]]))
+        inst = template.generate(name="XMIRROR")
+        inst.xy = np.array([x, y])
+        self.design.append(inst)
+
+        def at(pin):
+            strap = mirror.strap(pin)
+            return (strap[0] + x, strap[1] + y, strap[2] + x, strap[3] + y)
+
+        keep = mirror.metal3.sized(SPACE)
+        for net, pin in (("VBN", "RS.G"), ("VCAS", "MB2.D"), ("VDD", "TAPN.T")):
+            strap = mirror.strap(pin)
+            strap_y = (strap[1] + strap[3]) // 2
+            middle = (strap[0] + strap[2]) // 2
+            candidates = sorted(range(strap[0] + ENCLOSED, strap[2] - ENCLOSED + 1, tech.GRID),
+                                key=lambda px: (abs(px - middle), px))
+            column_x = first(candidates, lambda px: (keep & box(*column(px, strap_y, self.buses[net] - y))).is_empty())
+            if column_x is None:
+                raise ValueError(f"no room for the {net} wire from {self.mirror.name} to its bus")
+            keep += box(*column(column_x, strap_y, self.buses[net] - y)).sized(SPACE)
+            self.cut("Via2", (x + column_x, y + strap_y), net)
+            self.add("Metal3", column(x + column_x, y + strap_y, self.buses[net]), net)
+            self.cut("Via3", (x + column_x, self.buses[net]), net)
+
+        # VSS straps at both sides, from the mirror's ptap rows across the ring to the lowest tap stripe
+        stripe = self.stripes[0][3]
+        for pin in ("TAPB.T", "TAPM.T", "TAPT.T"):
+            strap = at(pin)
+            self.add("Metal2", (x - 2 * CLEAR, strap[1], strap[0] + CLEAR, strap[3]), "VSS")
+            self.add("Metal2", (strap[2] - CLEAR, strap[1], x + width + 2 * CLEAR, strap[3]), "VSS")
+        bottom = at("TAPB.T")[1]
+        self.add("Metal2", (x - 2 * CLEAR, bottom, x - CLEAR, stripe), "VSS")
+        self.add("Metal2", (x + width + CLEAR, bottom, x + width + 2 * CLEAR, stripe), "VSS")
+
+        self.design.append(templates.pin("IREF", "Metal2", at("RW.D")))
+        self.design.append(templates.pin("VDD", "Metal2", at("TAPN.T")))

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Skew of each phase and data tree of the extracted release array, at every gate that the tree drives.
+
+Run by signoff as a command bench: it writes a deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
+$SIGNOFF_DIR, runs ngspice on it and prints, for every tree, the spread of the 50% crossings over
+its gates (NET_skew_ps) and the latest crossing after the pin's (NET_delay_ps), then the worst
+skew of the phase trees and of the data trees.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CELL = "release_array"
+PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
+PHASES = ("PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B")
+DATA = ("DB3", "DB2", "DB1", "DB0")
+EDGE = 30e-12
+START = 1e-9  # first edge; each tree gets its own nanosecond after it
+STOP_AFTER = 1e-9
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re.I | re.M)
+
+
+class Unreadable(Exception):
+    pass
+
+
+def net(node):
+    return node.split("__", 1)[0].upper()
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def gates(text, trees, cell=CELL):
+    """{tree: gate nodes} of the MOS devices of cell whose gate lies on a tree; every tree must drive one."""
+    found = {tree: [] for tree in trees}
+    inside = seen = False
+    for line in logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x") and len(words) > 5 and "mos" in words[5].lower():
+            gate = words[2]
+            if net(gate) in found and gate not in found[net(gate)]:
+                found[net(gate)].append(gate)
+    if not seen:
+        raise Unreadable(f"no subcircuit {cell} in the netlist")
+    empty = [tree for tree, nodes in found.items() if not nodes]
+    if empty:
+        raise Unreadable(f"no gate on {', '.join(empty)}")
+    return found
+
+
+def edge_time(index):
+    return START + index * 1e-9
+
+
+def rising(tree):
+    return not tree.endswith("B")
+
+
+def deck(header, netlist, found, vdd, cell=CELL):
+    """The deck that drives every tree through the bench's clock driver, one tree a nanosecond."""
+    trees = list(found)
+    lines = [f"tree skew of {cell}", f".include {header}", f".include {netlist}",
+             f"vdd VDD 0 {vdd}", f"vdr VDR 0 {vdd}", "vss VSS 0 0", "iref VDD IREF 20u",
+             "voutp OUTP 0 0.6", "voutn OUTN 0 0.6"]
+    for port in PORTS:
+        if port not in trees and port not in ("OUTP", "OUTN", "IREF", "VDD", "VSS"):
+            raise Unreadable(f"port {port} has no tree")
+    for index, tree in enumerate(trees):
+        start, end = (0, vdd) if rising(tree) else (vdd, 0)
+        lines += [f"v{tree}_in {tree}_in 0 pwl(0 {start} {edge_time(index)} {start} {edge_time(index) + EDGE} {end})",
+                  f"xd{tree} {tree}_in {tree} VDR VSS clock_driver"]
+    lines.append(f"xarr {' '.join(PORTS)} {cell}")
+    lines.append(f".tran 1p {edge_time(len(trees) - 1) + STOP_AFTER}")
+    sense = {True: "rise", False: "fall"}
+    for index, tree in enumerate(trees):
+        window = f"td={edge_time(index)}"
+        direction = sense[rising(tree)]
+        lines.append(f".meas tran pin_{tree.lower()} when v({tree})={vdd / 2} {direction}=1 {window}")
+        for number, node in enumerate(found[tree]):
+            lines.append(f".meas tran at_{tree.lower()}_{number} when v(xarr.{node})={vdd / 2} {direction}=1 {window}")
+    lines += [".control", "set num_threads=1", "run", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def figures(log, found):
+    """Skew and delay of every tree in ps, and the worst skew of the phase trees and of the data trees."""
+    values = {}
+    for name, value in MEASURE.findall(log):
+        values[name.lower()] = float(value)
+    result = {}
+    for tree, nodes in found.items():
+        pin = f"pin_{tree.lower()}"
+        names = [f"at_{tree.lower()}_{number}" for number in range(len(nodes))]
+        missing = [name for name in [pin] + names if name not in values]
+        if missing:
+            raise Unreadable(f"no crossing for {', '.join(missing[:3])}{' and more' if len(missing) > 3 else ''}")
+        times = [values[name] for name in names]
+        result[f"{tree.lower()}_skew_ps"] = (max(times) - min(times)) * 1e12
+        result[f"{tree.lower()}_delay_ps"] = (max(times) - values[pin]) * 1e12
+    for label, group in (("phase", PHASES), ("data", DATA)):
+        skews = [result[f"{tree.lower()}_skew_ps"] for tree in group if tree in found]
+        if skews:
+            result[f"{label}_skew_ps"] = max(skews)
+    return result
+
+
+def main():
+    try:
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"tree_skew: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    try:
+        found = gates(netlist.read_text(), PHASES + DATA)
+        (folder / "skew.sp").write_text(deck(header, netlist, found, vdd))
+        done = subprocess.run(["ngspice", "-b", "skew.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+        (folder / "skew.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise Unreadable(f"ngspice exited with {done.returncode}")
+        result = figures(done.stdout, found)
+    except (OSError, Unreadable, subprocess.TimeoutExpired) as error:
+        print(f"tree_skew: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

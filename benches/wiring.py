@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Extracted wiring capacitance of named nets, from a netlist that signoff extract wrote.
+
+    python3 benches/wiring.py build/extracted/release_array.spice [NET ...]
+
+A net's wiring capacitance is the sum of every extracted capacitor with one end on it, to ground
+and to other nets alike. Magic names the pieces of a net NET__..., and those count with it.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)F?$", re.I)
+
+
+class Unreadable(Exception):
+    pass
+
+
+def net(node):
+    return node.split("__", 1)[0].upper()
+
+
+def farads(text):
+    found = VALUE.match(text)
+    if not found:
+        raise Unreadable(f"{text} is not a capacitance")
+    return float(found.group(1)) * UNITS[found.group(2).lower()]
+
+
+def capacitances(text, cell):
+    """{NET: farads} over the capacitors of cell's subcircuit, every net with at least one."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, seen, found = False, False, {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c"):
+            if len(words) < 4:
+                raise Unreadable(f"capacitor line '{line}' has no value")
+            value = farads(words[3])
+            ends = {net(words[1]), net(words[2])}
+            for name in ends:
+                found[name] = found.get(name, 0.0) + value
+    if not seen:
+        raise Unreadable(f"no subcircuit {cell} in the netlist")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="extracted wiring capacitance of nets, in fF")
+    parser.add_argument("netlist")
+    parser.add_argument("nets", nargs="*")
+    parser.add_argument("--cell", help="subcircuit, by default the netlist's file name")
+    args = parser.parse_args(argv)
+    path = Path(args.netlist)
+    cell = args.cell or path.stem
+    try:
+        found = capacitances(path.read_text(), cell)
+        missing = [name for name in args.nets if name.upper() not in found]
+        if missing:
+            raise Unreadable(f"no capacitor on {', '.join(missing)}")
+    except (OSError, Unreadable) as error:
+        print(f"wiring: {path}: {error}", file=sys.stderr)
+        return 1
+    for name in args.nets or sorted(found):
+        print(f"{name} = {found[name.upper()] * 1e15:.1f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
