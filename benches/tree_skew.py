@@ -89,15 +89,16 @@ def deck(header, netlist, found, vdd, cell=CELL):
         lines += [f"v{tree}_in {tree}_in 0 pwl(0 {start} {edge_time(index)} {start} {edge_time(index) + EDGE} {end})",
                   f"xd{tree} {tree}_in {tree} VDR VSS clock_driver"]
     lines.append(f"xarr {' '.join(PORTS)} {cell}")
-    lines.append(f".tran 1p {edge_time(len(trees) - 1) + STOP_AFTER}")
     sense = {True: "rise", False: "fall"}
     for index, tree in enumerate(trees):
         window = f"td={edge_time(index)}"
         direction = sense[rising(tree)]
         lines.append(f".meas tran pin_{tree.lower()} when v({tree})={vdd / 2} {direction}=1 {window}")
         for number, node in enumerate(found[tree]):
-            lines.append(f".meas tran at_{tree.lower()}_{number} when v(xarr.{node})={vdd / 2} {direction}=1 {window}")
-    lines += [".control", "set num_threads=1", "run", ".endc", ".end", ""]
+            # a gate on the port net itself has no name inside the subcircuit, so it is read at the pin
+            probe = tree if node.upper() == tree else f"xarr.{node}"
+            lines.append(f".meas tran at_{tree.lower()}_{number} when v({probe})={vdd / 2} {direction}=1 {window}")
+    lines += [".control", "set num_threads=1", f"tran 1p {edge_time(len(trees) - 1) + STOP_AFTER}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
