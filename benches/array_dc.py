@@ -9,6 +9,7 @@ and builds codes 3 to 14 as sums. Code 15 is set as well, and its differential c
 equal its sum within SUM_LIMIT, or the sample fails.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -80,6 +81,8 @@ def read(log):
             key, value = (side, int(code)), float(words[2])
         except ValueError:
             raise Unreadable(f"'{line.strip()}' is not a code's current")
+        if not math.isfinite(value):
+            raise Unreadable(f"'{line.strip()}' is not a finite current")
         if key in found:
             raise Unreadable(f"{words[0]} is printed twice")
         found[key] = value

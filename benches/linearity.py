@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Endpoint INL and DNL of a 4-bit DAC from the per-code currents that a linearity deck prints."""
 
+import math
 import os
 import re
 import sys
@@ -22,6 +23,8 @@ def currents(text):
             number = float(value)
         except ValueError:
             raise Unreadable(f"{side}_{code} = {value} is not a number")
+        if not math.isfinite(number):
+            raise Unreadable(f"{side}_{code} = {value} is not a finite current")
         key = (side, int(code))
         if key in found:
             raise Unreadable(f"{side}_{code} is printed twice")

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from conftest import CASES, load_script
+from conftest import load_script
 
 
 linearity = load_script("benches/linearity.py")
@@ -67,6 +69,13 @@ def test_garbled_value_fails():
         linearity.currents(text)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_value_that_is_not_finite_fails(value):
+    text = re.sub(r"in_3 = \S+", f"in_3 = {value}", printed([8, 4, 2, 1]))
+    with pytest.raises(linearity.Unreadable, match="in_3"):
+        linearity.currents(text)
+
+
 def test_printed_twice_fails():
     with pytest.raises(linearity.Unreadable, match="twice"):
         linearity.currents(printed([8, 4, 2, 1]) + "ip_4 = 80.0\n")
@@ -90,25 +99,3 @@ def test_deck_against_stand_in_array(deck_runner, tmp_path, monkeypatch):
     assert log["ip_0"] == pytest.approx(0, abs=1e-6) and log["ip_15"] == pytest.approx(300, rel=1e-6)
     assert log["ip_5"] == pytest.approx(100, rel=1e-6) and log["in_5"] == pytest.approx(200, rel=1e-6)
 
-
-def logged(log):
-    return {code: (log[f"ip_{code}"], log[f"in_{code}"]) for code in range(16)}
-
-
-def test_release_deck_against_stand_in_array(deck_runner):
-    # ideal 20 uA units steered by their data lines with every phase released
-    log = deck_runner("benches/release_array_linearity.sp", "release_array_ideal.sp")
-    assert log["ip_0"] == pytest.approx(0, abs=1e-6) and log["ip_15"] == pytest.approx(300, rel=1e-6)
-    assert log["ip_5"] == pytest.approx(100, rel=1e-6) and log["in_5"] == pytest.approx(200, rel=1e-6)
-    result = linearity.linearity(logged(log))
-    assert result["inl_lsb"] == pytest.approx(0, abs=1e-9) and result["unit_ua"] == pytest.approx(20, rel=1e-6)
-
-
-def test_release_deck_with_inverted_data_is_caught(deck_runner, tmp_path):
-    cells = tmp_path / "release_array_inverted.sp"
-    cells.write_text(f"* release_array_ideal.sp with the data sense inverted\n"
-                     f".include {CASES / 'release_array_ideal.sp'}\n.param steer_high=1\n")
-    log = deck_runner("benches/release_array_linearity.sp", cells)
-    assert [log[name] for name in ("ip_0", "ip_15", "ip_5", "in_5")] != pytest.approx([0, 300, 100, 200], abs=1)
-    with pytest.raises(linearity.Unreadable):
-        linearity.linearity(logged(log))

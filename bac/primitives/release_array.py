@@ -29,9 +29,9 @@ PITCH = WIRE + WIDE_SPACE  # of the array's Metal4 and Metal5 wiring
 ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under it
 LANE = 6000  # x in a unit of the first tree's Metal5 lane, nm
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
-OUTPUT_BUS = 6000  # height in the top dummy row of the lowest output bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
-ROW_NETS = ("OUTP", "OUTN", "VDD", "VCAS", "VBN")  # spines from the field outwards
+ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
+OUTPUTS = ("OUTP", "OUTN")
 
 
 def check_map(grid, bits):
@@ -63,11 +63,12 @@ class ReleaseArray(Cell):
     Each unit takes the data line of its bit and the phase and complement of its group, over a
     balanced tree for each of these nets: an H-tree over the map, horizontal on Metal4 in the free
     height under the stage band and vertical on Metal5, pruned to the units of the net, so that
-    every unit sees the same wire from the pin. The trees' tops are pins above the ring. OUTP,
-    OUTN, VDD, VCAS and VBN run on Metal4 tracks along every unit row to Metal5 spines over the
-    dummy columns; the outputs meet on buses in the top dummy row and leave as pins above the
-    ring, and the bias and supply come from the mirror below the ring over buses in the bottom
-    dummy row.
+    every unit sees the same wire from the pin. The trees' tops are pins above the ring.
+
+    OUTP and OUTN run on Metal4 tracks along every unit row to one Metal5 spine each in the middle
+    of the field, which leaves as a pin above the ring. VDD, VCAS and VBN run on Metal4 tracks
+    along every row to Metal5 spines over the dummy columns, fed from the mirror below the ring
+    over buses in the bottom dummy row.
     """
 
     def __init__(self, units, mirror, grid=MAP, phases=PHASES, name="release_array"):
@@ -343,39 +344,48 @@ class ReleaseArray(Cell):
 
     def route_rows(self):
         width, height = self.pitch
-        reach = {net: [] for net in ROW_NETS}
+        middle = self.side * width // 2  # right of every tree's trunk
+        if max(self.roots[net][0] for net in self.trees) + PITCH > middle:
+            raise ValueError("the output spines would meet the trees' trunks")
+        self.output_x = {net: middle + (index + 1) * PITCH for index, net in enumerate(OUTPUTS)}
+        reach = {net: [] for net in ROW_NETS + OUTPUTS}
         for row in range(1, self.side - 1):
             y0 = row * height
-            for net in ROW_NETS:
-                y = y0 + self.track[net]
-                reach[net].append(y)
-                self.row_track(net, y)
+            risers = {net: [] for net in OUTPUTS}
             for column in range(1, self.side - 1):
                 slot = (row, column)
                 if self.slots()[slot] is None:
                     continue
-                for net in ("OUTP", "OUTN", "VCAS", "VBN"):
+                for net in OUTPUTS:
+                    risers[net].append(self.riser(slot, net, net, y0 + self.track[net]))
+                for net in ("VCAS", "VBN"):
                     self.riser(slot, net, net, y0 + self.track[net])
                 for key in ("VDD", "VDD2"):
                     self.riser(slot, "VDD", key, y0 + self.track["VDD"])
+            for net in ROW_NETS:
+                reach[net].append(y0 + self.track[net])
+                self.row_track(net, y0 + self.track[net])
 
-        # outputs meet above the field and leave as pins over the ring; bias and supply come from below
-        self.buses = {"OUTP": (self.side - 1) * height + OUTPUT_BUS, "OUTN": (self.side - 1) * height + OUTPUT_BUS + PITCH,
-                      "VBN": BIAS_BUS, "VCAS": BIAS_BUS + PITCH, "VDD": BIAS_BUS + 2 * PITCH + (POWER - WIRE) // 2}
+            # each output row reaches only its own units and the output's spine in the middle of the field
+            for net in OUTPUTS:
+                y = y0 + self.track[net]
+                xs = risers[net] + [self.output_x[net]]
+                self.wire("Metal4", (min(xs), y), (max(xs), y), net)
+                self.cut("Via4", (self.output_x[net], y), net)
+                reach[net].append(y)
+
+        # outputs leave as pins over the ring; bias and supply come from below over buses and side spines
+        for net in OUTPUTS:
+            x = self.output_x[net]
+            self.wire("Metal5", (x, min(reach[net])), (x, self.top - VIA_END), net)
+            self.design.append(templates.pin(net, "Metal5", (x - WIRE // 2, self.top - PIN, x + WIRE // 2, self.top)))
+        self.buses = {"VBN": BIAS_BUS, "VCAS": BIAS_BUS + PITCH, "VDD": BIAS_BUS + 2 * PITCH + (POWER - WIRE) // 2}
         for net, y in self.buses.items():
             self.row_track(net, y)
             low, high = min(reach[net] + [y]), max(reach[net] + [y])
             size = POWER if net == "VDD" else WIRE
             for right in (False, True):
                 self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net, size)
-        middle = self.side * width // 2  # right of every tree's trunk
-        if max(self.roots[net][0] for net in self.trees) + PITCH > middle:
-            raise ValueError("the output pins would meet the trees' trunks")
-        for index, net in enumerate(("OUTP", "OUTN")):
-            x = middle + (index + 1) * PITCH
-            self.cut("Via4", (x, self.buses[net]), net)
-            self.wire("Metal5", (x, self.buses[net]), (x, self.top - VIA_END), net)
-            self.design.append(templates.pin(net, "Metal5", (x - WIRE // 2, self.top - PIN, x + WIRE // 2, self.top)))
 
     def row_track(self, net, y):
         """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""
