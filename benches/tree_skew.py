@@ -18,8 +18,10 @@ PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B"
 PHASES = ("PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B")
 DATA = ("DB3", "DB2", "DB1", "DB0")
 EDGE = 30e-12
-START = 1e-9  # first edge; each tree gets its own nanosecond after it
-STOP_AFTER = 1e-9
+START = 0.5e-9  # first edge; each tree gets its own half nanosecond after it
+SPACING = 0.5e-9
+STOP_AFTER = 0.5e-9
+STEP = "2p"  # the transient's largest step; every crossing is interpolated between two steps
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re.I | re.M)
 
 
@@ -68,7 +70,7 @@ def gates(text, trees, cell=CELL):
 
 
 def edge_time(index):
-    return START + index * 1e-9
+    return START + index * SPACING
 
 
 def rising(tree):
@@ -76,9 +78,9 @@ def rising(tree):
 
 
 def deck(header, netlist, found, vdd, cell=CELL):
-    """The deck that drives every tree through the bench's clock driver, one tree a nanosecond."""
+    """The deck that drives every tree through the bench's clock driver, one tree every SPACING."""
     trees = list(found)
-    lines = [f"tree skew of {cell}", f".include {header}", f".include {netlist}",
+    lines = [f"tree skew of {cell}", f".include {header}", f".include {netlist}", ".option klu",
              f"vdd VDD 0 {vdd}", f"vdr VDR 0 {vdd}", "vss VSS 0 0", "iref VDD IREF 20u",
              "voutp OUTP 0 0.6", "voutn OUTN 0 0.6"]
     for port in PORTS:
@@ -98,7 +100,7 @@ def deck(header, netlist, found, vdd, cell=CELL):
             # a gate on the port net itself has no name inside the subcircuit, so it is read at the pin
             probe = tree if node.upper() == tree else f"xarr.{node}"
             lines.append(f".meas tran at_{tree.lower()}_{number} when v({probe})={vdd / 2} {direction}=1 {window}")
-    lines += [".control", "set num_threads=1", f"tran 1p {edge_time(len(trees) - 1) + STOP_AFTER}", ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", f"tran {STEP} {edge_time(len(trees) - 1) + STOP_AFTER}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
