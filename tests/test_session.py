@@ -29,13 +29,13 @@ def test_session_on_the_unit_keeps_the_full_run(project):
     full = project / "build" / "signoff" / "bitwise_dac"
     before = snapshot(full)
     lib = bac.open("sg13g2")
-    cs = lib.unit_source(i=20e-6, dummies=2)
-    cs.gds()
+    unit = lib.release_unit()
+    unit.gds()
     lib.mirror().gds()
-    assert cs.lvs() == 0
-    assert cs.pex() == 0
-    assert (project / "build" / "extracted" / "unit_source.spice").is_file()
-    assert cs.bench("unit_compliance", corner="ss") == 0
+    assert unit.lvs() == 0
+    assert unit.pex() == 0
+    assert (project / "build" / "extracted" / "release_unit.spice").is_file()
+    assert unit.bench("unit_compliance", corner="ss") == 0
     assert snapshot(full) == before
 
 
@@ -69,7 +69,7 @@ def test_session_outside_a_project_is_refused(tmp_path, monkeypatch):
 @pytest.mark.parametrize("call, message", [
     (lambda cell: cell.bench("nobench", corner="tt"), "unknown bench"),
     (lambda cell: cell.bench("unit_compliance", corner="xx"), "unknown corner"),
-    (lambda cell: cell.bench("settle", corner="tt"), "measures bitwise_dac, not unit_source"),
+    (lambda cell: cell.bench("settle", corner="tt"), "measures bitwise_dac, not release_unit"),
     (lambda cell: cell.mc(runs=0, vdd=1.08, bench="unit_mismatch"), "runs = 0"),
     (lambda cell: cell.mc(runs=-3, vdd=1.08, bench="unit_mismatch"), "runs = -3"),
     (lambda cell: cell.mc(runs=2, vdd=1.07, bench="unit_mismatch"), "1.08 V to 1.32 V"),
@@ -77,7 +77,7 @@ def test_session_outside_a_project_is_refused(tmp_path, monkeypatch):
     (lambda cell: cell.mc(runs=2, vdd=1.2, bench="unit_compliance"), "no row with mismatch samples"),
 ])
 def test_bad_library_arguments_write_nothing(project, call, message):
-    cell = bac.open("sg13g2").unit_source()
+    cell = bac.open("sg13g2").release_unit()
     with pytest.raises(ValueError, match=message):
         call(cell)
     assert sorted(path.name for path in (project / "build" / "signoff").iterdir()) == ["bitwise_dac"]
