@@ -27,7 +27,8 @@ PHASES = {3: 1, 2: 2, 1: 3, 0: 3}  # the phase that releases each bit
 WIDE_SPACE = rule("Mn.e")  # between long parallel Metal4 or Metal5 wires
 PITCH = WIRE + WIDE_SPACE  # of the array's Metal4 and Metal5 wiring
 ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under it
-LANE = 6000  # x in a unit of the first tree's Metal5 lane, nm
+LANE = 1500  # x in a unit of the first tree's Metal5 lane, nm
+LANE_PITCH = 2 * PITCH  # between the trees' Metal5 lanes, which run side by side over the field
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
@@ -92,7 +93,11 @@ class ReleaseArray(Cell):
         self.dummy = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_dummy")
         self.name = name
         groups = sorted(set(self.phases.values()))
-        self.trees = [f"PH{group}{side}" for group in groups for side in ("", "B")] + [f"DB{bit}" for bit in self.units]
+        # a phase and its complement switch together in opposite senses, so their wires never lie side by
+        # side; the data lines, quiet at the phase edges, lie between the phases
+        phases = [f"PH{group}" for group in groups] + [f"PH{group}B" for group in groups]
+        data = [f"DB{bit}" for bit in self.units]
+        self.trees = [net for pair in zip(phases, data + [None] * len(phases)) for net in pair if net]
         self.ports = (*[f"DB{bit}" for bit in self.units], *[f"PH{group}{side}" for group in groups for side in ("", "B")],
                       "OUTP", "OUTN", "IREF", "VDD", "VSS")
 
@@ -177,7 +182,7 @@ class ReleaseArray(Cell):
         band = unit.metal4.bbox()
         first_pad = band.top + WIDE_SPACE + WIRE // 2
         self.pad_y = {net: first_pad + index * PITCH for index, net in enumerate(self.trees)}
-        self.lane_x = {net: LANE + index * PITCH for index, net in enumerate(self.trees)}
+        self.lane_x = {net: LANE + index * LANE_PITCH for index, net in enumerate(self.trees)}
         self.track = {"VCAS": first_pad + len(self.trees) * PITCH}
         self.track["VDD"] = height + POWER
         self.track["OUTP"] = self.track["VDD"] + POWER // 2 + WIDE_SPACE + WIRE // 2 + PITCH
