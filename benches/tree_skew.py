@@ -4,7 +4,9 @@
 Run by signoff as a command bench: it writes a deck around $SIGNOFF_HEADER and $SIGNOFF_NETLIST in
 $SIGNOFF_DIR, runs ngspice on it and prints, for every tree, the spread of the 50% crossings over
 its gates (NET_skew_ps) and the latest crossing after the pin's (NET_delay_ps), then the worst
-skew of the phase trees and of the data trees.
+skew of the phase trees and of the data trees. Beside them it prints the spread of the extracted
+resistance from each tree's pin to its gates (NET_resistance_spread_ohm), which does not depend on
+where the extraction has lumped the net's capacitance.
 """
 
 import os
@@ -12,6 +14,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy
 
 CELL = "release_array"
 PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
@@ -67,6 +71,58 @@ def gates(text, trees, cell=CELL):
     if empty:
         raise Unreadable(f"no gate on {', '.join(empty)}")
     return found
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    found = NUMBER.match(text)
+    if not found:
+        raise ValueError(f"{text} is not a number")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def resistances(text, tree, nodes, cell=CELL):
+    """Resistance in ohm from the pin of tree to each of nodes, over the resistors between pieces of the net.
+
+    The extraction lumps a net's capacitance on a few of its nodes, so the skew is read beside this
+    figure, which depends on the drawn wire alone.
+    """
+    edges, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("r") and len(words) > 3 and net(words[1]) == net(words[2]) == tree:
+            try:
+                edges.append((words[1], words[2], spice_number(words[3])))
+            except ValueError:
+                raise Unreadable(f"resistor line '{line}' has no value")
+    names = sorted({end for edge in edges for end in edge[:2]} | {tree} | set(nodes))
+    index = {name: number for number, name in enumerate(names)}
+    matrix = numpy.zeros((len(names), len(names)))
+    for a, b, ohms in edges:
+        if ohms <= 0:
+            raise Unreadable(f"a resistor of {ohms} ohm on {tree}")
+        i, j = index[a], index[b]
+        matrix[i, i] += 1 / ohms
+        matrix[j, j] += 1 / ohms
+        matrix[i, j] -= 1 / ohms
+        matrix[j, i] -= 1 / ohms
+    kept = [number for name, number in index.items() if name != tree]
+    reduced = matrix[numpy.ix_(kept, kept)]
+    if numpy.linalg.matrix_rank(reduced) < len(kept):
+        raise Unreadable(f"a gate of {tree} has no resistor path to its pin")
+    inverse = numpy.linalg.inv(reduced)
+    place = {names[number]: row for row, number in enumerate(kept)}
+    return [0.0 if node == tree else float(inverse[place[node], place[node]]) for node in nodes]
 
 
 def edge_time(index):
@@ -142,6 +198,10 @@ def main():
         if done.returncode != 0:
             raise Unreadable(f"ngspice exited with {done.returncode}")
         result = figures(done.stdout, found)
+        text = netlist.read_text()
+        for tree in PHASES + DATA:
+            spread = resistances(text, tree, found[tree])
+            result[f"{tree.lower()}_resistance_spread_ohm"] = max(spread) - min(spread)
     except (OSError, Unreadable, subprocess.TimeoutExpired) as error:
         print(f"tree_skew: {error}", file=sys.stderr)
         return 1

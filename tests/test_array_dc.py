@@ -206,7 +206,7 @@ def bench(folder, netlist):
     try:
         lines, init = kit_header(1.2)
     except DeckFailed as error:
-        pytest.skip(str(error))
+        pytest.fail(str(error))
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(init)
     output, errors = io.StringIO(), io.StringIO()

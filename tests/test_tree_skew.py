@@ -118,7 +118,7 @@ def stand_in(tmp_path_factory):
     try:
         lines, init = kit_header(1.2)
     except DeckFailed as error:
-        pytest.skip(str(error))
+        pytest.fail(str(error))
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(init)
     printed = io.StringIO()
@@ -134,7 +134,30 @@ def stand_in(tmp_path_factory):
 def test_stand_in_runs(stand_in):
     code, figures, _ = stand_in
     assert code == 0
-    assert set(figures) == {f"{tree.lower()}_{kind}_ps" for tree in TREES for kind in ("skew", "delay")} | {"phase_skew_ps", "data_skew_ps"}
+    assert set(figures) == ({f"{tree.lower()}_{kind}_ps" for tree in TREES for kind in ("skew", "delay")}
+                            | {"phase_skew_ps", "data_skew_ps"} | {f"{tree.lower()}_resistance_spread_ohm" for tree in TREES})
+
+
+def test_resistance_spread_against_hand_calculation(stand_in):
+    _, figures, _ = stand_in
+    assert figures["ph1_resistance_spread_ohm"] == pytest.approx(1999, rel=1e-3)
+
+
+def test_resistances_by_hand():
+    text = "\n".join([".subckt release_array PH1 VSS", "r1 PH1 PH1__a 100", "r2 PH1__a PH1__b 50", "r3 PH1__a PH1__c 1k",
+                      "r4 PH1__b PH1__c 50", "r5 PH1__c VSS 1", ".ends"])
+    near, far = tree_skew.resistances(text, "PH1", ["PH1__b", "PH1__c"])
+    assert near == pytest.approx(100 + 50 * 1050 / 1100, rel=1e-9)
+    assert far == pytest.approx(100 + 100 * 1000 / 1100, rel=1e-9)
+    assert tree_skew.resistances(text, "PH1", ["PH1__c", "PH1__b"]) == [far, near]
+    assert tree_skew.resistances(text, "PH1", ["PH1"]) == [0.0]
+
+
+@pytest.mark.parametrize("line", ["r9 PH1__d PH1__e 10", "r9 PH1__a PH1__b ten", "r9 PH1__a PH1__b 0"])
+def test_resistances_refuse_a_broken_network(line):
+    text = "\n".join([".subckt release_array PH1", "r1 PH1 PH1__a 100", "r2 PH1__a PH1__b 50", line, ".ends"])
+    with pytest.raises(tree_skew.Unreadable):
+        tree_skew.resistances(text, "PH1", ["PH1__b", "PH1__e"] if "PH1__d" in line else ["PH1__b"])
 
 
 def test_skew_against_hand_calculation(stand_in):
