@@ -29,6 +29,7 @@ test: venv
 
 picture: gds
 	$(PY) doc/picture.py build/gds/centroid_array.gds doc/centroid_array.png
+	$(PY) doc/picture.py build/gds/release_array.gds doc/release_array.png
 
 sizing: venv
 	$(PY) benches/sizing/run.py

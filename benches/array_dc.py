@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """DC linearity of the extracted release array at one corner and sample, run by signoff as a command bench.
 
-Every operating point of the extracted array needs gmin stepping, because the release stages
-start from zero, and one point took 3 s. Two things bring a sample to about 12 s. The deck reads
-the extracted netlist without its capacitors, which carry no current in DC and only fill the
-matrix. And it sets codes 0, 1, 2, 4 and 8 on the data lines, takes each bit's current from them,
-and builds codes 3 to 14 as sums. Code 15 is set as well, and its differential current must
+Every operating point of the extracted array needs gmin stepping, and one point took 3 s. Two
+things bring a sample to about 13 s. The deck reads the extracted netlist without its capacitors,
+which carry no current in DC and only fill the matrix. And it sets codes 0, 1, 2, 4 and 8 on the
+data lines, takes each bit's current from them, and builds codes 3 to 14 as sums. Code 15 is set as well, and its differential current must
 equal its sum within SUM_LIMIT, or the sample fails.
 """
 

@@ -118,7 +118,29 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - low
      - release_path.rst gives settling at the best lead of 208.3 ps (125 ps to 353 ps for the MSB steps) and states that leads under about 170 ps with 500 ps pulses fail.
      - the settle runs of the lead check (release_path.rst); sign-off settling at the extracted lead (*open*, bitwise_dac 3e)
+   * - 22
+     - The first release_array took OUTP and OUTN along every unit row to spines over both dummy columns and joined them on buses above the field. The extraction gave each output 242 fF of wiring against the 100 fF that the release study assumed, which slows every step and its settling.
+     - medium
+     - Each output row ends at one Metal5 spine in the middle of the field, which leaves the array as the pin, so OUTP carries 173.1 fF and OUTN 152.5 fF. The 20.6 fF between them comes from their different neighbours and is not yet balanced.
+     - extraction of release_array with benches/wiring.py (datasheet); the block's settling with the new array (*open*, bitwise_dac 3e)
+   * - 23
+     - With the trees' Metal4 wires stacked 0.44 um apart in the order PH1, PH1B, PH2, and so on, each phase ran beside its complement over every branch. PH1 and PH1B shared 77 fF, which the opposite edges of a phase and its complement double.
+     - medium
+     - The data lines, which are quiet at the phase edges, lie between the phases, and no phase lies beside its complement. The Metal5 lanes are 0.88 um apart. The phase trees carry 46 fF to 118 fF where they carried 97 fF to 181 fF.
+     - extraction of release_array with benches/wiring.py (datasheet)
+   * - 24
+     - Every operating point of the extracted release_array needed gmin stepping and took about 3 s. The array's own linearity rows, 40 samples of 16 codes at three corners, would have taken about 2 hours of one core, which the CI's 60 minutes on two cores cannot hold.
+     - medium
+     - benches/array_dc.py reads the extracted netlist without its capacitors, which carry no current in DC, and sets codes 0, 1, 2, 4 and 8, from which it builds the other codes. Code 15 is set as well and must equal the sum of its bits within 0.01 LSB. A sample takes about 13 s, and the sums matched code 15 within 6e-5 LSB in every sample at tt.
+     - own rows array_inl, array_dnl and array_unit_sigma; tests/test_array_dc.py
+   * - 25
+     - The extraction that signoff runs puts all of a net's wiring capacitance on a few nodes of its resistor network in equal parts (PH1: 117.8 fF as four parts of 29.45 fF). The simulated skew of a tree follows where those parts sit, about 3 ps on trees whose wire lengths and resistances to every gate are equal.
+     - low
+     - None in the design. The skew row stands open as a tool item, and the equal lengths and extracted resistances stand in.
+     - row phase_tree_skew (*open*, tool); tests/test_release_array.py; the resistance spread printed by benches/tree_skew.py
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
 Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.
+
+Findings 22 to 25 were found while the next block's unit array was built, extracted and measured.

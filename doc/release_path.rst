@@ -139,6 +139,41 @@ The lighter phase pins carry a dummy load up to the heaviest one, so the clock g
 drivers give all six the same edge. In the layout this load is made of dummy clock gates at the
 start of each tree.
 
+The array of bitwise_dac 3d, release_array, draws this map with release_unit cells of 21.29 um by
+26.84 um (datasheet). Its trees are H-trees over the map, horizontal on Metal4 below each unit's
+stage and vertical on Metal5 over it, pruned to the units of each net, so every unit of a net sees
+the same wire from its pin. The extracted wiring differs from the estimates above as follows.
+
+.. list-table:: Extracted wiring of release_array (``bac pex release_array`` and ``python3 benches/wiring.py`` on commit 1d4f0dd)
+   :header-rows: 1
+
+   * - Net
+     - Estimate fF
+     - Extracted fF
+   * - PH1, PH1B
+     - 86
+     - 117.8, 90.3
+   * - PH2, PH2B
+     - 56
+     - 87.3, 56.3
+   * - PH3, PH3B
+     - 56
+     - 63.7, 46.1
+   * - data lines of bits 3, 2, 1 and 0
+     - 86, 56, 46, 20
+     - 148.4, 83.7, 65.3, 34.5
+   * - GP, GN of one unit (release_unit alone)
+     - 1.6
+     - 5.9, 6.5
+   * - OUTP, OUTN
+     - 100
+     - 173.1, 152.5
+
+Each figure counts the capacitance to every other net, and a phase's data line lies beside it on
+most branches (design review finding 23), which is why PH1 carries more than PH1B. The outputs carry
+73 fF and 53 fF more than the study assumed (finding 22), so the settling of the study is optimistic
+by that load.
+
 Study bench
 ~~~~~~~~~~~
 

@@ -5,7 +5,9 @@ The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took
 
 The commits after 8f347db add the session, command-line and model tests, about 1 minute on one core, and no bench. The run before the transient benches, on commit 5f39ed3, took 13 min 46 s.
 
-One extracted run of each bench, each on one core, from the file times of the same CI run:
+On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time, and was not timed on 2 cores. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s.
+
+One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the run of 1d4f0dd:
 
 .. list-table::
    :header-rows: 1
@@ -15,17 +17,21 @@ One extracted run of each bench, each on one core, from the file times of the sa
      - Runs a corner
      - One run, tt / ss / ff
    * - unit_mismatch
-     - unit_source, mirror
+     - release_unit, mirror
      - 1 and 40 samples
-     - about 1 s
+     - about 0.5 s
    * - unit_compliance
-     - unit_source, mirror
+     - release_unit, mirror
      - 1
-     - about 1 s
+     - about 0.6 s
    * - array_linearity
-     - centroid_array
+     - release_array
      - 40 samples
-     - 9 s at tt
+     - 10 s (median of all 120 samples)
+   * - tree_skew
+     - release_array
+     - 1, at tt only
+     - 80 s
    * - fullscale
      - bitwise_dac
      - 1
@@ -53,4 +59,4 @@ One extracted run of each bench, each on one core, from the file times of the sa
 
 A transient frame of the extracted block costs about 22 s to 25 s of one core, so the four transient benches take about 45 minutes of core time at three corners, and the 32 frames that the plan gives the power bench would have added about 19 more. The power bench therefore runs 16 frames. The transient decks use the KLU solver and a 20 ps largest time step. In a trial on an earlier version of the timing deck at tt, a 10 ps step moved the figures by up to 2.5 ps and took 34 % longer.
 
-The array's 120 linearity samples take about 18 minutes of core time. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
+The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. The next block's unit cell, with its own release stage beside the switch pair (release_unit and release_pair), is laid out and signed off as a cell. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. The next block's unit cell, with its own release stage beside the switch pair (release_unit and release_pair), and its compact unit array (release_array, one unit cell for each bit, with balanced trees for the phases and the data lines) are laid out and signed off as cells, and the project's unit and array rows are measured on them. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ Two commands cover the project, each from a fresh clone:
 | `make signoff` | makes the virtual environment, builds every layout and netlist from source, and runs the sign-off |
 | `make test` | makes the virtual environment and runs the tests (pytest) |
 
-`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks the array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of doc/unit_sizing.rst and doc/release_path.rst.
+`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks both arrays and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of doc/unit_sizing.rst and doc/release_path.rst.
 
 The transient benches (timing, settle, glitch, power) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing` prints the clock lead that the run's ss and ff delays give, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
