@@ -131,7 +131,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 24
      - Every operating point of the extracted release_array needed gmin stepping and took about 3 s. The array's own linearity rows, 40 samples of 16 codes at three corners, would have taken about 2 hours of one core, which the CI's 60 minutes on two cores cannot hold.
      - medium
-     - benches/array_dc.py reads the extracted netlist without its capacitors, which carry no current in DC, and sets codes 0, 1, 2, 4 and 8, from which it builds the other codes. Code 15 is set as well and must equal the sum of its bits within 0.01 LSB. A sample takes about 13 s, and the sums matched code 15 within 6e-5 LSB in every sample at tt.
+     - benches/array_dc.py reads the extracted netlist without its capacitors, which carry no current in DC, and sets codes 0, 1, 2, 4 and 8, from which it builds the other codes. Code 15 is set as well and must equal the sum of its bits within 0.01 LSB. A sample takes about 10 s to 13 s, and the sums matched code 15 within 7.3e-5 LSB in all 120 samples of the CI run of commit 1d4f0dd.
      - own rows array_inl, array_dnl and array_unit_sigma; tests/test_array_dc.py
    * - 25
      - The extraction that signoff runs puts all of a net's wiring capacitance on a few nodes of its resistor network in equal parts (PH1: 117.8 fF as four parts of 29.45 fF). The simulated skew of a tree follows where those parts sit, about 3 ps on trees whose wire lengths and resistances to every gate are equal.
