@@ -9,12 +9,10 @@ equal its sum within SUM_LIMIT, or the sample fails.
 """
 
 import math
-import os
-import subprocess
 import sys
-from pathlib import Path
 
-from linearity import CODES, Unreadable, linearity
+from extracted import Unreadable, environment, simulate
+from linearity import CODES, linearity
 
 CELL = "release_array"
 PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
@@ -119,24 +117,13 @@ def figures(log):
 
 def main():
     try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"array_dc: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    try:
+        header, netlist, folder, vdd = environment("array_dc")
         text = netlist.read_text()
         if not any(line.split()[:2] == [".subckt", CELL] for line in text.lower().splitlines()):
             raise Unreadable(f"no subcircuit {CELL} in {netlist}")
         (folder / "dc_cells.spice").write_text(without_capacitors(text))
-        (folder / "dc.sp").write_text(deck(header, "dc_cells.spice", vdd, nets(text)))
-        done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "dc.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise Unreadable(f"ngspice exited with {done.returncode}")
-        result = figures(done.stdout)
-    except (OSError, Unreadable, subprocess.TimeoutExpired) as error:
+        result = figures(simulate(folder, "dc", deck(header, "dc_cells.spice", vdd, nets(text))))
+    except (OSError, Unreadable) as error:
         print(f"array_dc: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -7,12 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+from extracted import Unreadable
+
 CODES = 16
 LINE = re.compile(r"^(ip|in)_(\d+)\s*=\s*(\S+)\s*$", re.M)
-
-
-class Unreadable(Exception):
-    pass
 
 
 def currents(text):

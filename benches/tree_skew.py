@@ -9,13 +9,12 @@ resistance from each tree's pin to its gates (NET_resistance_spread_ohm), which 
 where the extraction has lumped the net's capacitance.
 """
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy
+
+from extracted import Unreadable, environment, net, simulate, subcircuit
 
 CELL = "release_array"
 PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
@@ -29,44 +28,17 @@ STEP = "2p"  # the transient's largest step; every crossing is interpolated betw
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)", re.I | re.M)
 
 
-class Unreadable(Exception):
-    pass
 
-
-def net(node):
-    return node.split("__", 1)[0].upper()
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def gates(text, trees, cell=CELL):
     """{tree: gate nodes} of the MOS devices of cell whose gate lies on a tree; every tree must drive one."""
     found = {tree: [] for tree in trees}
-    inside = seen = False
-    for line in logical_lines(text):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("x") and len(words) > 5 and "mos" in words[5].lower():
+    for words in subcircuit(text, cell):
+        if words[0].lower().startswith("x") and len(words) > 5 and "mos" in words[5].lower():
             gate = words[2]
             if net(gate) in found and gate not in found[net(gate)]:
                 found[net(gate)].append(gate)
-    if not seen:
-        raise Unreadable(f"no subcircuit {cell} in the netlist")
     empty = [tree for tree, nodes in found.items() if not nodes]
     if empty:
         raise Unreadable(f"no gate on {', '.join(empty)}")
@@ -90,21 +62,13 @@ def resistances(text, tree, nodes, cell=CELL):
     The extraction lumps a net's capacitance on a few of its nodes, so the skew is read beside this
     figure, which depends on the drawn wire alone.
     """
-    edges, inside = [], False
-    for line in logical_lines(text):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("r") and len(words) > 3 and net(words[1]) == net(words[2]) == tree:
+    edges = []
+    for words in subcircuit(text, cell):
+        if words[0].lower().startswith("r") and len(words) > 3 and net(words[1]) == net(words[2]) == tree:
             try:
                 edges.append((words[1], words[2], spice_number(words[3])))
             except ValueError:
-                raise Unreadable(f"resistor line '{line}' has no value")
+                raise Unreadable(f"resistor line '{' '.join(words)}' has no value")
     names = sorted({end for edge in edges for end in edge[:2]} | {tree} | set(nodes))
     index = {name: number for number, name in enumerate(names)}
     matrix = numpy.zeros((len(names), len(names)))
@@ -184,25 +148,14 @@ def figures(log, found):
 
 def main():
     try:
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"tree_skew: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    try:
-        found = gates(netlist.read_text(), PHASES + DATA)
-        (folder / "skew.sp").write_text(deck(header, netlist, found, vdd))
-        done = subprocess.run(["ngspice", "-b", "skew.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "skew.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise Unreadable(f"ngspice exited with {done.returncode}")
-        result = figures(done.stdout, found)
+        header, netlist, folder, vdd = environment("tree_skew")
         text = netlist.read_text()
+        found = gates(text, PHASES + DATA)
+        result = figures(simulate(folder, "skew", deck(header, netlist, found, vdd)), found)
         for tree in PHASES + DATA:
             spread = resistances(text, tree, found[tree])
             result[f"{tree.lower()}_resistance_spread_ohm"] = max(spread) - min(spread)
-    except (OSError, Unreadable, subprocess.TimeoutExpired) as error:
+    except (OSError, Unreadable) as error:
         print(f"tree_skew: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

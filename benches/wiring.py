@@ -12,16 +12,10 @@ import re
 import sys
 from pathlib import Path
 
+from extracted import Unreadable, net, subcircuit
+
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)F?$", re.I)
-
-
-class Unreadable(Exception):
-    pass
-
-
-def net(node):
-    return node.split("__", 1)[0].upper()
 
 
 def farads(text):
@@ -33,32 +27,14 @@ def farads(text):
 
 def capacitances(text, cell):
     """{NET: farads} over the capacitors of cell's subcircuit, every net with at least one."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    inside, seen, found = False, False, {}
-    for line in lines:
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            seen = seen or inside
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("c"):
+    found = {}
+    for words in subcircuit(text, cell):
+        if words[0].lower().startswith("c"):
             if len(words) < 4:
-                raise Unreadable(f"capacitor line '{line}' has no value")
+                raise Unreadable(f"capacitor line '{' '.join(words)}' has no value")
             value = farads(words[3])
-            ends = {net(words[1]), net(words[2])}
-            for name in ends:
+            for name in {net(words[1]), net(words[2])}:
                 found[name] = found.get(name, 0.0) + value
-    if not seen:
-        raise Unreadable(f"no subcircuit {cell} in the netlist")
     return found
 
 

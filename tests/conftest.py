@@ -23,7 +23,12 @@ def load_script(path):
     path = ROOT / path
     spec = importlib.util.spec_from_file_location(path.stem, path)
     module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    # a bench script imports its sibling modules, as it does when run from its folder
+    sys.path.insert(0, str(path.parent))
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.path.remove(str(path.parent))
     return module
 
 
@@ -99,3 +104,16 @@ def ntf():
 def coefficients(ntf):
     from bac.model import cifb
     return cifb.cifb_coefficients(ntf)
+
+
+def command_environment(monkeypatch, folder, netlist, vdd=1.2, header=None):
+    """What signoff sets for a command bench, with the kit's header and .spiceinit, or header, written into folder."""
+    if header is None:
+        lines, init = kit_header(vdd)
+        header = "\n".join(lines) + "\n"
+        (folder / ".spiceinit").write_text(init)
+    (folder / "header.spice").write_text(header)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))

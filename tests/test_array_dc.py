@@ -1,23 +1,12 @@
 import contextlib
 import io
-import sys
 
 import pytest
 
-from conftest import CASES, FIGURE, ROOT, DeckFailed, kit_header, load_script
+from conftest import CASES, FIGURE, command_environment, load_script
 
 
-def load():
-    # array_dc imports linearity as a sibling module
-    benches = str(ROOT / "benches")
-    sys.path.insert(0, benches)
-    try:
-        return load_script("benches/array_dc.py")
-    finally:
-        sys.path.remove(benches)
-
-
-array_dc = load()
+array_dc = load_script("benches/array_dc.py")
 IDEAL = CASES / "release_array_ideal.sp"
 CAPACITORS = CASES / "release_array_capacitors.sp"
 NAMES = {"inl_lsb", "dnl_lsb", "unit_ua", "sum_error_lsb"}
@@ -194,24 +183,11 @@ def test_falling_differential_current_fails():
 
 # main on stand-in arrays
 
-def environment(monkeypatch, folder, netlist):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-
-
 def bench(folder, netlist):
     """main() as signoff runs it, with the kit's header and drivers: exit code, figures and error text."""
-    try:
-        lines, init = kit_header(1.2)
-    except DeckFailed as error:
-        pytest.fail(str(error))
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(init)
     output, errors = io.StringIO(), io.StringIO()
     with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-        environment(monkeypatch, folder, netlist)
+        command_environment(monkeypatch, folder, netlist)
         code = array_dc.main()
     figures = {name: float(value) for name, value in FIGURE.findall(output.getvalue())}
     return code, figures, errors.getvalue()
@@ -271,7 +247,7 @@ def test_opposite_steering_sense_fails(tmp_path):
 @pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", None), ("SIGNOFF_VDD", "high"), ("SIGNOFF_HEADER", None),
                                          ("SIGNOFF_NETLIST", None)])
 def test_incomplete_environment_fails(tmp_path, monkeypatch, name, value):
-    environment(monkeypatch, tmp_path, IDEAL)
+    command_environment(monkeypatch, tmp_path, IDEAL)
     if value is None:
         monkeypatch.delenv(name)
     else:
@@ -281,7 +257,7 @@ def test_incomplete_environment_fails(tmp_path, monkeypatch, name, value):
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
-    environment(monkeypatch, tmp_path, tmp_path / "release_array.spice")
+    command_environment(monkeypatch, tmp_path, tmp_path / "release_array.spice")
     assert array_dc.main() == 1
     assert not (tmp_path / "dc.sp").exists()
 
@@ -289,13 +265,14 @@ def test_missing_netlist_fails(tmp_path, monkeypatch):
 def test_netlist_without_release_array_fails(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "release_unit.sp"
     netlist.write_text(IDEAL.read_text().replace("release_array", "release_unit"))
-    environment(monkeypatch, tmp_path, netlist)
+    command_environment(monkeypatch, tmp_path, netlist)
     assert array_dc.main() == 1
     assert "release_array" in capsys.readouterr().err
     assert not (tmp_path / "dc.sp").exists()
 
 
 def test_missing_header_fails(tmp_path, monkeypatch):
-    environment(monkeypatch, tmp_path, IDEAL)
+    command_environment(monkeypatch, tmp_path, IDEAL)
+    (tmp_path / "header.spice").unlink()
     assert array_dc.main() == 1
     assert (tmp_path / "dc.sp").exists()

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import CASES, DeckFailed, FIGURE, kit_header, load_script
+from conftest import CASES, FIGURE, command_environment, load_script
 
 
 tree_skew = load_script("benches/tree_skew.py")
@@ -104,26 +104,13 @@ def test_failed_measure_fails():
 
 # main on a stand-in array with the kit's devices
 
-def environment(monkeypatch, folder, netlist):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-
-
 @pytest.fixture(scope="module")
 def stand_in(tmp_path_factory):
     """The bench run once on tree_skew_rc.spice: its exit code, printed figures and measured crossings."""
     folder = tmp_path_factory.mktemp("tree_skew_rc")
-    try:
-        lines, init = kit_header(1.2)
-    except DeckFailed as error:
-        pytest.fail(str(error))
-    (folder / "header.spice").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text(init)
     printed = io.StringIO()
     with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(printed):
-        environment(monkeypatch, folder, CASES / "tree_skew_rc.spice")
+        command_environment(monkeypatch, folder, CASES / "tree_skew_rc.spice")
         code = tree_skew.main()
     figures = {name: float(value) for name, value in FIGURE.findall(printed.getvalue())}
     text = (folder / "skew.log").read_text() if (folder / "skew.log").exists() else ""
@@ -208,8 +195,7 @@ def test_gate_on_the_pin_is_measured(tmp_path, monkeypatch, capsys):
     # with no wiring between pin and gate, every skew is zero
     netlist = tmp_path / "release_array.spice"
     netlist.write_text(array("riref IREF VSS 10k", *(f"X{number} VSS {tree} VSS VSS ideal_mos" for number, tree in enumerate(TREES))))
-    (tmp_path / "header.spice").write_text(IDEAL)
-    environment(monkeypatch, tmp_path, netlist)
+    command_environment(monkeypatch, tmp_path, netlist, header=IDEAL)
     assert tree_skew.main() == 0, capsys.readouterr().err
     assert dict(FIGURE.findall(capsys.readouterr().out))["phase_skew_ps"] == "0.000"
 
@@ -219,7 +205,7 @@ def test_gate_on_the_pin_is_measured(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("name, value", [("SIGNOFF_VDD", None), ("SIGNOFF_VDD", "high"), ("SIGNOFF_HEADER", None),
                                          ("SIGNOFF_NETLIST", None)])
 def test_incomplete_environment_fails(tmp_path, monkeypatch, name, value):
-    environment(monkeypatch, tmp_path, CASES / "tree_skew_rc.spice")
+    command_environment(monkeypatch, tmp_path, CASES / "tree_skew_rc.spice")
     if value is None:
         monkeypatch.delenv(name)
     else:
@@ -231,11 +217,11 @@ def test_incomplete_environment_fails(tmp_path, monkeypatch, name, value):
 def test_netlist_without_release_array_fails(tmp_path, monkeypatch, capsys):
     netlist = tmp_path / "release_unit.spice"
     netlist.write_text((CASES / "tree_skew_rc.spice").read_text().replace("release_array", "release_unit"))
-    environment(monkeypatch, tmp_path, netlist)
+    command_environment(monkeypatch, tmp_path, netlist)
     assert tree_skew.main() == 1
     assert "release_array" in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
-    environment(monkeypatch, tmp_path, tmp_path / "release_array.spice")
+    command_environment(monkeypatch, tmp_path, tmp_path / "release_array.spice")
     assert tree_skew.main() == 1

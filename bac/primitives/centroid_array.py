@@ -42,6 +42,38 @@ def via(x, y):
     return (x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
 
 
+class Mirrored:
+    """A built mirror placed centred below a field of width, CLEAR under the ring's bottom edge."""
+
+    def __init__(self, design, mirror, width, ring_bottom):
+        self.mirror = mirror
+        self.size = mirror.size
+        self.x = snap((width - mirror.size[0]) / 2)
+        self.y = ring_bottom - CLEAR - mirror.size[1]
+        template = NativeInstanceTemplate(libname=tech.NAME, cellname=mirror.cell.name,
+                                          bbox=np.array([[0, 0], list(mirror.size)]))
+        inst = template.generate(name="XMIRROR")
+        inst.xy = np.array([self.x, self.y])
+        design.append(inst)
+
+    def at(self, pin):
+        strap = self.mirror.strap(pin)
+        return (strap[0] + self.x, strap[1] + self.y, strap[2] + self.x, strap[3] + self.y)
+
+    def supplies(self, design, stripe):
+        """VSS straps at both sides, from the mirror's ptap rows across the ring up to stripe, and its pins."""
+        x, width = self.x, self.size[0]
+        for pin in ("TAPB.T", "TAPM.T", "TAPT.T"):
+            strap = self.at(pin)
+            design.append(templates.rect("Metal2", (x - 2 * CLEAR, strap[1], strap[0] + CLEAR, strap[3]), "VSS"))
+            design.append(templates.rect("Metal2", (strap[2] - CLEAR, strap[1], x + width + 2 * CLEAR, strap[3]), "VSS"))
+        bottom = self.at("TAPB.T")[1]
+        design.append(templates.rect("Metal2", (x - 2 * CLEAR, bottom, x - CLEAR, stripe), "VSS"))
+        design.append(templates.rect("Metal2", (x + width + CLEAR, bottom, x + width + 2 * CLEAR, stripe), "VSS"))
+        design.append(templates.pin("IREF", "Metal2", self.at("RW.D")))
+        design.append(templates.pin("VDD", "Metal2", self.at("TAPN.T")))
+
+
 class Built:
     """One cell's floorplan and layout, and the metal that array wiring must keep clear of."""
 
@@ -346,18 +378,8 @@ class CentroidArray(Cell):
         self.design.append(templates.pin("VSS", "Metal2", (self.inner[0], strap[1], -CLEAR, strap[3])))
 
     def place_mirror(self, mirror):
-        width, height = mirror.size
-        x = snap((self.side * self.pitch[0] - width) / 2)
-        y = self.outer[1] - CLEAR - height
-        template = NativeInstanceTemplate(libname=tech.NAME, cellname=mirror.cell.name,
-                                          bbox=np.array([[0, 0], [width, height]]))
-        inst = template.generate(name="XMIRROR")
-        inst.xy = np.array([x, y])
-        self.design.append(inst)
-
-        def at(pin):
-            strap = mirror.strap(pin)
-            return (strap[0] + x, strap[1] + y, strap[2] + x, strap[3] + y)
+        placed = Mirrored(self.design, mirror, self.side * self.pitch[0], self.outer[1])
+        x, y = placed.x, placed.y
 
         # bias stubs up through the ring to the buses below the field
         gate = mirror.strap("RS.G")
@@ -376,18 +398,7 @@ class CentroidArray(Cell):
             self.stack(x + px, y + gate_y, self.buses["VBN"], "VBN")
         self.stack(x + single, y + diode_y, self.buses["VCAS"], "VCAS")
 
-        # VSS straps at both sides, from the mirror's ptap rows across the ring to the lowest tap stripe
-        stripe = self.unit_taps[0][3]
-        for pin in ("TAPB.T", "TAPM.T", "TAPT.T"):
-            strap = at(pin)
-            self.add("Metal2", (x - 2 * CLEAR, strap[1], strap[0] + CLEAR, strap[3]), "VSS")
-            self.add("Metal2", (strap[2] - CLEAR, strap[1], x + width + 2 * CLEAR, strap[3]), "VSS")
-        bottom = at("TAPB.T")[1]
-        self.add("Metal2", (x - 2 * CLEAR, bottom, x - CLEAR, stripe), "VSS")
-        self.add("Metal2", (x + width + CLEAR, bottom, x + width + 2 * CLEAR, stripe), "VSS")
-
-        self.design.append(templates.pin("IREF", "Metal2", at("RW.D")))
-        self.design.append(templates.pin("VDD", "Metal2", at("TAPN.T")))
+        placed.supplies(self.design, self.unit_taps[0][3])
 
     def stack(self, x, y, top, net):
         """Via2 on a Metal2 strap at (x, y), a Metal3 wire up to top and a Via3 onto the bus there."""

@@ -12,7 +12,7 @@ from ..templates import adopt
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule, snap
 from . import HALF_VIA, SPACE, VIA_END, WIRE, taps
-from .centroid_array import CLEAR, PIN, Built, box, column, first, via
+from .centroid_array import CLEAR, PIN, Built, Mirrored, box, column, first, via
 from .mirror import Mirror
 from .release_unit import ReleaseDummy, ReleaseUnit
 from .taps import RING
@@ -419,18 +419,8 @@ class ReleaseArray(Cell):
             self.add(layer, shape, None if layer == "pSD" else "VSS")
 
     def place_mirror(self, mirror):
-        width, height = mirror.size
-        x = snap((self.side * self.pitch[0] - width) / 2)
-        y = self.outer[1] - CLEAR - height
-        template = NativeInstanceTemplate(libname=tech.NAME, cellname=mirror.cell.name,
-                                          bbox=np.array([[0, 0], [width, height]]))
-        inst = template.generate(name="XMIRROR")
-        inst.xy = np.array([x, y])
-        self.design.append(inst)
-
-        def at(pin):
-            strap = mirror.strap(pin)
-            return (strap[0] + x, strap[1] + y, strap[2] + x, strap[3] + y)
+        placed = Mirrored(self.design, mirror, self.side * self.pitch[0], self.outer[1])
+        x, y = placed.x, placed.y
 
         keep = mirror.metal3.sized(SPACE)
         for net, pin in (("VBN", "RS.G"), ("VCAS", "MB2.D"), ("VDD", "TAPN.T")):
@@ -447,15 +437,4 @@ class ReleaseArray(Cell):
             self.add("Metal3", column(x + column_x, y + strap_y, self.buses[net]), net)
             self.cut("Via3", (x + column_x, self.buses[net]), net)
 
-        # VSS straps at both sides, from the mirror's ptap rows across the ring to the lowest tap stripe
-        stripe = self.stripes[0][3]
-        for pin in ("TAPB.T", "TAPM.T", "TAPT.T"):
-            strap = at(pin)
-            self.add("Metal2", (x - 2 * CLEAR, strap[1], strap[0] + CLEAR, strap[3]), "VSS")
-            self.add("Metal2", (strap[2] - CLEAR, strap[1], x + width + 2 * CLEAR, strap[3]), "VSS")
-        bottom = at("TAPB.T")[1]
-        self.add("Metal2", (x - 2 * CLEAR, bottom, x - CLEAR, stripe), "VSS")
-        self.add("Metal2", (x + width + CLEAR, bottom, x + width + 2 * CLEAR, stripe), "VSS")
-
-        self.design.append(templates.pin("IREF", "Metal2", at("RW.D")))
-        self.design.append(templates.pin("VDD", "Metal2", at("TAPN.T")))
+        placed.supplies(self.design, self.stripes[0][3])
