@@ -27,8 +27,8 @@ PHASES = {3: 1, 2: 2, 1: 3, 0: 3}  # the phase that releases each bit
 WIDE_SPACE = rule("Mn.e")  # between long parallel Metal4 or Metal5 wires
 PITCH = WIRE + WIDE_SPACE  # of the array's Metal4 and Metal5 wiring
 ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under it
-LANE = 1500  # x in a unit of the first tree's Metal5 lane, nm
-LANE_PITCH = 2 * PITCH  # between the trees' Metal5 lanes, which run side by side over the field
+LANE = 2500  # x in a unit of the first tree's Metal5 lane, nm, clear of the output spines and their shields
+LANE_PITCH = 800  # between the trees' Metal5 lanes, which run side by side over the field
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
@@ -187,9 +187,10 @@ class ReleaseArray(Cell):
         self.track["VDD"] = height + POWER
         self.track["OUTP"] = self.track["VDD"] + POWER // 2 + WIDE_SPACE + WIRE // 2 + PITCH
         self.track["OUTN"] = self.track["OUTP"] + PITCH
+        self.track["VDD_ABOVE"] = self.track["OUTN"] + self.track["OUTP"] - self.track["VDD"]
         self.track["VBN"] = band.bottom - WIDE_SPACE - WIRE // 2 - PITCH
         lowest = min(self.pad_y.values()) - height // 2
-        if lowest - WIRE // 2 - WIDE_SPACE < self.track["OUTN"] - height + WIRE // 2:
+        if lowest - WIRE // 2 - WIDE_SPACE < self.track["VDD_ABOVE"] - height + POWER // 2:
             raise ValueError("the tree wires under the stage band would meet the output tracks")
         if max(self.pad_y.values()) - height // 2 + WIRE // 2 + WIDE_SPACE > self.track["VBN"] - WIRE // 2:
             raise ValueError("the tree wires under the stage band would meet the VBN track")
@@ -352,7 +353,10 @@ class ReleaseArray(Cell):
         middle = self.side * width // 2  # right of every tree's trunk
         if max(self.roots[net][0] for net in self.trees) + PITCH > middle:
             raise ValueError("the output spines would meet the trees' trunks")
-        self.output_x = {net: middle + (index + 1) * PITCH for index, net in enumerate(OUTPUTS)}
+        # the output spines lie between two VDD spines, and the output tracks between two VDD tracks, so
+        # that OUTP and OUTN see alike neighbours and no tree runs beside either
+        self.output_x = {net: middle + (index + 2) * PITCH for index, net in enumerate(OUTPUTS)}
+        shields = (middle + PITCH, middle + (len(OUTPUTS) + 2) * PITCH)
         reach = {net: [] for net in ROW_NETS + OUTPUTS}
         for row in range(1, self.side - 1):
             y0 = row * height
@@ -370,6 +374,8 @@ class ReleaseArray(Cell):
             for net in ROW_NETS:
                 reach[net].append(y0 + self.track[net])
                 self.row_track(net, y0 + self.track[net])
+            reach["VDD"].append(y0 + self.track["VDD_ABOVE"])
+            self.row_track("VDD", y0 + self.track["VDD_ABOVE"])
 
             # each output row reaches only its own units and the output's spine in the middle of the field
             for net in OUTPUTS:
@@ -380,6 +386,10 @@ class ReleaseArray(Cell):
                 reach[net].append(y)
 
         # outputs leave as pins over the ring; bias and supply come from below over buses and side spines
+        for x in shields:
+            self.wire("Metal5", (x, min(reach["VDD"])), (x, max(reach["VDD"])), "VDD")
+            for y in reach["VDD"]:
+                self.cut("Via4", (x, y), "VDD")
         for net in OUTPUTS:
             x = self.output_x[net]
             self.wire("Metal5", (x, min(reach[net])), (x, self.top - VIA_END), net)
