@@ -2,6 +2,7 @@
 """Extracted wiring capacitance of named nets, from a netlist that signoff extract wrote.
 
     python3 benches/wiring.py build/extracted/release_array.spice [NET ...]
+    python3 benches/wiring.py build/extracted/release_array.spice --between PH1 OUTN
 
 A net's wiring capacitance is the sum of every extracted capacitor with one end on it, to ground
 and to other nets alike. Magic names the pieces of a net NET__..., and those count with it.
@@ -38,15 +39,36 @@ def capacitances(text, cell):
     return found
 
 
+def between(text, cell, first, second):
+    """Farads of the capacitors with one end on net first and the other on net second."""
+    pair = {first.upper(), second.upper()}
+    if len(pair) != 2:
+        raise Unreadable(f"{first} and {second} are one net")
+    total = 0.0
+    for words in subcircuit(text, cell):
+        if words[0].lower().startswith("c"):
+            if len(words) < 4:
+                raise Unreadable(f"capacitor line '{' '.join(words)}' has no value")
+            if {net(words[1]), net(words[2])} == pair:
+                total += farads(words[3])
+    return total
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="extracted wiring capacitance of nets, in fF")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="*")
     parser.add_argument("--cell", help="subcircuit, by default the netlist's file name")
+    parser.add_argument("--between", nargs=2, metavar="NET", help="the capacitance between two nets alone")
     args = parser.parse_args(argv)
     path = Path(args.netlist)
     cell = args.cell or path.stem
     try:
+        if args.between:
+            first, second = args.between
+            value = between(path.read_text(), cell, first, second)
+            print(f"{first} to {second} = {value * 1e15:.2f} fF")
+            return 0
         found = capacitances(path.read_text(), cell)
         missing = [name for name in args.nets if name.upper() not in found]
         if missing:

@@ -138,9 +138,14 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - low
      - None in the design. The skew row stands open as a tool item, and the equal lengths and extracted resistances stand in.
      - row phase_tree_skew (*open*, tool); tests/test_release_array.py; the resistance spread printed by benches/tree_skew.py
+   * - 26
+     - With the trees' lanes from 1.5 um into each unit, PH1's lane ran 0.42 um beside the OUTN spine in the middle of the field, and the extraction gave 4.83 fF from PH1 to OUTN against 0.49 fF to OUTP. Each PH1 edge then puts about 5.8 fC into one output alone, a differential kick at every MSB release.
+     - medium
+     - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes start 2.5 um into a unit. PH1 couples 0.46 fF to OUTN and 0.47 fF to OUTP.
+     - ``python3 benches/wiring.py --between`` on the extraction of release_array; glitch and settling of the block with the new array (*open*, bitwise_dac 3e)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
 Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.
 
-Findings 22 to 25 were found while the next block's unit array was built, extracted and measured.
+Findings 22 to 26 were found while the next block's unit array was built, extracted and measured.

@@ -73,3 +73,23 @@ def test_missing_file_fails(tmp_path):
 def test_net_without_capacitor_fails(capsys):
     assert wiring.main([str(SMALL), "A", "PH1"]) == 1
     assert "PH1" in capsys.readouterr().err
+
+
+def test_between_against_hand_calculation(capsys):
+    text = SMALL.read_text()
+    assert wiring.between(text, "wiring_small", "A", "B") == pytest.approx(0.25e-12, rel=1e-12)
+    assert wiring.between(text, "wiring_small", "b", "a") == pytest.approx(0.25e-12, rel=1e-12)
+    assert wiring.between(text, "wiring_small", "B", "VSS") == pytest.approx(4.5e-15, rel=1e-12)
+    assert wiring.main([str(SMALL), "--between", "A", "B"]) == 0
+    assert capsys.readouterr().out == "A to B = 250.00 fF\n"
+
+
+@pytest.mark.parametrize("first, second", [("A", "a"), ("A", "A")])
+def test_between_one_net_fails(first, second):
+    with pytest.raises(wiring.Unreadable):
+        wiring.between(SMALL.read_text(), "wiring_small", first, second)
+
+
+def test_between_on_a_missing_cell_fails():
+    with pytest.raises(wiring.Unreadable):
+        wiring.between(SMALL.read_text(), "absent", "A", "B")
