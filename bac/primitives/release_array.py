@@ -183,19 +183,23 @@ class ReleaseArray(Cell):
         first_pad = band.top + WIDE_SPACE + WIRE // 2
         self.pad_y = {net: first_pad + index * PITCH for index, net in enumerate(self.trees)}
         self.lane_x = {net: LANE + index * LANE_PITCH for index, net in enumerate(self.trees)}
-        self.track = {"VCAS": first_pad + len(self.trees) * PITCH}
+        # VDD tracks keep the bias tracks apart from the pads and the tree wires, whose phases would
+        # otherwise kick VBN and VCAS unevenly
+        self.track = {"VDD_PADS": first_pad + len(self.trees) * PITCH}
+        self.track["VCAS"] = self.track["VDD_PADS"] + PITCH
         self.track["VDD"] = height + POWER
         self.track["OUTP"] = self.track["VDD"] + POWER // 2 + WIDE_SPACE + WIRE // 2 + PITCH
         self.track["OUTN"] = self.track["OUTP"] + PITCH
         self.track["VDD_ABOVE"] = self.track["OUTN"] + self.track["OUTP"] - self.track["VDD"]
         self.track["VBN"] = band.bottom - WIDE_SPACE - WIRE // 2 - PITCH
+        self.track["VDD_TREES"] = self.track["VBN"] - PITCH
         lowest = min(self.pad_y.values()) - height // 2
         if lowest - WIRE // 2 - WIDE_SPACE < self.track["VDD_ABOVE"] - height + POWER // 2:
             raise ValueError("the tree wires under the stage band would meet the output tracks")
-        if max(self.pad_y.values()) - height // 2 + WIRE // 2 + WIDE_SPACE > self.track["VBN"] - WIRE // 2:
-            raise ValueError("the tree wires under the stage band would meet the VBN track")
-        if self.track["VCAS"] + WIRE // 2 + WIDE_SPACE > height:
-            raise ValueError(f"the pads and the VCAS track need more than the unit's {height} nm")
+        if max(self.pad_y.values()) - height // 2 + WIRE // 2 + WIDE_SPACE > self.track["VDD_TREES"] - WIRE // 2:
+            raise ValueError("the tree wires under the stage band would meet the VDD track below VBN")
+        if self.track["VCAS"] + WIRE // 2 + WIDE_SPACE > self.track["VDD"] - POWER // 2:
+            raise ValueError("the pads and the VCAS track would meet the VDD track above the unit")
         if max(self.lane_x.values()) + width // 2 + WIRE // 2 + WIDE_SPACE > width:
             raise ValueError("the trees' lanes do not fit a unit")
 
@@ -374,8 +378,9 @@ class ReleaseArray(Cell):
             for net in ROW_NETS:
                 reach[net].append(y0 + self.track[net])
                 self.row_track(net, y0 + self.track[net])
-            reach["VDD"].append(y0 + self.track["VDD_ABOVE"])
-            self.row_track("VDD", y0 + self.track["VDD_ABOVE"])
+            for key, size in (("VDD_ABOVE", POWER), ("VDD_PADS", WIRE), ("VDD_TREES", WIRE)):
+                reach["VDD"].append(y0 + self.track[key])
+                self.row_track("VDD", y0 + self.track[key], size)
 
             # each output row reaches only its own units and the output's spine in the middle of the field
             for net in OUTPUTS:
@@ -402,9 +407,9 @@ class ReleaseArray(Cell):
             for right in (False, True):
                 self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net, size)
 
-    def row_track(self, net, y):
+    def row_track(self, net, y, size=None):
         """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""
-        size = POWER if net == "VDD" else WIRE
+        size = size or (POWER if net == "VDD" else WIRE)
         left, right = self.spine_x(net, False), self.spine_x(net, True)
         self.wire("Metal4", (left, y), (right, y), net, size)
         for x in (left, right):
