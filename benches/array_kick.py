@@ -12,6 +12,7 @@ which the difference exceeds BAND, 1% of a one-unit step, before the next edge. 
 gets its whole window, a lower bound, and kick.notes says so.
 """
 
+import math
 import sys
 
 from extracted import Unreadable, environment, simulate, subcircuit
@@ -75,6 +76,8 @@ def waveform(text):
             values = [float(word) for word in words]
         except ValueError:
             raise Unreadable(f"'{line.strip()}' is not a row of numbers")
+        if not all(math.isfinite(value) for value in values):
+            raise Unreadable(f"'{line.strip()}' holds a value that is not finite")
         if len(values) != 4:
             raise Unreadable(f"'{line.strip()}' has {len(values)} columns, not 4")
         time, outp, _, outn = values
@@ -88,7 +91,7 @@ def waveform(text):
 def held(points):
     """The differential current in uA before the first release, the value that every edge must return to."""
     before = [value for at, value in points if START - EDGE_BEFORE <= at < START]
-    if len(before) < 2:
+    if len(before) < 2 or points[0][0] > START - EDGE_BEFORE + 1e-15:
         raise Unreadable(f"the waveform does not cover the {EDGE_BEFORE * 1e12:.0f} ps before {START * 1e9:.2f} ns")
     return sum(before) / len(before)
 

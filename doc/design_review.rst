@@ -121,12 +121,12 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 22
      - The first release_array took OUTP and OUTN along every unit row to spines over both dummy columns and joined them on buses above the field. The extraction gave each output 242 fF of wiring against the 100 fF that the release study assumed, which slows every step and its settling.
      - medium
-     - Each output row ends at one Metal5 spine in the middle of the field, which leaves the array as the pin, so OUTP carries 173.1 fF and OUTN 152.5 fF. The 20.6 fF between them comes from their different neighbours and is not yet balanced.
+     - Each output row ends at one Metal5 spine in the middle of the field, which leaves the array as the pin. With the VDD shields of finding 26, OUTP carries 187.4 fF and OUTN 175.3 fF. The 12.1 fF between them is not yet balanced.
      - extraction of release_array with benches/wiring.py (datasheet); the block's settling with the new array (*open*, bitwise_dac 3e)
    * - 23
      - With the trees' Metal4 wires stacked 0.44 um apart in the order PH1, PH1B, PH2, and so on, each phase ran beside its complement over every branch. PH1 and PH1B shared 77 fF, which the opposite edges of a phase and its complement double.
      - medium
-     - The data lines, which are quiet at the phase edges, lie between the phases, and no phase lies beside its complement. The Metal5 lanes are 0.88 um apart. The phase trees carry 46 fF to 118 fF where they carried 97 fF to 181 fF.
+     - The data lines, which are quiet at the phase edges, lie between the phases, and no phase lies beside its complement. The Metal5 lanes are 0.8 um apart. The phase trees carry 48 fF to 118 fF where they carried 97 fF to 181 fF.
      - extraction of release_array with benches/wiring.py (datasheet)
    * - 24
      - Every operating point of the extracted release_array needed gmin stepping and took about 3 s. The array's own linearity rows, 40 samples of 16 codes at three corners, would have taken about 2 hours of one core, which the CI's 60 minutes on two cores cannot hold.
@@ -141,11 +141,16 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 26
      - With the trees' lanes from 1.5 um into each unit, PH1's lane ran 0.42 um beside the OUTN spine in the middle of the field, and the extraction gave 4.83 fF from PH1 to OUTN against 0.49 fF to OUTP. Each PH1 edge then puts about 5.8 fC into one output alone, a differential kick at every MSB release.
      - medium
-     - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes start 2.5 um into a unit. PH1 couples 0.46 fF to OUTN and 0.47 fF to OUTP.
+     - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes start 2.5 um into a unit. PH1 couples 0.46 fF to OUTN and 0.47 fF to OUTP. The independent review also found VBN and VCAS coupled unevenly to each phase and its complement (PH3B 2.85 fF and 4.79 fF, PH3 0.44 fF and under 0.8 fF), which left a slow tail after each phase edge. VDD tracks now lie between the bias tracks and the pads and tree wires, and PH3B couples 0.71 fF to VBN and 0.20 fF to VCAS.
      - ``python3 benches/wiring.py --between`` on the extraction of release_array; glitch and settling of the block with the new array (*open*, bitwise_dac 3e)
+   * - 27
+     - With code 10 held and the other groups' phases low, each PH3 edge moves the differential output of the extracted array by about 11 uA and each PH1 edge by about 3 uA, and after a PH1 edge the output takes 500 ps or more to return within 0.4 uA (1% of a one-unit step). PH2's edges move it by under 1 uA. The schematic array kicks by 3.5 uA to 5.0 uA and returns in 126 ps to 173 ps.
+     - high
+     - None yet. The cause of the PH3 kick and of the slow return after PH1 is not traced.
+     - own row array_kick_tail (benches/array_kick.py), missed (*open*, bitwise_dac 3e)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
 Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.
 
-Findings 22 to 26 were found while the next block's unit array was built, extracted and measured.
+Findings 22 to 25 were found while the next block's unit array was built, extracted and measured. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.

@@ -144,7 +144,7 @@ The array of bitwise_dac 3d, release_array, draws this map with release_unit cel
 stage and vertical on Metal5 over it, pruned to the units of each net, so every unit of a net sees
 the same wire from its pin. The extracted wiring differs from the estimates above as follows.
 
-.. list-table:: Extracted wiring of release_array (``bac pex release_array`` and ``python3 benches/wiring.py`` on commit 1d4f0dd)
+.. list-table:: Extracted wiring of release_array (``bac pex release_array`` and ``python3 benches/wiring.py`` on commit e249559)
    :header-rows: 1
 
    * - Net
@@ -152,27 +152,27 @@ the same wire from its pin. The extracted wiring differs from the estimates abov
      - Extracted fF
    * - PH1, PH1B
      - 86
-     - 117.8, 90.3
+     - 118.4, 93.1
    * - PH2, PH2B
      - 56
-     - 87.3, 56.3
+     - 90.0, 58.3
    * - PH3, PH3B
      - 56
-     - 63.7, 46.1
+     - 65.9, 47.8
    * - data lines of bits 3, 2, 1 and 0
      - 86, 56, 46, 20
-     - 148.4, 83.7, 65.3, 34.5
+     - 151.3, 85.8, 68.0, 36.4
    * - GP, GN of one unit (release_unit alone)
      - 1.6
      - 5.9, 6.5
    * - OUTP, OUTN
      - 100
-     - 173.1, 152.5
+     - 187.4, 175.3
 
 Each figure counts the capacitance to every other net, and a phase's data line lies beside it on
-most branches (design review finding 23), which is why PH1 carries more than PH1B. The outputs carry
-73 fF and 53 fF more than the study assumed (finding 22), so the settling of the study is optimistic
-by that load.
+most branches (design review finding 23), which is why PH1 carries more than PH1B. The outputs lie
+between VDD shields (finding 26) and carry 87 fF and 75 fF more than the study assumed (finding 22),
+so the settling of the study is optimistic by that load.
 
 Study bench
 ~~~~~~~~~~~
