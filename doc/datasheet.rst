@@ -100,7 +100,7 @@ Every row of the specification and the project's own rows, with the worst corner
 Unit cell and mirror
 --------------------
 
-One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Every figure below comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit 1d4f0dd on 8 cores, read from its spec/values.csv.
+One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Every figure below comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit a8ff5e6 on 6 cores, read from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +131,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummy sources around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone, and the dummies are the unit's source row alone in the same outline. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, horizontal on Metal4 below each unit's stage and vertical on Metal5 over it, pruned to the units of the net, so every unit of a net sees the same wire from its pin. OUTP and OUTN run along every unit row to one Metal5 spine each in the middle of the field, which leaves as the pin, and VBN, VCAS and VDD come from the mirror over spines above the dummy columns. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummy sources around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone, and the dummies are the unit's source row alone in the same outline. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, horizontal on Metal4 below each unit's stage and vertical on Metal5 over it, pruned to the units of the net, so every unit of a net sees the same wire from its pin. OUTP and OUTN run along every unit row to one Metal5 spine each in the middle of the field, which leaves as the pin. The two output spines lie between two VDD spines and each row's output tracks between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD come from the mirror over spines above the dummy columns. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
      - supply
      - 1.2 V supply and ground
 
-The figures below come from the same sign-off run, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples. The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
+The figures below come from the same sign-off run, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ One sample (six operating points) takes about 13 s on one core. As a check by ha
 Wiring and trees
 ~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``bac pex release_array`` (and ``bac pex release_unit`` for the gate lines) with ``python3 benches/wiring.py`` on commit 1d4f0dd. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163 um long (a trunk of 72.7 um, 72.2 um of tree, a pad of 12.8 um and a riser of 5.5 um), which at the 0.2 fF/um of release_path.rst gives 32.6 fF against 34.5 fF extracted.
+The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``bac pex release_array`` (and ``bac pex release_unit`` for the gate lines) with ``python3 benches/wiring.py`` on commit e249559, whose layout a8ff5e6 keeps. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 162.8 um long (a trunk of 72.7 um, 72.2 um of tree, a pad of 12.4 um and a riser of 5.5 um), which at the 0.2 fF/um of release_path.rst gives 32.6 fF against 36.4 fF extracted, the difference being mostly the VDD tracks beside it.
 
 .. list-table::
    :header-rows: 1
@@ -199,35 +199,62 @@ The wiring capacitance of each net is the sum of every extracted capacitor with 
      - Skew at tt
      - Delay at tt
    * - PH1, PH1B
-     - 117.8 fF, 90.3 fF
-     - 2.57 ps, 2.01 ps
-     - 9.3 ps, 8.5 ps
+     - 118.4 fF, 93.1 fF
+     - 2.56 ps, 0.90 ps
+     - 9.3 ps, 7.6 ps
    * - PH2, PH2B
-     - 87.3 fF, 56.3 fF
-     - 1.93 ps, 1.26 ps
-     - 7.2 ps, 5.6 ps
+     - 90.0 fF, 58.3 fF
+     - 1.98 ps, 1.29 ps
+     - 7.4 ps, 5.7 ps
    * - PH3, PH3B
-     - 63.7 fF, 46.1 fF
-     - 2.19 ps, 1.70 ps
-     - 5.5 ps, 4.7 ps
+     - 65.9 fF, 47.8 fF
+     - 2.25 ps, 1.74 ps
+     - 5.6 ps, 4.8 ps
    * - DB3, DB2
-     - 148.4 fF, 83.7 fF
-     - 2.36 ps, 2.09 ps
-     - 14.8 ps, 9.1 ps
+     - 151.3 fF, 85.8 fF
+     - 2.39 ps, 2.14 ps
+     - 15.0 ps, 9.2 ps
    * - DB1, DB0
-     - 65.3 fF, 34.5 fF
-     - 1.54 ps, 0.09 ps
-     - 7.3 ps, 5.9 ps
+     - 68.0 fF, 36.4 fF
+     - 1.60 ps, 0.08 ps
+     - 7.5 ps, 6.1 ps
    * - GP, GN of one unit
      - 5.9 fF, 6.5 fF
      -
      -
    * - OUTP, OUTN
-     - 173.1 fF, 152.5 fF
+     - 187.4 fF, 175.3 fF
      -
      -
 
-The skew and delay come from benches/tree_skew.py in the same CI run as the rows above. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 2.57 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less of about 158 ohm, and each tree's wire lengths to its units are equal on each layer.
+The skew and delay come from benches/tree_skew.py in the same CI run as the rows above. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 2.56 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less of about 158 ohm, and each tree's wire lengths to its units are equal on each layer.
+
+Output kick
+~~~~~~~~~~~
+
+benches/array_kick.py holds code 10 on the data lines, starts with every phase high, drops all of them together and then raises each group's phase for 500 ps while its complement falls, one group after the other, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. After each edge the differential output current is compared with its held value. The figures below come from the same CI run of commit a8ff5e6. A tail marked "500 or more" was still outside the band when the group's phase fell again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - tt kick, tail
+     - ss kick, tail
+     - ff kick, tail
+   * - PH1 rising, falling
+     - 3.21 uA, 500 or more ps; 2.99 uA, 687 ps
+     - 5.38 uA, 435 ps; 3.92 uA, 563 ps
+     - 3.88 uA, 500 or more ps; 3.64 uA, 669 ps
+   * - PH2 rising, falling
+     - 0.93 uA, 209 ps; 0.60 uA, 179 ps
+     - 1.85 uA, 500 or more ps; 2.74 uA, 543 ps
+     - 2.35 uA, 183 ps; 1.85 uA, 169 ps
+   * - PH3 rising, falling
+     - 11.62 uA, 403 ps; 11.12 uA, 403 ps
+     - 9.21 uA, 500 or more ps; 8.56 uA, 513 ps
+     - 13.22 uA, 355 ps; 12.67 uA, 375 ps
+
+The tail is the time from the edge to the last instant at which the difference exceeds 0.4 uA, 1% of a one-unit step. The own row array_kick_tail (at most 400 ps) is missed at every corner and stands in signoff/pending (design review finding 27). On the schematic the driven stage of the release study moved the output by 1.9 uA to 3.2 uA at a phase edge (release_path.rst), and the independent review found 3.5 uA to 5.0 uA with a return in 126 ps to 173 ps on the schematic array, so most of the PH3 kick and the slow return after PH1 come from the extracted wiring, and their cause is not yet traced.
 
 Cells
 -----
@@ -293,10 +320,10 @@ Cells
      - 24, of which 2 are tied dummies
    * - release_array
      - 26766 um2
-     - 2374.9 fF
+     - 2621.1 fF
      - 472, of which 63 are in dummy sources
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the CI run of commit 1d4f0dd; its 472 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the CI run of commit a8ff5e6; its 472 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
 
 Bias
 ----

@@ -134,7 +134,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - benches/array_dc.py reads the extracted netlist without its capacitors, which carry no current in DC, and sets codes 0, 1, 2, 4 and 8, from which it builds the other codes. Code 15 is set as well and must equal the sum of its bits within 0.01 LSB. A sample takes about 10 s to 13 s, and the sums matched code 15 within 7.3e-5 LSB in all 120 samples of the CI run of commit 1d4f0dd.
      - own rows array_inl, array_dnl and array_unit_sigma; tests/test_array_dc.py
    * - 25
-     - The extraction that signoff runs puts all of a net's wiring capacitance on a few nodes of its resistor network in equal parts (PH1: 117.8 fF as four parts of 29.45 fF). The simulated skew of a tree follows where those parts sit, about 3 ps on trees whose wire lengths and resistances to every gate are equal.
+     - The extraction that signoff runs puts all of a net's wiring capacitance on a few nodes of its resistor network in equal parts (PH1: 118.4 fF as four parts of 29.61 fF). The simulated skew of a tree follows where those parts sit, about 3 ps on trees whose wire lengths and resistances to every gate are equal.
      - low
      - None in the design. The skew row stands open as a tool item, and the equal lengths and extracted resistances stand in.
      - row phase_tree_skew (*open*, tool); tests/test_release_array.py; the resistance spread printed by benches/tree_skew.py
@@ -144,7 +144,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes start 2.5 um into a unit. PH1 couples 0.46 fF to OUTN and 0.47 fF to OUTP. The independent review also found VBN and VCAS coupled unevenly to each phase and its complement (PH3B 2.85 fF and 4.79 fF, PH3 0.44 fF and under 0.8 fF), which left a slow tail after each phase edge. VDD tracks now lie between the bias tracks and the pads and tree wires, and PH3B couples 0.71 fF to VBN and 0.20 fF to VCAS.
      - ``python3 benches/wiring.py --between`` on the extraction of release_array; glitch and settling of the block with the new array (*open*, bitwise_dac 3e)
    * - 27
-     - With code 10 held and the other groups' phases low, each PH3 edge moves the differential output of the extracted array by about 11 uA and each PH1 edge by about 3 uA, and after a PH1 edge the output takes 500 ps or more to return within 0.4 uA (1% of a one-unit step). PH2's edges move it by under 1 uA. The schematic array kicks by 3.5 uA to 5.0 uA and returns in 126 ps to 173 ps.
+     - With code 10 held and the other groups' phases low, each PH3 edge moves the differential output of the extracted array by 8.6 uA to 13.2 uA over the corners and each PH1 edge by 3.0 uA to 5.4 uA, and after a PH1 edge the output takes 435 ps to 687 ps to return within 0.4 uA (1% of a one-unit step). PH2's edges move it by 0.6 uA to 2.7 uA. The schematic array kicks by 3.5 uA to 5.0 uA and returns in 126 ps to 173 ps.
      - high
      - None yet. The cause of the PH3 kick and of the slow return after PH1 is not traced.
      - own row array_kick_tail (benches/array_kick.py), missed (*open*, bitwise_dac 3e)

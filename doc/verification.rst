@@ -5,9 +5,9 @@ The whole of .ci/run (set-up, build, bac rules, the sign-off and the tests) took
 
 The commits after 8f347db add the session, command-line and model tests, about 1 minute on one core, and no bench. The run before the transient benches, on commit 5f39ed3, took 13 min 46 s.
 
-On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time, and was not timed on 2 cores. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s.
+On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s. On commit aad369b, which has the same benches, .ci/run took 41 min 27 s on a clean clone with an empty HOME, confined to 2 cores with ``taskset -c 0,1``; the benches took 1921 s and the faults 442 s. The array_kick bench came after that run and adds about 8 minutes of core time at three corners.
 
-One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the run of 1d4f0dd:
+One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of a8ff5e6:
 
 .. list-table::
    :header-rows: 1
@@ -32,6 +32,10 @@ One extracted run of each bench, each on one core, from the file times of the CI
      - release_array
      - 1, at tt only
      - 80 s
+   * - array_kick
+     - release_array
+     - 1
+     - about 160 s at tt
    * - fullscale
      - bitwise_dac
      - 1
