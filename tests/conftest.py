@@ -1,4 +1,6 @@
+import contextlib
 import importlib.util
+import io
 import os
 import re
 import shutil
@@ -117,3 +119,13 @@ def command_environment(monkeypatch, folder, netlist, vdd=1.2, header=None):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+
+
+def run_command(script, folder, netlist):
+    """A command bench's main() as signoff runs it, with the kit's header: exit code, figures and error text."""
+    output, errors = io.StringIO(), io.StringIO()
+    with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        command_environment(monkeypatch, folder, netlist)
+        code = script.main()
+    figures = {name: float(value) for name, value in FIGURE.findall(output.getvalue())}
+    return code, figures, errors.getvalue()

@@ -1,9 +1,6 @@
-import contextlib
-import io
-
 import pytest
 
-from conftest import CASES, FIGURE, command_environment, load_script
+from conftest import CASES, command_environment, load_script, run_command
 
 
 array_dc = load_script("benches/array_dc.py")
@@ -183,20 +180,10 @@ def test_falling_differential_current_fails():
 
 # main on stand-in arrays
 
-def bench(folder, netlist):
-    """main() as signoff runs it, with the kit's header and drivers: exit code, figures and error text."""
-    output, errors = io.StringIO(), io.StringIO()
-    with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-        command_environment(monkeypatch, folder, netlist)
-        code = array_dc.main()
-    figures = {name: float(value) for name, value in FIGURE.findall(output.getvalue())}
-    return code, figures, errors.getvalue()
-
-
 @pytest.fixture(scope="module")
 def ideal(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ideal")
-    return (*bench(folder, IDEAL), folder)
+    return (*run_command(array_dc, folder, IDEAL), folder)
 
 
 def test_ideal_array_runs(ideal):
@@ -223,7 +210,7 @@ def test_ideal_array_figures_against_hand_calculation(ideal):
 
 
 def test_capacitors_are_dropped_and_figures_unchanged(ideal, tmp_path):
-    code, figures, errors = bench(tmp_path, CAPACITORS)
+    code, figures, errors = run_command(array_dc, tmp_path, CAPACITORS)
     assert code == 0, errors
     assert figures == pytest.approx(ideal[1], abs=1e-9)
     simulated = (tmp_path / "dc_cells.spice").read_text().splitlines()
@@ -236,7 +223,7 @@ def test_opposite_steering_sense_fails(tmp_path):
     assert ".param steer_high=0\n" in text
     netlist = tmp_path / "release_array_inverted.sp"
     netlist.write_text(text.replace(".param steer_high=0\n", ".param steer_high=1\n"))
-    code, figures, errors = bench(tmp_path, netlist)
+    code, figures, errors = run_command(array_dc, tmp_path, netlist)
     assert code == 1
     assert figures == {}
     assert "does not rise" in errors

@@ -1,11 +1,9 @@
-import contextlib
-import io
 import math
 import re
 
 import pytest
 
-from conftest import CASES, FIGURE, command_environment, load_script
+from conftest import CASES, command_environment, load_script, run_command
 
 
 array_kick = load_script("benches/array_kick.py")
@@ -274,19 +272,10 @@ def coupled():
     return scale * (math.exp(-peak / slow) - math.exp(-peak / load)), slow * math.log(scale / array_kick.BAND)
 
 
-def bench(folder, netlist):
-    output, errors = io.StringIO(), io.StringIO()
-    with pytest.MonkeyPatch.context() as monkeypatch, contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-        command_environment(monkeypatch, folder, netlist)
-        code = array_kick.main()
-    figures = {name: float(value) for name, value in FIGURE.findall(output.getvalue())}
-    return code, figures, errors.getvalue()
-
-
 @pytest.fixture(scope="module")
 def stand_in(tmp_path_factory):
     folder = tmp_path_factory.mktemp("array_kick_rc")
-    return (*bench(folder, STAND_IN), folder)
+    return (*run_command(array_kick, folder, STAND_IN), folder)
 
 
 def test_stand_in_runs(stand_in):
