@@ -6,8 +6,8 @@ from .tech import sg13g2 as tech
 
 UNIT_CELLS = ("unit_source", "release_unit")
 CONTACT_REACH = 1000  # nm either side of a ring contact, so a gap of 2 um fails
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-CUTS = ("Via1", "Via2", "Via3", "Via4")
+METALS = tech.METALS
+CUTS = tuple(tech.VIAS)
 
 
 def read(path):

@@ -8,11 +8,10 @@ data lines, takes each bit's current from them, and builds codes 3 to 14 as sums
 equal its sum within SUM_LIMIT, or the sample fails.
 """
 
-import math
 import sys
 
-from extracted import Unreadable, environment, simulate
-from linearity import CODES, linearity
+from extracted import Unreadable, environment, simulate, subcircuit
+from linearity import CODES, currents, linearity
 
 CELL = "release_array"
 PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
@@ -68,25 +67,7 @@ def deck(header, netlist, vdd, known):
 
 def read(log):
     """{code: (ip, in)} of the codes set, each printed exactly once."""
-    found = {}
-    for line in log.splitlines():
-        words = line.split()
-        if len(words) != 3 or words[1] != "=" or not words[0].startswith(("ip_", "in_")):
-            continue
-        side, code = words[0].split("_", 1)
-        try:
-            key, value = (side, int(code)), float(words[2])
-        except ValueError:
-            raise Unreadable(f"'{line.strip()}' is not a code's current")
-        if not math.isfinite(value):
-            raise Unreadable(f"'{line.strip()}' is not a finite current")
-        if key in found:
-            raise Unreadable(f"{words[0]} is printed twice")
-        found[key] = value
-    missing = [f"{side}_{code}" for code in SET for side in ("ip", "in") if (side, code) not in found]
-    if missing:
-        raise Unreadable(f"no value for {', '.join(missing)}")
-    return {code: (found["ip", code], found["in", code]) for code in SET}
+    return currents(log, SET)
 
 
 def table(measured):
@@ -119,8 +100,7 @@ def main():
     try:
         header, netlist, folder, vdd = environment("array_dc")
         text = netlist.read_text()
-        if not any(line.split()[:2] == [".subckt", CELL] for line in text.lower().splitlines()):
-            raise Unreadable(f"no subcircuit {CELL} in {netlist}")
+        subcircuit(text, CELL)
         (folder / "dc_cells.spice").write_text(without_capacitors(text))
         result = figures(simulate(folder, "dc", deck(header, "dc_cells.spice", vdd, nets(text))))
     except (OSError, Unreadable) as error:

@@ -13,8 +13,8 @@ CODES = 16
 LINE = re.compile(r"^(ip|in)_(\d+)\s*=\s*(\S+)\s*$", re.M)
 
 
-def currents(text):
-    """{code: (current into OUTP, current into OUTN)} in uA, every code present exactly once."""
+def currents(text, codes=range(CODES)):
+    """{code: (current into OUTP, current into OUTN)} in uA, every code of codes present exactly once."""
     found = {}
     for side, code, value in LINE.findall(text):
         try:
@@ -27,10 +27,10 @@ def currents(text):
         if key in found:
             raise Unreadable(f"{side}_{code} is printed twice")
         found[key] = number
-    missing = [f"{side}_{code}" for code in range(CODES) for side in ("ip", "in") if (side, code) not in found]
+    missing = [f"{side}_{code}" for code in codes for side in ("ip", "in") if (side, code) not in found]
     if missing:
         raise Unreadable(f"no value for {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
-    return {code: (found["ip", code], found["in", code]) for code in range(CODES)}
+    return {code: (found["ip", code], found["in", code]) for code in codes}
 
 
 def linearity(table):

@@ -42,6 +42,26 @@ def via(x, y):
     return (x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA)
 
 
+def stack(design, x, y, top, net):
+    """Via2 on a Metal2 strap at (x, y), a Metal3 wire up to top and a Via3 onto the wire there."""
+    design.append(templates.rect("Via2", via(x, y), net))
+    design.append(templates.rect("Metal3", column(x, y, top), net))
+    design.append(templates.rect("Via3", via(x, top), net))
+
+
+def place_slots(design, pitch, cells):
+    """Place each (instance name, Built, column, row) of cells on a grid of pitch, one template a cell."""
+    width, height = pitch
+    grid = PlacementGrid(name="units", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[0]),
+                         hgrid=OneDimGrid(name="y", scope=[0, height], elements=[0]))
+    made = {}
+    for name, built, column, row in cells:
+        if built.cell.name not in made:
+            made[built.cell.name] = NativeInstanceTemplate(libname=tech.NAME, cellname=built.cell.name,
+                                                           bbox=np.array([[0, 0], list(built.size)]))
+        design.place(made[built.cell.name].generate(name=name), grid, [column, row])
+
+
 class Mirrored:
     """A built mirror placed centred below a field of width, CLEAR under the ring's bottom edge."""
 
@@ -177,17 +197,11 @@ class CentroidArray(Cell):
         self.design.append(templates.rect(layer, shape, net))
 
     def place_units(self, unit, dummy):
-        width, height = self.pitch
-        grid = PlacementGrid(name="units", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[0]),
-                             hgrid=OneDimGrid(name="y", scope=[0, height], elements=[0]))
-        made = {}
+        cells = []
         for (row, column), group in sorted(self.slots().items()):
-            built = dummy if group == centroid.DUMMY else unit
-            if built.cell.name not in made:
-                made[built.cell.name] = NativeInstanceTemplate(libname=tech.NAME, cellname=built.cell.name,
-                                                               bbox=np.array([[0, 0], list(built.size)]))
-            prefix = "XD" if group == centroid.DUMMY else "XU"
-            self.design.place(made[built.cell.name].generate(name=f"{prefix}{row}_{column}"), grid, [column, row])
+            dummy_slot = group == centroid.DUMMY
+            cells.append((f"{'XD' if dummy_slot else 'XU'}{row}_{column}", dummy if dummy_slot else unit, column, row))
+        place_slots(self.design, self.pitch, cells)
 
     def positions(self):
         """{(row, column): (x, y)} of the lower left corner of each slot, in nm."""
@@ -401,7 +415,4 @@ class CentroidArray(Cell):
         placed.supplies(self.design, self.unit_taps[0][3])
 
     def stack(self, x, y, top, net):
-        """Via2 on a Metal2 strap at (x, y), a Metal3 wire up to top and a Via3 onto the bus there."""
-        self.add("Via2", via(x, y), net)
-        self.add("Metal3", column(x, y, top), net)
-        self.add("Via3", via(x, top), net)
+        stack(self.design, x, y, top, net)

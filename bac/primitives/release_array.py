@@ -1,10 +1,7 @@
 import numbers
 
 import klayout.db as kdb
-import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.template import NativeInstanceTemplate
 
 from .. import templates
 from ..cell import Cell
@@ -12,7 +9,7 @@ from ..templates import adopt
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import rule, snap
 from . import HALF_VIA, SPACE, VIA_END, WIRE, taps
-from .centroid_array import CLEAR, PIN, Built, Mirrored, box, column, first, via
+from .centroid_array import CLEAR, PIN, Built, Mirrored, box, column, first, place_slots, stack, via
 from .mirror import Mirror
 from .release_unit import ReleaseDummy, ReleaseUnit
 from .taps import RING
@@ -33,6 +30,10 @@ BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
 OUTPUTS = ("OUTP", "OUTN")
+
+
+def drawn_width(net):
+    return POWER if net == "VDD" else WIRE
 
 
 def check_map(grid, bits):
@@ -95,9 +96,9 @@ class ReleaseArray(Cell):
         groups = sorted(set(self.phases.values()))
         # a phase and its complement switch together in opposite senses, so their wires never lie side by
         # side; the data lines, quiet at the phase edges, lie between the phases
-        phases = [f"PH{group}" for group in groups] + [f"PH{group}B" for group in groups]
+        clocks = [f"PH{group}" for group in groups] + [f"PH{group}B" for group in groups]
         data = [f"DB{bit}" for bit in self.units]
-        self.trees = [net for pair in zip(phases, data + [None] * len(phases)) for net in pair if net]
+        self.trees = [net for pair in zip(clocks, data + [None] * len(clocks)) for net in pair if net]
         self.ports = (*[f"DB{bit}" for bit in self.units], *[f"PH{group}{side}" for group in groups for side in ("", "B")],
                       "OUTP", "OUTN", "IREF", "VDD", "VSS")
 
@@ -204,17 +205,9 @@ class ReleaseArray(Cell):
             raise ValueError("the trees' lanes do not fit a unit")
 
     def place_units(self, built, dummy):
-        width, height = self.pitch
-        grid = PlacementGrid(name="units", vgrid=OneDimGrid(name="x", scope=[0, width], elements=[0]),
-                             hgrid=OneDimGrid(name="y", scope=[0, height], elements=[0]))
-        made = {}
-        for (row, column), bit in sorted(self.slots().items()):
-            item = dummy if bit is None else built[bit]
-            if item.cell.name not in made:
-                made[item.cell.name] = NativeInstanceTemplate(libname=tech.NAME, cellname=item.cell.name,
-                                                              bbox=np.array([[0, 0], list(item.size)]))
-            prefix = "XD" if bit is None else "XU"
-            self.design.place(made[item.cell.name].generate(name=f"{prefix}{row}_{column}"), grid, [column, row])
+        cells = [(f"{'XD' if bit is None else 'XU'}{row}_{column}", dummy if bit is None else built[bit], column, row)
+                 for (row, column), bit in sorted(self.slots().items())]
+        place_slots(self.design, self.pitch, cells)
 
     def origin(self, slot):
         return slot[1] * self.pitch[0], slot[0] * self.pitch[1]
@@ -271,9 +264,7 @@ class ReleaseArray(Cell):
         x, y, extra = self.access[self.slots()[slot]][key]
         if extra is not None:
             self.add("Metal2", (x0 + extra[0], y0 + extra[1], x0 + extra[2], y0 + extra[3]), net)
-        self.cut("Via2", (x0 + x, y0 + y), net)
-        self.add("Metal3", column(x0 + x, y0 + y, top), net)
-        self.cut("Via3", (x0 + x, top), net)
+        stack(self.design, x0 + x, y0 + y, top, net)
         return x0 + x
 
     # trees
@@ -345,7 +336,7 @@ class ReleaseArray(Cell):
         """x of the Metal5 spine of net over the left or right dummy column, the field's nets nearest the field."""
         offset = CLEAR
         for other in ROW_NETS:
-            size = POWER if other == "VDD" else WIRE
+            size = drawn_width(other)
             if other == net:
                 offset += size // 2
                 break
@@ -403,13 +394,13 @@ class ReleaseArray(Cell):
         for net, y in self.buses.items():
             self.row_track(net, y)
             low, high = min(reach[net] + [y]), max(reach[net] + [y])
-            size = POWER if net == "VDD" else WIRE
             for right in (False, True):
-                self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net, size)
+                self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net,
+                          drawn_width(net))
 
     def row_track(self, net, y, size=None):
         """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""
-        size = size or (POWER if net == "VDD" else WIRE)
+        size = size or drawn_width(net)
         left, right = self.spine_x(net, False), self.spine_x(net, True)
         self.wire("Metal4", (left, y), (right, y), net, size)
         for x in (left, right):
@@ -448,8 +439,6 @@ class ReleaseArray(Cell):
             if column_x is None:
                 raise ValueError(f"no room for the {net} wire from {self.mirror.name} to its bus")
             keep += box(*column(column_x, strap_y, self.buses[net] - y)).sized(SPACE)
-            self.cut("Via2", (x + column_x, y + strap_y), net)
-            self.add("Metal3", column(x + column_x, y + strap_y, self.buses[net]), net)
-            self.cut("Via3", (x + column_x, self.buses[net]), net)
+            stack(self.design, x + column_x, y + strap_y, self.buses[net], net)
 
         placed.supplies(self.design, self.stripes[0][3])

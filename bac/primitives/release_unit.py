@@ -5,12 +5,12 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid
 from laygo2.object.physical import Text
 
 from .. import templates
+from ..cell import Device
 from ..tech import sg13g2 as tech
 from ..tech.sg13g2 import snap, snap_up
 from . import SIZES, Floorplan, Primitive, Size
 from .release_pair import RELEASE_SIZES, ReleasePair
 from .unit_source import UnitSource, check_dummies
-from ..cell import Device
 
 SOURCE_LIMIT = 24.0  # um, the widest source that the source row is drawn for
 SOURCE_LENGTH = 4.5
