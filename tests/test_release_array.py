@@ -91,10 +91,16 @@ def test_netlist_ports_units_and_dummies(built):
     assert data == {bit: 2 ** bit for bit in BITS}
 
     dummies = re.findall(r"^XD(\d+)_(\d+) VSS release_array_dummy$", text, re.M)
-    assert len(dummies) == len(re.findall(r"^XD", text, re.M)) == 21
+    decaps = re.findall(r"^XD(\d+)_(\d+) VDD VSS release_array_decap$", text, re.M)
+    assert len(dummies) + len(decaps) == len(re.findall(r"^XD", text, re.M)) == 21
     edge = {0, array.side - 1}
-    ring = [slot for slot in dummies if {int(slot[0]), int(slot[1])} & edge]
-    assert len(ring) == 20 and set(dummies) - set(ring) == {("3", "3")}
+    ring = [slot for slot in dummies + decaps if {int(slot[0]), int(slot[1])} & edge]
+    assert len(ring) == 20 and set(dummies + decaps) - set(ring) == {("3", "3")}
+
+    # the unit rows' dummies hold the decoupling, the top and bottom rows are bare
+    rows = range(1, array.side - 1)
+    assert set(decaps) == {(str(row), str(column)) for row in rows for column in edge} | {("3", "3")}
+    assert re.search(r"^XMCAP VSS VDD VSS VSS sg13_lv_nmos w=63u l=2u ng=7 m=1$", text, re.M)
 
     cells = re.findall(r"^\.subckt (\S+) DB PH PHB OUTP OUTN VBN VCAS VDD VSS$", text, re.M)
     assert len(cells) == len(set(cells)) == 4
@@ -198,7 +204,8 @@ def test_cell_holds_units_and_dummies(built):
     assert {name: count for name, count in placed.items() if name.startswith("release_unit")} == \
         {array.units[bit].name: 2 ** bit for bit in BITS}
     assert sum(placed[array.units[bit].name] for bit in BITS) == 15
-    assert placed["release_array_dummy"] == 21 and placed["mirror"] == 1 and len(placed) == 6
+    assert placed["release_array_dummy"] == 12 and placed["release_array_decap"] == 9
+    assert placed["mirror"] == 1 and len(placed) == 7
 
 
 # dummy
@@ -211,3 +218,58 @@ def test_dummy_is_all_vss_in_the_unit_outline(unit):
     devices = [line.split() for line in lines if line.startswith("X")]
     assert devices and all(fields[1:5] == ["VSS"] * 4 for fields in devices)
     assert dummy.floorplan().size == unit.floorplan().size
+
+
+# shielding of the outputs and the units' analog nets
+
+def shapes(array, layer, net=None):
+    return [tuple(int(v) for v in rect.xy.flatten()) for rect in array.design.rects.values()
+            if rect.layer[0] == layer and (net is None or rect.netname == net)]
+
+
+def test_tree_lanes_keep_off_the_cascode_switches_and_output_risers(built):
+    array, _ = built
+    width, _ = array.pitch
+    for net in array.trees:
+        for x0, y0, x1, y1 in shapes(array, "Metal5", net):
+            if x1 - x0 < y1 - y0:
+                local = (x0 % width, x1 % width)
+                assert local[0] > array.access[3]["OUTN"][0] + 500 and local[1] > local[0], (net, local)
+
+
+def test_tree_wires_over_a_source_row_lie_over_its_vss_plate(built):
+    array, _ = built
+    width, height = array.pitch
+    plates = shapes(array, "Metal3", "VSS")
+    crossing = 0
+    for net in array.trees:
+        for x0, y0, x1, y1 in shapes(array, "Metal4", net):
+            if y1 - y0 > x1 - x0 or (y0 % height) > array.track["VDD_TREES"]:
+                continue
+            crossing += 1
+            middle = (y0 + y1) // 2
+            covered = [plate for plate in plates if plate[1] <= middle <= plate[3]]
+            assert covered, (net, x0, y0)
+    assert crossing > 0
+
+
+def test_output_spines_are_shielded_up_to_the_pins(built):
+    array, _ = built
+    shields = [shape for shape in shapes(array, "Metal5", "VDD") if shape[3] >= array.top - 500]
+    lefts = sorted(shape[0] for shape in shields)
+    for net in ("OUTP", "OUTN"):
+        x = array.output_x[net]
+        assert any(left < x for left in lefts) and any(left > x for left in lefts), net
+    trunk = max(root[0] for root in array.roots.values())
+    assert trunk < min(left for left in lefts if left < array.output_x["OUTP"])
+
+
+def test_decap_dummies_reach_vdd(built):
+    array, _ = built
+    width, height = array.pitch
+    gate = array.decap_gate
+    vias = shapes(array, "Via3", "VDD")
+    for row, column in array.decap_slots():
+        y = row * height + array.track["VDD_PADS"]
+        assert any(column * width + gate[0] <= (v[0] + v[2]) // 2 <= column * width + gate[2] and
+                   abs((v[1] + v[3]) // 2 - y) <= 5 for v in vias), (row, column)

@@ -11,7 +11,7 @@ from ..tech.sg13g2 import rule, snap
 from . import HALF_VIA, SPACE, VIA_END, WIRE, taps
 from .centroid_array import CLEAR, PIN, Built, Mirrored, box, column, first, place_slots, stack, via
 from .mirror import Mirror
-from .release_unit import ReleaseDummy, ReleaseUnit
+from .release_unit import DECAP, ReleaseDummy, ReleaseUnit
 from .taps import RING
 
 # the floorplan of the release study (doc release_path, Floorplan): rows from the top, a bit's units
@@ -24,8 +24,11 @@ PHASES = {3: 1, 2: 2, 1: 3, 0: 3}  # the phase that releases each bit
 WIDE_SPACE = rule("Mn.e")  # between long parallel Metal4 or Metal5 wires
 PITCH = WIRE + WIDE_SPACE  # of the array's Metal4 and Metal5 wiring
 ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under it
-LANE = 2500  # x in a unit of the first tree's Metal5 lane, nm, clear of the output spines and their shields
-LANE_PITCH = 800  # between the trees' Metal5 lanes, which run side by side over the field
+# the trees' Metal5 lanes and the H-tree's half-pitch verticals both lie over the release stage, clear of
+# the cascode, the switches, the common-source and output risers and the output spines
+LANE = 6300  # x in a unit of the first tree's Metal5 lane, nm
+LANE_PITCH = PITCH  # between the trees' Metal5 lanes, which run side by side over the field
+LANE_SHIELD = 5800  # x in a unit of a VDD Metal5 line between the output risers and the lanes
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
@@ -63,14 +66,17 @@ class ReleaseArray(Cell):
     """The units of every bit in a common-centroid map, in one ring of dummy sources, inside a p+ guard ring.
 
     Each unit takes the data line of its bit and the phase and complement of its group, over a
-    balanced tree for each of these nets: an H-tree over the map, horizontal on Metal4 in the free
-    height under the stage band and vertical on Metal5, pruned to the units of the net, so that
-    every unit sees the same wire from the pin. The trees' tops are pins above the ring.
+    balanced tree for each of these nets: an H-tree over the map, vertical on Metal5 lanes over the
+    release stages and horizontal on Metal4, pruned to the units of the net, so that every unit sees
+    the same wire from the pin. The trees' tops are pins above the ring. The tree wires that cross a
+    source row run over a VSS Metal3 plate, and a VDD Metal5 line in every column keeps the lanes
+    from the output risers.
 
-    OUTP and OUTN run on Metal4 tracks along every unit row to one Metal5 spine each in the middle
-    of the field, which leaves as a pin above the ring. VDD, VCAS and VBN run on Metal4 tracks
-    along every row to Metal5 spines over the dummy columns, fed from the mirror below the ring
-    over buses in the bottom dummy row.
+    OUTP and OUTN run on Metal4 tracks along every unit row to one Metal5 spine each beside the
+    trees' trunks, which leaves as a pin above the ring between VDD spines. VDD, VCAS and VBN run on
+    Metal4 tracks along every row to Metal5 spines over the dummy columns, fed from the mirror below
+    the ring over buses in the bottom dummy row. The dummies of the unit rows hold NMOS decoupling
+    on VDD, so that a phase edge draws the stages' charge from beside the field.
     """
 
     def __init__(self, units, mirror, grid=MAP, phases=PHASES, name="release_array"):
@@ -92,6 +98,7 @@ class ReleaseArray(Cell):
         self.grid = check_map(grid, list(units))
         self.phases = dict(phases)
         self.dummy = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_dummy")
+        self.decap = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_decap", decap=DECAP)
         self.name = name
         groups = sorted(set(self.phases.values()))
         # a phase and its complement switch together in opposite senses, so their wires never lie side by
@@ -114,6 +121,10 @@ class ReleaseArray(Cell):
                 found[(len(self.grid) - index, column + 1)] = None if mark == "x" else int(mark)
         return found
 
+    def decap_slots(self):
+        """Dummy slots in the unit rows, where the rows' VDD tracks cross the band of a decap dummy."""
+        return {slot for slot, bit in self.slots().items() if bit is None and 1 <= slot[0] <= self.side - 2}
+
     def unit_nets(self, bit):
         group = self.phases[bit]
         return {"DB": f"DB{bit}", "PH": f"PH{group}", "PHB": f"PH{group}B"}
@@ -124,36 +135,41 @@ class ReleaseArray(Cell):
         lines = [f"* {self.name}", f".subckt {self.name} {' '.join(self.ports)}"]
         for (row, column), bit in sorted(self.slots().items()):
             if bit is None:
-                lines.append(f"XD{row}_{column} VSS {self.dummy.name}")
+                if (row, column) in self.decap_slots():
+                    lines.append(f"XD{row}_{column} VDD VSS {self.decap.name}")
+                else:
+                    lines.append(f"XD{row}_{column} VSS {self.dummy.name}")
                 continue
             unit = self.units[bit]
             nets = self.unit_nets(bit)
             lines.append(f"XU{row}_{column} {' '.join(nets.get(port, port) for port in unit.ports)} {unit.name}")
         lines.append(f"XMIRROR {' '.join(self.mirror.ports)} {self.mirror.name}")
         lines += [f".ends {self.name}", ""]
-        cells = [unit.netlist() for unit in self.units.values()] + [self.dummy.netlist(), self.mirror.netlist()]
+        cells = [unit.netlist() for unit in self.units.values()] + [self.dummy.netlist(), self.decap.netlist(),
+                                                                     self.mirror.netlist()]
         return "\n".join(lines) + "\n".join(cells)
 
     # layout
 
     def layout(self):
         built = {bit: Built(unit) for bit, unit in self.units.items()}
-        dummy, mirror = Built(self.dummy), Built(self.mirror)
-        sizes = {item.cell.name: item.size for item in (*built.values(), dummy)}
+        dummy, decap, mirror = Built(self.dummy), Built(self.decap), Built(self.mirror)
+        sizes = {item.cell.name: item.size for item in (*built.values(), dummy, decap)}
         if len(set(sizes.values())) != 1:
             raise ValueError(f"the units and the dummy differ in outline: {sizes}")
         layout = kdb.Layout()
         layout.dbu = tech.DBU
-        for item in (*built.values(), dummy, mirror):
+        for item in (*built.values(), dummy, decap, mirror):
             adopt(layout, item.layout, item.cell.name)
 
         self.design = Design(name=self.name, libname=tech.NAME)
         self.pitch = dummy.size
         self.plan_heights(next(iter(built.values())))
-        self.place_units(built, dummy)
+        self.place_units(built, dummy, decap)
         self.access = {bit: self.plan_access(item) for bit, item in built.items()}
         self.route_trees()
         self.route_rows()
+        self.shield_sources(built)
         self.tap_stripes(dummy)
         self.place_mirror(mirror)
         self.draw_ring()
@@ -204,10 +220,15 @@ class ReleaseArray(Cell):
         if max(self.lane_x.values()) + width // 2 + WIRE // 2 + WIDE_SPACE > width:
             raise ValueError("the trees' lanes do not fit a unit")
 
-    def place_units(self, built, dummy):
-        cells = [(f"{'XD' if bit is None else 'XU'}{row}_{column}", dummy if bit is None else built[bit], column, row)
-                 for (row, column), bit in sorted(self.slots().items())]
+    def place_units(self, built, dummy, decap):
+        cells = []
+        for (row, column), bit in sorted(self.slots().items()):
+            if bit is not None:
+                cells.append((f"XU{row}_{column}", built[bit], column, row))
+            else:
+                cells.append((f"XD{row}_{column}", decap if (row, column) in self.decap_slots() else dummy, column, row))
         place_slots(self.design, self.pitch, cells)
+        self.decap_gate = decap.strap("MCAP.G")
 
     def origin(self, slot):
         return slot[1] * self.pitch[0], slot[0] * self.pitch[1]
@@ -345,13 +366,15 @@ class ReleaseArray(Cell):
 
     def route_rows(self):
         width, height = self.pitch
-        middle = self.side * width // 2  # right of every tree's trunk
-        if max(self.roots[net][0] for net in self.trees) + PITCH > middle:
-            raise ValueError("the output spines would meet the trees' trunks")
-        # the output spines lie between two VDD spines, and the output tracks between two VDD tracks, so
-        # that OUTP and OUTN see alike neighbours and no tree runs beside either
-        self.output_x = {net: middle + (index + 2) * PITCH for index, net in enumerate(OUTPUTS)}
-        shields = (middle + PITCH, middle + (len(OUTPUTS) + 2) * PITCH)
+        # the output spines lie between two VDD spines from the field up to the pins, and the output
+        # tracks between two VDD tracks, so that OUTP and OUTN see alike neighbours and no tree runs
+        # beside either
+        trunk = max(self.roots[net][0] for net in self.trees)
+        self.output_x = {net: trunk + (index + 2) * PITCH for index, net in enumerate(OUTPUTS)}
+        shields = (trunk + PITCH, trunk + (len(OUTPUTS) + 2) * PITCH)
+        lanes = min(self.lane_x.values()) + self.side // 2 * width
+        if shields[1] + PITCH > lanes:
+            raise ValueError("the output spines would meet the lanes of the next unit column")
         reach = {net: [] for net in ROW_NETS + OUTPUTS}
         for row in range(1, self.side - 1):
             y0 = row * height
@@ -373,6 +396,20 @@ class ReleaseArray(Cell):
                 reach["VDD"].append(y0 + self.track[key])
                 self.row_track("VDD", y0 + self.track[key], size)
 
+            # the decap dummies of the row take VDD from the track over their gate strap
+            for column in range(self.side):
+                if (row, column) in self.decap_slots():
+                    x0 = column * width
+                    gate = self.decap_gate
+                    y = (gate[1] + gate[3]) // 2
+                    xs = [x0 + snap(gate[0] + (gate[2] - gate[0]) * part / 4) for part in (1, 2, 3)]
+                    for x in xs:
+                        stack(self.design, x, y0 + y, y0 + self.track["VDD_PADS"], "VDD")
+                    # the track ends at the spines, inside the side columns
+                    reach_x = xs + [min(max(x, self.spine_x("VDD", False)), self.spine_x("VDD", True)) for x in xs]
+                    self.wire("Metal4", (min(reach_x), y0 + self.track["VDD_PADS"]),
+                              (max(reach_x), y0 + self.track["VDD_PADS"]), "VDD")
+
             # each output row reaches only its own units and the output's spine in the middle of the field
             for net in OUTPUTS:
                 y = y0 + self.track[net]
@@ -383,6 +420,11 @@ class ReleaseArray(Cell):
 
         # outputs leave as pins over the ring; bias and supply come from below over buses and side spines
         for x in shields:
+            self.wire("Metal5", (x, min(reach["VDD"])), (x, self.top - VIA_END), "VDD")
+            for y in reach["VDD"]:
+                self.cut("Via4", (x, y), "VDD")
+        for column in range(1, self.side - 1):
+            x = column * width + LANE_SHIELD
             self.wire("Metal5", (x, min(reach["VDD"])), (x, max(reach["VDD"])), "VDD")
             for y in reach["VDD"]:
                 self.cut("Via4", (x, y), "VDD")
@@ -397,6 +439,35 @@ class ReleaseArray(Cell):
             for right in (False, True):
                 self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net,
                           drawn_width(net))
+
+    def shield_sources(self, built):
+        """A Metal3 plate on VSS over the source row of every unit, under the H-trees' Metal4 wires.
+
+        The plate takes in the unit's own VSS Metal3 there and keeps its space to the rest.
+        """
+        width, height = self.pitch
+        low = self.track["VDD_ABOVE"] - height + POWER // 2 + WIDE_SPACE
+        high = self.track["VDD_TREES"] - WIRE // 2 - WIDE_SPACE
+        plates = {}
+        for bit, unit in built.items():
+            ties = kdb.Region([kdb.Box(x - 1, bottom, x + 1, top) for x, bottom, top in unit.vss])
+            others = unit.metal3 - unit.metal3.interacting(ties)
+            plate = box(SPACE, low, width - SPACE, high) - others.sized(SPACE)
+            if (plate & unit.metal3.interacting(ties)).is_empty():
+                raise ValueError(f"{unit.cell.name} has no VSS Metal3 under the source shield")
+            plates[bit] = plate
+        for slot, bit in self.slots().items():
+            if bit is None:
+                continue
+            x0, y0 = self.origin(slot)
+            for polygon in plates[bit].moved(x0, y0).each():
+                shape = polygon.bbox()
+                if polygon.is_box():
+                    self.add("Metal3", (shape.left, shape.bottom, shape.right, shape.top), "VSS")
+                else:
+                    for part in kdb.Region(polygon).decompose_trapezoids_to_region().each():
+                        piece = part.bbox()
+                        self.add("Metal3", (piece.left, piece.bottom, piece.right, piece.top), "VSS")
 
     def row_track(self, net, y, size=None):
         """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""

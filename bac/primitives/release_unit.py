@@ -17,6 +17,7 @@ SOURCE_LENGTH = 4.5
 SOURCE_FINGERS = 2
 WELL_CLEARANCE = tech.rule("NW.d") - templates.MARGIN  # from an n-well to a neighbour's footprint
 VBN_PIN = 2000  # nm, width of the VBN pin, centred on the source row
+DECAP = Size(63, 2, 7)  # the drawn decoupling of a dummy, gate on VDD, in the band that units give their stage
 FINE = PlacementGrid(name="fine", vgrid=OneDimGrid(name="x", scope=[0, tech.GRID], elements=[0]),
                      hgrid=OneDimGrid(name="y", scope=[0, tech.GRID], elements=[0]))
 
@@ -159,6 +160,7 @@ class ReleaseUnit(Primitive):
         slot_box = footprint(slot)
         tap_height = plan.lib.tap("ptap", 1).size[1]
         bottom = tap_height + slot_box[3] - slot_box[1]
+        self.band = bottom
         x = 0
         for name, template, box in devices:
             if band:
@@ -211,19 +213,27 @@ class ReleaseDummy(Primitive):
 
     The array's ring of dummies is made of this cell, which gives the outer units' sources
     neighbours of the same kind; it has no cascode, switches or stage, and no Metal3 or Metal4.
+    With decap, an NMOS capacitor from VDD to VSS fills the band where a unit has its stage,
+    and its gate strap is the VDD pin.
     """
 
-    ports = ("VSS",)
-
-    def __init__(self, unit, name=None):
+    def __init__(self, unit, name=None, decap=None):
         if not isinstance(unit, ReleaseUnit):
             raise ValueError(f"a release dummy copies a ReleaseUnit, not {type(unit).__name__}")
+        if decap is not None and not isinstance(decap, Size):
+            raise ValueError(f"decap is a Size, not {decap!r}")
         self.unit = unit
-        self.name = name or f"{unit.name}_dummy"
+        self.decap = None if decap is None else decap.check("nmos")
+        self.name = name or f"{unit.name}_{'decap' if decap else 'dummy'}"
+        self.ports = ("VDD", "VSS") if decap else ("VSS",)
 
     def devices(self):
-        return [Device(entry.name, entry.kind, "VSS", "VSS", "VSS", "VSS", entry.w, entry.l, entry.ng, entry.m)
-                for entry in self.unit.unit.devices() if entry.name == "MS" or entry.name.startswith("MSD")]
+        found = [Device(entry.name, entry.kind, "VSS", "VSS", "VSS", "VSS", entry.w, entry.l, entry.ng, entry.m)
+                 for entry in self.unit.unit.devices() if entry.name == "MS" or entry.name.startswith("MSD")]
+        if self.decap:
+            size = self.decap
+            found.append(Device("MCAP", "nmos", "VSS", "VDD", "VSS", "VSS", size.drawn_w, size.l, size.ng))
+        return found
 
     def draw(self, plan):
         self.unit.frame(plan, band=False)
@@ -232,3 +242,16 @@ class ReleaseDummy(Primitive):
         plan.design.append(templates.rect("Metal2", (left, source[1], left + templates.STRIP, gate[3]), "VSS"))
         plan.bridge("VSS", "TAP.T", "MS.S")
         plan.label("VSS", "TAP.T")
+        if not self.decap:
+            return
+
+        # decoupling above the source row, clear of the next row's tap
+        cap = plan.mos("nmos", self.decap)
+        box = footprint(cap)
+        bottom = self.unit.band
+        if bottom + box[3] - box[1] > plan.size[1]:
+            raise ValueError(f"a decap of {self.decap.w} um by {self.decap.l} um does not fit the band of {self.unit.name}")
+        middle = plan.size[0] // 2
+        place(plan, "MCAP", cap, snap(middle - (box[0] + box[2]) / 2), bottom - box[1])
+        plan.connect("VSS", "MCAP.S", "MCAP.D", "MS.S", width=3)
+        plan.label("VDD", "MCAP.G")
