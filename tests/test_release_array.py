@@ -273,3 +273,20 @@ def test_decap_dummies_reach_vdd(built):
         y = row * height + array.track["VDD_PADS"]
         assert any(column * width + gate[0] <= (v[0] + v[2]) // 2 <= column * width + gate[2] and
                    abs((v[1] + v[3]) // 2 - y) <= 5 for v in vias), (row, column)
+
+
+def test_no_data_line_lies_beside_a_phase_of_its_own_group(built):
+    array, _ = built
+    assert len(array.trees) == 10
+    for a, b in zip(array.trees, array.trees[1:]):
+        pair = {a, b}
+        data = [net for net in pair if net.startswith("DB")]
+        for net in data:
+            own = f"PH{PHASE[int(net[2:])]}"
+            assert not pair & {own, own + "B"}, (a, b)
+        assert not (a.rstrip("B") == b.rstrip("B") and a.startswith("PH") and b.startswith("PH")), (a, b)
+
+
+def test_order_with_no_room_for_the_data_lines_is_refused(lib):
+    with pytest.raises(ValueError, match="no order of the trees"):
+        ReleaseArray(units(lib), lib.mirror(), phases={3: 1, 2: 1, 1: 1, 0: 1})

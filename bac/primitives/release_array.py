@@ -1,3 +1,4 @@
+import itertools
 import numbers
 
 import klayout.db as kdb
@@ -102,12 +103,26 @@ class ReleaseArray(Cell):
         self.name = name
         groups = sorted(set(self.phases.values()))
         # a phase and its complement switch together in opposite senses, so their wires never lie side by
-        # side; the data lines, quiet at the phase edges, lie between the phases
+        # side; the data lines, quiet at the phase edges, lie between the phases, and never beside a phase
+        # of their own group, whose edge would reach the stage while it is transparent
         clocks = [f"PH{group}" for group in groups] + [f"PH{group}B" for group in groups]
-        data = [f"DB{bit}" for bit in self.units]
-        self.trees = [net for pair in zip(clocks, data + [None] * len(clocks)) for net in pair if net]
+        self.trees = None
+        for bits in itertools.permutations(self.units):
+            data = [f"DB{bit}" for bit in bits]
+            order = [net for pair in zip(clocks, data + [None] * len(clocks)) for net in pair if net]
+            if all(not self.own_phase(a, b) and not self.own_phase(b, a) for a, b in zip(order, order[1:])):
+                self.trees = order
+                break
+        if self.trees is None:
+            raise ValueError(f"no order of the trees keeps each data line from its own phases: {dict(phases)}")
         self.ports = (*[f"DB{bit}" for bit in self.units], *[f"PH{group}{side}" for group in groups for side in ("", "B")],
                       "OUTP", "OUTN", "IREF", "VDD", "VSS")
+
+    def own_phase(self, data, clock):
+        """Whether clock is the phase or complement of the group of data line data."""
+        if not data.startswith("DB") or not clock.startswith("PH"):
+            return False
+        return clock.rstrip("B") == f"PH{self.phases[int(data[2:])]}"
 
     @property
     def side(self):
