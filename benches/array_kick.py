@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Output kick of the extracted release array at its phase edges with every bit held, a signoff command bench.
+"""Output kick of the extracted release array at its phase edges, a signoff command bench.
 
-The bits hold code 10, so each phase serves units on both outputs. Every phase starts high, so the
-operating point finds the stages transparent, and all fall together at SETTLE, as they idle in the
-block. Then each group's phase rises for a pulse of PULSE and falls again while its complement does
-the opposite, one group after the other. The outputs are loaded as in the block's benches (100
-ohm to 0.6 V and 200 fF). After each edge the differential output current is compared with its
-held value, the mean over the EDGE_BEFORE before the first release: kick_ua is the largest
-difference after any edge, and kick_tail_ps the longest time from an edge to the last instant at
-which the difference exceeds BAND, 1% of a one-unit step, before the next edge. A kick still outside the band at the next edge
-gets its whole window, a lower bound, and kick.notes says so.
+One transient holds each code of the settle bench in turn. A code arrives with every phase high,
+and all phases fall together LOAD later, as they idle in the block. QUIET after that, each group's
+phase is raised for PULSE while its complement falls, one group after the other and GAP apart.
+After each edge the differential output current is compared, up to the next edge, with the level
+that the code held over the EDGE_BEFORE before its first release: the largest difference, the last
+instant outside BAND, and the net charge. A kick still outside the band at the next edge gets its
+whole window, a lower bound, and kick.notes says so.
 """
 
+import bisect
 import math
 import sys
 
@@ -19,25 +18,43 @@ from extracted import Unreadable, environment, simulate, subcircuit
 
 CELL = "release_array"
 PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN", "IREF", "VDD", "VSS")
-CODE = 10
+CODES = (0, 8, 4, 3, 2, 1)
 GROUPS = (1, 2, 3)
-SETTLE = 0.3e-9  # every phase falls
-START = 3.3e-9  # first release, after the kick of SETTLE has died away
+LOAD = 0.5e-9  # every phase high while the code arrives
+QUIET = 1.5e-9  # from the fall of every phase to the first release
 PULSE = 0.5e-9
-GAP = 1.5e-9  # from a group's falling edge to the next group's rising one
+GAP = 1.0e-9  # from a group's falling edge to the next group's rising one, or to the next code
+SEGMENT = LOAD + QUIET + len(GROUPS) * (PULSE + GAP)
 EDGE = 30e-12
 EDGE_BEFORE = 100e-12
 BAND = 0.4  # uA, 1% of the 40 uA differential step of one unit
 LOAD_OHM = 100
-STEP = "2p"
+# on the extracted array of commit 0823507 at tt a 2 ps step moved no edge's kick by more than 0.19 uA nor its tail by more than 10 ps, in 4.0 times the time
+STEP = "10p"
+
+
+def moment(time):
+    """A time of the timeline on a 1 fs grid, so that it matches the value that ngspice reads from the deck."""
+    return round(time, 15)
+
+
+def segments():
+    """(code, start, first release) of every held code."""
+    return [(code, moment(index * SEGMENT), moment(index * SEGMENT + LOAD + QUIET)) for index, code in enumerate(CODES)]
+
+
+def stop():
+    return moment(len(CODES) * SEGMENT)
 
 
 def edges():
-    """(time, group, sense, end of its window) of every measured phase edge."""
+    """(time, code, group, sense, end of its window) of every measured phase edge."""
     found = []
-    for index, group in enumerate(GROUPS):
-        rise = START + index * (PULSE + GAP)
-        found += [(rise, group, "rise", rise + PULSE), (rise + PULSE, group, "fall", rise + PULSE + GAP)]
+    for code, start, release in segments():
+        for index, group in enumerate(GROUPS):
+            rise = release + index * (PULSE + GAP)
+            found += [(moment(rise), code, group, "rise", moment(rise + PULSE)),
+                      (moment(rise + PULSE), code, group, "fall", moment(rise + PULSE + GAP))]
     return found
 
 
@@ -46,22 +63,36 @@ def deck(header, netlist, vdd):
              f"vdd VDD 0 {vdd}", f"vdr VDR 0 {vdd}", "vss VSS 0 0", "iref VDD IREF 20u",
              "voutp LOADP 0 0.6", "voutn LOADN 0 0.6", f"rp OUTP LOADP {LOAD_OHM}", f"rn OUTN LOADN {LOAD_OHM}",
              "cp OUTP 0 200f", "cn OUTN 0 200f"]
+
+    # phases and complements
     for group in GROUPS:
-        rise, fall = [time for time, which, _, _ in edges() if which == group]
-        high = [(0, vdd), (SETTLE, vdd), (SETTLE + EDGE, 0), (rise, 0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0)]
+        high = [(0, vdd)]
+        for code, start, release in segments():
+            if start > 0:
+                high += [(start, 0), (start + EDGE, vdd)]
+            high += [(start + LOAD, vdd), (start + LOAD + EDGE, 0)]
+            for time, _, which, sense, _ in edges():
+                if which == group and start <= time < start + SEGMENT:
+                    high += [(time, 0 if sense == "rise" else vdd), (time + EDGE, vdd if sense == "rise" else 0)]
         phase = " ".join(f"{time:.6g} {level}" for time, level in high)
         complement = " ".join(f"{time:.6g} {vdd - level:.6g}" for time, level in high)
         lines += [f"vph{group}_in PH{group}_in 0 pwl({phase})", f"xdph{group} PH{group}_in PH{group} VDR VSS clock_driver",
                   f"vph{group}b_in PH{group}B_in 0 pwl({complement})",
                   f"xdph{group}b PH{group}B_in PH{group}B VDR VSS clock_driver"]
+
+    # data lines
     for bit in range(4):
         # a unit steers into OUTP when its data line is low
-        level = 0 if CODE >> bit & 1 else vdd
-        lines += [f"vdb{bit}_in DB{bit}_in 0 {level}", f"xddb{bit} DB{bit}_in DB{bit} VDR VSS clock_driver"]
+        levels = [(start, 0 if code >> bit & 1 else vdd) for code, start, _ in segments()]
+        points = [(0, levels[0][1])]
+        for (_, before), (start, after) in zip(levels, levels[1:]):
+            points += [(start, before), (start + EDGE, after)]
+        data = " ".join(f"{time:.6g} {level}" for time, level in points)
+        lines += [f"vdb{bit}_in DB{bit}_in 0 pwl({data})", f"xddb{bit} DB{bit}_in DB{bit} VDR VSS clock_driver"]
+
     lines.append(f"xarr {' '.join(PORTS)} {CELL}")
-    stop = edges()[-1][3]
-    lines += [".control", "set num_threads=1", f"tran {STEP} {stop}", "wrdata kick.txt v(OUTP) v(OUTN)", ".endc",
-              ".end", ""]
+    lines += [".control", "set num_threads=1", f"tran {STEP} {stop():.6g}", "wrdata kick.txt v(OUTP) v(OUTN)",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -88,41 +119,60 @@ def waveform(text):
     return points
 
 
-def held(points):
-    """The differential current in uA before the first release, the value that every edge must return to."""
-    before = [value for at, value in points if START - EDGE_BEFORE <= at < START]
-    if len(before) < 2 or points[0][0] > START - EDGE_BEFORE + 1e-15:
-        raise Unreadable(f"the waveform does not cover the {EDGE_BEFORE * 1e12:.0f} ps before {START * 1e9:.2f} ns")
+def covers(points, start, end):
+    return points[0][0] <= start + 1e-15 and points[-1][0] >= end - 1e-15
+
+
+def between(points, start, end, closed=False):
+    """The points from start to before end, or to end itself if closed; their times rise."""
+    first = bisect.bisect_left(points, start, key=lambda point: point[0])
+    last = (bisect.bisect_right if closed else bisect.bisect_left)(points, end, key=lambda point: point[0])
+    return points[first:last]
+
+
+def held(points, release):
+    """The differential current in uA before a code's first release, the value that its edges must return to."""
+    before = [value for _, value in between(points, release - EDGE_BEFORE, release)]
+    if len(before) < 2 or not covers(points, release - EDGE_BEFORE, release):
+        raise Unreadable(f"the waveform does not cover the {EDGE_BEFORE * 1e12:.0f} ps before {release * 1e9:.2f} ns")
     return sum(before) / len(before)
 
 
 def kick(points, level, time, end):
-    """(largest difference from level in uA, tail in s, whether the tail is a lower bound) after the edge at time."""
-    after = [(at, value) for at, value in points if time <= at < end]
-    if len(after) < 2 or points[-1][0] < end - 1e-15:
+    """(largest difference from level in uA, tail in s, whether the tail is a lower bound, net charge in fC)
+    after the edge at time."""
+    after = between(points, time, end)
+    if len(after) < 2 or not covers(points, time, end):
         raise Unreadable(f"the waveform does not cover the edge at {time * 1e9:.2f} ns and its window")
     largest = max(abs(value - level) for _, value in after)
+
+    # net charge, on the samples as ngspice placed them, with the one at the window's end if there is one
+    closed = between(points, time, end, closed=True)
+    charge = sum((b - a) * (u + v - 2 * level) / 2 for (a, u), (b, v) in zip(closed, closed[1:])) * 1e9
+
     outside = [at for at, value in after if abs(value - level) > BAND]
     if not outside:
-        return largest, 0.0, False
+        return largest, 0.0, False, charge
     last = outside[-1]
     bound = last >= after[-1][0]
-    return largest, (end if bound else last) - time, bound
+    return largest, (end if bound else last) - time, bound, charge
 
 
 def figures(text):
     points = waveform(text)
-    level = held(points)
-    found, notes = {}, []
-    kicks, tails = [], []
-    for time, group, sense, end in edges():
-        largest, tail, bound = kick(points, level, time, end)
-        kicks.append(largest)
-        tails.append(tail)
-        notes.append(f"PH{group} {sense} at {time * 1e9:.2f} ns: kick {largest:.2f} uA, outside {BAND} uA for "
-                     f"{tail * 1e12:.0f} ps{' or more (still outside at the next edge)' if bound else ''}")
-    found["kick_ua"] = max(kicks)
-    found["kick_tail_ps"] = max(tails) * 1e12
+    peaks, tails, charges, notes = [], [], [], []
+    for code, _, release in segments():
+        level = held(points, release)
+        for time, _, group, sense, end in [edge for edge in edges() if edge[1] == code]:
+            largest, tail, bound, charge = kick(points, level, time, end)
+            peaks.append(largest)
+            tails.append(tail)
+            charges.append(charge)
+            notes.append(f"code {code} PH{group} {sense} at {time * 1e9:.2f} ns: kick {largest:.2f} uA, "
+                         f"charge {charge:+.3f} fC, outside {BAND} uA for {tail * 1e12:.0f} ps"
+                         f"{' or more (still outside at the next edge)' if bound else ''}")
+    found = {"kick_peak_ua": max(peaks), "kick_tail_ps": max(tails) * 1e12,
+             "kick_charge_fc": max(abs(charge) for charge in charges)}
     return found, notes
 
 
@@ -136,6 +186,7 @@ def main():
         print(f"array_kick: {error}", file=sys.stderr)
         return 1
     (folder / "kick.notes").write_text("\n".join(notes) + "\n")
+    print("\n".join(notes), file=sys.stderr)
     for name, value in found.items():
         print(f"{name} = {value:.3f}")
     return 0

@@ -199,9 +199,10 @@ def timing(frames):
 def settling(frames):
     """(name, change, time from the target phase until the output stays within 1% of the step, settled).
 
-    The final value is the mean over the 100 ps before the next bit or phase edge that can move the
-    output. A step still moving there has not settled inside its window: its time is the window's
-    length, a lower bound, and settled is False.
+    The final value is the mean over the 100 ps before the next release of a group that steps or the
+    next change of a bit, whichever comes first; the edges of phases that step nothing fall inside
+    the window. A step still moving there has not settled inside its window: its time is the
+    window's length, a lower bound, and settled is False.
     """
     unit = frames.ideal(1) - frames.ideal(0)
     steps = frames.steps()

@@ -1,11 +1,16 @@
-* stand-in release_array: OUTP sinks 200 uA and OUTN 100 uA from ideal sources, as code 10 steers them
-* PH1 reaches OUTP through 10 kohm with 9 fF to VSS and then 1 fF, so its edge arrives there as an exponential of 100 ps
-* the other phases and the data lines drive nothing
+* stand-in release_array: each bit sinks its current from OUTP while its data line is low and from OUTN while it is high
+* PH1 couples into OUTP through 2 fF, and 1 pF to VSS slows its driver's edge well past the 20 ps of the output load
+* the other phases drive nothing
 .subckt release_array DB3 DB2 DB1 DB0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS
 riref IREF VSS 10k
-ioutp OUTP VSS 200u
-ioutn OUTN VSS 100u
-rph1 PH1 ph1_slow 10k
-cph1 ph1_slow VSS 9f
-ckick ph1_slow OUTP 1f
+b3p OUTP VSS i = 160u * (1 - v(DB3) / v(VDD))
+b3n OUTN VSS i = 160u * v(DB3) / v(VDD)
+b2p OUTP VSS i = 80u * (1 - v(DB2) / v(VDD))
+b2n OUTN VSS i = 80u * v(DB2) / v(VDD)
+b1p OUTP VSS i = 40u * (1 - v(DB1) / v(VDD))
+b1n OUTN VSS i = 40u * v(DB1) / v(VDD)
+b0p OUTP VSS i = 20u * (1 - v(DB0) / v(VDD))
+b0n OUTN VSS i = 20u * v(DB0) / v(VDD)
+cph1 PH1 VSS 1p
+ckick PH1 OUTP 2f
 .ends release_array
