@@ -9,7 +9,7 @@ import bac
 from bac import templates
 from bac.primitives import SIZES, Size
 from bac.primitives.release_array import MAP, ReleaseArray, check_map
-from bac.primitives.release_unit import ReleaseDummy, ReleaseUnit
+from bac.primitives.release_unit import DECAP, ReleaseDummy, ReleaseUnit
 from conftest import ROOT
 
 PORTS = "DB3 DB2 DB1 DB0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS".split()
@@ -90,16 +90,11 @@ def test_netlist_ports_units_and_dummies(built):
         data[bit] += 1
     assert data == {bit: 2 ** bit for bit in BITS}
 
-    dummies = re.findall(r"^XD(\d+)_(\d+) VSS release_array_dummy$", text, re.M)
-    decaps = re.findall(r"^XD(\d+)_(\d+) VDD VSS release_array_decap$", text, re.M)
-    assert len(dummies) + len(decaps) == len(re.findall(r"^XD", text, re.M)) == 21
+    dummies = re.findall(r"^XD(\d+)_(\d+) VDD VSS release_array_dummy$", text, re.M)
+    assert len(dummies) == len(re.findall(r"^XD", text, re.M)) == 21
     edge = {0, array.side - 1}
-    ring = [slot for slot in dummies + decaps if {int(slot[0]), int(slot[1])} & edge]
-    assert len(ring) == 20 and set(dummies + decaps) - set(ring) == {("3", "3")}
-
-    # the unit rows' dummies hold the decoupling, the top and bottom rows are bare
-    rows = range(1, array.side - 1)
-    assert set(decaps) == {(str(row), str(column)) for row in rows for column in edge} | {("3", "3")}
+    ring = [slot for slot in dummies if {int(slot[0]), int(slot[1])} & edge]
+    assert len(ring) == 20 and set(dummies) - set(ring) == {("3", "3")}
     assert re.search(r"^XMCAP VSS VDD VSS VSS sg13_lv_nmos w=63u l=2u ng=7 m=1$", text, re.M)
 
     cells = re.findall(r"^\.subckt (\S+) DB PH PHB OUTP OUTN VBN VCAS VDD VSS$", text, re.M)
@@ -204,8 +199,7 @@ def test_cell_holds_units_and_dummies(built):
     assert {name: count for name, count in placed.items() if name.startswith("release_unit")} == \
         {array.units[bit].name: 2 ** bit for bit in BITS}
     assert sum(placed[array.units[bit].name] for bit in BITS) == 15
-    assert placed["release_array_dummy"] == 12 and placed["release_array_decap"] == 9
-    assert placed["mirror"] == 1 and len(placed) == 7
+    assert placed["release_array_dummy"] == 21 and placed["mirror"] == 1 and len(placed) == 6
 
 
 # dummy
@@ -264,15 +258,17 @@ def test_output_spines_are_shielded_up_to_the_pins(built):
     assert trunk < min(left for left in lefts if left < array.output_x["OUTP"])
 
 
-def test_decap_dummies_reach_vdd(built):
+def test_every_dummy_decoupling_reaches_vdd(built):
     array, _ = built
     width, height = array.pitch
     gate = array.decap_gate
-    vias = shapes(array, "Via3", "VDD")
-    for row, column in array.decap_slots():
-        y = row * height + array.track["VDD_PADS"]
-        assert any(column * width + gate[0] <= (v[0] + v[2]) // 2 <= column * width + gate[2] and
-                   abs((v[1] + v[3]) // 2 - y) <= 5 for v in vias), (row, column)
+    vias = shapes(array, "Via2", "VDD")
+    assert len(array.dummy_slots()) == 21
+    for row, column in array.dummy_slots():
+        y = row * height + (gate[1] + gate[3]) // 2
+        found = [v for v in vias if column * width + gate[0] <= (v[0] + v[2]) // 2 <= column * width + gate[2]
+                 and abs((v[1] + v[3]) // 2 - y) <= 5]
+        assert len(found) == 3, (row, column)
 
 
 def test_no_data_line_lies_beside_a_phase_of_its_own_group(built):
@@ -290,3 +286,21 @@ def test_no_data_line_lies_beside_a_phase_of_its_own_group(built):
 def test_order_with_no_room_for_the_data_lines_is_refused(lib):
     with pytest.raises(ValueError, match="no order of the trees"):
         ReleaseArray(units(lib), lib.mirror(), phases={3: 1, 2: 1, 1: 1, 0: 1})
+
+
+def test_dummy_with_decoupling_keeps_the_outline(unit=ReleaseUnit()):
+    dummy = ReleaseDummy(unit, decap=DECAP)
+    lines = dummy.netlist().splitlines()
+    assert f".subckt {dummy.name} VDD VSS" in lines
+    caps = [line.split() for line in lines if line.startswith("XMCAP")]
+    assert caps == [["XMCAP", "VSS", "VDD", "VSS", "VSS", "sg13_lv_nmos", "w=63u", "l=2u", "ng=7", "m=1"]]
+    others = [line.split() for line in lines if line.startswith("X") and not line.startswith("XMCAP")]
+    assert others and all(fields[1:5] == ["VSS"] * 4 for fields in others)
+    assert dummy.floorplan().size == unit.floorplan().size
+
+
+@pytest.mark.parametrize("decap, message", [(Size(120, 2, 7), "does not fit"),
+                                            ((63, 2, 7), "is a Size")])
+def test_bad_decoupling_is_refused(decap, message):
+    with pytest.raises(ValueError, match=message):
+        ReleaseDummy(ReleaseUnit(), decap=decap).floorplan()

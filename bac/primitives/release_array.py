@@ -30,6 +30,7 @@ ENCLOSED = HALF_VIA + rule("Vn.c")  # via centre to the edge of the strap under 
 LANE = 6300  # x in a unit of the first tree's Metal5 lane, nm
 LANE_PITCH = PITCH  # between the trees' Metal5 lanes, which run side by side over the field
 LANE_SHIELD = 5800  # x in a unit of a VDD Metal5 line between the output risers and the lanes
+EDGE_SHIELD = 55  # x in a unit of a VDD Metal5 line between the left neighbour's lanes and the cascode
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
 POWER = 600  # width of the VDD tracks and spines, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
@@ -76,8 +77,8 @@ class ReleaseArray(Cell):
     OUTP and OUTN run on Metal4 tracks along every unit row to one Metal5 spine each beside the
     trees' trunks, which leaves as a pin above the ring between VDD spines. VDD, VCAS and VBN run on
     Metal4 tracks along every row to Metal5 spines over the dummy columns, fed from the mirror below
-    the ring over buses in the bottom dummy row. The dummies of the unit rows hold NMOS decoupling
-    on VDD, so that a phase edge draws the stages' charge from beside the field.
+    the ring over buses in the bottom dummy row. Every dummy holds NMOS decoupling on VDD, so that
+    a phase edge draws the stages' charge from beside the field.
     """
 
     def __init__(self, units, mirror, grid=MAP, phases=PHASES, name="release_array"):
@@ -98,8 +99,7 @@ class ReleaseArray(Cell):
         self.mirror = mirror
         self.grid = check_map(grid, list(units))
         self.phases = dict(phases)
-        self.dummy = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_dummy")
-        self.decap = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_decap", decap=DECAP)
+        self.dummy = ReleaseDummy(next(iter(self.units.values())), name=f"{name}_dummy", decap=DECAP)
         self.name = name
         groups = sorted(set(self.phases.values()))
         # a phase and its complement switch together in opposite senses, so their wires never lie side by
@@ -136,9 +136,8 @@ class ReleaseArray(Cell):
                 found[(len(self.grid) - index, column + 1)] = None if mark == "x" else int(mark)
         return found
 
-    def decap_slots(self):
-        """Dummy slots in the unit rows, where the rows' VDD tracks cross the band of a decap dummy."""
-        return {slot for slot, bit in self.slots().items() if bit is None and 1 <= slot[0] <= self.side - 2}
+    def dummy_slots(self):
+        return sorted(slot for slot, bit in self.slots().items() if bit is None)
 
     def unit_nets(self, bit):
         group = self.phases[bit]
@@ -150,37 +149,33 @@ class ReleaseArray(Cell):
         lines = [f"* {self.name}", f".subckt {self.name} {' '.join(self.ports)}"]
         for (row, column), bit in sorted(self.slots().items()):
             if bit is None:
-                if (row, column) in self.decap_slots():
-                    lines.append(f"XD{row}_{column} VDD VSS {self.decap.name}")
-                else:
-                    lines.append(f"XD{row}_{column} VSS {self.dummy.name}")
+                lines.append(f"XD{row}_{column} {' '.join(self.dummy.ports)} {self.dummy.name}")
                 continue
             unit = self.units[bit]
             nets = self.unit_nets(bit)
             lines.append(f"XU{row}_{column} {' '.join(nets.get(port, port) for port in unit.ports)} {unit.name}")
         lines.append(f"XMIRROR {' '.join(self.mirror.ports)} {self.mirror.name}")
         lines += [f".ends {self.name}", ""]
-        cells = [unit.netlist() for unit in self.units.values()] + [self.dummy.netlist(), self.decap.netlist(),
-                                                                     self.mirror.netlist()]
+        cells = [unit.netlist() for unit in self.units.values()] + [self.dummy.netlist(), self.mirror.netlist()]
         return "\n".join(lines) + "\n".join(cells)
 
     # layout
 
     def layout(self):
         built = {bit: Built(unit) for bit, unit in self.units.items()}
-        dummy, decap, mirror = Built(self.dummy), Built(self.decap), Built(self.mirror)
-        sizes = {item.cell.name: item.size for item in (*built.values(), dummy, decap)}
+        dummy, mirror = Built(self.dummy), Built(self.mirror)
+        sizes = {item.cell.name: item.size for item in (*built.values(), dummy)}
         if len(set(sizes.values())) != 1:
             raise ValueError(f"the units and the dummy differ in outline: {sizes}")
         layout = kdb.Layout()
         layout.dbu = tech.DBU
-        for item in (*built.values(), dummy, decap, mirror):
+        for item in (*built.values(), dummy, mirror):
             adopt(layout, item.layout, item.cell.name)
 
         self.design = Design(name=self.name, libname=tech.NAME)
         self.pitch = dummy.size
         self.plan_heights(next(iter(built.values())))
-        self.place_units(built, dummy, decap)
+        self.place_units(built, dummy)
         self.access = {bit: self.plan_access(item) for bit, item in built.items()}
         self.route_trees()
         self.route_rows()
@@ -235,15 +230,12 @@ class ReleaseArray(Cell):
         if max(self.lane_x.values()) + width // 2 + WIRE // 2 + WIDE_SPACE > width:
             raise ValueError("the trees' lanes do not fit a unit")
 
-    def place_units(self, built, dummy, decap):
-        cells = []
-        for (row, column), bit in sorted(self.slots().items()):
-            if bit is not None:
-                cells.append((f"XU{row}_{column}", built[bit], column, row))
-            else:
-                cells.append((f"XD{row}_{column}", decap if (row, column) in self.decap_slots() else dummy, column, row))
+    def place_units(self, built, dummy):
+        cells = [(f"{'XD' if bit is None else 'XU'}{row}_{column}", dummy if bit is None else built[bit], column, row)
+                 for (row, column), bit in sorted(self.slots().items())]
         place_slots(self.design, self.pitch, cells)
-        self.decap_gate = decap.strap("MCAP.G")
+        self.decap_gate = dummy.strap("MCAP.G")
+        self.decap_metal3 = dummy.metal3
 
     def origin(self, slot):
         return slot[1] * self.pitch[0], slot[0] * self.pitch[1]
@@ -411,20 +403,6 @@ class ReleaseArray(Cell):
                 reach["VDD"].append(y0 + self.track[key])
                 self.row_track("VDD", y0 + self.track[key], size)
 
-            # the decap dummies of the row take VDD from the track over their gate strap
-            for column in range(self.side):
-                if (row, column) in self.decap_slots():
-                    x0 = column * width
-                    gate = self.decap_gate
-                    y = (gate[1] + gate[3]) // 2
-                    xs = [x0 + snap(gate[0] + (gate[2] - gate[0]) * part / 4) for part in (1, 2, 3)]
-                    for x in xs:
-                        stack(self.design, x, y0 + y, y0 + self.track["VDD_PADS"], "VDD")
-                    # the track ends at the spines, inside the side columns
-                    reach_x = xs + [min(max(x, self.spine_x("VDD", False)), self.spine_x("VDD", True)) for x in xs]
-                    self.wire("Metal4", (min(reach_x), y0 + self.track["VDD_PADS"]),
-                              (max(reach_x), y0 + self.track["VDD_PADS"]), "VDD")
-
             # each output row reaches only its own units and the output's spine in the middle of the field
             for net in OUTPUTS:
                 y = y0 + self.track[net]
@@ -438,8 +416,12 @@ class ReleaseArray(Cell):
             self.wire("Metal5", (x, min(reach["VDD"])), (x, self.top - VIA_END), "VDD")
             for y in reach["VDD"]:
                 self.cut("Via4", (x, y), "VDD")
-        for column in range(1, self.side - 1):
-            x = column * width + LANE_SHIELD
+        # a VDD line beside the lanes in every column, and one at the left edge of every column whose
+        # left neighbour carries the H-tree's half-pitch verticals, which end 0.3 um from its edge
+        lines = [column * width + LANE_SHIELD for column in range(1, self.side - 1)]
+        lines += [column * width + EDGE_SHIELD for column in range(2, self.side - 1)
+                  if min(abs(column * width + EDGE_SHIELD - x) for x in shields) >= PITCH]
+        for x in lines:
             self.wire("Metal5", (x, min(reach["VDD"])), (x, max(reach["VDD"])), "VDD")
             for y in reach["VDD"]:
                 self.cut("Via4", (x, y), "VDD")
@@ -454,6 +436,41 @@ class ReleaseArray(Cell):
             for right in (False, True):
                 self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net,
                           drawn_width(net))
+        self.feed_decaps()
+
+    def feed_decaps(self):
+        """Metal3 risers from each dummy's decoupling gate strap to the nearest VDD track that spans the field.
+
+        A dummy of a unit row reaches the row's own VDD track, the one its stages feed from, a dummy of
+        the top row the track of the row below it, and one of the bottom row the VDD bus.
+        """
+        width, height = self.pitch
+        gate = self.decap_gate
+        middle = (gate[1] + gate[3]) // 2
+        for slot in self.dummy_slots():
+            row = slot[0]
+            x0, y0 = self.origin(slot)
+            if row == 0:
+                y = self.buses["VDD"]
+            elif row == self.side - 1:
+                y = y0 - height + self.track["VDD"]
+            else:
+                y = y0 + self.track["VDD"]
+            # the same three columns in every dummy, clear of its VSS trunks in the middle and of the output
+            # and VDD risers that reach the top row from the units below, so that the
+            # risers of a side dummy and of the top dummy above it meet on one track as one wire
+            keep = self.decap_metal3.sized(SPACE)
+            xs = []
+            for fraction in (1 / 4, 3 / 4, 7 / 8):
+                x = snap(gate[0] + (gate[2] - gate[0]) * fraction)
+                if not (keep & box(*column(x, middle, y - y0))).is_empty():
+                    raise ValueError(f"the decap riser at {x} nm of slot {slot} meets the dummy's own Metal3")
+                xs.append(x0 + x)
+            for x in xs:
+                stack(self.design, x, y0 + middle, y, "VDD")
+            # the tracks end at the spines, inside the side columns
+            ends = [min(max(x, self.spine_x("VDD", False)), self.spine_x("VDD", True)) for x in xs]
+            self.wire("Metal4", (min(xs + ends), y), (max(xs + ends), y), "VDD", POWER)
 
     def shield_sources(self, built):
         """A Metal3 plate on VSS over the source row of every unit, under the H-trees' Metal4 wires.

@@ -212,9 +212,9 @@ class ReleaseDummy(Primitive):
     """The source row of unit and its bottom tap in unit's outline, every terminal on VSS.
 
     The array's ring of dummies is made of this cell, which gives the outer units' sources
-    neighbours of the same kind; it has no cascode, switches or stage, and no Metal3 or Metal4.
-    With decap, an NMOS capacitor from VDD to VSS fills the band where a unit has its stage,
-    and its gate strap is the VDD pin.
+    neighbours of the same kind; it has no cascode, switches or stage. With decap, an NMOS
+    capacitor from VDD to VSS fills the band where a unit has its stage, its gate strap is the
+    VDD pin, and Metal3 trunks in the middle of the cell tie its source and drain to VSS.
     """
 
     def __init__(self, unit, name=None, decap=None):
