@@ -304,3 +304,15 @@ def test_dummy_with_decoupling_keeps_the_outline(unit=ReleaseUnit()):
 def test_bad_decoupling_is_refused(decap, message):
     with pytest.raises(ValueError, match=message):
         ReleaseDummy(ReleaseUnit(), decap=decap).floorplan()
+
+
+def test_vdd_enters_on_the_wide_bus_and_spines(built):
+    array, layout = built
+    pins = templates.pin_boxes(layout, layout.cell(array.name))
+    metal, pin = pins["VDD"]
+    assert metal == "Metal4" and pin.height() == 3000 and pin.top <= array.outer[1] + array.side * array.pitch[1]
+    assert abs((pin.bottom + pin.top) // 2 - array.buses["VDD"]) <= 5
+    spines = [shape for shape in shapes(array, "Metal5", "VDD") if shape[2] - shape[0] == 3000]
+    assert len(spines) == 2
+    vias = [v for v in shapes(array, "Via4", "VDD") if spines[0][0] <= v[0] and v[2] <= spines[0][2]]
+    assert len(vias) > 4 * (array.side - 2)

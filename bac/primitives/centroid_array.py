@@ -80,8 +80,11 @@ class Mirrored:
         strap = self.mirror.strap(pin)
         return (strap[0] + self.x, strap[1] + self.y, strap[2] + self.x, strap[3] + self.y)
 
-    def supplies(self, design, stripe):
-        """VSS straps at both sides, from the mirror's ptap rows across the ring up to stripe, and its pins."""
+    def supplies(self, design, stripe, vdd_pin=True):
+        """VSS straps at both sides, from the mirror's ptap rows across the ring up to stripe, and its pins.
+
+        Without vdd_pin the array gives VDD a pin of its own elsewhere.
+        """
         x, width = self.x, self.size[0]
         for pin in ("TAPB.T", "TAPM.T", "TAPT.T"):
             strap = self.at(pin)
@@ -91,7 +94,8 @@ class Mirrored:
         design.append(templates.rect("Metal2", (x - 2 * CLEAR, bottom, x - CLEAR, stripe), "VSS"))
         design.append(templates.rect("Metal2", (x + width + CLEAR, bottom, x + width + 2 * CLEAR, stripe), "VSS"))
         design.append(templates.pin("IREF", "Metal2", self.at("RW.D")))
-        design.append(templates.pin("VDD", "Metal2", self.at("TAPN.T")))
+        if vdd_pin:
+            design.append(templates.pin("VDD", "Metal2", self.at("TAPN.T")))
 
 
 class Built:

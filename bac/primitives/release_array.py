@@ -32,13 +32,19 @@ LANE_PITCH = PITCH  # between the trees' Metal5 lanes, which run side by side ov
 LANE_SHIELD = 5800  # x in a unit of a VDD Metal5 line between the output risers and the lanes
 EDGE_SHIELD = 55  # x in a unit of a VDD Metal5 line between the left neighbour's lanes and the cascode
 BIAS_BUS = 3000  # height in the bottom dummy row of the lowest bias bus, nm
-POWER = 600  # width of the VDD tracks and spines, nm
+POWER = 600  # width of the VDD tracks, nm
+SPINE = 3000  # width of the VDD spines and of the VDD bus, which carry the whole field's supply current, nm
+VDD_PIN = 10000  # length of the VDD pin on the bus, below the middle of the field, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
 OUTPUTS = ("OUTP", "OUTN")
 
 
 def drawn_width(net):
     return POWER if net == "VDD" else WIRE
+
+
+def spine_width(net):
+    return SPINE if net == "VDD" else WIRE
 
 
 def check_map(grid, bits):
@@ -76,9 +82,10 @@ class ReleaseArray(Cell):
 
     OUTP and OUTN run on Metal4 tracks along every unit row to one Metal5 spine each beside the
     trees' trunks, which leaves as a pin above the ring between VDD spines. VDD, VCAS and VBN run on
-    Metal4 tracks along every row to Metal5 spines over the dummy columns, fed from the mirror below
-    the ring over buses in the bottom dummy row. Every dummy holds NMOS decoupling on VDD, so that
-    a phase edge draws the stages' charge from beside the field.
+    Metal4 tracks along every row to Metal5 spines over the dummy columns, and buses in the bottom
+    dummy row join the spines and the mirror below the ring. VDD enters on its pin on the middle of
+    its bus, 3 um wide like its spines. Every dummy holds NMOS decoupling on VDD, so that a phase
+    edge draws the stages' charge from beside the field.
     """
 
     def __init__(self, units, mirror, grid=MAP, phases=PHASES, name="release_array"):
@@ -364,7 +371,7 @@ class ReleaseArray(Cell):
         """x of the Metal5 spine of net over the left or right dummy column, the field's nets nearest the field."""
         offset = CLEAR
         for other in ROW_NETS:
-            size = drawn_width(other)
+            size = spine_width(other)
             if other == net:
                 offset += size // 2
                 break
@@ -429,13 +436,19 @@ class ReleaseArray(Cell):
             x = self.output_x[net]
             self.wire("Metal5", (x, min(reach[net])), (x, self.top - VIA_END), net)
             self.design.append(templates.pin(net, "Metal5", (x - WIRE // 2, self.top - PIN, x + WIRE // 2, self.top)))
-        self.buses = {"VBN": BIAS_BUS, "VCAS": BIAS_BUS + PITCH, "VDD": BIAS_BUS + 2 * PITCH + (POWER - WIRE) // 2}
+        self.buses = {"VBN": BIAS_BUS, "VCAS": BIAS_BUS + PITCH, "VDD": BIAS_BUS + 2 * PITCH + (SPINE - WIRE) // 2}
         for net, y in self.buses.items():
-            self.row_track(net, y)
+            self.row_track(net, y, spine_width(net))
             low, high = min(reach[net] + [y]), max(reach[net] + [y])
+            reach_y = max(VIA_END, spine_width(net) // 2)
             for right in (False, True):
-                self.wire("Metal5", (self.spine_x(net, right), low), (self.spine_x(net, right), high), net,
-                          drawn_width(net))
+                x = self.spine_x(net, right)
+                self.add("Metal5", (x - spine_width(net) // 2, low - reach_y, x + spine_width(net) // 2, high + reach_y),
+                         net)
+        middle = self.side * width // 2
+        y = self.buses["VDD"]
+        self.design.append(templates.pin("VDD", "Metal4", (middle - VDD_PIN // 2, y - SPINE // 2,
+                                                            middle + VDD_PIN // 2, y + SPINE // 2)))
         self.feed_decaps()
 
     def feed_decaps(self):
@@ -502,12 +515,29 @@ class ReleaseArray(Cell):
                         self.add("Metal3", (piece.left, piece.bottom, piece.right, piece.top), "VSS")
 
     def row_track(self, net, y, size=None):
-        """A Metal4 track at y from the left spine of net to the right one, with a Via4 at each."""
+        """A Metal4 track at y from the left spine of net to the right one, with Via4s over the whole crossing."""
         size = size or drawn_width(net)
         left, right = self.spine_x(net, False), self.spine_x(net, True)
-        self.wire("Metal4", (left, y), (right, y), net, size)
+        reach = max(VIA_END, spine_width(net) // 2)
+        self.add("Metal4", (left - reach, y - size // 2, right + reach, y + size // 2), net)
         for x in (left, right):
-            self.cut("Via4", (x, y), net)
+            self.via_field("Via4", (x - spine_width(net) // 2, y - size // 2, x + spine_width(net) // 2, y + size // 2),
+                           net)
+
+    def via_field(self, name, crossing, net):
+        """Vias on the via pitch, centred in the crossing box of two wires, each with an end's enclosure.
+
+        Three rows at the most, because a larger array asks a wider space.
+        """
+        pitch = 2 * HALF_VIA + rule("Vn.b")
+        inner = [crossing[0] + VIA_END, crossing[1] + VIA_END, crossing[2] - VIA_END, crossing[3] - VIA_END]
+        counts = [max(1, (inner[2] - inner[0]) // pitch + 1), min(3, max(1, (inner[3] - inner[1]) // pitch + 1))]
+        middle = ((crossing[0] + crossing[2]) // 2, (crossing[1] + crossing[3]) // 2)
+        for i in range(counts[0]):
+            for j in range(counts[1]):
+                point = (snap(middle[0] + (i - (counts[0] - 1) / 2) * pitch),
+                         snap(middle[1] + (j - (counts[1] - 1) / 2) * pitch))
+                self.cut(name, point, net)
 
     # supplies, ring and mirror
 
@@ -544,4 +574,4 @@ class ReleaseArray(Cell):
             keep += box(*column(column_x, strap_y, self.buses[net] - y)).sized(SPACE)
             stack(self.design, x + column_x, y + strap_y, self.buses[net], net)
 
-        placed.supplies(self.design, self.stripes[0][3])
+        placed.supplies(self.design, self.stripes[0][3], vdd_pin=False)
