@@ -1,17 +1,23 @@
 #!/usr/bin/env python3
-"""Extracted wiring capacitance of named nets, from a netlist that signoff extract wrote.
+"""Extracted wiring capacitance of named nets, and a net's resistance from its port, from a netlist that signoff extract wrote.
 
     python3 benches/wiring.py build/extracted/release_array.spice [NET ...]
     python3 benches/wiring.py build/extracted/release_array.spice --between PH1 OUTN
+    python3 benches/wiring.py build/extracted/release_array.spice --resistance VDD
 
 A net's wiring capacitance is the sum of every extracted capacitor with one end on it, to ground
-and to other nets alike. Magic names the pieces of a net NET__..., and those count with it.
+and to other nets alike. Magic names the pieces of a net NET__..., and those count with it. The
+resistance of a piece is taken from the port node over the net's own resistor network, with every
+other net left open.
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from extracted import Unreadable, net, subcircuit
 
@@ -54,16 +60,61 @@ def between(text, cell, first, second):
     return total
 
 
+def resistances(text, cell, name):
+    """Ohms from the port node of net name to each other piece of it, over the resistors between its pieces."""
+    name = name.upper()
+    nodes, wires = {}, []
+    for words in subcircuit(text, cell):
+        if words[0].lower().startswith("r"):
+            if len(words) < 4:
+                raise Unreadable(f"resistor line '{' '.join(words)}' has no value")
+            if net(words[1]) == net(words[2]) == name:
+                try:
+                    ohms = float(words[3])
+                except ValueError:
+                    raise Unreadable(f"resistor line '{' '.join(words)}' has no value in ohms")
+                if not math.isfinite(ohms) or ohms <= 0:
+                    raise Unreadable(f"resistor line '{' '.join(words)}' has a value that is not a positive number")
+                for node in words[1:3]:
+                    nodes.setdefault(node, len(nodes))
+                wires.append((nodes[words[1]], nodes[words[2]], ohms))
+    port = next((node for node in nodes if node.upper() == name), None)
+    if port is None:
+        raise Unreadable(f"no resistor of net {name} reaches its port node")
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohms in wires:
+        laplacian[a, a] += 1 / ohms
+        laplacian[b, b] += 1 / ohms
+        laplacian[a, b] -= 1 / ohms
+        laplacian[b, a] -= 1 / ohms
+
+    # with the port grounded, the diagonal of the inverse is each node's resistance to the port
+    others = [index for node, index in nodes.items() if node != port]
+    reduced = laplacian[np.ix_(others, others)]
+    if np.linalg.matrix_rank(reduced) < len(others):
+        raise Unreadable(f"pieces of net {name} are not joined to its port by resistors")
+    diagonal = np.diag(np.linalg.inv(reduced))
+    names = [node for node in nodes if node != port]
+    return dict(zip(names, diagonal.tolist()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="extracted wiring capacitance of nets, in fF")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="*")
     parser.add_argument("--cell", help="subcircuit, by default the netlist's file name")
     parser.add_argument("--between", nargs=2, metavar="NET", help="the capacitance between two nets alone")
+    parser.add_argument("--resistance", metavar="NET",
+                        help="the least, median and largest resistance from the net's port to its other pieces")
     args = parser.parse_args(argv)
     path = Path(args.netlist)
     cell = args.cell or path.stem
     try:
+        if args.resistance:
+            ohms = sorted(resistances(path.read_text(), cell, args.resistance).values())
+            print(f"{args.resistance} from its port: {len(ohms)} pieces, least {ohms[0]:.2f} ohm, "
+                  f"median {float(np.median(ohms)):.2f} ohm, largest {ohms[-1]:.2f} ohm")
+            return 0
         if args.between:
             first, second = args.between
             value = between(path.read_text(), cell, first, second)

@@ -93,3 +93,51 @@ def test_between_one_net_fails(first, second):
 def test_between_on_a_missing_cell_fails():
     with pytest.raises(wiring.Unreadable):
         wiring.between(SMALL.read_text(), "absent", "A", "B")
+
+
+# resistance from the port
+
+NETWORK = """.subckt cell VDD VSS
+R1 VDD VDD__a 10
+R2 VDD__a VDD__b 20
+R3 VDD VDD__b 30
+R4 VSS VSS__c 5
+C1 VDD__a VSS 1f
+.ends cell
+"""
+
+
+def test_resistance_against_hand_calculation():
+    # a: 10 ohm direct, or 20 + 30 round the loop, so 10 || 50; b: 30 || (20 + 10)
+    found = wiring.resistances(NETWORK, "cell", "vdd")
+    assert found == pytest.approx({"VDD__a": 10 * 50 / 60, "VDD__b": 15.0}, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_least_median_and_largest_in_either_order(tmp_path, capsys, order):
+    lines = NETWORK.splitlines()
+    body = [lines[1 + index] for index in order]
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([lines[0], *body, *lines[4:]]) + "\n")
+    assert wiring.main([str(path), "--resistance", "VDD"]) == 0
+    assert capsys.readouterr().out == ("VDD from its port: 2 pieces, least 8.33 ohm, median 11.67 ohm, "
+                                       "largest 15.00 ohm\n")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt cell VDD\nR1 VDD__a VDD__b 10\n.ends cell\n", "reaches its port"),
+    (".subckt cell VDD\nR1 VDD VDD__a 10\nR2 VDD__b VDD__c 10\n.ends cell\n", "not joined"),
+    (".subckt cell VDD\nR1 VDD VDD__a ten\n.ends cell\n", "no value in ohms"),
+    (".subckt cell VDD\nR1 VDD VDD__a\n.ends cell\n", "has no value"),
+    (".subckt cell VDD\nR1 VDD VDD__a 0\n.ends cell\n", "not a positive number"),
+    (".subckt cell VDD\nR1 VDD VDD__a nan\n.ends cell\n", "not a positive number"),
+    (".subckt other VDD\nR1 VDD VDD__a 10\n.ends other\n", "no subcircuit cell"),
+])
+def test_bad_networks_fail(text, message):
+    with pytest.raises(wiring.Unreadable, match=message):
+        wiring.resistances(text, "cell", "VDD")
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert wiring.main([str(tmp_path / "cell.spice"), "--resistance", "VDD"]) == 1
+    assert "wiring:" in capsys.readouterr().err
