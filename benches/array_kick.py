@@ -29,7 +29,8 @@ EDGE = 30e-12
 EDGE_BEFORE = 100e-12
 BAND = 0.4  # uA, 1% of the 40 uA differential step of one unit
 LOAD_OHM = 100
-# on the extracted array of commit 0823507 at tt a 2 ps step moved no edge's kick by more than 0.19 uA nor its tail by more than 10 ps, in 4.0 times the time
+# at tt a 2 ps step moved no edge's kick by more than 0.19 uA on the extraction of commit 0823507, whose kicks
+# reach 11 uA, and 0.06 uA on that of 8fd7296, nor a tail by more than 12 ps, in four times the time
 STEP = "10p"
 
 
