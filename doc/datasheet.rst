@@ -131,7 +131,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummy sources around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone, and the dummies are the unit's source row alone in the same outline. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, horizontal on Metal4 below each unit's stage and vertical on Metal5 over it, pruned to the units of the net, so every unit of a net sees the same wire from its pin. OUTP and OUTN run along every unit row to one Metal5 spine each in the middle of the field, which leaves as the pin. The two output spines lie between two VDD spines and each row's output tracks between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD come from the mirror over spines above the dummy columns. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. No phase lies beside its complement, and no data line beside a phase of its own group. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit 645dd71 puts the median piece of VDD 15.4 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
 
 .. list-table::
    :header-rows: 1

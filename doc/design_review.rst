@@ -126,7 +126,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 23
      - With the trees' Metal4 wires stacked 0.44 um apart in the order PH1, PH1B, PH2, and so on, each phase ran beside its complement over every branch. PH1 and PH1B shared 77 fF, which the opposite edges of a phase and its complement double.
      - medium
-     - The data lines, which are quiet at the phase edges, lie between the phases, and no phase lies beside its complement. The Metal5 lanes are 0.8 um apart. The phase trees carry 48 fF to 118 fF where they carried 97 fF to 181 fF.
+     - The data lines, which are quiet at the phase edges, lie between the phases, and no phase lies beside its complement. The Metal5 lanes were 0.8 um apart, and the phase trees carried 48 fF to 118 fF where they had carried 97 fF to 181 fF. Finding 28 later moved the lanes over the stages, 0.44 um apart, with no data line beside a phase of its own group.
      - extraction of release_array with benches/wiring.py (datasheet)
    * - 24
      - Every operating point of the extracted release_array needed gmin stepping and took about 3 s. The array's own linearity rows, 40 samples of 16 codes at three corners, would have taken about 2 hours of one core, which the CI's 60 minutes on two cores cannot hold.
@@ -141,16 +141,21 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 26
      - With the trees' lanes from 1.5 um into each unit, PH1's lane ran 0.42 um beside the OUTN spine in the middle of the field, and the extraction gave 4.83 fF from PH1 to OUTN against 0.49 fF to OUTP. Each PH1 edge then puts about 5.8 fC into one output alone, a differential kick at every MSB release.
      - medium
-     - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes start 2.5 um into a unit. PH1 couples 0.46 fF to OUTN and 0.47 fF to OUTP. The independent review also found VBN and VCAS coupled unevenly to each phase and its complement (PH3B 2.85 fF and 4.79 fF, PH3 0.44 fF and under 0.8 fF), which left a slow tail after each phase edge. VDD tracks now lie between the bias tracks and the pads and tree wires, and PH3B couples 0.71 fF to VBN and 0.20 fF to VCAS.
+     - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes started 2.5 um into a unit (finding 28 moved them to 6.3 um). PH1 coupled 0.46 fF to OUTN and 0.47 fF to OUTP. The independent review also found VBN and VCAS coupled unevenly to each phase and its complement (PH3B 2.85 fF and 4.79 fF, PH3 0.44 fF and under 0.8 fF), which left a slow tail after each phase edge. VDD tracks now lie between the bias tracks and the pads and tree wires, and PH3B couples 0.71 fF to VBN and 0.20 fF to VCAS.
      - ``python3 benches/wiring.py --between`` on the extraction of release_array; glitch and settling of the block with the new array (*open*, bitwise_dac 3e)
    * - 27
      - With code 10 held and the other groups' phases low, each PH3 edge moves the differential output of the extracted array by 8.6 uA to 13.2 uA over the corners and each PH1 edge by 3.0 uA to 5.4 uA, and after a PH1 edge the output takes 435 ps to 687 ps to return within 0.4 uA (1% of a one-unit step). PH2's edges move it by 0.6 uA to 2.7 uA. The schematic array kicks by 3.5 uA to 5.0 uA and returns in 126 ps to 173 ps.
      - high
-     - None yet. The cause of the PH3 kick and of the slow return after PH1 is not traced.
-     - own row array_kick_tail (benches/array_kick.py), missed (*open*, bitwise_dac 3e)
+     - Traced and redrawn under finding 28.
+     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py), see finding 28
+   * - 28
+     - The settle window of a group runs to the next step, so every other phase edge falls inside it and must leave the output within the smallest step's band, 0.4 uA. A trace of finding 27 on copies of the extracted array at tt, one change at a time, found four causes. PH1 coupled 0.57 fF into the common-source nets of its units and 0.58 fF into their source-to-cascode nets, against 0.06 fF and 0.20 fF from PH1B, and the charge left through the cascode from the slow source-to-cascode node, which made the 685 ps tail. Above the field the VDD shields ended, and the PH3B trunk ran beside the OUTP spine (1.01 fF against 0.14 fF into OUTN). PH2's lane lay over the OUTP risers. VDD drooped by about 15 mV at every unit at each edge, because the field drew its supply from the pin on the mirror, through 47.6 ohm to the median piece of VDD (``benches/wiring.py --resistance VDD`` on the extraction of commit eb01412), and the switch gates follow VDD through the static drivers.
+     - high
+     - Redrawn in five steps, each measured at tt with code 10 held and then over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: PEAKS_FINAL. PH1 and PH1B now couple 0.16 fF and 0.16 fF into OUTP and 0.23 fF and 0.17 fF into OUTN, and 0.03 fF or less into the common-source and source-to-cascode nets of all units together. What remains is the release stage's own feedthrough. With every VDD and VSS piece of the extraction of step 4 tied to its pin, PH1 still kicked 1.5 uA to 1.6 uA with code 8 or code 10 held, about 0.19 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). The stage is redesigned in bitwise_dac 3h, whose candidates are judged on this bench.
+     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, ROWS_FINAL; row settling on the block (*open*, bitwise_dac 3e)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
 Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.
 
-Findings 22 to 25 were found while the next block's unit array was built, extracted and measured. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.
+Findings 22 to 25 were found while the next block's unit array was built, extracted and measured, and finding 28 while its kick was traced and the array redrawn. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.
