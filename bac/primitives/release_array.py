@@ -470,8 +470,8 @@ class ReleaseArray(Cell):
             else:
                 y = y0 + self.track["VDD"]
             # the same three columns in every dummy, clear of its VSS trunks in the middle and of the output
-            # and VDD risers that reach the top row from the units below, so that the
-            # risers of a side dummy and of the top dummy above it meet on one track as one wire
+            # and VDD risers that reach the top row from the units below, so that the risers of a side
+            # dummy and of the top dummy above it meet on one track as one wire
             keep = self.decap_metal3.sized(SPACE)
             xs = []
             for fraction in (1 / 4, 3 / 4, 7 / 8):
