@@ -158,7 +158,12 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
      - supply
      - 1.2 V supply and ground
 
-The figures below come from the same sign-off run, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
+.. image:: release_array.png
+   :alt: layout of release_array, drawn by make picture from the layout of commit 645dd71
+
+The picture above is drawn by ``make picture`` from the layout of commit 645dd71.
+
+The figures below come from the sign-off run of a clean clone of commit 645dd71, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -169,19 +174,19 @@ The figures below come from the same sign-off run, on the extracted array with R
      - ff
      - Limit
    * - endpoint INL, worst sample (row array_inl)
-     - 0.021 LSB
+     - 0.022 LSB
      - 0.018 LSB
-     - 0.027 LSB
+     - 0.028 LSB
      - at most 0.2 LSB
    * - DNL, worst sample (row array_dnl)
-     - 0.043 LSB
-     - 0.035 LSB
-     - 0.054 LSB
+     - 0.037 LSB
+     - 0.031 LSB
+     - 0.047 LSB
      - at most 0.2 LSB
    * - sigma/mean of the bit 0 unit current (row array_unit_sigma)
-     - 0.513 %
-     - 0.426 %
-     - 0.645 %
+     - 0.484 %
+     - 0.400 %
+     - 0.611 %
      - at most 1 %
 
 One sample (six operating points) takes about 13 s on one core. As a check by hand, a unit sigma of 0.5 % of 20 uA gives a DNL sigma at the 7 to 8 step of 2 x 0.1 uA x sqrt(15) / 40 uA = 0.019 LSB, and the largest of 40 samples lies near 2.5 sigma, about 0.05 LSB, as found. Today's centroid_array last gave a worst INL of 0.034 LSB, a worst DNL of 0.069 LSB and a unit sigma/mean of 0.613 %, all at ff, in the CI run of commit 8f347db.
@@ -189,7 +194,7 @@ One sample (six operating points) takes about 13 s on one core. As a check by ha
 Wiring and trees
 ~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``bac pex release_array`` (and ``bac pex release_unit`` for the gate lines) with ``python3 benches/wiring.py`` on commit e249559, whose layout a8ff5e6 keeps. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 162.8 um long (a trunk of 72.7 um, 72.2 um of tree, a pad of 12.4 um and a riser of 5.5 um), which at the 0.2 fF/um of release_path.rst gives 32.6 fF against 36.4 fF extracted, the difference being mostly the VDD tracks beside it.
+The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit 645dd71, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of release_path.rst gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
 
 .. list-table::
    :header-rows: 1
@@ -199,62 +204,77 @@ The wiring capacitance of each net is the sum of every extracted capacitor with 
      - Skew at tt
      - Delay at tt
    * - PH1, PH1B
-     - 118.4 fF, 93.1 fF
-     - 2.56 ps, 0.90 ps
-     - 9.3 ps, 7.6 ps
+     - 121.8 fF, 137.0 fF
+     - 1.19 ps, 1.30 ps
+     - 8.5 ps, 9.8 ps
    * - PH2, PH2B
-     - 90.0 fF, 58.3 fF
-     - 1.98 ps, 1.29 ps
-     - 7.4 ps, 5.7 ps
+     - 101.8 fF, 84.6 fF
+     - 2.24 ps, 1.86 ps
+     - 8.2 ps, 7.5 ps
    * - PH3, PH3B
-     - 65.9 fF, 47.8 fF
-     - 2.25 ps, 1.74 ps
-     - 5.6 ps, 4.8 ps
+     - 92.9 fF, 82.1 fF
+     - 3.05 ps, 2.84 ps
+     - 7.4 ps, 7.2 ps
    * - DB3, DB2
-     - 151.3 fF, 85.8 fF
-     - 2.39 ps, 2.14 ps
-     - 15.0 ps, 9.2 ps
+     - 162.6 fF, 107.3 fF
+     - 2.50 ps, 2.50 ps
+     - 16.0 ps, 10.7 ps
    * - DB1, DB0
-     - 68.0 fF, 36.4 fF
-     - 1.60 ps, 0.08 ps
-     - 7.5 ps, 6.1 ps
+     - 88.1 fF, 59.2 fF
+     - 0.14 ps, 0.10 ps
+     - 7.4 ps, 8.6 ps
    * - GP, GN of one unit
      - 5.9 fF, 6.5 fF
      -
      -
    * - OUTP, OUTN
-     - 187.4 fF, 175.3 fF
+     - 192.1 fF, 180.7 fF
      -
      -
 
-The skew and delay come from benches/tree_skew.py in the same CI run as the rows above. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 2.56 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less of about 158 ohm, and each tree's wire lengths to its units are equal on each layer.
+The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 3.05 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.17 fF into OUTN, PH3B 0.10 fF into each, and PH1 9.3 fF into DB3 (``wiring.py --between``).
 
 Output kick
 ~~~~~~~~~~~
 
-benches/array_kick.py holds code 10 on the data lines, starts with every phase high, drops all of them together and then raises each group's phase for 500 ps while its complement falls, one group after the other, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. After each edge the differential output current is compared with its held value. The figures below come from the same CI run of commit a8ff5e6. A tail marked "500 or more" was still outside the band when the group's phase fell again.
+benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 1.5 ns after that each group's phase rises for 500 ps while its complement falls, one group after the other and 1 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit 645dd71 (``.ci/run``, 8 cores), and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edges
-     - tt kick, tail
-     - ss kick, tail
-     - ff kick, tail
-   * - PH1 rising, falling
-     - 3.21 uA, 500 or more ps; 2.99 uA, 687 ps
-     - 5.38 uA, 435 ps; 3.92 uA, 563 ps
-     - 3.88 uA, 500 or more ps; 3.64 uA, 669 ps
-   * - PH2 rising, falling
-     - 0.93 uA, 209 ps; 0.60 uA, 179 ps
-     - 1.85 uA, 500 or more ps; 2.74 uA, 543 ps
-     - 2.35 uA, 183 ps; 1.85 uA, 169 ps
-   * - PH3 rising, falling
-     - 11.62 uA, 403 ps; 11.12 uA, 403 ps
-     - 9.21 uA, 500 or more ps; 8.56 uA, 513 ps
-     - 13.22 uA, 355 ps; 12.67 uA, 375 ps
+   * - Edge
+     - tt: kick (code), tail, charge
+     - ss: kick (code), tail, charge
+     - ff: kick (code), tail, charge
+   * - PH1 rising
+     - 0.99 uA (8), 175 ps, +0.03 to +0.10 fC
+     - 1.33 uA (8), 205 ps, +0.04 to +0.06 fC
+     - 1.67 uA (8), 175 ps, +0.04 to +0.12 fC
+   * - PH1 falling
+     - 1.49 uA (8), 175 ps, -0.10 to +0.00 fC
+     - 1.55 uA (8), 215 ps, -0.16 to -0.02 fC
+     - 1.62 uA (8), 155 ps, -0.11 to +0.00 fC
+   * - PH2 rising
+     - 0.51 uA (8), 135 ps, -0.02 to +0.04 fC
+     - 0.76 uA (0), 185 ps, -0.01 to +0.01 fC
+     - 0.76 uA (8), 135 ps, -0.03 to +0.05 fC
+   * - PH2 falling
+     - 0.58 uA (8), 145 ps, -0.03 to +0.04 fC
+     - 0.78 uA (4), 205 ps, -0.12 to +0.02 fC
+     - 0.80 uA (8), 125 ps, -0.03 to +0.06 fC
+   * - PH3 rising
+     - 0.85 uA (0), 145 ps, -0.07 to +0.04 fC
+     - 0.89 uA (0), 215 ps, -0.05 to +0.03 fC
+     - 1.49 uA (0), 125 ps, -0.08 to +0.05 fC
+   * - PH3 falling
+     - 0.80 uA (3), 135 ps, -0.04 to +0.09 fC
+     - 0.94 uA (3), 215 ps, -0.12 to +0.03 fC
+     - 1.14 uA (0), 135 ps, -0.04 to +0.12 fC
 
-The tail is the time from the edge to the last instant at which the difference exceeds 0.4 uA, 1% of a one-unit step. The own row array_kick_tail (at most 400 ps) is missed at every corner and stands in signoff/pending (design review finding 27). On the schematic the driven stage of the release study moved the output by 1.9 uA to 3.2 uA at a phase edge (release_path.rst), and the independent review found 3.5 uA to 5.0 uA with a return in 126 ps to 173 ps on the schematic array, so most of the PH3 kick and the slow return after PH1 come from the extracted wiring, and their cause is not yet traced.
+.. image:: array_kick.png
+   :alt: differential output current less its held level after each phase edge, for the six held codes at tt, ss and ff
+
+The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 215 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. Most of what remains is one short spike at each edge, largest on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP. It is the release stage's own feedthrough, about 0.19 uA for each unit of the group whose phase moves, and the net charge of any edge is 0.16 fC or less. The stage is redesigned in bitwise_dac 3h. Each corner's run of the six codes took about 6 minutes of one core in that run.
 
 Cells
 -----
@@ -320,10 +340,10 @@ Cells
      - 24, of which 2 are tied dummies
    * - release_array
      - 26766 um2
-     - 2621.1 fF
-     - 472, of which 63 are in dummy sources
+     - 3633.4 fF
+     - 493, of which 63 are in dummy sources and 21 decouple VDD
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the CI run of commit a8ff5e6; its 472 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit 645dd71; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
 
 Bias
 ----

@@ -151,8 +151,8 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 28
      - The settle window of a group runs to the next step, so every other phase edge falls inside it and must leave the output within the smallest step's band, 0.4 uA. A trace of finding 27 on copies of the extracted array at tt, one change at a time, found four causes. PH1 coupled 0.57 fF into the common-source nets of its units and 0.58 fF into their source-to-cascode nets, against 0.06 fF and 0.20 fF from PH1B, and the charge left through the cascode from the slow source-to-cascode node, which made the 685 ps tail. Above the field the VDD shields ended, and the PH3B trunk ran beside the OUTP spine (1.01 fF against 0.14 fF into OUTN). PH2's lane lay over the OUTP risers. VDD drooped by about 15 mV at every unit at each edge, because the field drew its supply from the pin on the mirror, through 47.6 ohm to the median piece of VDD (``benches/wiring.py --resistance VDD`` on the extraction of commit eb01412), and the switch gates follow VDD through the static drivers.
      - high
-     - Redrawn in five steps, each measured at tt with code 10 held and then over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: PEAKS_FINAL. PH1 and PH1B now couple 0.16 fF and 0.16 fF into OUTP and 0.23 fF and 0.17 fF into OUTN, and 0.03 fF or less into the common-source and source-to-cascode nets of all units together. What remains is the release stage's own feedthrough. With every VDD and VSS piece of the extraction of step 4 tied to its pin, PH1 still kicked 1.5 uA to 1.6 uA with code 8 or code 10 held, about 0.19 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). The stage is redesigned in bitwise_dac 3h, whose candidates are judged on this bench.
-     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, ROWS_FINAL; row settling on the block (*open*, bitwise_dac 3e)
+     - Redrawn in five steps. Steps 1 to 3 were measured at tt with code 10 held, by the code-10 deck of benches/array_kick.py at commit 0823507 with a 10 ps step, on signoff's extraction of each step's layout, and steps 4 and 5 over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: 1.49 uA, 1.55 uA and 1.67 uA at tt, ss and ff over the six codes, with tails of 175 ps to 215 ps and net charges of 0.16 fC at most, in the sign-off run of a clean clone of commit 645dd71. PH1 and PH1B now couple 0.16 fF and 0.16 fF into OUTP and 0.23 fF and 0.17 fF into OUTN, and 0.03 fF or less into the common-source and source-to-cascode nets of all units together. What remains is the release stage's own feedthrough. With every VDD and VSS piece of the extraction of step 4 tied to its pin, PH1 still kicked 1.5 uA to 1.6 uA with code 8 or code 10 held, about 0.19 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). The stage is redesigned in bitwise_dac 3h, whose candidates are judged on this bench.
+     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, array_kick_tail met at every corner and array_kick_peak missed (*open*, bitwise_dac 3h); row settling on the block (*open*, bitwise_dac 3e)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 

@@ -7,7 +7,7 @@ The commits after 8f347db add the session, command-line and model tests, about 1
 
 On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s. On commit aad369b, which has the same benches, .ci/run took 41 min 27 s on a clean clone with an empty HOME, confined to 2 cores with ``taskset -c 0,1``; the benches took 1921 s and the faults 442 s. The array_kick bench came after that run and adds about 8 minutes of core time at three corners.
 
-One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of a8ff5e6:
+One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of the sign-off run of a clean clone of 645dd71 on 8 cores, in which the other benches ran beside it:
 
 .. list-table::
    :header-rows: 1
@@ -32,10 +32,10 @@ One extracted run of each bench, each on one core, from the file times of the CI
      - release_array
      - 1, at tt only
      - 80 s
-   * - array_kick
+   * - array_kick, six codes
      - release_array
      - 1
-     - about 160 s at tt
+     - 354 s / 386 s / 354 s
    * - fullscale
      - bitwise_dac
      - 1
@@ -62,5 +62,7 @@ One extracted run of each bench, each on one core, from the file times of the CI
      - 347 s / 352 s / 391 s
 
 A transient frame of the extracted block costs about 22 s to 25 s of one core, so the four transient benches take about 45 minutes of core time at three corners, and the 32 frames that the plan gives the power bench would have added about 19 more. The power bench therefore runs 16 frames. The transient decks use the KLU solver and a 20 ps largest time step. In a trial on an earlier version of the timing deck at tt, a 10 ps step moved the figures by up to 2.5 ps and took 34 % longer.
+
+benches/array_kick.py holds six codes in one transient of 39 ns with a largest time step of 10 ps, about 6 minutes of one core a corner. On signoff's extraction of the array of commit 8fd7296 at tt, the same deck with a 2 ps step moved no edge's kick by more than 0.06 uA, its charge by more than 0.001 fC or its tail by more than 12 ps, and took four times as long (21 minutes of one core); a 5 ps step came within 0.02 uA and 4 ps of the 2 ps run. On the extraction of commit 0823507, whose kicks reach 11 uA, the 2 ps step moved no kick by more than 0.19 uA. Two extractions of the layout of commit 8fd7296, one by ``signoff run --only pex`` and one in the sign-off run of a clean clone of 8c3fcd4, gave peaks up to 0.19 uA and tails up to 75 ps apart at tt, while the charges agreed within 0.004 fC. A peak is therefore good to about 0.2 uA, and a tail that ends where the kick lingers near the band to about 75 ps.
 
 The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
