@@ -56,7 +56,7 @@ above the array. The block then gains the ports PH1B, PH2B and PH3B, the complem
 from the clock generator, and the lighter phase pins carry dummy load up to the heaviest.
 
 The array is four rows of four slots, in which bit 3 takes a checkerboard and bits 2, 1 and 0 lie
-about the centre, with one dummy slot and a ring of dummy sources. It is built as release_array
+about the centre, with one dummy slot and a ring of dummy sources, each of which holds decoupling on VDD. It is built as release_array
 from one release_unit cell for each bit, 21.29 um by 26.84 um, and is signed off as a cell with the
 project's unit and array rows measured on it (datasheet). The map, the wiring and the figures of
 the study are in release_path.rst.

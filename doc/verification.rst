@@ -65,4 +65,6 @@ A transient frame of the extracted block costs about 22 s to 25 s of one core, s
 
 benches/array_kick.py holds six codes in one transient of 39 ns with a largest time step of 10 ps, about 6 minutes of one core a corner. On signoff's extraction of the array of commit 8fd7296 at tt, the same deck with a 2 ps step moved no edge's kick by more than 0.06 uA, its charge by more than 0.001 fC or its tail by more than 12 ps, and took four times as long (21 minutes of one core); a 5 ps step came within 0.02 uA and 4 ps of the 2 ps run. On the extraction of commit 0823507, whose kicks reach 11 uA, the 2 ps step moved no kick by more than 0.19 uA. Two extractions of the layout of commit 8fd7296, one by ``signoff run --only pex`` and one in the sign-off run of a clean clone of 8c3fcd4, gave peaks up to 0.19 uA and tails up to 75 ps apart at tt, while the charges agreed within 0.004 fC. A peak is therefore good to about 0.2 uA, and a tail that ends where the kick lingers near the band to about 75 ps.
 
+The kick's figures are compared with a hand figure in tests/test_array_kick.py, which runs the bench's deck on a stand-in array whose PH1 couples 2 fF into OUTP and nothing else kicks. Each PH1 edge leaves 2.400 fC against C times the 1.2 V swing, 2.4 fC, with the sign of the edge, and the peaks of 19.0 uA and 19.5 uA lie within a factor of 2 of the 17.7 uA that C dV/dt gives on the driver's measured 20% to 80% slew.
+
 The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
