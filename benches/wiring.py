@@ -12,7 +12,6 @@ other net left open.
 """
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -20,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from extracted import Unreadable, net, subcircuit
+from tree_skew import resistances as pin_resistances
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)F?$", re.I)
@@ -63,39 +63,12 @@ def between(text, cell, first, second):
 def resistances(text, cell, name):
     """Ohms from the port node of net name to each other piece of it, over the resistors between its pieces."""
     name = name.upper()
-    nodes, wires = {}, []
-    for words in subcircuit(text, cell):
-        if words[0].lower().startswith("r"):
-            if len(words) < 4:
-                raise Unreadable(f"resistor line '{' '.join(words)}' has no value")
-            if net(words[1]) == net(words[2]) == name:
-                try:
-                    ohms = float(words[3])
-                except ValueError:
-                    raise Unreadable(f"resistor line '{' '.join(words)}' has no value in ohms")
-                if not math.isfinite(ohms) or ohms <= 0:
-                    raise Unreadable(f"resistor line '{' '.join(words)}' has a value that is not a positive number")
-                for node in words[1:3]:
-                    nodes.setdefault(node, len(nodes))
-                wires.append((nodes[words[1]], nodes[words[2]], ohms))
-    port = next((node for node in nodes if node.upper() == name), None)
-    if port is None:
+    pieces = {node for words in subcircuit(text, cell) if words[0].lower().startswith("r") and len(words) > 3
+              and net(words[1]) == net(words[2]) == name for node in words[1:3]}
+    if name not in pieces:
         raise Unreadable(f"no resistor of net {name} reaches its port node")
-    laplacian = np.zeros((len(nodes), len(nodes)))
-    for a, b, ohms in wires:
-        laplacian[a, a] += 1 / ohms
-        laplacian[b, b] += 1 / ohms
-        laplacian[a, b] -= 1 / ohms
-        laplacian[b, a] -= 1 / ohms
-
-    # with the port grounded, the diagonal of the inverse is each node's resistance to the port
-    others = [index for node, index in nodes.items() if node != port]
-    reduced = laplacian[np.ix_(others, others)]
-    if np.linalg.matrix_rank(reduced) < len(others):
-        raise Unreadable(f"pieces of net {name} are not joined to its port by resistors")
-    diagonal = np.diag(np.linalg.inv(reduced))
-    names = [node for node in nodes if node != port]
-    return dict(zip(names, diagonal.tolist()))
+    others = sorted(pieces - {name})
+    return dict(zip(others, pin_resistances(text, name, others, cell=cell)))
 
 
 def main(argv=None):

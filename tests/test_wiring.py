@@ -110,6 +110,7 @@ C1 VDD__a VSS 1f
 def test_resistance_against_hand_calculation():
     # a: 10 ohm direct, or 20 + 30 round the loop, so 10 || 50; b: 30 || (20 + 10)
     found = wiring.resistances(NETWORK, "cell", "vdd")
+    assert wiring.resistances(NETWORK.replace(" 30\n", " 0.03k\n"), "cell", "VDD") == pytest.approx(found, rel=1e-9)
     assert found == pytest.approx({"VDD__a": 10 * 50 / 60, "VDD__b": 15.0}, rel=1e-9)
 
 
@@ -126,11 +127,11 @@ def test_least_median_and_largest_in_either_order(tmp_path, capsys, order):
 
 @pytest.mark.parametrize("text, message", [
     (".subckt cell VDD\nR1 VDD__a VDD__b 10\n.ends cell\n", "reaches its port"),
-    (".subckt cell VDD\nR1 VDD VDD__a 10\nR2 VDD__b VDD__c 10\n.ends cell\n", "not joined"),
-    (".subckt cell VDD\nR1 VDD VDD__a ten\n.ends cell\n", "no value in ohms"),
-    (".subckt cell VDD\nR1 VDD VDD__a\n.ends cell\n", "has no value"),
-    (".subckt cell VDD\nR1 VDD VDD__a 0\n.ends cell\n", "not a positive number"),
-    (".subckt cell VDD\nR1 VDD VDD__a nan\n.ends cell\n", "not a positive number"),
+    (".subckt cell VDD\nR1 VDD VDD__a 10\nR2 VDD__b VDD__c 10\n.ends cell\n", "no resistor path"),
+    (".subckt cell VDD\nR1 VDD VDD__a ten\n.ends cell\n", "has no value"),
+    (".subckt cell VDD\nR1 VDD VDD__a\n.ends cell\n", "reaches its port"),
+    (".subckt cell VDD\nR1 VDD VDD__a 0\n.ends cell\n", "0.0 ohm"),
+    (".subckt cell VDD\nR1 VDD VDD__a nan\n.ends cell\n", "has no value"),
     (".subckt other VDD\nR1 VDD VDD__a 10\n.ends other\n", "no subcircuit cell"),
 ])
 def test_bad_networks_fail(text, message):
