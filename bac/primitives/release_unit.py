@@ -209,7 +209,7 @@ class ReleaseUnit(Primitive):
 
 
 class ReleaseDummy(Primitive):
-    """The source row of unit and its bottom tap in unit's outline, every terminal on VSS.
+    """The source row of unit and its bottom tap in unit's outline, every terminal of the source on VSS.
 
     The array's ring of dummies is made of this cell, which gives the outer units' sources
     neighbours of the same kind; it has no cascode, switches or stage. With decap, an NMOS
