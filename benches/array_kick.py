@@ -7,7 +7,8 @@ phase is raised for PULSE while its complement falls, one group after the other 
 After each edge the differential output current is compared, up to the next edge, with the level
 that the code held over the EDGE_BEFORE before its first release: the largest difference, the last
 instant outside BAND, and the net charge. A kick still outside the band at the next edge gets its
-whole window, a lower bound, and kick.notes says so.
+whole window, a lower bound, and kick.notes says so. The level over the EDGE_BEFORE that ends each
+code, less its held level, is the drift that the code's edges left.
 """
 
 import bisect
@@ -21,9 +22,11 @@ PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B"
 CODES = (0, 8, 4, 3, 2, 1)
 GROUPS = (1, 2, 3)
 LOAD = 0.5e-9  # every phase high while the code arrives
-QUIET = 1.5e-9  # from the fall of every phase to the first release
+# the output still drifts by up to 0.09 uA 1.5 ns after every phase falls at ss, and by under 0.002 uA
+# after 3 ns, so the held level is taken 3 ns after the fall
+QUIET = 3.0e-9  # from the fall of every phase to the first release
 PULSE = 0.5e-9
-GAP = 1.0e-9  # from a group's falling edge to the next group's rising one, or to the next code
+GAP = 0.7e-9  # from a group's falling edge to the next group's rising one, or to the next code
 SEGMENT = LOAD + QUIET + len(GROUPS) * (PULSE + GAP)
 EDGE = 30e-12
 EDGE_BEFORE = 100e-12
@@ -161,8 +164,8 @@ def kick(points, level, time, end):
 
 def figures(text):
     points = waveform(text)
-    peaks, tails, charges, notes = [], [], [], []
-    for code, _, release in segments():
+    peaks, tails, charges, drifts, notes = [], [], [], [], []
+    for index, (code, _, release) in enumerate(segments()):
         level = held(points, release)
         for time, _, group, sense, end in [edge for edge in edges() if edge[1] == code]:
             largest, tail, bound, charge = kick(points, level, time, end)
@@ -172,8 +175,13 @@ def figures(text):
             notes.append(f"code {code} PH{group} {sense} at {time * 1e9:.2f} ns: kick {largest:.2f} uA, "
                          f"charge {charge:+.3f} fC, outside {BAND} uA for {tail * 1e12:.0f} ps"
                          f"{' or more (still outside at the next edge)' if bound else ''}")
+
+        # what the held level has moved by at the end of the code, where the next code arrives
+        later = segments()[index + 1][1] if index + 1 < len(CODES) else stop()
+        drifts.append(held(points, later) - level)
+        notes.append(f"code {code} held {level:.3f} uA, {drifts[-1]:+.3f} uA at the end of the code")
     found = {"kick_peak_ua": max(peaks), "kick_tail_ps": max(tails) * 1e12,
-             "kick_charge_fc": max(abs(charge) for charge in charges)}
+             "kick_charge_fc": max(abs(charge) for charge in charges), "kick_drift_ua": max(map(abs, drifts))}
     return found, notes
 
 

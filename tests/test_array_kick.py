@@ -12,7 +12,7 @@ EDGES = [time for time, *_ in array_kick.edges()]
 WINDOWS = [end - time for time, *_, end in array_kick.edges()]
 RELEASES = {code: release for code, _, release in array_kick.segments()}
 STOP = array_kick.stop()
-NAMES = {"kick_peak_ua", "kick_tail_ps", "kick_charge_fc"}
+NAMES = {"kick_peak_ua", "kick_tail_ps", "kick_charge_fc", "kick_drift_ua"}
 NOTE = re.compile(r"^code (\d+) PH(\d) (rise|fall) at (\S+) ns: kick (\S+) uA, charge ([+-]\S+) fC, "
                   r"outside 0\.4 uA for (\d+) ps( or more \(still outside at the next edge\))?$", re.M)
 OUTP, OUTN = 0.58, 0.59  # 200 uA sunk from OUTP and 100 uA from OUTN, so 100 uA held
@@ -88,14 +88,14 @@ def test_codes_are_those_of_the_settle_bench():
 
 
 def test_timeline():
-    assert (array_kick.LOAD, array_kick.QUIET, array_kick.PULSE, array_kick.GAP) == (0.5e-9, 1.5e-9, 0.5e-9, 1.0e-9)
-    assert array_kick.segments() == [(code, pytest.approx(index * 6.5e-9, abs=1e-18),
-                                      pytest.approx(index * 6.5e-9 + 2e-9, abs=1e-18))
+    assert (array_kick.LOAD, array_kick.QUIET, array_kick.PULSE, array_kick.GAP) == (0.5e-9, 3.0e-9, 0.5e-9, 0.7e-9)
+    assert array_kick.segments() == [(code, pytest.approx(index * 7.1e-9, abs=1e-18),
+                                      pytest.approx(index * 7.1e-9 + 3.5e-9, abs=1e-18))
                                      for index, code in enumerate((0, 8, 4, 3, 2, 1))]
-    assert STOP == pytest.approx(39e-9, abs=1e-18)
-    first = [2.0, 2.5, 3.5, 4.0, 5.0, 5.5]
-    assert EDGES == pytest.approx([index * 6.5e-9 + time * 1e-9 for index in range(6) for time in first], abs=1e-18)
-    assert WINDOWS == pytest.approx([0.5e-9, 1.0e-9] * 18, abs=1e-18)
+    assert STOP == pytest.approx(42.6e-9, abs=1e-18)
+    first = [3.5, 4.0, 4.7, 5.2, 5.9, 6.4]
+    assert EDGES == pytest.approx([index * 7.1e-9 + time * 1e-9 for index in range(6) for time in first], abs=1e-18)
+    assert WINDOWS == pytest.approx([0.5e-9, 0.7e-9] * 18, abs=1e-18)
     assert [edge[1:4] for edge in array_kick.edges()[:6]] == [
         (0, 1, "rise"), (0, 1, "fall"), (0, 2, "rise"), (0, 2, "fall"), (0, 3, "rise"), (0, 3, "fall")]
     assert [edge[1] for edge in array_kick.edges()] == [code for code in array_kick.CODES for _ in range(6)]
@@ -131,7 +131,7 @@ def test_held_level_is_the_mean_before_the_first_release_of_its_code(code):
 
 
 def test_held_level_is_taken_per_code():
-    # the level moves to 100 uA - 3, + 6, - 9 ... uA for the codes in turn, when every phase falls 1.5 ns ahead of each release
+    # the level moves to 100 uA - 3, + 6, - 9 ... uA for the codes in turn, when every phase falls QUIET ahead of each release
     def outp(time):
         index = sum(1 for start in RELEASES.values() if time >= start - array_kick.QUIET)
         return -0.3e-3 * index * (-1) ** index
@@ -141,8 +141,33 @@ def test_held_level_is_taken_per_code():
     assert [array_kick.held(points, release) for release in RELEASES.values()] == pytest.approx(
         [100 + 3 * index * (-1) ** index for index in range(1, 7)], abs=1e-6)
     found, lines = array_kick.figures(text)
-    assert found == pytest.approx({"kick_peak_ua": 0, "kick_tail_ps": 0, "kick_charge_fc": 0}, abs=1e-6)
+    assert found == pytest.approx({"kick_peak_ua": 0, "kick_tail_ps": 0, "kick_charge_fc": 0, "kick_drift_ua": 0}, abs=1e-6)
     assert len(notes(lines)) == 36
+
+
+def ramp(volts, code):
+    """A level that moves by volts on OUTP over one code, from its first release to its end."""
+    starts = {code: start for code, start, _ in array_kick.segments()}
+    begin, end = RELEASES[code], starts[code] + array_kick.SEGMENT
+    return lambda time: volts * min(max((time - begin) / (end - begin), 0.0), 1.0)
+
+
+def test_drift_of_a_slowly_moving_level():
+    # OUTP 2 mV lower at the end of code 3 is 20 uA more, less the 50 ps by which the mean lags the end
+    found, lines = array_kick.figures(wrdata(outp=ramp(-2e-3, 3)))
+    length = array_kick.SEGMENT - array_kick.LOAD - array_kick.QUIET
+    assert found["kick_drift_ua"] == pytest.approx(20 * (1 - 50e-12 / length), rel=1e-3)
+    drifts = re.findall(r"^code (\d+) held \S+ uA, (\S+) uA at the end of the code$", "\n".join(lines), re.M)
+    assert [code for code, _ in drifts] == ["0", "8", "4", "3", "2", "1"]
+    assert [abs(float(value)) > 1 for _, value in drifts] == [False, False, False, True, False, False]
+
+
+@pytest.mark.parametrize("first, second", [(8, 1), (1, 8)])
+def test_largest_drift_in_either_order(first, second):
+    parts = [ramp(-1e-3, first), ramp(3e-3, second)]
+    found, _ = array_kick.figures(wrdata(outp=lambda time: sum(part(time) for part in parts)))
+    length = array_kick.SEGMENT - array_kick.LOAD - array_kick.QUIET
+    assert found["kick_drift_ua"] == pytest.approx(30 * (1 - 50e-12 / length), rel=1e-3)
 
 
 # peak, tail and charge against hand calculation
@@ -222,7 +247,7 @@ def test_rectangular_kick_on_a_graded_grid():
 
 def test_no_kick_gives_no_tail_and_no_charge():
     found, lines = array_kick.figures(wrdata())
-    assert found == pytest.approx({"kick_peak_ua": 0, "kick_tail_ps": 0, "kick_charge_fc": 0}, abs=1e-6)
+    assert found == pytest.approx({"kick_peak_ua": 0, "kick_tail_ps": 0, "kick_charge_fc": 0, "kick_drift_ua": 0}, abs=1e-6)
     assert len(notes(lines)) == 36
 
 
@@ -318,13 +343,14 @@ def test_main_prints_only_figures_and_writes_the_notes(tmp_path, monkeypatch, ca
     assert array_kick.main() == 0
     output = capsys.readouterr()
     figures = dict(line.split(" = ") for line in output.out.splitlines())
-    assert figures == {"kick_peak_ua": "2.000", "kick_tail_ps": "199.500", "kick_charge_fc": "0.199"}
+    assert figures == {"kick_peak_ua": "2.000", "kick_tail_ps": "199.500", "kick_charge_fc": "0.199",
+                       "kick_drift_ua": "0.000"}
     written = (tmp_path / "kick.notes").read_text()
     assert output.err == written
-    assert len(notes(written.splitlines())) == len(written.splitlines()) == 36
-    assert re.search(r"^code 3 PH2 rise at 23.00 ns: kick 2.00 uA, charge -0.199 fC, outside 0.4 uA for (99|100) ps$",
+    assert len(notes(written.splitlines())) == 36 and len(written.splitlines()) == 42
+    assert re.search(r"^code 3 PH2 rise at 26.00 ns: kick 2.00 uA, charge -0.199 fC, outside 0.4 uA for (99|100) ps$",
                      written, re.M)
-    assert re.search(r"^code 8 PH2 fall at 10.50 ns: kick 0.80 uA, charge \+0.160 fC, outside 0.4 uA for (199|200) ps$",
+    assert re.search(r"^code 8 PH2 fall at 12.30 ns: kick 0.80 uA, charge \+0.160 fC, outside 0.4 uA for (199|200) ps$",
                      written, re.M)
 
 
@@ -374,7 +400,7 @@ def test_empty_waveform_fails(text):
         array_kick.figures(text)
 
 
-@pytest.mark.parametrize("last", [STOP - 1e-12, 38.5e-9, 23e-9, 2.2e-9])
+@pytest.mark.parametrize("last", [STOP - 1e-12, 42.2e-9, 26e-9, 3.7e-9])
 def test_waveform_that_ends_inside_a_window_fails(last):
     with pytest.raises(array_kick.Unreadable, match="does not cover the edge"):
         array_kick.figures(wrdata(times=uniform(last=last)))
@@ -391,9 +417,9 @@ def test_waveform_that_starts_exactly_edge_before_ahead_passes():
     assert found["kick_peak_ua"] == pytest.approx(0, abs=1e-6)
 
 
-@pytest.mark.parametrize("first", [1.95e-9, 1.99e-9, 2.01e-9])
+@pytest.mark.parametrize("first", [3.45e-9, 3.49e-9, 3.51e-9])
 def test_waveform_that_misses_the_time_before_the_first_release_fails(first):
-    with pytest.raises(array_kick.Unreadable, match="does not cover the 100 ps before 2.00 ns"):
+    with pytest.raises(array_kick.Unreadable, match="does not cover the 100 ps before 3.50 ns"):
         array_kick.figures(wrdata(times=uniform(first=first)))
 
 
@@ -438,9 +464,9 @@ def test_deck_phases_data_and_stop():
             expected.update({start - 1e-12: 0, start + 15e-12: 0.54})
         for group in (1, 2, 3):
             phase, complement = pwl(sources[f"vph{group}_in"]), pwl(sources[f"vph{group}b_in"])
-            rise = release + (group - 1) * 1.5e-9
+            rise = release + (group - 1) * 1.2e-9
             pulse = {rise - 1e-12: 0, rise + 31e-12: 1.08, rise + 499e-12: 1.08, rise + 531e-12: 0,
-                     rise + 1.5e-9 - 1e-12: 0}
+                     rise + 1.2e-9 - 1e-12: 0}
             for time, value in {**expected, **pulse}.items():
                 assert level(phase, time) == pytest.approx(value, abs=1e-9), (code, group, time)
                 assert level(complement, time) == pytest.approx(1.08 - value, abs=1e-9), (code, group, time)
@@ -449,16 +475,16 @@ def test_deck_phases_data_and_stop():
         for bit in range(4):
             data = pwl(sources[f"vdb{bit}_in"])
             value = 0 if code & 1 << bit else 1.08
-            for time in (start + 31e-12, release, start + 6.5e-9 - 1e-12):
+            for time in (start + 31e-12, release, start + 7.1e-9 - 1e-12):
                 assert level(data, time) == pytest.approx(value, abs=1e-9), (code, bit, time)
 
     # data lines move together with the phases' rise at the start of a code
-    assert level(pwl(sources["vdb3_in"]), 6.5e-9 + 15e-12) == pytest.approx(0.54, abs=1e-9)
+    assert level(pwl(sources["vdb3_in"]), 7.1e-9 + 15e-12) == pytest.approx(0.54, abs=1e-9)
     assert [level(pwl(sources[f"vdb{bit}_in"]), 0) for bit in range(4)] == [1.08] * 4
-    assert level(pwl(sources["vph3_in"]), 39e-9) == 0
+    assert level(pwl(sources["vph3_in"]), 42.6e-9) == 0
 
-    assert "tran 10p 3.9e-08" in lines
-    assert lines.index("set num_threads=1") < lines.index("tran 10p 3.9e-08") < lines.index("wrdata kick.txt v(OUTP) v(OUTN)")
+    assert "tran 10p 4.26e-08" in lines
+    assert lines.index("set num_threads=1") < lines.index("tran 10p 4.26e-08") < lines.index("wrdata kick.txt v(OUTP) v(OUTN)")
     assert ".option klu" in lines
     assert f"xarr {' '.join(array_kick.PORTS)} release_array" in lines
 

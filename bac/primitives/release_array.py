@@ -36,6 +36,9 @@ POWER = 600  # width of the VDD tracks, nm
 SPINE = 3000  # width of the VDD spines and of the VDD bus, which carry the whole field's supply current, nm
 VDD_PIN = 10000  # length of the VDD pin on the bus, below the middle of the field, nm
 ROW_NETS = ("VDD", "VCAS", "VBN")  # side spines from the field outwards
+# Metal3 risers from a unit's n-well tap strap, which feeds its stage, to the row's VDD track, spread
+# along the strap
+SUPPLY_RISERS = ("VDD1", "VDD2", "VDD3", "VDD4", "VDD5", "VDD6")
 OUTPUTS = ("OUTP", "OUTN")
 
 
@@ -267,6 +270,7 @@ class ReleaseArray(Cell):
         drain = unit.strap("SWN.D")
         extension = (drain[2] - WIRE, drain[1], drain[2] + 2 * ENCLOSED, drain[3])
         stage = unit.strap("MPCN.G")
+        tap = unit.strap("TAPT.T")
         wanted = [("OUTP", unit.strap("SWP.D"), self.track["OUTP"], None, None),
                   ("OUTN", (drain[0], drain[1], extension[2], drain[3]), self.track["OUTN"], None, extension),
                   ("PH", union("MPCN.G", "MNCN.G"), None, stage[2], None),
@@ -274,8 +278,8 @@ class ReleaseArray(Cell):
                   ("DB", unit.strap("MLN.G"), None, None, None),
                   ("VCAS", unit.strap("MC.G"), self.track["VCAS"], None, None),
                   ("VBN", unit.strap("MS.G"), self.track["VBN"], None, None),
-                  ("VDD", unit.strap("TAPT.T"), self.track["VDD"], unit.strap("TAPT.T")[0] + width // 3, None),
-                  ("VDD2", unit.strap("TAPT.T"), self.track["VDD"], unit.strap("TAPT.T")[0] + width // 2, None)]
+                  *[(key, tap, self.track["VDD"], tap[0] + (tap[2] - tap[0]) * index // (len(SUPPLY_RISERS) + 1), None)
+                    for index, key in enumerate(SUPPLY_RISERS, start=1)]]
         reach = max(self.pad_y.values())
         for net, strap, top, prefer, extra in wanted:
             y = (strap[1] + strap[3]) // 2
@@ -401,7 +405,7 @@ class ReleaseArray(Cell):
                     risers[net].append(self.riser(slot, net, net, y0 + self.track[net]))
                 for net in ("VCAS", "VBN"):
                     self.riser(slot, net, net, y0 + self.track[net])
-                for key in ("VDD", "VDD2"):
+                for key in SUPPLY_RISERS:
                     self.riser(slot, "VDD", key, y0 + self.track["VDD"])
             for net in ROW_NETS:
                 reach[net].append(y0 + self.track[net])
