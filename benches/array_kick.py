@@ -22,7 +22,7 @@ PORTS = ("DB3", "DB2", "DB1", "DB0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B"
 CODES = (0, 8, 4, 3, 2, 1)
 GROUPS = (1, 2, 3)
 LOAD = 0.5e-9  # every phase high while the code arrives
-# the output still drifts by up to 0.09 uA 1.5 ns after every phase falls at ss, and by under 0.002 uA
+# the output still drifts by up to 0.09 uA 1.5 ns after every phase falls at ss, and by 0.004 uA at most
 # after 3 ns, so the held level is taken 3 ns after the fall
 QUIET = 3.0e-9  # from the fall of every phase to the first release
 PULSE = 0.5e-9

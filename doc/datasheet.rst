@@ -131,7 +131,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. No phase lies beside its complement, and no data line beside a phase of its own group. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit 645dd71 puts the median piece of VDD 15.4 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart over 57 um. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit be79dd4 puts the median piece of VDD 9.2 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +159,11 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
      - 1.2 V supply and ground
 
 .. image:: release_array.png
-   :alt: layout of release_array, drawn by make picture from the layout of commit 645dd71
+   :alt: layout of release_array, drawn by make picture from the layout of commit be79dd4
 
-The picture above is drawn by ``make picture`` from the layout of commit 645dd71.
+The picture above is drawn by ``make picture`` from the layout of commit be79dd4.
 
-The figures below come from the sign-off run of a clean clone of commit 645dd71, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
+The figures below come from the sign-off run of a clean clone of commit be79dd4, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ One sample (six operating points) takes about 13 s on one core. As a check by ha
 Wiring and trees
 ~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit 645dd71, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of release_path.rst gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
+The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit be79dd4, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of release_path.rst gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
 
 .. list-table::
    :header-rows: 1
@@ -205,39 +205,39 @@ The wiring capacitance of each net is the sum of every extracted capacitor with 
      - Delay at tt
    * - PH1, PH1B
      - 121.8 fF, 137.0 fF
-     - 1.19 ps, 1.30 ps
+     - 1.19 ps, 1.31 ps
      - 8.5 ps, 9.8 ps
    * - PH2, PH2B
      - 101.8 fF, 84.6 fF
      - 2.24 ps, 1.86 ps
      - 8.2 ps, 7.5 ps
    * - PH3, PH3B
-     - 92.9 fF, 82.1 fF
-     - 3.05 ps, 2.84 ps
+     - 93.0 fF, 82.2 fF
+     - 3.04 ps, 2.84 ps
      - 7.4 ps, 7.2 ps
    * - DB3, DB2
-     - 162.6 fF, 107.3 fF
+     - 162.7 fF, 107.3 fF
      - 2.50 ps, 2.50 ps
      - 16.0 ps, 10.7 ps
    * - DB1, DB0
      - 88.1 fF, 59.2 fF
-     - 0.14 ps, 0.10 ps
-     - 7.4 ps, 8.6 ps
+     - 0.14 ps, 0.11 ps
+     - 7.4 ps, 8.7 ps
    * - GP, GN of one unit
      - 5.9 fF, 6.5 fF
      -
      -
    * - OUTP, OUTN
-     - 192.1 fF, 180.7 fF
+     - 192.0 fF, 180.7 fF
      -
      -
 
-The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 3.05 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.17 fF into OUTN, PH3B 0.10 fF into each, and PH1 9.3 fF into DB3 (``wiring.py --between``).
+The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 3.04 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.16 fF into OUTN, PH3B 0.10 fF into each, PH1 9.3 fF into DB3 and DB0 4.4 fF into PH3B (``wiring.py --between``).
 
 Output kick
 ~~~~~~~~~~~
 
-benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 1.5 ns after that each group's phase rises for 500 ps while its complement falls, one group after the other and 1 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit 645dd71 (``.ci/run``, 8 cores), and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
+benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 3 ns after that, when the output has settled from that fall within 0.004 uA (design review finding 29), each group's phase rises for 500 ps while its complement falls, one group after the other and 0.7 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The bench also prints each code's drift, the level over the 100 ps that end the code less its held level. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit be79dd4 (``.ci/run`` on 6 cores), and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -247,34 +247,34 @@ benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2
      - ss: kick (code), tail, charge
      - ff: kick (code), tail, charge
    * - PH1 rising
-     - 0.99 uA (8), 175 ps, +0.03 to +0.10 fC
-     - 1.33 uA (8), 205 ps, +0.04 to +0.06 fC
-     - 1.67 uA (8), 175 ps, +0.04 to +0.12 fC
+     - 0.90 uA (8), 175 ps, +0.03 to +0.11 fC
+     - 1.39 uA (8), 195 ps, +0.04 to +0.09 fC
+     - 1.52 uA (8), 175 ps, +0.03 to +0.12 fC
    * - PH1 falling
-     - 1.49 uA (8), 175 ps, -0.10 to +0.00 fC
-     - 1.55 uA (8), 215 ps, -0.16 to -0.02 fC
-     - 1.62 uA (8), 155 ps, -0.11 to +0.00 fC
+     - 1.54 uA (8), 175 ps, -0.10 to -0.01 fC
+     - 1.61 uA (8), 215 ps, -0.08 to -0.02 fC
+     - 1.53 uA (8), 165 ps, -0.11 to -0.01 fC
    * - PH2 rising
-     - 0.51 uA (8), 135 ps, -0.02 to +0.04 fC
-     - 0.76 uA (0), 185 ps, -0.01 to +0.01 fC
-     - 0.76 uA (8), 135 ps, -0.03 to +0.05 fC
+     - 0.41 uA (3), 115 ps, -0.03 to +0.04 fC
+     - 0.64 uA (0), 175 ps, -0.01 to +0.04 fC
+     - 0.72 uA (3), 125 ps, -0.05 to +0.04 fC
    * - PH2 falling
-     - 0.58 uA (8), 145 ps, -0.03 to +0.04 fC
-     - 0.78 uA (4), 205 ps, -0.12 to +0.02 fC
-     - 0.80 uA (8), 125 ps, -0.03 to +0.06 fC
+     - 0.52 uA (8), 145 ps, -0.03 to +0.02 fC
+     - 0.93 uA (4), 205 ps, -0.03 to -0.01 fC
+     - 0.73 uA (8), 115 ps, -0.04 to +0.03 fC
    * - PH3 rising
-     - 0.85 uA (0), 145 ps, -0.07 to +0.04 fC
-     - 0.89 uA (0), 215 ps, -0.05 to +0.03 fC
-     - 1.49 uA (0), 125 ps, -0.08 to +0.05 fC
+     - 0.87 uA (0), 145 ps, -0.07 to +0.04 fC
+     - 0.92 uA (0), 215 ps, -0.04 to +0.03 fC
+     - 1.81 uA (0), 135 ps, -0.09 to +0.04 fC
    * - PH3 falling
-     - 0.80 uA (3), 135 ps, -0.04 to +0.09 fC
-     - 0.94 uA (3), 215 ps, -0.12 to +0.03 fC
-     - 1.14 uA (0), 135 ps, -0.04 to +0.12 fC
+     - 0.62 uA (1), 125 ps, -0.04 to +0.07 fC
+     - 1.16 uA (3), 225 ps, -0.04 to +0.02 fC
+     - 1.24 uA (0), 145 ps, -0.05 to +0.10 fC
 
 .. image:: array_kick.png
    :alt: differential output current less its held level after each phase edge, for the six held codes at tt, ss and ff
 
-The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 215 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. Most of what remains is one short spike at each edge, largest on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP. It is the release stage's own feedthrough, about 0.19 uA for each unit of the group whose phase moves, and the net charge of any edge is 0.16 fC or less. The stage is redesigned in bitwise_dac 3h. Each corner's run of the six codes took about 6 minutes of one core in that run.
+The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 225 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.54 uA, 1.61 uA and 1.81 uA, and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.12 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group, and the stage is redesigned in bitwise_dac 3h. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (verification.rst), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC. Each corner's run of the six codes took about 8 minutes of one core in that run.
 
 Cells
 -----
@@ -340,10 +340,10 @@ Cells
      - 24, of which 2 are tied dummies
    * - release_array
      - 26766 um2
-     - 3633.4 fF
+     - 3637.3 fF
      - 493, of which 63 are in dummy sources and 21 decouple VDD
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit 645dd71; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit be79dd4; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
 
 Bias
 ----

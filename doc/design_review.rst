@@ -151,11 +151,16 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 28
      - The settle window of a group runs to the next step, so every other phase edge falls inside it and must leave the output within the smallest step's band, 0.4 uA. A trace of finding 27 on copies of the extracted array at tt, one change at a time, found four causes. PH1 coupled 0.57 fF into the common-source nets of its units and 0.58 fF into their source-to-cascode nets, against 0.06 fF and 0.20 fF from PH1B, and the charge left through the cascode from the slow source-to-cascode node, which made the 685 ps tail. Above the field the VDD shields ended, and the PH3B trunk ran beside the OUTP spine (1.01 fF against 0.14 fF into OUTN). PH2's lane lay over the OUTP risers. VDD drooped by about 15 mV at every unit at each edge, because the field drew its supply from the pin on the mirror, through 47.6 ohm to the median piece of VDD (``benches/wiring.py --resistance VDD`` on the extraction of commit eb01412), and the switch gates follow VDD through the static drivers.
      - high
-     - Redrawn in five steps. Steps 1 to 3 were measured at tt with code 10 held, by the code-10 deck of benches/array_kick.py at commit 0823507 with a 10 ps step, on signoff's extraction of each step's layout, and steps 4 and 5 over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: 1.49 uA, 1.55 uA and 1.67 uA at tt, ss and ff over the six codes, with tails of 175 ps to 215 ps and net charges of 0.16 fC at most, in the sign-off run of a clean clone of commit 645dd71. PH1 and PH1B now couple 0.16 fF and 0.16 fF into OUTP and 0.23 fF and 0.17 fF into OUTN, and 0.03 fF or less into the common-source and source-to-cascode nets of all units together. What remains is the release stage's own feedthrough. With every VDD and VSS piece of the extraction of step 4 tied to its pin, PH1 still kicked 1.5 uA to 1.6 uA with code 8 or code 10 held, about 0.19 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). The stage is redesigned in bitwise_dac 3h, whose candidates are judged on this bench.
+     - Redrawn in five steps. Steps 1 to 3 were measured at tt with code 10 held, by the code-10 deck of benches/array_kick.py at commit 0823507 with a 10 ps step, on signoff's extraction of each step's layout, and steps 4 and 5 over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: 1.49 uA, 1.55 uA and 1.67 uA at tt, ss and ff over the six codes, with tails of 175 ps to 215 ps, in the sign-off run of a clean clone of commit 645dd71. (6) Six Metal3 risers, where there were two, join each unit's n-well tap strap to its row's VDD track, which puts the median piece of VDD 9.2 ohm from the pin. With the bench of finding 29 the sign-off run of a clean clone of commit be79dd4 gave 1.54 uA, 1.61 uA and 1.81 uA at tt, ss and ff, with tails of 175 ps to 225 ps and net charges of 0.12 fC at most. That is no better than step 5 within the 0.55 uA by which two extractions of one layout differ at ff (verification.rst). PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.17 fF into OUTN, and PH3B 0.10 fF into each (``wiring.py --between`` on the extraction of 645dd71). Two parts remain, and both stay above the band. The largest kick, on the PH1 edges with code 8 held, is the release stage's own feedthrough: with every VDD and VSS piece of the extraction of 645dd71 tied to its pin it stays at 1.58 uA, 1.80 uA and 1.44 uA at tt, ss and ff, about 0.2 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise with code 10. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). On the PH2 and PH3 edges, and on every edge with code 0, the supply networks carry most of the kick: tying them took the PH3 rise from 0.85 uA, 0.89 uA and 1.49 uA to 0.34 uA, 0.39 uA and 0.53 uA at tt, ss and ff, and at ff VDD alone took it to 0.45 uA and VSS alone to 0.90 uA. The stage is redesigned in bitwise_dac 3h, whose candidates are judged on this bench, and the supply of the block is drawn in bitwise_dac 3e; VSS reaches the field only over the tap stripes and the guard ring, 8.2 ohm from its pin at the median piece and up to 21 ohm in the units (``wiring.py --resistance VSS`` on the extraction of 645dd71).
      - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, array_kick_tail met at every corner and array_kick_peak missed (*open*, bitwise_dac 3h); row settling on the block (*open*, bitwise_dac 3e)
+   * - 29
+     - benches/array_kick.py took each code's held level 1.5 ns after every phase fell, while the output was still settling from the fall. Run with no release edges on the extraction of 645dd71 at tt and ss, the output at ss with code 8 moved on by 0.09 uA after the held window, so every 1 ns window gained about -0.09 fC that no edge had put there, two rising edges read a charge of the wrong sign, and the ss charges of the datasheet were set by it.
+     - medium
+     - The held level is taken 3 ns after the fall, where the output of the same run moves on by 0.004 uA at most, and the gaps between a group's fall and the next rise are 0.7 ns, so the run grows from 39 ns to 42.6 ns. The bench prints each code's drift, the level at the end of the code less its held level.
+     - tests/test_array_kick.py (a level that ramps over a code, the largest drift in either order); own row array_kick_peak
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
 Findings 17 to 21 come from an independent review of attempt 2. One reviewer who had no part in it was given the requirements, the specification and the changed documents, reran the study and worked cases at the worst corners with copies of its benches. It reproduced the study's figures, and it checked and passed: every error within 34.6 ps at one lead, with four steps recomputed independently within 0.3 ps; a common-source dip of 28 mV at the 0.70 V crossing at ss, with MSB steps settled in 125 ps to 197 ps there; power with all of VDD counted; the set-up time at ss and a hold of 15 ps to 100 ps at ff; and phase trees whose leaves agree within 0.1 ps, with the three phases' pin edges within 0.7 ps. It did not work the set-up and hold of bits 2, 1 and 0, hold at tt and ss, codes other than 0, extracted netlists, which do not exist yet, or the rows outside timing, settling and power.
 
-Findings 22 to 25 were found while the next block's unit array was built, extracted and measured, and finding 28 while its kick was traced and the array redrawn. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.
+Findings 22 to 25 were found while the next block's unit array was built, extracted and measured, and finding 28 while its kick was traced and the array redrawn. Finding 29, and the split of what remains in finding 28 between the stage and the supplies, come from an independent review of that redraw, in which one reviewer who had no part in it was given the requirements and the changed documents and reran the kick bench on copies of the extracted array of 645dd71. It reproduced the kick table, the wiring figures, the VDD resistance, the tree skew and the decoupling's devices, and found that the datasheet's statement that no phase lies beside its complement and no data line beside a phase of its own group holds for the order of the Metal5 lanes and not everywhere: a unit's PH and PHB risers lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them DB0 and PH3B lie 0.68 um apart over 57 um (4.4 fF). It did not run DRC, the tests, the faults or the block's benches. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.

@@ -7,7 +7,9 @@ The commits after 8f347db add the session, command-line and model tests, about 1
 
 On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s. On commit aad369b, which has the same benches, .ci/run took 41 min 27 s on a clean clone with an empty HOME, confined to 2 cores with ``taskset -c 0,1``; the benches took 1921 s and the faults 442 s. The array_kick bench came after that run and adds about 8 minutes of core time at three corners.
 
-One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of the sign-off run of a clean clone of 645dd71 on 8 cores, in which the other benches ran beside it:
+On commit be79dd4, with the redrawn release_array and the kick bench of six codes, .ci/run on a clean clone with an empty HOME took 49 min 6 s with 170 min of user time, confined to 6 cores (``taskset -c 2-7``) while another .ci/run held the other two. Of the sign-off, DRC took 115 s, LVS 32 s, extraction 88 s, the benches 2136 s and the faults 520 s, and the tests took 171 s. A run confined to 2 cores (``taskset -c 0,1``) was started on commit 64b8045 beside that run and stopped after 68 minutes, still in the sign-off's benches, because the two runs shared the machine, so the time on 2 cores of this configuration is not measured. The kick bench of six codes takes about 23 minutes of one core at three corners where the bench of one code took about 8, so the 41 min 27 s of commit aad369b grow by about 8 minutes on 2 cores, to an estimated 50 to 55 minutes, close to the 60-minute limit. The old block's four transient benches, about 45 minutes of core time, go with the old block in bitwise_dac 3e.
+
+One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of the sign-off run of a clean clone of be79dd4 on 6 cores, in which the other benches ran beside it:
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +37,7 @@ One extracted run of each bench, each on one core, from the file times of the CI
    * - array_kick, six codes
      - release_array
      - 1
-     - 354 s / 386 s / 354 s
+     - 473 s / 479 s / 456 s
    * - fullscale
      - bitwise_dac
      - 1
@@ -63,7 +65,7 @@ One extracted run of each bench, each on one core, from the file times of the CI
 
 A transient frame of the extracted block costs about 22 s to 25 s of one core, so the four transient benches take about 45 minutes of core time at three corners, and the 32 frames that the plan gives the power bench would have added about 19 more. The power bench therefore runs 16 frames. The transient decks use the KLU solver and a 20 ps largest time step. In a trial on an earlier version of the timing deck at tt, a 10 ps step moved the figures by up to 2.5 ps and took 34 % longer.
 
-benches/array_kick.py holds six codes in one transient of 39 ns with a largest time step of 10 ps, about 6 minutes of one core a corner. On signoff's extraction of the array of commit 8fd7296 at tt, the same deck with a 2 ps step moved no edge's kick by more than 0.06 uA, its charge by more than 0.001 fC or its tail by more than 12 ps, and took four times as long (21 minutes of one core); a 5 ps step came within 0.02 uA and 4 ps of the 2 ps run. On the extraction of commit 0823507, whose kicks reach 11 uA, the 2 ps step moved no kick by more than 0.19 uA. Two extractions of the layout of commit 8fd7296, one by ``signoff run --only pex`` and one in the sign-off run of a clean clone of 8c3fcd4, gave peaks up to 0.19 uA and tails up to 75 ps apart at tt, while the charges agreed within 0.004 fC. A peak is therefore good to about 0.2 uA, and a tail that ends where the kick lingers near the band to about 75 ps.
+benches/array_kick.py holds six codes in one transient of 42.6 ns with a largest time step of 10 ps, about 8 minutes of one core a corner. On signoff's extraction of the array of commit 8fd7296 at tt, the deck of that commit with a 2 ps step moved no edge's kick by more than 0.06 uA, its charge by more than 0.001 fC or its tail by more than 12 ps, and took four times as long (21 minutes of one core); a 5 ps step came within 0.02 uA and 4 ps of the 2 ps run. On the extraction of commit 0823507, whose kicks reach 11 uA, the 2 ps step moved no kick by more than 0.19 uA. The extraction itself limits the peaks more than the step does. Two extractions of the layout of be79dd4, one by ``signoff run --only pex`` on a configuration of the cell alone and one in the sign-off run, differ in the lumps into which they cut the wiring, and with the same deck at ff they gave the PH3 rise with code 0 held 1.26 uA and 1.81 uA. No other edge's peak moved by more than that 0.55 uA, no charge by more than 0.005 fC and no tail by more than 75 ps. Two extractions of 8fd7296 differed by up to 0.19 uA in a peak at tt.
 
 The kick's figures are compared with a hand figure in tests/test_array_kick.py, which runs the bench's deck on a stand-in array whose PH1 couples 2 fF into OUTP and nothing else kicks. Each PH1 edge leaves 2.400 fC against C times the 1.2 V swing, 2.4 fC, with the sign of the edge, and the peaks of 19.0 uA and 19.5 uA lie within a factor of 2 of the 17.7 uA that C dV/dt gives on the driver's measured 20% to 80% slew.
 

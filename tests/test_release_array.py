@@ -316,3 +316,16 @@ def test_vdd_enters_on_the_wide_bus_and_spines(built):
     assert len(spines) == 2
     vias = [v for v in shapes(array, "Via4", "VDD") if spines[0][0] <= v[0] and v[2] <= spines[0][2]]
     assert len(vias) > 4 * (array.side - 2)
+
+
+def test_every_unit_feeds_its_stage_over_six_risers(built):
+    array, _ = built
+    width, height = array.pitch
+    vias = shapes(array, "Via2", "VDD")
+    for (row, column), bit in array.slots().items():
+        if bit is None:
+            continue
+        tap = array.access[bit]["VDD1"][1]
+        found = {(v[0] + v[2]) // 2 - column * width for v in vias
+                 if abs((v[1] + v[3]) // 2 - (row * height + tap)) <= 5 and 0 <= v[0] - column * width < width}
+        assert len(found) == 6 and min(b - a for a, b in zip(sorted(found), sorted(found)[1:])) > 1000, (row, column)
