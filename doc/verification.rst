@@ -7,7 +7,7 @@ The commits after 8f347db add the session, command-line and model tests, about 1
 
 On commit 1d4f0dd the unit and array rows measure release_unit and release_array, and the tree_skew bench is added. Its .ci/run on a clean clone with an empty HOME and 8 cores took 14 min 22 s, with 65 min of user time. Of the sign-off, DRC took 38 s, LVS 8 s, extraction 31 s, the benches 517 s and the faults 247 s. On commit aad369b, which has the same benches, .ci/run took 41 min 27 s on a clean clone with an empty HOME, confined to 2 cores with ``taskset -c 0,1``; the benches took 1921 s and the faults 442 s. The array_kick bench came after that run and adds about 8 minutes of core time at three corners.
 
-On commit be79dd4, with the redrawn release_array and the kick bench of six codes, .ci/run on a clean clone with an empty HOME took 49 min 6 s with 170 min of user time, confined to 6 cores (``taskset -c 2-7``) while another .ci/run held the other two. Of the sign-off, DRC took 115 s, LVS 32 s, extraction 88 s, the benches 2136 s and the faults 520 s, and the tests took 171 s. A run confined to 2 cores (``taskset -c 0,1``) was started on commit 64b8045 beside that run and stopped after 68 minutes, still in the sign-off's benches, because the two runs shared the machine, so the time on 2 cores of this configuration is not measured. The kick bench of six codes takes about 23 minutes of one core at three corners where the bench of one code took about 8, so the 41 min 27 s of commit aad369b grow by about 8 minutes on 2 cores, to an estimated 50 to 55 minutes, close to the 60-minute limit. The old block's four transient benches, about 45 minutes of core time, go with the old block in bitwise_dac 3e.
+On commit be79dd4, with the redrawn release_array and the kick bench of six codes, .ci/run on a clean clone with an empty HOME took 49 min 6 s with 170 min of user time, confined to 6 cores (``taskset -c 2-7``) while another .ci/run held the other two. Of the sign-off, DRC took 115 s, LVS 32 s, extraction 88 s, the benches 2136 s and the faults 520 s, and the tests took 171 s. A run confined to 2 cores (``taskset -c 0,1``) was started on commit 64b8045 beside that run and stopped after 68 minutes, still in the sign-off's benches, because the two runs shared the machine, so the time on 2 cores of this configuration is not measured. On commit 0823507 the same kind of run took 66 min 13 s, also with other simulations on the machine, and the kick bench of six codes takes about 23 minutes of one core at three corners where the bench of one code took about 8, so this configuration is expected to take about 75 minutes on 2 cores, past the 60-minute limit. On a clean clone of commit bf404d8 with 8 cores and nothing else running, .ci/run took 38 min 22 s with 169 min of user time. The old block's four transient benches, about 45 minutes of core time, go with the old block in bitwise_dac 3e, which must bring the run on 2 cores under 45 minutes.
 
 One extracted run of each bench, each on one core, from the file times of the CI run of 8f347db, and for the benches of release_unit and release_array from those of the runs of 1d4f0dd and, for array_kick, of the sign-off run of a clean clone of be79dd4 on 6 cores, in which the other benches ran beside it:
 
