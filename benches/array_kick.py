@@ -162,27 +162,33 @@ def kick(points, level, time, end):
     return largest, (end if bound else last) - time, bound, charge
 
 
-def figures(text):
-    points = waveform(text)
-    peaks, tails, charges, drifts, notes = [], [], [], [], []
+def edge_kicks(points):
+    """(code, group, sense, time, peak, tail, bound, charge) of every edge, and {code: (held level, drift)}."""
+    found, codes = [], {}
     for index, (code, _, release) in enumerate(segments()):
         level = held(points, release)
         for time, _, group, sense, end in [edge for edge in edges() if edge[1] == code]:
-            largest, tail, bound, charge = kick(points, level, time, end)
-            peaks.append(largest)
-            tails.append(tail)
-            charges.append(charge)
-            notes.append(f"code {code} PH{group} {sense} at {time * 1e9:.2f} ns: kick {largest:.2f} uA, "
-                         f"charge {charge:+.3f} fC, outside {BAND} uA for {tail * 1e12:.0f} ps"
-                         f"{' or more (still outside at the next edge)' if bound else ''}")
+            found.append((code, group, sense, time, *kick(points, level, time, end)))
 
         # what the held level has moved by at the end of the code, where the next code arrives
         later = segments()[index + 1][1] if index + 1 < len(CODES) else stop()
-        drifts.append(held(points, later) - level)
-        notes.append(f"code {code} held {level:.3f} uA, {drifts[-1]:+.3f} uA at the end of the code")
-    found = {"kick_peak_ua": max(peaks), "kick_tail_ps": max(tails) * 1e12,
-             "kick_charge_fc": max(abs(charge) for charge in charges), "kick_drift_ua": max(map(abs, drifts))}
-    return found, notes
+        codes[code] = (level, held(points, later) - level)
+    return found, codes
+
+
+def figures(text):
+    found, codes = edge_kicks(waveform(text))
+    notes = []
+    for code, (level, drift) in codes.items():
+        for _, group, sense, time, largest, tail, bound, charge in [item for item in found if item[0] == code]:
+            notes.append(f"code {code} PH{group} {sense} at {time * 1e9:.2f} ns: kick {largest:.2f} uA, "
+                         f"charge {charge:+.3f} fC, outside {BAND} uA for {tail * 1e12:.0f} ps"
+                         f"{' or more (still outside at the next edge)' if bound else ''}")
+        notes.append(f"code {code} held {level:.3f} uA, {drift:+.3f} uA at the end of the code")
+    result = {"kick_peak_ua": max(item[4] for item in found), "kick_tail_ps": max(item[5] for item in found) * 1e12,
+              "kick_charge_fc": max(abs(item[7]) for item in found),
+              "kick_drift_ua": max(abs(drift) for _, drift in codes.values())}
+    return result, notes
 
 
 def main():

@@ -44,12 +44,8 @@ def table(kick, run):
     rows = {}
     for corner in CORNERS:
         points = kick.waveform((Path(run) / "spec" / "array_kick" / corner / "kick.txt").read_text())
-        for code, _, release in kick.segments():
-            level = kick.held(points, release)
-            for time, _, group, sense, end in [edge for edge in kick.edges() if edge[1] == code]:
-                peak, tail, bound, charge = kick.kick(points, level, time, end)
-                cell = rows.setdefault((group, sense), {}).setdefault(corner, [])
-                cell.append((peak, code, tail, bound, charge))
+        for code, group, sense, _, peak, tail, bound, charge in kick.edge_kicks(points)[0]:
+            rows.setdefault((group, sense), {}).setdefault(corner, []).append((peak, code, tail, bound, charge))
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Edge"]
     lines += [f"     - {corner}: kick (code), tail, charge" for corner in CORNERS]
     for (group, sense), cells in rows.items():
