@@ -312,3 +312,103 @@ def test_every_run_gets_its_bits_and_a_deck(kind, frames, tmp_path):
     assert f"tran 5p {(0.1e-9 + frames * 2.5e-9) * 1e9:.3f}n 0 5p" in deck
     assert "cbalanceph2 cPH2 VSS 3e-14" in (tmp_path / kind / "candidate.sp").read_text()
     assert "lead=200.0p" in (tmp_path / kind / "clock_pairs.sp").read_text()
+
+
+# attempt 3: the extracted array, the agreement of rise, fall and groups, the phase pins' power
+
+ARRAY = """* release_array, extracted by Magic
+.subckt release_array DB3 DB2 DB1 DB0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS
+C0 DB3 VSS 150f
+C1 DB2 VSS 80f
+C2 DB1 VSS 40f
+C3 DB0__a_1_2t0 VSS 20f
+.ends release_array
+"""
+
+
+def test_array_netlist_sizes_each_input_for_its_extracted_line():
+    text = study.array_netlist(ARRAY, {"PH2": 30e-15, "PH1": 0.0})
+    # n is the line's wiring plus 10 fF for each unit, over 10 fF: bit 3 (150 + 80) / 10, bit 0 (20 + 10) / 10
+    assert "xi3 D3 DB3 VDD VSS bit_input n=23.00" in text
+    assert "xi2 D2 DB2 VDD VSS bit_input n=12.00" in text
+    assert "xi1 D1 DB1 VDD VSS bit_input n=6.00" in text
+    assert "xi0 D0 DB0 VDD VSS bit_input n=3.00" in text
+    assert "cbalanceph2 PH2 VSS 3e-14" in text and "cbalanceph1" not in text
+    assert f"xarr {study.ARRAY_PORTS} release_array" in text
+
+
+def test_array_netlist_of_a_missing_data_line_or_phase_fails():
+    with pytest.raises(study.StudyError, match="DB1"):
+        study.array_netlist(ARRAY.replace("C2 DB1 VSS 40f\n", ""))
+    with pytest.raises(study.StudyError, match="PH4"):
+        study.array_netlist(ARRAY, {"PH4": 1e-15})
+
+
+def test_array_deck_takes_the_mirror_in_and_probes_the_named_unit(tmp_path):
+    study.prepare(tmp_path / "run", study.CANDIDATES["extracted"], "tt", "timing", 150e-15, 200e-12, ARRAY, None, 10e-12)
+    deck = (tmp_path / "run" / "deck.sp").read_text()
+    assert "xmir" not in deck and ".nodeset" not in deck
+    assert "OUTP OUTN IREF VDD VSS release_dac" in deck
+    assert f"let gp0 = v(xdac.xarr.{study.ARRAY_PROBE}_gp)" in deck and "let gp3" not in deck
+    assert deck.rstrip().endswith(".end") and " gp0 gn0" in deck and "gp3" not in deck
+    assert "phb_shift=10.0p" in (tmp_path / "run" / "clock_pairs.sp").read_text()
+
+
+def test_array_deck_of_a_changed_bench_fails():
+    body = (ROOT / "benches" / "release" / "one_gate.sp").read_text()
+    with pytest.raises(study.StudyError, match="xmir"):
+        study.array_deck(body.replace("xmir IREF VBN VCAS VDD VSS mirror\n", ""))
+
+
+def step_delays(monkeypatch, found):
+    monkeypatch.setattr(study, "releases", lambda frames: found)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_agreement_against_hand_values(monkeypatch, order):
+    # msb rises at 300 and falls at 310 ps; lsb of 1 unit rises at 280 and falls at 320 ps, of 3 units
+    # 300 and 305; rise against fall is the worst of 10, 40 and 5 ps = 40 ps; the groups' means are
+    # msb 305 and lsb (280 + 320 + 300 + 305) / 4 = 301.25 ps, 3.75 ps apart
+    found = [("msb", 8, 300e-12, 0), ("msb", -8, 310e-12, 0), ("lsb", 1, 280e-12, 0), ("lsb", -1, 320e-12, 0),
+             ("lsb", 3, 300e-12, 0), ("lsb", -3, 305e-12, 0)][::order]
+    step_delays(monkeypatch, found)
+    turn, groups = study.agreement(None)
+    assert turn == pytest.approx(40e-12) and groups == pytest.approx(3.75e-12)
+
+
+def test_agreement_without_a_step_both_ways_fails(monkeypatch):
+    step_delays(monkeypatch, [("msb", 8, 300e-12, 0), ("lsb", -1, 320e-12, 0)])
+    with pytest.raises(study.StudyError, match="both rises and falls"):
+        study.agreement(None)
+
+
+def test_phase_power_is_the_charge_drawn_into_the_pins_while_high_times_vdd():
+    columns = waves([0, 8, 0, 8])
+    time = columns["time"]
+    # each pin takes 144 fC from its driver as it rises and returns it as it falls; a phase pin also
+    # takes 20 fC and returns it while high, and 30 fC while low, which the supply does not give;
+    # 144 fC x 1.2 V / 2.5 ns = 69.12 uW a pin, 414.7 uW for six
+    for pin in study.PINS:
+        fraction = {"ph1": 0.25, "ph2": 0.5, "ph3": 0.75}[pin[:3]]
+        starts = [k * TS + 20e-12 + fraction * TS - LEAD - 5e-12 for k in range(4)]
+        rise, fall = (520e-12, 20e-12) if pin.endswith("b") else (20e-12, 520e-12)
+        wave = np.zeros_like(time)
+        for t in starts:
+            wave += triangle(time, t + rise, 40e-12, 2 * 144e-15 / 40e-12)
+            wave -= triangle(time, t + fall, 40e-12, 2 * 144e-15 / 40e-12)
+            if not pin.endswith("b"):
+                wave += triangle(time, t + 200e-12, 40e-12, 2 * 20e-15 / 40e-12)
+                wave -= triangle(time, t + 300e-12, 40e-12, 2 * 20e-15 / 40e-12)
+                wave += triangle(time, t + 1000e-12, 40e-12, 2 * 30e-15 / 40e-12)
+                wave -= triangle(time, t + 1100e-12, 40e-12, 2 * 30e-15 / 40e-12)
+        columns["i" + pin] = wave
+    frames = transient.Frames(columns)
+    assert study.phase_power(columns, frames, 1.2) == pytest.approx(6 * 144e-15 * 1.2 / TS, rel=0.01)
+    del columns["iph3b"]
+    with pytest.raises(transient.Unreadable, match="iph3b"):
+        study.phase_power(columns, frames, 1.2)
+
+
+def test_reread_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(transient.Unreadable, match="timing_tt"):
+        study.main(["--candidates", "extracted", "--kinds", "timing", "--out", str(tmp_path), "--reread"])

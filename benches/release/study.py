@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Schematic study of the release candidates of attempt 2 at tt, ss and ff.
+"""Study of the release candidates at tt, ss and ff: on the schematic (attempt 2) or on the extracted array (attempt 3).
 
     .venv/bin/python benches/release/study.py [--candidates unit driven] [--jobs 7] [--lead 208.3]
+    .venv/bin/python benches/release/study.py --candidates extracted swapped --array NETLIST [--phb-shifts]
 
-Each candidate is simulated with benches/release/one_gate.sp on the library's unit and mirror
-netlists, with the wiring of its floorplan (floorplan.py). The figures are printed as
-'candidate.corner.name = value' lines, and the runs stay in build/release/study unless --out
-names another folder.
+Each schematic candidate is simulated with benches/release/one_gate.sp on the library's unit and
+mirror netlists, with the wiring of its floorplan (floorplan.py). The candidates of attempt 3 run
+the same deck on release_array as signoff extracted it (--array), whose units, stages, trees and
+mirror are all drawn and extracted, with the bit input inverters of the floorplan sized for the
+extracted data lines; candidates other than 'extracted' edit that netlist's devices (edits.py).
+The figures are printed as 'candidate.corner.name = value' lines, and the runs stay in
+build/release/study unless --out names another folder.
 """
 
 import argparse
@@ -26,7 +30,9 @@ ROOT = HERE.parent.parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 
+import edits  # noqa: E402
 import floorplan  # noqa: E402
+import lead as leads  # noqa: E402
 import stimulus  # noqa: E402
 import transient  # noqa: E402
 
@@ -57,6 +63,8 @@ class Candidate:
     about: str = ""
     pair: str = "release_pair"
     switch: float = 0.0  # switch width in um, 0 for the library's
+    edit: str = ""  # for plan 'array': the edit of edits.py made to the extracted array, '' for none
+    supply: float = 0.0  # V, the switch drivers' own supply VSW where the edit gives them one
 
 
 CANDIDATES = {
@@ -67,7 +75,26 @@ CANDIDATES = {
     "driven": Candidate("driven", "unit", {"sdrv": "1"}, "as unit, with a static driver between each stage and its "
                         "switch gate", "release_pair_driven"),
     "narrow": Candidate("narrow", "unit", {"sdrv": "1"}, "as driven, with switches of 2.5 um", "release_pair_driven", 2.5),
+    # attempt 3, on the extracted array
+    "extracted": Candidate("extracted", "array", {}, "release_array as signoff extracted it, driven's stage"),
+    "swapped": Candidate("swapped", "array", {}, "as extracted, with each stage's clock devices at the rails and its "
+                         "data devices at the output", edit="swapped"),
+    "strong": Candidate("strong", "array", {}, "as swapped, with drivers of twice the width", edit="swapped_strong"),
+    "fast": Candidate("fast", "array", {}, "as extracted, with every stage's clock and data devices and every "
+                      "driver of twice the width", edit="fast"),
+    "fastlow": Candidate("fastlow", "array", {}, "as fast, with the switch drivers' PMOS on a 0.9 V supply of their "
+                         "own", edit="fast_low_swing", supply=0.9),
+    "low": Candidate("low", "array", {}, "as swapped, with the switch drivers' PMOS on a 0.9 V supply of their own",
+                     edit="swapped_low_swing", supply=0.9),
 }
+ARRAY_PORTS = "DB3 DB2 DB1 DB0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS"
+# the one unit of the extracted array whose internal nets keep their names (Magic's name for the
+# instance in row 2, column 2 of release_array), the unit of bit 0
+ARRAY_PROBE = "xu2_2"
+ARRAY_PROBE_BIT = 0
+UNITS = {3: 8, 2: 4, 1: 2, 0: 1}
+PHB_SHIFTS = (-10e-12, 10e-12)
+KINDS = {"timing": tuple(CORNERS), "settle": tuple(CORNERS), "power": ("ff",), "setup": ("ss",), "hold": ("ff",)}
 
 
 class StudyError(Exception):
@@ -149,7 +176,68 @@ def cells(switch=0.0):
     return lib.unit_source().netlist() + mirror
 
 
-def prepare(folder, candidate, corner, kind, cclock, lead, netlist, balance=None):
+def array_netlist(text, balance=None, supply=0.0):
+    """release_dac around an extracted release_array: each bit's input inverter, sized like the floorplan's for
+    its extracted data line, and the dummy phase loads of balance at the pins."""
+    sys.path.insert(0, str(HERE.parent))
+    import wiring
+
+    loads = wiring.capacitances(text, "release_array")
+    lines = ["* release_dac around the extracted release_array, written by benches/release/study.py",
+             ".subckt release_dac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS"]
+    for bit, units in UNITS.items():
+        net = f"DB{bit}"
+        if net not in loads:
+            raise StudyError(f"the extracted array has no wiring on {net}")
+        size = (loads[net] + units * floorplan.DATA_LOAD) / floorplan.DRIVE
+        lines.append(f"xi{bit} D{bit} {net} VDD VSS bit_input n={size:.2f}")
+    if supply:
+        # 1 ohm of supply wiring: with the source straight on the drivers, no operating point was found
+        lines += [f"xarr {ARRAY_PORTS} VSW release_array", f"vsw VSWS VSS {supply}", "rsw VSWS VSW 1"]
+    else:
+        lines.append(f"xarr {ARRAY_PORTS} release_array")
+    for net, load in (balance or {}).items():
+        if net not in PINS_UPPER:
+            raise StudyError(f"no phase net {net} to balance")
+        if load > 0:
+            lines.append(f"cbalance{net.lower()} {net} VSS {load:.4g}")
+    lines.append(".ends release_dac")
+    return "\n".join(lines) + "\n"
+
+
+PINS_UPPER = tuple(pin.upper() for pin in PINS)
+
+
+def array_deck(body, supply=0.0):
+    """one_gate.sp's body for a release_dac that holds its own mirror and has one probed unit, of bit 0."""
+    replaced = [("xmir IREF VBN VCAS VDD VSS mirror\n", ""),
+                ("OUTP OUTN VBN VCAS VDD VSS release_dac", "OUTP OUTN IREF VDD VSS release_dac"),
+                (".nodeset v(VBN)=0.36 v(VCAS)=0.52\n", ""),
+                ("let cs = v(xdac.xu3_0.cs)", f"let cs = v(xdac.xarr.{ARRAY_PROBE}_cs)"),
+                ("let gp0 = v(xdac.gp0_0)", f"let gp0 = v(xdac.xarr.{ARRAY_PROBE}_gp)"),
+                ("let gn0 = v(xdac.gn0_0)", f"let gn0 = v(xdac.xarr.{ARRAY_PROBE}_gn)"),
+                (" gp3 gn3 gp2 gn2 gp1 gn1 gp0 gn0", " gp0 gn0")]
+    for old, new in replaced:
+        if body.count(old) != 1:
+            raise StudyError(f"one_gate.sp does not hold '{old.strip()}' once")
+        body = body.replace(old, new)
+    kept = []
+    for line in body.split("\n"):
+        if re.match(r"let g[pn][321] = ", line):
+            continue
+        kept.append(line)
+    body = "\n".join(kept)
+    if supply:
+        # the drivers' own supply is read beside VDD, and the power counts it
+        for old, new in (("let ivdd = i(vdd)", "let ivdd = i(vdd)\nlet ivsw = i(v.xdac.vsw)"),
+                         (" idiff vdd ivdd ", " idiff vdd ivdd ivsw ")):
+            if body.count(old) != 1:
+                raise StudyError(f"one_gate.sp does not hold '{old.strip()}' once")
+            body = body.replace(old, new)
+    return body
+
+
+def prepare(folder, candidate, corner, kind, cclock, lead, netlist, balance=None, phb_shift=0.0):
     lib, vdd, temp = CORNERS[corner]
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -158,15 +246,21 @@ def prepare(folder, candidate, corner, kind, cclock, lead, netlist, balance=None
         raise StudyError("PDK_ROOT is not set")
     shutil.copy(Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "cells.sp").write_text(netlist)
-    text, _ = floorplan.netlist(floorplan.FLOORPLANS[candidate.plan], candidate.pair, balance)
+    if candidate.plan == "array":
+        text = array_netlist(netlist, balance, candidate.supply)
+    else:
+        text, _ = floorplan.netlist(floorplan.FLOORPLANS[candidate.plan], candidate.pair, balance)
     (folder / "candidate.sp").write_text(text)
     (folder / "stages.sp").write_text(with_params((HERE / "stages.sp").read_text(), candidate.params))
     clocks = with_params((HERE / "clock_pairs.sp").read_text(),
-                         {"lead": f"{lead * 1e12:.1f}p", "cclock": f"{cclock * 1e15:.1f}f"})
+                         {"lead": f"{lead * 1e12:.1f}p", "cclock": f"{cclock * 1e15:.1f}f",
+                          "phb_shift": f"{phb_shift * 1e12:.1f}p"})
     (folder / "clock_pairs.sp").write_text(clocks)
     source, frames = bits(kind, vdd)
     (folder / "bits.sp").write_text(source)
     title, body = (HERE / "one_gate.sp").read_text().split("\n", 1)
+    if candidate.plan == "array":
+        body = array_deck(body, candidate.supply)
     stop = 50e-12 + frames * 2.5e-9 + 50e-12
     header = [f"{title}, {candidate.name} {kind} at {corner}", f".lib cornerMOSlv.lib {lib}", f".temp {temp}",
               f".param vdd={vdd}", ".include cells.sp", ".option klu"]
@@ -327,14 +421,36 @@ def run_all(jobs, workers):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--candidates", nargs="+", default=list(CANDIDATES), choices=list(CANDIDATES))
+    parser.add_argument("--candidates", nargs="+", default=[name for name, candidate in CANDIDATES.items()
+                                                             if candidate.plan != "array"], choices=list(CANDIDATES),
+                        help="candidates to run; the default is those of attempt 2")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     parser.add_argument("--lead", type=float, default=LEAD * 1e12, help="lead of the runs in ps")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "release" / "study", help="folder of the runs")
+    parser.add_argument("--array", type=Path, default=ROOT / "build" / "signoff" / "bitwise_dac" / "netlists" /
+                        "release_array.spice", help="release_array as signoff extracted it, for the candidates of "
+                        "attempt 3")
+    parser.add_argument("--phb-shifts", action="store_true",
+                        help="also run the timing deck with every PHB 10 ps early and 10 ps late")
+    parser.add_argument("--kinds", nargs="+", default=list(KINDS), choices=list(KINDS), help="runs to make")
+    parser.add_argument("--reread", action="store_true",
+                        help="simulate nothing: read the waveforms that an earlier run left in --out and print its figures")
     args = parser.parse_args(argv)
+    if args.reread:
+        return reread(args)
     lead = args.lead * 1e-12
     out = args.out
-    netlists = {name: cells(CANDIDATES[name].switch) for name in args.candidates}
+    netlists = {}
+    for name in args.candidates:
+        candidate = CANDIDATES[name]
+        if candidate.plan == "array":
+            try:
+                text = args.array.read_text()
+            except OSError as error:
+                raise StudyError(f"{args.array}: {error.strerror}")
+            netlists[name] = edits.EDITS[candidate.edit](text) if candidate.edit else text
+        else:
+            netlists[name] = cells(candidate.switch)
 
     # pin loads first: the lighter phase nets then get a dummy load up to the heaviest, which the
     # sampling clock's driver also carries
@@ -351,19 +467,77 @@ def main(argv=None):
         balance[name] = {pin.upper(): cclock[name] - value for pin, value in loads.items()}
         print(f"{name}.cclock_ff = {cclock[name] * 1e15:.1f}")
 
-    plan = [(name, corner, kind) for name in args.candidates
-            for kind, corners in (("timing", CORNERS), ("settle", CORNERS), ("power", ("ff",)), ("setup", ("ss",)),
-                                  ("hold", ("ff",)))
-            for corner in corners]
-    folders = [out / name / f"{kind}_{corner}" for name, corner, kind in plan]
-    for (name, corner, kind), folder in zip(plan, folders):
-        prepare(folder, CANDIDATES[name], corner, kind, cclock[name], lead, netlists[name], balance[name])
+    shifts = (0.0,) + (PHB_SHIFTS if args.phb_shifts else ())
+    plan = [(name, corner, kind, shift) for name in args.candidates for kind in args.kinds
+            for corner in KINDS[kind] for shift in (shifts if kind == "timing" else (0.0,))]
+    folders = [out / name / f"{kind}_{corner}{shift_tag(shift)}" for name, corner, kind, shift in plan]
+    for (name, corner, kind, shift), folder in zip(plan, folders):
+        prepare(folder, CANDIDATES[name], corner, kind, cclock[name], lead, netlists[name], balance[name], shift)
     results = dict(zip(plan, run_all(folders, args.jobs)))
-
     for name in args.candidates:
+        figures(name, results, lead, args.kinds, shifts)
+    return 0
+
+
+def reread(args):
+    """Figures of the runs that an earlier study left in args.out, with the same candidates, kinds and shifts."""
+    shifts = (0.0,) + (PHB_SHIFTS if args.phb_shifts else ())
+    results = {}
+    for name in args.candidates:
+        for kind in args.kinds:
+            for corner in KINDS[kind]:
+                for shift in (shifts if kind == "timing" else (0.0,)):
+                    data = args.out / name / f"{kind}_{corner}{shift_tag(shift)}" / "transient.dat"
+                    results[(name, corner, kind, shift)] = transient.read(data)
+    for name in args.candidates:
+        figures(name, results, args.lead * 1e-12, args.kinds, shifts)
+    return 0
+
+
+def shift_tag(shift):
+    return "" if not shift else f"_phb{shift * 1e12:+.0f}"
+
+
+def delays_by_step(frames):
+    """{(group, 'rise' or 'fall', size of the step): [delay from the phase pin]} of a timing run."""
+    found = {}
+    for group, change, delay, _ in releases(frames):
+        key = (group, "rise" if change > 0 else "fall", abs(change))
+        found.setdefault(key, []).append(delay)
+    return found
+
+
+def agreement(frames):
+    """(worst rise against fall of one step, worst group against group) in s, of a timing run's releases.
+
+    Rise against fall compares the mean rising and falling delay of each step size of each group;
+    group against group compares the groups' mean delays over both directions."""
+    steps = delays_by_step(frames)
+    pairs = {}
+    for (group, direction, size), values in steps.items():
+        pairs.setdefault((group, size), {})[direction] = float(np.mean(values))
+    turns = [abs(pair["rise"] - pair["fall"]) for pair in pairs.values() if len(pair) == 2]
+    if not turns:
+        raise StudyError("no step of the timing run both rises and falls")
+    groups = {}
+    for (group, _, _), values in steps.items():
+        groups.setdefault(group, []).extend(values)
+    means = [float(np.mean(values)) for values in groups.values()]
+    return max(turns), max(means) - min(means)
+
+
+def figures(name, results, lead, kinds, shifts):
+    candidate = CANDIDATES[name]
+    probed = (ARRAY_PROBE_BIT,) if candidate.plan == "array" else (3, 2, 1, 0)
+    best = setup = None
+    if "timing" in kinds:
         errors, bench, pin_delays = [], [], {}
+        shifted = {shift: [] for shift in shifts}
         for corner in CORNERS:
-            wave = results[(name, corner, "timing")]
+            for shift in shifts:
+                frames = transient.Frames(results[(name, corner, "timing", shift)])
+                shifted[shift] += [error for _, _, _, error in releases(frames)]
+            wave = results[(name, corner, "timing", 0.0)]
             frames = transient.Frames(wave)
             if corner == "tt":
                 for pin, value in pin_capacitance(wave, CORNERS["tt"][1]).items():
@@ -374,39 +548,88 @@ def main(argv=None):
                 print(f"{name}.{corner}.{group}_{direction}_{abs(change)}.error_ps = {error * 1e12:.1f}")
                 errors.append(error)
                 pin_delays.setdefault(corner, []).append(delay)
+            turn, groups = agreement(frames)
+            print(f"{name}.{corner}.rise_fall_ps = {turn * 1e12:.1f}")
+            print(f"{name}.{corner}.group_ps = {groups * 1e12:.1f}")
             bench += [error for _, _, error, _, _ in transient.timing(frames)]
-            for (bit, direction), volts in gate_crossings(wave, frames).items():
+            for (bit, direction), volts in gate_crossings(wave, frames, probed).items():
                 print(f"{name}.{corner}.bit{bit}_{direction}.crossing_v = {volts:.3f}")
             lowest = transient.column(wave, "cs")[frames.time >= frames.edges[1]].min()
             print(f"{name}.{corner}.cs_min_v = {lowest:.3f}")
-            settle = results[(name, corner, "settle")]
-            frames = transient.Frames(settle)
-            times = transient.settling(frames)
-            worst = max(times, key=lambda item: item[2])
-            print(f"{name}.{corner}.settle_worst_ps = {worst[2] * 1e12:.1f}"
-                  f"{'' if worst[3] else ' (not settled in its window, a lower bound)'}")
-            print(f"{name}.{corner}.feedthrough_ua = {feedthrough(frames) * 1e6:.1f}")
         width, shift, worst = spread(errors)
         print(f"{name}.spread_ps = {width * 1e12:.1f}")
-        print(f"{name}.best_lead_ps = {(lead + shift) * 1e12:.1f}")
+        best = lead + shift
+        print(f"{name}.best_lead_ps = {best * 1e12:.1f}")
         print(f"{name}.worst_error_at_best_lead_ps = {worst * 1e12:.1f}")
+        for phb, found in shifted.items():
+            if phb:
+                print(f"{name}.phb{phb * 1e12:+.0f}ps.spread_ps = {spread(found)[0] * 1e12:.1f}")
+        every = [error for found in shifted.values() for error in found]
+        print(f"{name}.phb_all.spread_ps = {spread(every)[0] * 1e12:.1f}")
         rule = float(np.mean(pin_delays["ss"] + pin_delays["ff"]))
         at_rule = [error - (rule - lead) for error in errors]
         print(f"{name}.plan_lead_ps = {rule * 1e12:.1f}")
         print(f"{name}.worst_error_at_plan_lead_ps = {max(at_rule, key=abs) * 1e12:.1f}")
         print(f"{name}.bench_worst_error_at_best_lead_ps = {max((e - shift for e in bench), key=abs) * 1e12:.1f}")
-        power = results[(name, "ff", "power")]
+    if "settle" in kinds:
+        for corner in CORNERS:
+            frames = transient.Frames(results[(name, corner, "settle", 0.0)])
+            times = transient.settling(frames)
+            worst = max(times, key=lambda item: item[2])
+            print(f"{name}.{corner}.settle_worst_ps = {worst[2] * 1e12:.1f}"
+                  f"{'' if worst[3] else ' (not settled in its window, a lower bound)'}")
+            print(f"{name}.{corner}.feedthrough_ua = {feedthrough(frames) * 1e6:.1f}")
+    if "power" in kinds:
+        power = results[(name, "ff", "power", 0.0)]
         frames = transient.Frames(power)
         drawn = transient.mean_over(frames.time, -transient.column(power, "ivdd"), frames.edges[1], frames.end)
         print(f"{name}.ff.vdd_ua = {drawn * 1e6:.1f}")
-        print(f"{name}.ff.power_uw = {transient.power(power, frames) * 1e6:.1f}")
-        setup, delays = setup_time(transient.Frames(results[(name, "ss", "setup")]))
+        drawn = transient.power(power, frames)
+        if candidate.supply:
+            own = candidate.supply * transient.mean_over(frames.time, -transient.column(power, "ivsw"),
+                                                         frames.edges[1], frames.end)
+            print(f"{name}.ff.vsw_uw = {own * 1e6:.1f}")
+            drawn += own
+        print(f"{name}.ff.power_uw = {drawn * 1e6:.1f}")
+        pins = phase_power(power, frames, CORNERS["ff"][1])
+        print(f"{name}.ff.phase_pins_uw = {pins * 1e6:.1f}")
+    if "setup" in kinds:
+        setup, delays = setup_time(transient.Frames(results[(name, "ss", "setup", 0.0)]))
         for (ahead, direction), delay in sorted(delays.items(), reverse=True):
             print(f"{name}.ss.setup_{ahead}ps_{direction}.delay_ps = {delay * 1e12:.1f}")
         print(f"{name}.ss.setup_ps = {setup * 1e12:.1f}")
-        for after, excursion in hold_excursions(transient.Frames(results[(name, "ff", "hold")])).items():
+    if best is not None and setup is not None:
+        for group, deadline in leads.deadlines(best * 1e12, setup * 1e12).items():
+            print(f"{name}.{group}.deadline_ps = {deadline:.1f}")
+    if "hold" in kinds:
+        for after, excursion in hold_excursions(transient.Frames(results[(name, "ff", "hold", 0.0)])).items():
             print(f"{name}.ff.hold_{after}ps_ua = {excursion * 1e6:.1f}")
-    return 0
+
+
+def phase_power(waves, frames, vdd, margin=50e-12):
+    """Power that the six phase pins draw from the clock drivers' supply, in W.
+
+    A driver's supply gives charge to its pin only while the driver holds the pin high, so each
+    pin's net charge from MARGIN before each rising edge to MARGIN before the next fall, where the
+    coupled currents of the high state come and go through the same PMOS, is the charge that the
+    supply gives it in that period; the power is vdd times the mean of that charge over a period."""
+    period = frames.edges[1] - frames.edges[0]
+    total = 0.0
+    for pin in PINS:
+        phase, rises, falls = pin[:3], frames.phase_edges, frames.phase_ends
+        if pin.endswith("b"):
+            rises, falls = falls, rises
+        current = transient.column(waves, "i" + pin)
+        charges = []
+        for rise in rises[phase]:
+            later = [fall for fall in falls[phase] if fall > rise]
+            if rise - margin < frames.time[0] or not later:
+                continue
+            charges.append(transient.integral(frames.time, current, rise - margin, later[0] - margin))
+        if not charges:
+            raise transient.Unreadable(f"no whole high state of {pin} in the waveform")
+        total += float(np.mean(charges))
+    return total * vdd / period
 
 
 if __name__ == "__main__":

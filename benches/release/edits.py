@@ -1,0 +1,210 @@
+"""Edits of an extracted release_array netlist, for the candidates of attempt 3 of the release study.
+
+Each edit changes devices of the extracted netlist and keeps every parasitic of the drawn layout, so a
+candidate is judged on the wiring that it would have if it were drawn in the same place. An edit
+finds the devices that it changes by their nets and fails unless it finds one set for every one of
+the array's fifteen stages.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from extracted import Unreadable, logical_lines, net  # noqa: E402
+
+CELL = "release_array"
+UNITS = 15
+PHASES = {"PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B"}
+RAILS = {"VDD", "VSS"}
+OUTPUTS = {"OUTP", "OUTN"}
+
+
+class EditError(Exception):
+    pass
+
+
+class Device:
+    """One transistor line of the extracted netlist: X name, drain, gate, source, bulk, model, parameters."""
+
+    def __init__(self, index, words):
+        if len(words) < 6 or not words[5].startswith("sg13_"):
+            raise EditError(f"'{' '.join(words)}' is not a transistor line")
+        self.index = index
+        self.words = list(words)
+
+    @property
+    def gate(self):
+        return net(self.words[2])
+
+    @property
+    def channel(self):
+        return net(self.words[1]), net(self.words[3])
+
+    def param(self, name):
+        for word in self.words[6:]:
+            if word.lower().startswith(name + "="):
+                return word.split("=", 1)[1]
+        raise EditError(f"{self.words[0]} has no {name}")
+
+    def text(self):
+        return " ".join(self.words)
+
+
+def devices(lines):
+    """[Device] of every transistor line of the array's subcircuit, by its index in lines."""
+    found, inside = [], False
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == CELL
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("x"):
+            found.append(Device(index, words))
+    if not found:
+        raise EditError(f"no transistor of {CELL} in the netlist")
+    return found
+
+
+def written(lines, changed):
+    for device in changed:
+        lines[device.index] = device.text()
+    return "\n".join(lines) + "\n"
+
+
+def stacks(found, units=UNITS):
+    """[(clock device, data device)] of every stage's four stacks.
+
+    A stage's stack is output, clock device, inner node, data device, rail; the inner node is the one
+    that touches no other device, where the output also has a keeper and a driver's gate."""
+    touching = {}
+    for device in found:
+        for node in device.channel:
+            touching.setdefault(node, []).append(device)
+    pairs = []
+    for clock in [device for device in found if device.gate in PHASES]:
+        inner = [node for node in clock.channel if node not in RAILS and len(touching[node]) == 2]
+        partners = [other for node in inner for other in touching[node]
+                    if other is not clock and other.gate not in PHASES and set(other.channel) & RAILS]
+        if len(partners) != 1:
+            raise EditError(f"{clock.words[0]} on {clock.gate} has {len(partners)} data devices beside it, not one")
+        pairs.append((clock, partners[0]))
+    if len(pairs) != 4 * units:
+        raise EditError(f"{len(pairs)} stacks found, where {units} stages have {4 * units}")
+    return pairs
+
+
+def multiplied(device, factor):
+    """device with factor times its copies in parallel (m)."""
+    found = [index for index, word in enumerate(device.words) if index > 5 and word.lower().startswith("m=")]
+    if not found:
+        device.words.append(f"m={factor}")
+        return device
+    value = device.words[found[0]].split("=", 1)[1]
+    try:
+        device.words[found[0]] = f"m={int(value) * factor}"
+    except ValueError:
+        raise EditError(f"{device.words[0]} has the multiplier {value}, not a whole number")
+    return device
+
+
+def drivers(found, units=UNITS):
+    """The devices that drive a switch gate: those, not switches, with a drain or source on a net that gates a
+    switch, the switches being the devices with a drain or source on OUTP or OUTN."""
+    switches = [device for device in found if set(device.channel) & OUTPUTS]
+    gates = {device.gate for device in switches}
+    if len(gates) != 2 * units:
+        raise EditError(f"{len(gates)} nets gate the switches, where {units} units have {2 * units}")
+    found = [device for device in found if device not in switches and set(device.channel) & gates]
+    if len(found) != 4 * units:
+        raise EditError(f"{len(found)} devices drive the switch gates, where {units} units have {4 * units}")
+    return found
+
+
+def fast(text, factor=2, units=UNITS):
+    """Every stage's clock and data devices and every switch driver with factor times their copies (m)."""
+    lines = logical_lines(text)
+    found = devices(lines)
+    changed = [device for pair in stacks(found, units) for device in pair] + drivers(found, units)
+    return written(lines, [multiplied(device, factor) for device in changed])
+
+
+def swapped(text, units=UNITS):
+    """Each stage's clock devices at the rails and its data devices at the stage output.
+
+    The edit swaps the gate net and the size (every parameter) of the two devices of each stack, so
+    the device at the output takes the data and the one at the rail the phase, each with its own
+    width, on the drawn diffusion and wiring."""
+    lines = logical_lines(text)
+    changed = []
+    for clock, data in stacks(devices(lines), units):
+        clock.words[2], data.words[2] = data.words[2], clock.words[2]
+        clock.words[5:], data.words[5:] = data.words[5:], clock.words[5:]
+        changed += [clock, data]
+    return written(lines, changed)
+
+
+def strong(text, factor=2, units=UNITS):
+    """Every switch driver of the array with factor times its copies in parallel (m)."""
+    lines = logical_lines(text)
+    return written(lines, [multiplied(device, factor) for device in drivers(devices(lines), units)])
+
+
+def low_swing(text, units=UNITS, supply="VSW"):
+    """The switch drivers' PMOS sources on a supply of their own, a new port of the array, so that the
+    switch gates swing from 0 to that supply instead of VDD; each PMOS keeps its n-well on VDD."""
+    lines = logical_lines(text)
+    pulls = [device for device in drivers(devices(lines), units) if device.words[5].endswith("pmos")]
+    if len(pulls) != 2 * units:
+        raise EditError(f"{len(pulls)} PMOS drive the switch gates, where {units} units have {2 * units}")
+    for device in pulls:
+        ends = [index for index in (1, 3) if net(device.words[index]) == "VDD"]
+        if len(ends) != 1:
+            raise EditError(f"{device.words[0]} has {len(ends)} ends on VDD, not one")
+        device.words[ends[0]] = supply
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == CELL:
+            if supply in words:
+                raise EditError(f"{CELL} already has a port {supply}")
+            lines[index] = line + " " + supply
+    return written(lines, pulls)
+
+
+def swapped_strong(text):
+    """Both edits: clock devices at the rails and drivers of twice the width."""
+    return strong(swapped(text))
+
+
+def swapped_low_swing(text):
+    """Clock devices at the rails and the switch drivers on a supply of their own."""
+    return low_swing(swapped(text))
+
+
+def fast_low_swing(text):
+    """Stages and drivers of twice the width, with the switch drivers on a supply of their own."""
+    return low_swing(fast(text))
+
+
+EDITS = {"fast": fast, "fast_low_swing": fast_low_swing, "swapped": swapped, "strong": strong, "swapped_strong": swapped_strong, "low_swing": low_swing,
+         "swapped_low_swing": swapped_low_swing}
+
+
+def main(argv):
+    if len(argv) != 3 or argv[1] not in EDITS:
+        print(f"usage: edits.py {'|'.join(EDITS)} NETLIST > EDITED", file=sys.stderr)
+        return 2
+    try:
+        sys.stdout.write(EDITS[argv[1]](Path(argv[2]).read_text()))
+    except (OSError, EditError, Unreadable) as error:
+        print(f"edits: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
