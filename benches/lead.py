@@ -1,18 +1,31 @@
 #!/usr/bin/env python3
-"""The clock lead: the mean of every ss and ff delay from phase pin to output of a timing run.
+"""The clock lead and each group's data deadline from the extracted timing runs at tt, ss and ff.
 
-    python3 benches/lead.py build/signoff/bitwise_dac/spec/timing
+    python3 benches/lead.py build/signoff/bitwise_dac/spec/timing [--setup PS]
 
-reads ss/post.log and ff/post.log below that folder, as signoff leaves them.
+reads tt/post.log, ss/post.log and ff/post.log below that folder, as signoff leaves them. Every
+step's delay from its phase pin to the output's 50% crossing moves its error from the target by
+the same amount when the lead changes, so the lead that centres the errors over corners, groups and
+edges is the midpoint of the least and greatest delay (design review finding 18), and the worst
+error left at that lead is half their spread.
+
+With --setup, the extracted set-up time at ss in ps, each group's data deadline is printed: the
+latest time after the sampling edge at which its bit may arrive, which is its target phase less
+the lead, the set-up time and MARGIN.
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
 
-CORNERS = ("ss", "ff")
+CORNERS = ("tt", "ss", "ff")
 STEPS = 10  # group steps of the timing deck
-DELAY = re.compile(r"^(msb|bit2|lsb)_delay_ps = (\S+)$", re.M)
+TS = 2500.0  # ps, the sampling period at 400 MHz
+TARGETS = {"msb": 0.25, "bit2": 0.5, "lsb": 0.75}  # target phase of each group, in periods
+MARGIN = 50.0  # ps kept between a bit's arrival and its set-up time, for the quantizer's own spread
+PAPER_MSB = 0.25  # the paper's premise: the MSB is fed back a quarter period after the sampling edge
+DELAY = re.compile(r"^(\w+)_delay_ps = (\S+)$", re.M)
 
 
 class Unreadable(Exception):
@@ -20,10 +33,13 @@ class Unreadable(Exception):
 
 
 def delays(text, where):
+    """[(group, delay in ps)] of one corner's post.log, every step of the timing deck."""
     found = []
     for group, value in DELAY.findall(text):
+        if group not in TARGETS:
+            raise Unreadable(f"{where}: {group}_delay_ps is not a group of the timing deck")
         try:
-            found.append(float(value))
+            found.append((group, float(value)))
         except ValueError:
             raise Unreadable(f"{where}: {group}_delay_ps = {value} is not a number")
     if len(found) != STEPS:
@@ -31,31 +47,61 @@ def delays(text, where):
     return found
 
 
-def lead(folder):
-    values = []
+def read(folder):
+    """{corner: [(group, delay in ps)]} of the timing runs below folder."""
+    found = {}
     for corner in CORNERS:
         path = Path(folder) / corner / "post.log"
         try:
             text = path.read_text()
         except OSError as error:
             raise Unreadable(f"{path}: {error.strerror}")
-        values += delays(text, path)
-    return sum(values) / len(values), min(values), max(values)
+        found[corner] = delays(text, path)
+    return found
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: lead.py FOLDER_OF_THE_TIMING_RUNS", file=sys.stderr)
-        return 2
+def lead(runs):
+    """(lead, least delay, greatest delay) in ps: the lead is the midpoint of the extremes over every run."""
+    values = [delay for steps in runs.values() for _, delay in steps]
+    if not values:
+        raise Unreadable("no delays to take a lead from")
+    least, greatest = min(values), max(values)
+    return (least + greatest) / 2, least, greatest
+
+
+def deadlines(lead_ps, setup_ps, margin=MARGIN):
+    """{group: latest arrival of its bit after the sampling edge in ps}."""
+    if setup_ps < 0:
+        raise ValueError(f"a set-up time of {setup_ps} ps is below zero")
+    return {group: share * TS - lead_ps - setup_ps - margin for group, share in TARGETS.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", type=Path, help="folder of the timing runs, with tt, ss and ff below it")
+    parser.add_argument("--setup", type=float, help="extracted set-up time at ss in ps, for the data deadlines")
+    args = parser.parse_args(argv)
     try:
-        mean, least, greatest = lead(argv[1])
-    except Unreadable as error:
+        runs = read(args.folder)
+        middle, least, greatest = lead(runs)
+        found = deadlines(middle, args.setup) if args.setup is not None else {}
+    except (Unreadable, ValueError) as error:
         print(f"lead: {error}", file=sys.stderr)
         return 1
-    print(f"lead_ps = {mean:.1f}")
+    for corner, steps in runs.items():
+        corner_delays = [delay for _, delay in steps]
+        print(f"{corner}.delays_ps = {min(corner_delays):.1f} to {max(corner_delays):.1f}")
+    print(f"lead_ps = {middle:.1f}")
     print(f"spread_ps = {greatest - least:.1f} ({least:.1f} to {greatest:.1f})")
+    print(f"worst_error_ps = {(greatest - least) / 2:.1f}")
+    for group, deadline in found.items():
+        print(f"{group}.deadline_ps = {deadline:.1f} (target {TARGETS[group] * TS:.0f} ps, lead {middle:.1f} ps, "
+              f"set-up {args.setup:.1f} ps, margin {MARGIN:.0f} ps)")
+    if found:
+        print(f"msb.deadline_share = {found['msb'] / TS:.3f} of a period, where the paper feeds the MSB back at "
+              f"{PAPER_MSB} of a period")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -15,39 +15,85 @@ def write(folder, corner, delays):
     (folder / corner / "post.log").write_text("\n".join(lines) + "\n")
 
 
-def test_mean_of_both_corners_against_hand_calculation(tmp_path):
-    # ss at 600 ps and ff at 400 ps, one ff step at 500 ps: (10 * 600 + 9 * 400 + 500) / 20 = 505 ps
-    write(tmp_path, "ss", [600] * 10)
-    write(tmp_path, "ff", [400] * 9 + [500])
-    mean, least, greatest = lead.lead(tmp_path)
-    assert mean == pytest.approx(505)
-    assert (least, greatest) == (400, 600)
+def runs(folder, tt, ss, ff):
+    for corner, delays in (("tt", tt), ("ss", ss), ("ff", ff)):
+        write(folder, corner, delays)
+    return lead.read(folder)
 
 
-@pytest.mark.parametrize("slow, fast", [(700, 300), (300, 700)])
-def test_spread_in_either_order(tmp_path, slow, fast):
-    write(tmp_path, "ss", [slow] + [500] * 9)
-    write(tmp_path, "ff", [fast] + [500] * 9)
-    assert lead.lead(tmp_path)[1:] == (300, 700)
+def test_midpoint_of_the_extremes_against_hand_calculation(tmp_path):
+    # least 380 ps (ff), greatest 620 ps (ss): lead (380 + 620) / 2 = 500 ps, which the mean of the
+    # ss and ff delays, (9 * 600 + 620 + 9 * 400 + 380) / 20 = 500 ps, would not give with 610 at ss
+    found = runs(tmp_path, [450] * 10, [600] * 9 + [620], [400] * 9 + [380])
+    assert lead.lead(found) == pytest.approx((500, 380, 620))
+
+
+def test_tt_takes_part(tmp_path):
+    # the greatest delay is at tt: (300 + 700) / 2
+    found = runs(tmp_path, [700] + [500] * 9, [500] * 10, [300] + [500] * 9)
+    assert lead.lead(found) == pytest.approx((500, 300, 700))
+
+
+@pytest.mark.parametrize("slow, fast", [(700, 250), (250, 700)])
+def test_unequal_extremes_in_either_order(tmp_path, slow, fast):
+    # the greatest lies 200 ps above the rest and the least 250 ps below, in either corner
+    found = runs(tmp_path, [500] * 10, [slow] + [500] * 9, [500] * 9 + [fast])
+    assert lead.lead(found) == pytest.approx((475, 250, 700))
+
+
+def test_deadlines_against_hand_calculation():
+    # msb: 0.25 * 2500 - 300 - 120 - 50 = 155 ps; bit2: 1250 - 470 = 780 ps; lsb: 1875 - 470 = 1405 ps
+    assert lead.deadlines(300, 120) == pytest.approx({"msb": 155, "bit2": 780, "lsb": 1405})
+
+
+def test_deadline_of_a_negative_setup_fails():
+    with pytest.raises(ValueError, match="below zero"):
+        lead.deadlines(300, -1)
+
+
+def test_command_prints_the_lead_and_deadlines(tmp_path, capsys):
+    runs(tmp_path, [450] * 10, [600] * 10, [400] * 10)
+    assert lead.main([str(tmp_path), "--setup", "50"]) == 0  # 625 - 500 - 50 - 50 = 25 ps
+    out = capsys.readouterr().out
+    assert "lead_ps = 500.0" in out
+    assert "worst_error_ps = 100.0" in out
+    assert "msb.deadline_ps = 25.0" in out
 
 
 def test_missing_corner_fails(tmp_path):
     write(tmp_path, "ss", [600] * 10)
-    with pytest.raises(lead.Unreadable, match="ff"):
-        lead.lead(tmp_path)
+    write(tmp_path, "ff", [400] * 10)
+    with pytest.raises(lead.Unreadable, match="tt"):
+        lead.read(tmp_path)
+    assert lead.main([str(tmp_path)]) == 1
 
 
 def test_garbled_delay_fails(tmp_path):
-    write(tmp_path, "ss", [600] * 10)
-    write(tmp_path, "ff", [400] * 10)
+    for corner in ("tt", "ss", "ff"):
+        write(tmp_path, corner, [400] * 10)
     path = tmp_path / "ff" / "post.log"
     path.write_text(path.read_text().replace("lsb_delay_ps = 400.00", "lsb_delay_ps = 4x0", 1))
     with pytest.raises(lead.Unreadable, match="not a number"):
-        lead.lead(tmp_path)
+        lead.read(tmp_path)
+
+
+def test_unknown_group_fails(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        write(tmp_path, corner, [400] * 10)
+    path = tmp_path / "tt" / "post.log"
+    path.write_text(path.read_text().replace("bit2_delay_ps", "bit9_delay_ps", 1))
+    with pytest.raises(lead.Unreadable, match="bit9"):
+        lead.read(tmp_path)
 
 
 def test_missing_step_fails(tmp_path):
+    write(tmp_path, "tt", [500] * 10)
     write(tmp_path, "ss", [600] * 9)
     write(tmp_path, "ff", [400] * 10)
     with pytest.raises(lead.Unreadable, match="9 delays"):
-        lead.lead(tmp_path)
+        lead.read(tmp_path)
+
+
+def test_no_delays_fail():
+    with pytest.raises(lead.Unreadable, match="no delays"):
+        lead.lead({})
