@@ -40,7 +40,7 @@ The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 i
 
 The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It is the mean of the extracted ss and ff delays from the phase pin to the output's 50% crossing, so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
 
-A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. The extracted latch's set-up time is not measured; the stage chosen for the next block needs 130 ps at ss on the schematic (release_path.rst). The transient benches change each bit 200 ps before its phase pulse rises and hold it for one frame. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+A bit must be stable at the latch input for the set-up time that the extracted latch needs at ss plus a small margin, and held until 100 ps after its phase pulse ends. The extracted latch's set-up time is not measured; the next block's drawn stage needs 130 ps at ss on the schematic and 136.8 ps on the extracted array, and the stage that attempt 3 chose 154.0 ps there (Release path, attempt 3). The transient benches change each bit 200 ps before its phase pulse rises and hold it for one frame. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
 
 Release architecture of the next block
 --------------------------------------

@@ -1,7 +1,7 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in bitwise_dac.rst. The whole block is laid out and passes DRC, LVS and extraction, with its unit cell, switch pair, bias mirror, unit array and four retiming latches signed off as cells too. The next block's release stage, unit cell and unit array (release_pair, release_unit and release_array) are signed off as cells, and the project's own unit and array rows are measured on them. Its full-scale and compliance rows of the specification are met. Its timing, settling and power rows are measured on the extracted block and missed, and its linearity rows are not yet measured on the whole block. Every one of them stands in signoff/pending with its reason.
+The block is described in the document bitwise_dac. The whole block is laid out and passes DRC, LVS and extraction, with its unit cell, switch pair, bias mirror, unit array and four retiming latches signed off as cells too. The next block's release stage, unit cell and unit array (release_pair, release_unit and release_array) are signed off as cells, and the project's own unit and array rows are measured on them. Its full-scale and compliance rows of the specification are met. Its timing, settling and power rows are measured on the extracted block and missed, and its linearity rows are not yet measured on the whole block. Every one of them stands in signoff/pending with its reason.
 
 Block
 -----
@@ -37,7 +37,7 @@ The linearity rows inl, dnl and unit_sigma are not yet measured on the whole blo
 Transient figures
 -----------------
 
-The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit 8f347db on 2 cores, on the extracted block with R and C, read from the post logs of its timing, settle, glitch and power runs. The benches and the way each figure is taken are described in bitwise_dac.rst. Each column gives the worst step at that corner; the timing rows list the most negative and the most positive error.
+The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit 8f347db on 2 cores, on the extracted block with R and C, read from the post logs of its timing, settle, glitch and power runs. The benches and the way each figure is taken are described in the document bitwise_dac. Each column gives the worst step at that corner; the timing rows list the most negative and the most positive error.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,46 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - -8.8 fC, -22.5 fC
      - none
 
-The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches; ``benches/lead.py`` on the ss and ff timing runs of the CI run above gives 557.8 ps, with the delays spread over 278 ps (377 ps to 656 ps). With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches, which gave 557.8 ps on the ss and ff timing runs of the CI run above, with the delays spread over 278 ps (377 ps to 656 ps). The lead rule is now the midpoint of the least and greatest delay over tt, ss and ff (Release path, attempt 3), and ``benches/lead.py`` computes it that way: on the timing runs of the sign-off run of a clean clone of commit be79dd4, whose block is the same, it gives 513.6 ps, with a worst error of 140.6 ps either way. Today's block keeps 557 ps until the block of bitwise_dac 3e takes its lead from its own extracted timing run. With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+
+Clock lead and data deadlines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bit must reach its release stage its set-up time before its phase rises, and its phase rises the
+lead before its target, so the latest time after the sampling edge at which the quantizer may
+deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a
+margin of 50 ps for the quantizer's own spread. The figures below come from attempt 3 of Release
+path, on release_array as signoff extracted it in the sign-off run of a clean clone of commit
+bf404d8 (the layout of be79dd4), with the bit input inverters of the study in front of it:
+``benches/release/study.py --candidates extracted --phb-shifts --kinds timing power setup``, whose
+figures ``--reread`` prints again from its runs. The lead is the midpoint of the extreme delays,
+312.2 ps, and the set-up time at ss is 136.8 ps. ``benches/lead.py --setup`` gives the same
+deadlines from a sign-off timing run.
+
+.. list-table:: Data deadlines of the drawn release array, after the sampling edge (Ts = 2.5 ns)
+   :header-rows: 1
+
+   * - Group
+     - Target
+     - Deadline
+     - Share of Ts
+   * - bit 3 (MSB)
+     - 625 ps
+     - 126.0 ps
+     - 0.050
+   * - bit 2
+     - 1250 ps
+     - 751.0 ps
+     - 0.300
+   * - bits 1 and 0
+     - 1875 ps
+     - 1376.0 ps
+     - 0.550
+
+The paper's premise is that the SAR quantizer feeds the MSB back 0.25 Ts after the sampling edge.
+With the drawn release path the quantizer has 0.05 Ts (126 ps) to decide the MSB, because the
+release path's 312 ps of lead and 137 ps of set-up time take 0.18 Ts of the MSB's quarter period.
+The stage that attempt 3 chose, not drawn yet, gives 147.5 ps (0.059 Ts): its lead of 273.5 ps is 38.7 ps shorter, and its set-up time of 154.0 ps is 17.2 ps longer. With no lead and no set-up time at all the quantizer would have 575 ps, the quarter period less the margin.
 
 Table of rows
 -------------
@@ -131,7 +170,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of release_path.rst, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart over 57 um. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit be79dd4 puts the median piece of VDD 9.2 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of Release path, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart over 57 um. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit be79dd4 puts the median piece of VDD 9.2 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +233,7 @@ One sample (six operating points) takes about 13 s on one core. As a check by ha
 Wiring and trees
 ~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit be79dd4, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of release_path.rst gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
+The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit be79dd4, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of Release path gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
 
 .. list-table::
    :header-rows: 1
@@ -274,7 +313,7 @@ benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2
 .. image:: array_kick.png
    :alt: differential output current less its held level after each phase edge, for the six held codes at tt, ss and ff
 
-The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 225 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.54 uA, 1.61 uA and 1.81 uA, and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.12 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group, and the stage is redesigned in bitwise_dac 3h. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (verification.rst), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC. Each corner's run of the six codes took about 8 minutes of one core in that run.
+The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 225 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.54 uA, 1.61 uA and 1.81 uA, and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.12 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group. Attempt 3 of Release path ran this bench on its candidates: a stage with its clock devices at the rails moved the largest kicks between edges (1.13 uA, 1.45 uA and 1.83 uA at tt, ss and ff) and lengthened a tail at ss to 445 ps, and the chosen stage of twice the width kicked 1.58 uA, 1.41 uA and 1.97 uA, neither better than the drawn stage within the spread of two extractions. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (Verification time), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC. Each corner's run of the six codes took about 8 minutes of one core in that run.
 
 Cells
 -----
@@ -343,9 +382,9 @@ Cells
      - 3637.3 fF
      - 493, of which 63 are in dummy sources and 21 decouple VDD
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in release_path.rst; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of release_path.rst chose for every unit of the next block. It is signed off as a cell, and no bench measures it yet; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit be79dd4; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of Release path chose for every unit of the next block. It is signed off as a cell, and attempt 3 of Release path measures it inside the extracted release_array; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit be79dd4; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
 
 Bias
 ----
 
-The mirror draws IREF and 4.1 uA to 4.4 uA of cascode bias current, about 24.2 uA in all. VBN is 0.33 V to 0.38 V and VCAS 0.47 V to 0.57 V over the corners. These figures come from the schematic sizing runs of unit_sizing.rst (``make sizing``), not from the extracted netlists.
+The mirror draws IREF and 4.1 uA to 4.4 uA of cascode bias current, about 24.2 uA in all. VBN is 0.33 V to 0.38 V and VCAS 0.47 V to 0.57 V over the corners. These figures come from the schematic sizing runs of Unit cell and mirror sizing (``make sizing``), not from the extracted netlists.

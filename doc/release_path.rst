@@ -6,8 +6,360 @@ group, every direction and every corner, so the timing rows (40 ps either way) h
 delay from the phase pin to the output's 50% crossing spreads by at most 80 ps over tt, ss and ff,
 the three groups and both directions. The design aims at 70 ps. Attempt 1, a latch and a driver for
 every bit, is the path of today's block and spreads by 143 ps on the schematic. Attempt 2 is a
-schematic study of candidates for the next block, and its chosen architecture is built in bitwise_dac
-3d and 3e.
+schematic study of candidates for the next block, and its chosen stage is drawn in release_unit and
+release_array. Attempt 3 runs the study again on that array as signoff extracted it, where the drawn
+stage spreads by 115.2 ps, and judges six candidates there; a stage of twice the width spreads by
+74.8 ps and is chosen for the timing rows, and it is not drawn yet.
+
+Attempt 3: the study on the extracted array
+-------------------------------------------
+
+Attempt 3 runs the study of attempt 2 on release_array as signoff extracted it with R and C, in the
+sign-off run of a clean clone of commit bf404d8, whose array is the layout of be79dd4 (design review
+finding 28). That netlist holds the fifteen drawn units with their stages and switch pairs, every
+phase and data tree, the outputs and the mirror, so the extracted unit and the extracted tree wiring
+both stand where attempt 2 had estimates, with the couplings between them. Each bit's input
+inverter is sized as in attempt 2, for its data line's extracted wiring and 10 fF a unit: n = 24.3,
+14.7, 10.8 and 6.9 for bits 3 to 0. The other candidates edit that netlist with
+benches/release/edits.py, which changes devices found by their nets and keeps every parasitic of
+the drawn layout; an edit fails unless it finds its devices in all fifteen stages
+(tests/test_release_edits.py). The study command is
+
+``.venv/bin/python benches/release/study.py --candidates extracted swapped strong --array NETLIST
+--phb-shifts --kinds timing power setup --jobs 5 --out build/release/attempt3``
+
+with fast, low and fastlow run the same way into folders of their own, and ``--reread`` on the same
+options prints the figures again from the runs. Each candidate makes a run for its pin loads at tt,
+nine timing runs (tt, ss and ff, each with PHB 10 ps early, on time and 10 ps late), the power run at
+ff and the set-up sweep at ss; a run takes about 6 minutes of one core at tt. The kick is that of
+bitwise_dac 3g's bench, benches/array_kick.py, run on each edited netlist at tt, ss and ff with the
+header of the same sign-off run. The settle and hold runs of attempt 2 are not made: the kick bench
+stands for the settling of held codes, and the block's settling is measured in bitwise_dac 3e.
+
+One unit's internal nets keep their names in the extraction, the bit 0 unit in row 2 and column 2 of
+the map (xu2_2), so the gate-line crossing and the common source are those of bit 0's unit, where
+attempt 2 probed an MSB unit.
+
+.. list-table:: Candidates of attempt 3
+   :header-rows: 1
+
+   * - Candidate
+     - Edit of the extracted array
+   * - extracted
+     - none: driven, the stage of attempt 2, as drawn in release_unit
+   * - swapped
+     - each stage's clock devices at the rails and its data devices at the stage output, each device
+       with its own width (the fix that design review finding 28 proposed for the stage's own kick)
+   * - strong
+     - as swapped, with every switch driver of twice the width
+   * - fast
+     - every stage's clock and data devices and every switch driver of twice the width (NMOS 2 um data,
+       4 um clock and 2 um driver, PMOS 8 um each)
+   * - low
+     - as swapped, with the switch drivers' PMOS sources on a supply of their own, VSW at 0.9 V, so
+       that the on switch stays at least 100 mV from triode at ss
+   * - fastlow
+     - as fast, with the switch drivers on VSW at 0.9 V
+
+The level of VSW comes from an operating point of one release_unit with the mirror at ss, its switch
+gate forced and OUTP at 0.57 V: with the gate at 1.08 V the common source sits at 0.497 V, 73 mV
+below the drain, and with 0.9 V at 0.357 V, 213 mV below it, while the unit current moves by 0.01%.
+The bench gives VSW from an ideal source through 1 ohm, because with the source straight on the
+drivers no operating point was found; its power is added to the power row's figure.
+
+Results
+~~~~~~~
+
+Spreads are the range of the errors over tt, ss and ff, the three groups and both directions, with
+every PHB on time, 10 ps early and 10 ps late, and over all three shifts together. Rise against fall
+is the largest difference between the rising and falling delay of one step size of one group, and
+group against group the range of the groups' mean delays, each at its worst corner. The kick is the
+largest over the six codes and every edge at tt, ss and ff. The power is the power row's figure at
+ff, the supply times the mean current from VDD (IREF included) and both outputs, with VSW's power
+where there is one, and the phase pins' power beside it is the charge that the six pins take from
+their drivers while high, times the supply, over a period (study.py's phase_power; at tt it came
+within 1.3% of the pins' edge charge times the supply, 465.8 uW against 459.9 uW, on a first run of
+the extracted array). The deadline is the MSB's data deadline at the best lead (below).
+
+.. list-table:: Attempt 3 candidates on the extracted array
+   :header-rows: 1
+
+   * - Candidate
+     - Spread ps, PHB on time, early, late, all
+     - Best lead ps
+     - Worst error at best lead ps
+     - Rise against fall ps, tt, ss, ff
+     - Group against group ps, tt, ss, ff
+     - Kick uA, tt, ss, ff
+     - Longest kick tail ps
+     - Power at ff uW, block and phase pins
+     - Set-up at ss ps
+     - MSB deadline ps
+   * - extracted
+     - 115.2, 114.9, 120.3, 129.4
+     - 312.2
+     - 57.6
+     - 40.5, 8.2, 22.9
+     - 24.7, 0.9, 18.9
+     - 1.56, 1.64, 1.63
+     - 225
+     - 953.4, 800.1
+     - 136.8
+     - 126.0
+   * - swapped
+     - 112.4, 110.3, 120.4, 126.1
+     - 311.4
+     - 56.2
+     - 40.1, 7.8, 21.9
+     - 24.4, 0.6, 18.1
+     - 1.13, 1.45, 1.83
+     - 445
+     - 938.6, 857.2
+     - 121.3
+     - 142.3
+   * - strong
+     - 111.0, 110.3, 116.7, 124.8
+     - 312.9
+     - 55.5
+     - 38.7, 9.3, 21.5
+     - 24.1, 0.8, 17.5
+     - 1.14, 1.31, 1.80
+     - 415
+     - 1002.6, 857.1
+     - 123.7
+     - 138.4
+   * - fast
+     - 74.8, 72.5, 83.3, 87.1
+     - 273.5
+     - 37.4
+     - 37.3, 8.6, 21.7
+     - 22.1, 0.7, 15.7
+     - 1.58, 1.41, 1.97
+     - 255
+     - 1084.7, 1001.2
+     - 154.0
+     - 147.5
+   * - low
+     - 157.6, 158.9, 154.9, 167.0
+     - 323.3
+     - 78.8
+     - 3.4, 3.6, 4.4
+     - 3.8, 6.0, 3.2
+     - 2.36, 2.15, 2.50
+     - 345
+     - 880.4, 857.1
+     - 132.9
+     - 118.9
+   * - fastlow
+     - 108.5, 109.2, 106.9, 118.3
+     - 275.2
+     - 54.2
+     - 5.5, 5.3, 6.7
+     - 3.5, 4.7, 3.5
+     - 2.50, 1.89, 2.67
+     - 215
+     - 1009.9, 1002.6
+     - 149.2
+     - 150.7
+
+Rise against fall and group against group are the figures of the runs with PHB on time. The kick
+tails of swapped and strong pass the 400 ps of the own row array_kick_tail at ss (445 ps and 415 ps
+after a PH3 rise with code 0 held), where the drawn stage leaves 225 ps.
+
+.. list-table:: Delay of extracted and fast from the phase pin to the output's 50% crossing, ps
+   :header-rows: 1
+
+   * - Step
+     - extracted tt
+     - extracted ss
+     - extracted ff
+     - fast tt
+     - fast ss
+     - fast ff
+   * - bit 3, rise and fall
+     - 280.5, 270.8
+     - 366.9, 364.0
+     - 269.1, 258.0
+     - 251.6, 243.7
+     - 306.8, 305.2
+     - 248.5, 240.3
+   * - bit 2, rise and fall
+     - 307.6, 293.1
+     - 369.7, 362.1
+     - 289.5, 275.4
+     - 276.6, 262.9
+     - 310.8, 302.3
+     - 266.8, 253.4
+   * - bits 1 and 0, rise and fall
+     - 316.0, 305.1
+     - 372.2, 364.0
+     - 291.7, 281.7
+     - 282.5, 272.7
+     - 313.5, 305.0
+     - 267.9, 258.7
+   * - bit 1 alone, rise and fall
+     - 273.0, 307.2
+     - 364.0, 364.4
+     - 266.6, 283.0
+     - 243.9, 274.6
+     - 302.6, 305.7
+     - 244.7, 259.9
+   * - bit 0 alone, rise and fall
+     - 273.4, 313.9
+     - 366.1, 367.5
+     - 266.6, 289.6
+     - 243.7, 281.1
+     - 304.8, 308.6
+     - 244.5, 266.2
+
+The kick of the drawn array at each edge, the largest over the six codes with its code, the longest
+tail and the range of the net charge (``doc/kick_picture.py``'s table of the runs above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt: kick (code), tail, charge
+     - ss: kick (code), tail, charge
+     - ff: kick (code), tail, charge
+   * - PH1 rising
+     - 0.95 uA (8), 175 ps, +0.03 to +0.11 fC
+     - 1.35 uA (8), 205 ps, +0.04 to +0.09 fC
+     - 1.47 uA (8), 155 ps, +0.04 to +0.12 fC
+   * - PH1 falling
+     - 1.56 uA (8), 175 ps, -0.10 to -0.01 fC
+     - 1.64 uA (8), 205 ps, -0.08 to -0.02 fC
+     - 1.49 uA (8), 165 ps, -0.11 to -0.01 fC
+   * - PH2 rising
+     - 0.50 uA (3), 125 ps, -0.03 to +0.04 fC
+     - 0.74 uA (0), 185 ps, -0.01 to +0.04 fC
+     - 0.69 uA (3), 135 ps, -0.05 to +0.04 fC
+   * - PH2 falling
+     - 0.61 uA (8), 135 ps, -0.03 to +0.02 fC
+     - 0.91 uA (4), 205 ps, -0.04 to -0.01 fC
+     - 0.70 uA (8), 115 ps, -0.04 to +0.03 fC
+   * - PH3 rising
+     - 0.92 uA (0), 135 ps, -0.07 to +0.04 fC
+     - 1.08 uA (0), 215 ps, -0.04 to +0.03 fC
+     - 1.63 uA (0), 125 ps, -0.09 to +0.04 fC
+   * - PH3 falling
+     - 0.75 uA (1), 135 ps, -0.04 to +0.07 fC
+     - 1.08 uA (3), 225 ps, -0.04 to +0.02 fC
+     - 1.14 uA (0), 135 ps, -0.05 to +0.10 fC
+
+Where the delay goes
+~~~~~~~~~~~~~~~~~~~~
+
+The probed unit of bit 0 splits each delay into a gate part, from the PH3 pin's 50% crossing to the
+crossing of GP and GN, and an output part, from there to the output's 50% crossing.
+
+.. list-table:: Parts of bit 0's delay in the drawn array (extracted), ps, rise and fall
+   :header-rows: 1
+
+   * - Corner
+     - Gate part
+     - Output part
+     - Gate lines cross at
+   * - tt
+     - 161, 158
+     - 113, 156
+     - 0.63 V, 0.66 V
+   * - ss
+     - 253, 249
+     - 113, 118
+     - 0.51 V, 0.56 V
+   * - ff
+     - 109, 108
+     - 157, 182
+     - 0.64 V, 0.66 V
+
+The gate part spreads by 143 ps from ff to ss. In a timing run at ss cut to 10 ns, with the stage
+outputs probed, the held XP of that unit rose over 125 ps and XN fell over 180 ps from 20% to 80%,
+and crossed half the supply 127 ps and 158 ps after the pin; the drivers took the gate lines over
+63 ps and 80 ps. XP and XN each carry 14.7 fF of extracted wiring (``wiring.py`` on the extraction)
+besides the driver's gates, and the stage pulls them through two stacked devices, a 1 um NMOS and
+a 4 um PMOS at the data input. The output part works the other way: at ss the switches stay out of
+triode and the step follows the gates in about 115 ps, while at tt and ff the on switch works in
+triode, its common source follows the output, and the falling steps take up to 182 ps. That is also
+why bits 1 and 0 alone rise up to 41 ps sooner than they fall at tt and 23 ps at ff, and only 8 ps
+at ss: the same cause as in attempt 2, grown by the extracted outputs.
+
+The stage of fast cuts the gate part to 120 ps, 185 ps and 83 ps at tt, ss and ff, which takes the
+spread with PHB on time from 115.2 ps to 73.2 ps. The low-swing drivers of low keep the switches
+out of triode at every corner and bring rise against fall to 5 ps and the groups within 6 ps, but
+a PMOS of 4 um that pulls a gate line up to 0.9 V with its n-well on VDD is slow: the gate lines
+cross at 0.07 V to 0.27 V, so both switches are nearly off at the crossing, and the gate part grows
+to 179 ps, 270 ps and 128 ps.
+
+Lead and set-up
+~~~~~~~~~~~~~~~
+
+The lead is the midpoint of the extreme errors over corners, groups and edges (design review finding
+18), which benches/lead.py now computes from the tt, ss and ff timing runs of a sign-off run, with
+tests of unequal extremes in either order and of a missing or garbled run. The plan's lead, the mean
+of the ss and ff delays, would leave the drawn array a worst error of -67.0 ps where the midpoint
+leaves 57.6 ps. A second study of extracted with the phases at its best lead of 312.2 ps
+(``study.py --candidates extracted --kinds timing --lead 312.2 --out build/release/lead_check3``) gave
+errors from -57.5 ps to +57.6 ps, as the first run predicts.
+
+The set-up time at ss is the latest offset ahead of the phase at which the release delay stays
+within 5 ps of its value with the bit set 400 ps ahead, as in attempt 2. The drawn stage's rising
+delay grows by 4.0 ps at 120 ps ahead and its falling delay by 3.4 ps at 140 ps, 23.5 ps at 100 ps and
+100.7 ps at 20 ps, which gives 136.8 ps. The chosen stage needs 154.0 ps, because the data devices
+of twice the width load the data lines, whose input inverters the study sizes for the wiring and
+10 fF a unit alone.
+
+Decision
+~~~~~~~~
+
+No candidate holds every aim. Fast is the only one whose spread is within 80 ps: 74.8 ps with PHB on
+time and 72.5 ps with PHB 10 ps early, so one lead of 273.5 ps leaves every error within 37.4 ps,
+and it gives the quantizer 147.5 ps for the MSB where the drawn stage gives 126.0 ps. It is chosen
+for the timing rows, and it misses four other aims. It draws 1084.7 uW at ff in the power row's
+terms, 84.7 uW over the row's 1000 uW, where the drawn stage draws 953.4 uW, because its stages and
+drivers charge twice the gate area and its data lines carry twice the data devices; the phase pins
+take another 1001.2 uW from the clock generator. Its set-up time at ss grows to 154.0 ps, and a
+PHB 10 ps late spreads it by 83.3 ps, so the clock generator must hold PHB within about 5 ps of PH.
+Bits 1 and 0 alone still rise up to 37 ps sooner than they fall at tt and the groups differ by up
+to 22 ps, against 10 ps each. Its kick is that of the drawn stage within the 0.55 uA by which two
+extractions of one layout differ (Verification time). Swapped and strong change no delay by more than
+4 ps, and their kick tails break the own row array_kick_tail at ss. Low holds rise against fall
+within 5 ps and the groups within 6 ps, but spreads by 157.6 ps and kicks up to 2.5 uA.
+Fastlow holds rise against fall within 7 ps and the groups within 5 ps at every corner, and at each
+corner its ten steps lie within 10 ps of each other, but its ss delays lie about 100 ps above its ff
+delays, so it spreads by 108.5 ps, and it kicks up to 2.7 uA.
+
+Fast is not drawn yet. Its stage, with 8 um PMOS in two fingers and NMOS up to 4 um, makes
+release_pair 22.5 um by 13.7 um and release_unit 28.1 um by 28.5 um where they are 15.4 um by
+11.7 um and 21.3 um by 26.8 um, once the generator places the stage's NMOS and PMOS rows in common
+columns so that each column's gates still face each other (a trial at this commit, not kept).
+release_array's plan of the stage band, the tree pads and the lanes does not fit that unit: the
+tree wires under the stage band meet the VDD track below VBN. A trial with only the NMOS doubled
+(release_unit 22.5 um by 28.5 um) left the array no free Metal3 track for bit 3's data line. The
+wider pitch also lengthens every tree, which the edit of the extracted array does not carry, and the
+power must come down by at least 85 uW at ff before the stage can stand in the block. Drawing it, with
+the array replanned for the new unit and the study rerun on that extraction, stays open in
+signoff/pending, and the drawn array keeps the stage of attempt 2 until then; its release_pair,
+release_unit and release_array keep their sign-off of commit be79dd4.
+
+Why the spread stays near the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With one lead for every corner, the spread is what the delay changes from ff to ss plus what the
+steps of one corner differ. The gate part of fast still changes by 102 ps from ff to ss, and the
+output part changes the other way, by 40 ps to 70 ps, because the switches leave triode at ss only.
+Fastlow shows the rest: with its switches out of triode its steps agree within 10 ps at each
+corner, and only the change from corner to corner is left. Three attempts are now recorded for the
+timing rows. The designs that would close the rest are these:
+
+- a clock lead that follows the corner: the clock generator advances the phases by the delay of a
+  replica release stage and switch pair in a delay-locked loop, which leaves only the mismatch
+  between the replica and the array and the spread within one corner, 10 ps for fastlow;
+- switches kept out of triode at every corner with gate lines that still cross high: a driver whose
+  pull-up is strong at a reduced high level, for example an NMOS follower from VDD beside the
+  PMOS, or a regulated VSW with PMOS drivers in a well of their own, so that the agreement of low and
+  fastlow comes without their slow rising line and their kick of 2.5 uA to 2.7 uA, and with the
+  power of fastlow (1009.9 uW at ff, VSW included) brought under the row's 1000 uW.
 
 Attempt 2: a stage and a driver beside every switch pair
 --------------------------------------------------------
@@ -63,7 +415,7 @@ kit's models do not scale a single wide finger: one PMOS finger of 66 um gave 1.
 Ports
 ~~~~~
 
-The block gains the complements of the phases. Every other port stays as in bitwise_dac.rst.
+The block gains the complements of the phases. Every other port stays as in the document bitwise_dac.
 
 .. list-table::
    :header-rows: 1

@@ -70,3 +70,5 @@ benches/array_kick.py holds six codes in one transient of 42.6 ns with a largest
 The kick's figures are compared with a hand figure in tests/test_array_kick.py, which runs the bench's deck on a stand-in array whose PH1 couples 2 fF into OUTP and nothing else kicks. Each PH1 edge leaves 2.400 fC against C times the 1.2 V swing, 2.4 fC, with the sign of the edge, and the peaks of 19.0 uA and 19.5 uA lie within a factor of 2 of the 17.7 uA that C dV/dt gives on the driver's measured 20% to 80% slew.
 
 The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
+
+The study of attempt 3 of Release path runs the release study's deck on release_array as signoff extracted it. A timing run of seven frames took about 6 minutes of one core at tt with nothing else running, and a candidate's twelve runs (pin loads, nine timing runs, power and set-up) took 40 to 60 minutes with five to eight runs sharing the 8 cores; the power runs of 16 frames at ff took 12 to 18 minutes each. Each candidate's three kick runs took 8 to 15 minutes each. None of these runs is part of .ci/run.
