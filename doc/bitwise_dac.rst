@@ -31,7 +31,7 @@ Ports
 Unit and mirror
 ---------------
 
-Each unit is a current source, a cascode and a differential switch pair (cell unit_source). The sources are biased by a low-voltage cascoded mirror (cell mirror) from IREF. Its reference branch repeats the unit stack with an always-on switch at eight unit areas and the unit's W/L, so its own mismatch adds little to each unit's. The cascode gate voltage is generated inside the mirror from IREF and is set for the 0.4 V end of the output range. The sizes and the simulations that chose them are in unit_sizing.rst.
+Each unit is a current source, a cascode and a differential switch pair (cell unit_source). The sources are biased by a low-voltage cascoded mirror (cell mirror) from IREF. Its reference branch repeats the unit stack with an always-on switch at eight unit areas and the unit's W/L, so its own mismatch adds little to each unit's. The cascode gate voltage is generated inside the mirror from IREF and is set for the 0.4 V end of the output range. The sizes and the simulations that chose them are in Unit cell and mirror sizing.
 
 Release timing
 --------------
@@ -47,7 +47,7 @@ Release architecture of the next block
 
 Today's block carries attempt 1 of the release path, a latch and a driver for each bit in a row
 above the array, and its long gate lines miss the timing, settling and power rows. The schematic
-study of release_path.rst chose attempt 2 for the next block (bitwise_dac 3d and 3e). Every unit
+study of Release path chose attempt 2 for the next block (bitwise_dac 3d and 3e). Every unit
 cell holds its own release pair beside its switch pair: a local inverter, two clocked inverters
 whose clock devices take PH and PHB, a weak keeper, and two static drivers that drive the switch
 gates through stubs of about 8 um. Each bit has one input inverter that drives DB over a balanced
@@ -59,7 +59,7 @@ The array is four rows of four slots, in which bit 3 takes a checkerboard and bi
 about the centre, with one dummy slot and a ring of dummy sources, each of which holds decoupling on VDD. It is built as release_array
 from one release_unit cell for each bit, 21.29 um by 26.84 um, and is signed off as a cell with the
 project's unit and array rows measured on it (datasheet). The map, the wiring and the figures of
-the study are in release_path.rst.
+the study are in Release path.
 
 Transient testbenches
 ---------------------
