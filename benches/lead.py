@@ -15,6 +15,7 @@ the lead, the set-up time and MARGIN.
 """
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -39,9 +40,12 @@ def delays(text, where):
         if group not in TARGETS:
             raise Unreadable(f"{where}: {group}_delay_ps is not a group of the timing deck")
         try:
-            found.append((group, float(value)))
+            delay = float(value)
         except ValueError:
             raise Unreadable(f"{where}: {group}_delay_ps = {value} is not a number")
+        if not math.isfinite(delay):
+            raise Unreadable(f"{where}: {group}_delay_ps = {value} is not a finite number")
+        found.append((group, delay))
     if len(found) != STEPS:
         raise Unreadable(f"{where}: {len(found)} delays where the timing deck makes {STEPS}")
     return found

@@ -97,3 +97,13 @@ def test_missing_step_fails(tmp_path):
 def test_no_delays_fail():
     with pytest.raises(lead.Unreadable, match="no delays"):
         lead.lead({})
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "-inf"])
+def test_delay_that_is_not_finite_fails(tmp_path, garbled):
+    for corner in ("tt", "ss", "ff"):
+        write(tmp_path, corner, [400] * 10)
+    path = tmp_path / "ss" / "post.log"
+    path.write_text(path.read_text().replace("msb_delay_ps = 400.00", f"msb_delay_ps = {garbled}", 1))
+    with pytest.raises(lead.Unreadable, match="not a finite number"):
+        lead.read(tmp_path)

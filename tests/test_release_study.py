@@ -412,3 +412,52 @@ def test_phase_power_is_the_charge_drawn_into_the_pins_while_high_times_vdd():
 def test_reread_of_a_missing_run_fails(tmp_path):
     with pytest.raises(transient.Unreadable, match="timing_tt"):
         study.main(["--candidates", "extracted", "--kinds", "timing", "--out", str(tmp_path), "--reread"])
+
+
+def test_figures_give_the_best_lead_the_phb_spreads_and_the_deadlines(monkeypatch, capsys):
+    # each run steps every group its corner's delay after the target, a PHB 10 ps early 3 ps sooner and
+    # 10 ps late 6 ps, 8 ps and 2 ps later at tt, ss and ff; errors at PHB on time run from 20 ps (ff) to
+    # 90 ps (ss), so the spread is 70 ps and the best lead 150 + 55 = 205 ps, the late spread is
+    # 98 - 22 = 76 ps and all shifts give 98 - 17 = 81 ps; with 120 ps of set-up the MSB's deadline is
+    # 625 - 205 - 120 - 50 = 250 ps
+    delays = {"tt": 50e-12, "ss": 90e-12, "ff": 20e-12}
+    moved = {0.0: {"tt": 0.0, "ss": 0.0, "ff": 0.0}, -10e-12: {"tt": -3e-12, "ss": -3e-12, "ff": -3e-12},
+             10e-12: {"tt": 6e-12, "ss": 8e-12, "ff": 2e-12}}
+    results = {}
+    for corner, delay in delays.items():
+        for shift, extra in moved.items():
+            columns = waves(list(study.TIMING_CODES), delay=delay + extra[corner], tau=0.1e-12)
+            columns["cs"] = np.full_like(columns["time"], 0.5)
+            results[("c", corner, "timing", shift)] = columns
+    results[("c", "ss", "setup", 0.0)] = None
+    monkeypatch.setattr(study, "pin_capacitance", lambda wave, vdd: {})
+    monkeypatch.setattr(study, "gate_crossings", lambda wave, frames, bits: {})
+    monkeypatch.setattr(study, "setup_time", lambda frames: (120e-12, {}))
+    monkeypatch.setattr(study.transient, "Frames", lambda wave: None if wave is None else transient_frames(wave))
+    monkeypatch.setitem(study.CANDIDATES, "c", study.Candidate("c", "unit"))
+    study.figures("c", results, LEAD, ["timing", "setup"], (0.0, -10e-12, 10e-12))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["c.spread_ps"]) == pytest.approx(70, abs=0.3)
+    assert float(out["c.best_lead_ps"]) == pytest.approx(205, abs=0.3)
+    assert float(out["c.phb-10ps.spread_ps"]) == pytest.approx(70, abs=0.3)
+    assert float(out["c.phb+10ps.spread_ps"]) == pytest.approx(76, abs=0.3)
+    assert float(out["c.phb_all.spread_ps"]) == pytest.approx(81, abs=0.3)
+    assert float(out["c.msb.deadline_ps"]) == pytest.approx(250, abs=0.3)
+    assert float(out["c.lsb.deadline_ps"]) == pytest.approx(1500, abs=0.3)
+
+
+transient_frames = transient.Frames
+
+
+def test_phase_pin_power_leaves_out_the_bench_dummy_load(monkeypatch, capsys):
+    # the pins take 500 uW with 100 fF of dummy load in all: 100 fF x 1.32 V^2 / 2.5 ns = 69.7 uW of it is the bench's
+    columns = waves([0, 8, 0])
+    for name in ("ivdd", "ivtp", "ivtn"):
+        columns[name] = np.zeros_like(columns["time"])
+    columns["vdd"] = np.full_like(columns["time"], 1.32)
+    monkeypatch.setattr(study, "phase_power", lambda wave, frames, vdd: 500e-6)
+    monkeypatch.setitem(study.CANDIDATES, "c", study.Candidate("c", "unit"))
+    study.figures("c", {("c", "ff", "power", 0.0): columns}, LEAD, ["power"], (0.0,), {"PH1": 60e-15, "PH2B": 40e-15})
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["c.ff.phase_dummy_uw"]) == pytest.approx(69.7, abs=0.1)
+    assert float(out["c.ff.phase_pins_uw"]) == pytest.approx(430.3, abs=0.1)

@@ -475,7 +475,7 @@ def main(argv=None):
         prepare(folder, CANDIDATES[name], corner, kind, cclock[name], lead, netlists[name], balance[name], shift)
     results = dict(zip(plan, run_all(folders, args.jobs)))
     for name in args.candidates:
-        figures(name, results, lead, args.kinds, shifts)
+        figures(name, results, lead, args.kinds, shifts, balance[name])
     return 0
 
 
@@ -490,7 +490,10 @@ def reread(args):
                     data = args.out / name / f"{kind}_{corner}{shift_tag(shift)}" / "transient.dat"
                     results[(name, corner, kind, shift)] = transient.read(data)
     for name in args.candidates:
-        figures(name, results, args.lead * 1e-12, args.kinds, shifts)
+        pins = transient.read(args.out / name / "pins" / "transient.dat")
+        loads = pin_capacitance(pins, CORNERS["tt"][1])
+        balance = {pin.upper(): max(loads.values()) - value for pin, value in loads.items()}
+        figures(name, results, args.lead * 1e-12, args.kinds, shifts, balance)
     return 0
 
 
@@ -526,7 +529,8 @@ def agreement(frames):
     return max(turns), max(means) - min(means)
 
 
-def figures(name, results, lead, kinds, shifts):
+def figures(name, results, lead, kinds, shifts, balance=None):
+    """Print the figures of one candidate's runs; balance gives the bench's dummy load on each phase pin in F."""
     candidate = CANDIDATES[name]
     probed = (ARRAY_PROBE_BIT,) if candidate.plan == "array" else (3, 2, 1, 0)
     best = setup = None
@@ -591,8 +595,12 @@ def figures(name, results, lead, kinds, shifts):
             print(f"{name}.ff.vsw_uw = {own * 1e6:.1f}")
             drawn += own
         print(f"{name}.ff.power_uw = {drawn * 1e6:.1f}")
-        pins = phase_power(power, frames, CORNERS["ff"][1])
-        print(f"{name}.ff.phase_pins_uw = {pins * 1e6:.1f}")
+        # the bench's dummy loads sit on the pins, and the clock generator's drivers, sized for each pin, carry none
+        vdd = CORNERS["ff"][1]
+        dummy = sum((balance or {}).values()) * vdd ** 2 / (frames.edges[1] - frames.edges[0])
+        pins = phase_power(power, frames, vdd)
+        print(f"{name}.ff.phase_pins_uw = {(pins - dummy) * 1e6:.1f}")
+        print(f"{name}.ff.phase_dummy_uw = {dummy * 1e6:.1f}")
     if "setup" in kinds:
         setup, delays = setup_time(transient.Frames(results[(name, "ss", "setup", 0.0)]))
         for (ahead, direction), delay in sorted(delays.items(), reverse=True):
