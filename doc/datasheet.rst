@@ -88,7 +88,7 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - -8.8 fC, -22.5 fC
      - none
 
-The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches, which gave 557.8 ps on the ss and ff timing runs of the CI run above, with the delays spread over 278 ps (377 ps to 656 ps). The lead rule is now the midpoint of the least and greatest delay over tt, ss and ff (Release path, attempt 3), and ``benches/lead.py`` computes it that way: on the timing runs of the sign-off run of a clean clone of commit be79dd4, whose block is the same, it gives 513.6 ps, with a worst error of 140.6 ps either way. Today's block keeps 557 ps until the block of bitwise_dac 3e takes its lead from its own extracted timing run. With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches, which gave 557.8 ps on the ss and ff timing runs of the CI run above, with the delays spread over 278 ps (377 ps to 656 ps). The lead rule is now the midpoint of the least and greatest delay over tt, ss and ff (Release path, attempt 3), and ``benches/lead.py`` computes it that way: on the timing runs of the sign-off run of a clean clone of commit bf404d8, whose block is the same, it gives 513.6 ps, with a worst error of 140.6 ps either way. Today's block keeps 557 ps until the block of bitwise_dac 3e takes its lead from its own extracted timing run. With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
 
 Clock lead and data deadlines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -100,9 +100,10 @@ margin of 50 ps for the quantizer's own spread. The figures below come from atte
 path, on release_array as signoff extracted it in the sign-off run of a clean clone of commit
 bf404d8 (the layout of be79dd4), with the bit input inverters of the study in front of it:
 ``benches/release/study.py --candidates extracted --phb-shifts --kinds timing power setup``, whose
-figures ``--reread`` prints again from its runs. The lead is the midpoint of the extreme delays,
-312.2 ps, and the set-up time at ss is 136.8 ps. ``benches/lead.py --setup`` gives the same
-deadlines from a sign-off timing run.
+figures ``--reread`` prints again from its runs. The lead that centres the errors from the driven
+sampling edge is 312.2 ps, and the set-up time at ss is 136.8 ps. ``benches/lead.py --setup`` prints
+the deadlines from a sign-off timing run; it takes the delays from the phase pins, whose midpoint in
+these runs is 315.1 ps, so its deadlines would come out 2.9 ps shorter.
 
 .. list-table:: Data deadlines of the drawn release array, after the sampling edge (Ts = 2.5 ns)
    :header-rows: 1

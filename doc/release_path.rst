@@ -76,10 +76,13 @@ is the largest difference between the rising and falling delay of one step size 
 group against group the range of the groups' mean delays, each at its worst corner. The kick is the
 largest over the six codes and every edge at tt, ss and ff. The power is the power row's figure at
 ff, the supply times the mean current from VDD (IREF included) and both outputs, with VSW's power
-where there is one, and the phase pins' power beside it is the charge that the six pins take from
-their drivers while high, times the supply, over a period (study.py's phase_power; at tt it came
-within 1.3% of the pins' edge charge times the supply, 465.8 uW against 459.9 uW, on a first run of
-the extracted array). The deadline is the MSB's data deadline at the best lead (below).
+where there is one. The phase pins' power beside it is the charge that the six pins take from their
+drivers while high, times the supply, over a period (study.py's phase_power), less the bench's
+dummy loads, which bring every pin to the heaviest one's load and which the clock generator's
+drivers, sized for each pin, do not carry (design review finding 19): the dummy part is the dummy
+capacitance times the supply squared over the period. On the power run of extracted at ff
+phase_power gave 800.1 uW, against 801.1 uW from the pins' edge charge times the supply, and less
+243.1 uW of dummy load the array's own pins take 557.0 uW. The deadline is the MSB's data deadline at the best lead (below).
 
 .. list-table:: Attempt 3 candidates on the extracted array
    :header-rows: 1
@@ -103,7 +106,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 24.7, 0.9, 18.9
      - 1.56, 1.64, 1.63
      - 225
-     - 953.4, 800.1
+     - 953.4, 557.0
      - 136.8
      - 126.0
    * - swapped
@@ -114,7 +117,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 24.4, 0.6, 18.1
      - 1.13, 1.45, 1.83
      - 445
-     - 938.6, 857.2
+     - 938.6, 592.5
      - 121.3
      - 142.3
    * - strong
@@ -125,7 +128,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 24.1, 0.8, 17.5
      - 1.14, 1.31, 1.80
      - 415
-     - 1002.6, 857.1
+     - 1002.6, 592.5
      - 123.7
      - 138.4
    * - fast
@@ -136,7 +139,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 22.1, 0.7, 15.7
      - 1.58, 1.41, 1.97
      - 255
-     - 1084.7, 1001.2
+     - 1084.7, 663.6
      - 154.0
      - 147.5
    * - low
@@ -147,7 +150,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 3.8, 6.0, 3.2
      - 2.36, 2.15, 2.50
      - 345
-     - 880.4, 857.1
+     - 880.4, 592.5
      - 132.9
      - 118.9
    * - fastlow
@@ -158,7 +161,7 @@ the extracted array). The deadline is the MSB's data deadline at the best lead (
      - 3.5, 4.7, 3.5
      - 2.50, 1.89, 2.67
      - 215
-     - 1009.9, 1002.6
+     - 1009.9, 663.5
      - 149.2
      - 150.7
 
@@ -281,11 +284,11 @@ besides the driver's gates, and the stage pulls them through two stacked devices
 a 4 um PMOS at the data input. The output part works the other way: at ss the switches stay out of
 triode and the step follows the gates in about 115 ps, while at tt and ff the on switch works in
 triode, its common source follows the output, and the falling steps take up to 182 ps. That is also
-why bits 1 and 0 alone rise up to 41 ps sooner than they fall at tt and 23 ps at ff, and only 8 ps
-at ss: the same cause as in attempt 2, grown by the extracted outputs.
+why bits 1 and 0 alone rise up to 41 ps sooner than they fall at tt and 23 ps at ff, and at most
+1.4 ps at ss: the same cause as in attempt 2, grown by the extracted outputs.
 
 The stage of fast cuts the gate part to 120 ps, 185 ps and 83 ps at tt, ss and ff, which takes the
-spread with PHB on time from 115.2 ps to 73.2 ps. The low-swing drivers of low keep the switches
+spread with PHB on time from 115.2 ps to 74.8 ps. The low-swing drivers of low keep the switches
 out of triode at every corner and bring rise against fall to 5 ps and the groups within 6 ps, but
 a PMOS of 4 um that pulls a gate line up to 0.9 V with its n-well on VDD is slow: the gate lines
 cross at 0.07 V to 0.27 V, so both switches are nearly off at the crossing, and the gate part grows
@@ -295,15 +298,20 @@ Lead and set-up
 ~~~~~~~~~~~~~~~
 
 The lead is the midpoint of the extreme errors over corners, groups and edges (design review finding
-18), which benches/lead.py now computes from the tt, ss and ff timing runs of a sign-off run, with
-tests of unequal extremes in either order and of a missing or garbled run. The plan's lead, the mean
+18). The study takes the errors from the driven sampling edge, and benches/lead.py, which reads the
+tt, ss and ff timing runs of a sign-off run, takes the delays from the phase pins, with tests of
+unequal extremes in either order and of a missing, garbled or non-finite run. The two differ by the
+bench's skew between the phase pins and the sampling edge: the delays of extracted run from 258.0 ps
+to 372.2 ps, whose midpoint is 315.1 ps, 2.9 ps above the study's best lead, so deadlines taken
+with benches/lead.py come out 2.9 ps shorter. The plan's lead, the mean
 of the ss and ff delays, would leave the drawn array a worst error of -67.0 ps where the midpoint
 leaves 57.6 ps. A second study of extracted with the phases at its best lead of 312.2 ps
 (``study.py --candidates extracted --kinds timing --lead 312.2 --out build/release/lead_check3``) gave
 errors from -57.5 ps to +57.6 ps, as the first run predicts.
 
 The set-up time at ss is the latest offset ahead of the phase at which the release delay stays
-within 5 ps of its value with the bit set 400 ps ahead, as in attempt 2. The drawn stage's rising
+within 5 ps of its value at the earliest offset of the same direction (400 ps for rising steps,
+350 ps for falling ones), as in attempt 2. The drawn stage's rising
 delay grows by 4.0 ps at 120 ps ahead and its falling delay by 3.4 ps at 140 ps, 23.5 ps at 100 ps and
 100.7 ps at 20 ps, which gives 136.8 ps. The chosen stage needs 154.0 ps, because the data devices
 of twice the width load the data lines, whose input inverters the study sizes for the wiring and
@@ -318,12 +326,12 @@ and it gives the quantizer 147.5 ps for the MSB where the drawn stage gives 126.
 for the timing rows, and it misses four other aims. It draws 1084.7 uW at ff in the power row's
 terms, 84.7 uW over the row's 1000 uW, where the drawn stage draws 953.4 uW, because its stages and
 drivers charge twice the gate area and its data lines carry twice the data devices; the phase pins
-take another 1001.2 uW from the clock generator. Its set-up time at ss grows to 154.0 ps, and a
+take another 663.6 uW from the clock generator, where the drawn stage's take 557.0 uW. Its set-up time at ss grows to 154.0 ps, and a
 PHB 10 ps late spreads it by 83.3 ps, so the clock generator must hold PHB within about 5 ps of PH.
 Bits 1 and 0 alone still rise up to 37 ps sooner than they fall at tt and the groups differ by up
 to 22 ps, against 10 ps each. Its kick is that of the drawn stage within the 0.55 uA by which two
 extractions of one layout differ (Verification time). Swapped and strong change no delay by more than
-4 ps, and their kick tails break the own row array_kick_tail at ss. Low holds rise against fall
+4.2 ps, and their kick tails break the own row array_kick_tail at ss. Low holds rise against fall
 within 5 ps and the groups within 6 ps, but spreads by 157.6 ps and kicks up to 2.5 uA.
 Fastlow holds rise against fall within 7 ps and the groups within 5 ps at every corner, and at each
 corner its ten steps lie within 10 ps of each other, but its ss delays lie about 100 ps above its ff
