@@ -61,9 +61,10 @@ attempt 2 probed an MSB unit.
    * - fastlow
      - as fast, with the switch drivers on VSW at 0.9 V
 
-The level of VSW comes from an operating point of one release_unit with the mirror at ss, its switch
-gate forced and OUTP at 0.57 V: with the gate at 1.08 V the common source sits at 0.497 V, 73 mV
-below the drain, and with 0.9 V at 0.357 V, 213 mV below it, while the unit current moves by 0.01%.
+The level of VSW comes from operating points of one release_unit with the mirror at ss, its switch
+gate forced and OUTP at 0.57 V (``benches/release/switch_bias.py``): with the gate at 1.08 V the
+common source sits at 0.497 V, 73 mV below the drain, and with 0.9 V at 0.357 V, 213 mV below it,
+while the unit current moves from 20.07 uA to 20.00 uA.
 The bench gives VSW from an ideal source through 1 ohm, because with the source straight on the
 drivers no operating point was found; its power is added to the power row's figure.
 
