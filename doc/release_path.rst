@@ -277,8 +277,8 @@ crossing of GP and GN, and an output part, from there to the output's 50% crossi
      - 157, 182
      - 0.64 V, 0.66 V
 
-The gate part spreads by 143 ps from ff to ss. In a timing run at ss cut to 10 ns, with the stage
-outputs probed, the held XP of that unit rose over 125 ps and XN fell over 180 ps from 20% to 80%,
+The gate part spreads by 143 ps from ff to ss. In a copy of extracted's ss timing run cut to 10 ns,
+which also wrote the stage outputs XP and XN of the probed unit (as study.py's array runs now do), the held XP of that unit rose over 125 ps and XN fell over 180 ps from 20% to 80%,
 and crossed half the supply 127 ps and 158 ps after the pin; the drivers took the gate lines over
 63 ps and 80 ps. XP and XN each carry 14.7 fF of extracted wiring (``wiring.py`` on the extraction)
 besides the driver's gates, and the stage pulls them through two stacked devices, a 1 um NMOS and

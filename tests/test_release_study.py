@@ -350,7 +350,8 @@ def test_array_deck_takes_the_mirror_in_and_probes_the_named_unit(tmp_path):
     assert "xmir" not in deck and ".nodeset" not in deck
     assert "OUTP OUTN IREF VDD VSS release_dac" in deck
     assert f"let gp0 = v(xdac.xarr.{study.ARRAY_PROBE}_gp)" in deck and "let gp3" not in deck
-    assert deck.rstrip().endswith(".end") and " gp0 gn0" in deck and "gp3" not in deck
+    assert deck.rstrip().endswith(".end") and " gp0 gn0 xp0 xn0" in deck and "gp3" not in deck
+    assert f"let xn0 = v(xdac.xarr.{study.ARRAY_PROBE}_xn)" in deck
     assert "phb_shift=10.0p" in (tmp_path / "run" / "clock_pairs.sp").read_text()
 
 

@@ -215,8 +215,9 @@ def array_deck(body, supply=0.0):
                 (".nodeset v(VBN)=0.36 v(VCAS)=0.52\n", ""),
                 ("let cs = v(xdac.xu3_0.cs)", f"let cs = v(xdac.xarr.{ARRAY_PROBE}_cs)"),
                 ("let gp0 = v(xdac.gp0_0)", f"let gp0 = v(xdac.xarr.{ARRAY_PROBE}_gp)"),
-                ("let gn0 = v(xdac.gn0_0)", f"let gn0 = v(xdac.xarr.{ARRAY_PROBE}_gn)"),
-                (" gp3 gn3 gp2 gn2 gp1 gn1 gp0 gn0", " gp0 gn0")]
+                ("let gn0 = v(xdac.gn0_0)", f"let gn0 = v(xdac.xarr.{ARRAY_PROBE}_gn)\n"
+                 f"let xp0 = v(xdac.xarr.{ARRAY_PROBE}_xp)\nlet xn0 = v(xdac.xarr.{ARRAY_PROBE}_xn)"),
+                (" gp3 gn3 gp2 gn2 gp1 gn1 gp0 gn0", " gp0 gn0 xp0 xn0")]
     for old, new in replaced:
         if body.count(old) != 1:
             raise StudyError(f"one_gate.sp does not hold '{old.strip()}' once")
