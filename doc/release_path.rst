@@ -366,9 +366,8 @@ timing rows. The designs that would close the rest are these:
   between the replica and the array and the spread within one corner, 10 ps for fastlow;
 - a faster stage that costs no power: each stage output carries 14.7 fF of wiring inside the drawn
   release_pair against about 5 fF of driver gate (5 um of gate 0.13 um long, estimated by hand), so
-  a stage drawn with shorter XP and XN lines
-  gains part of what fast gains from devices of twice the width, whose 131 uW more at ff puts the
-  power row out of reach;
+  a stage drawn with shorter XP and XN lines gains part of what fast gains from devices of twice the
+  width, whose 131 uW more at ff puts the power row out of reach;
 - switches kept out of triode at every corner with gate lines that still cross high: a driver whose
   pull-up is strong at a reduced high level, for example an NMOS follower from VDD beside the
   PMOS, or a regulated VSW with PMOS drivers in a well of their own, so that the agreement of low and
