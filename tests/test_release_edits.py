@@ -101,3 +101,17 @@ def test_low_swing_puts_the_drivers_pmos_on_their_own_supply():
     assert ".subckt release_array DB PH1 PH1B OUTP OUTN VBN VCAS VDD VSS VSW" in text
     with pytest.raises(edits.EditError, match="already has a port VSW"):
         edits.low_swing(text.replace(" VSW VDD", " VDD VDD"), units=1)
+
+
+def test_short_outputs_halves_the_capacitors_on_the_stage_outputs_alone():
+    wired = UNIT.replace(".ends release_array", "C1 XP VSS 10f\nC2 XN__a_1t0 GN 4e-15\nC3 GP VSS 6f\nC4 dn_p VSS 2f\n"
+                         ".ends release_array")
+    text = edits.short_outputs(wired, units=1)
+    caps = {line.split()[0]: line.split()[3] for line in text.splitlines() if line.startswith("C")}
+    assert float(caps["C1"]) == pytest.approx(5e-15) and float(caps["C2"]) == pytest.approx(2e-15)
+    assert caps["C3"] == "6f" and caps["C4"] == "2f"
+
+
+def test_short_outputs_without_a_capacitor_on_them_fails():
+    with pytest.raises(edits.EditError, match="no capacitor on a stage output"):
+        edits.short_outputs(UNIT, units=1)

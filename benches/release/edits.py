@@ -185,12 +185,47 @@ def swapped_low_swing(text):
     return low_swing(swapped(text))
 
 
+def short_outputs(text, factor=0.5, units=UNITS):
+    """Every capacitor with an end on a stage output (the clock devices' node that is not the inner one)
+    scaled by factor, for a stage drawn with shorter XP and XN lines; the devices stay as drawn."""
+    lines = logical_lines(text)
+    found = devices(lines)
+    outputs = set()
+    for clock, data in stacks(found, units):
+        outputs |= set(clock.channel) - set(data.channel) - RAILS
+    if len(outputs) != 2 * units:
+        raise EditError(f"{len(outputs)} stage outputs found, where {units} stages have {2 * units}")
+    inside, count = False, 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1] == CELL
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("c") and len(words) >= 4 and {net(words[1]), net(words[2])} & outputs:
+            value = words[3]
+            scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(value[-1].lower())
+            try:
+                farads = float(value[:-1]) * scale if scale else float(value)
+            except ValueError:
+                raise EditError(f"capacitor line '{line}' has no value")
+            words[3] = f"{farads * factor:.6g}"
+            lines[index] = " ".join(words)
+            count += 1
+    if not count:
+        raise EditError("no capacitor on a stage output")
+    return "\n".join(lines) + "\n"
+
+
 def fast_low_swing(text):
     """Stages and drivers of twice the width, with the switch drivers on a supply of their own."""
     return low_swing(fast(text))
 
 
-EDITS = {"fast": fast, "fast_low_swing": fast_low_swing, "swapped": swapped, "strong": strong, "swapped_strong": swapped_strong, "low_swing": low_swing,
+EDITS = {"fast": fast, "fast_low_swing": fast_low_swing, "short_outputs": short_outputs, "swapped": swapped, "strong": strong, "swapped_strong": swapped_strong, "low_swing": low_swing,
          "swapped_low_swing": swapped_low_swing}
 
 

@@ -84,6 +84,8 @@ CANDIDATES = {
                       "driver of twice the width", edit="fast"),
     "fastlow": Candidate("fastlow", "array", {}, "as fast, with the switch drivers' PMOS on a 0.9 V supply of their "
                          "own", edit="fast_low_swing", supply=0.9),
+    "short": Candidate("short", "array", {}, "as extracted, with half the wiring capacitance on every stage output "
+                       "(XP and XN)", edit="short_outputs"),
     "low": Candidate("low", "array", {}, "as swapped, with the switch drivers' PMOS on a 0.9 V supply of their own",
                      edit="swapped_low_swing", supply=0.9),
 }
