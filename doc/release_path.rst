@@ -308,7 +308,8 @@ with benches/lead.py come out 2.9 ps shorter. The plan's lead, the mean
 of the ss and ff delays, would leave the drawn array a worst error of -67.0 ps where the midpoint
 leaves 57.6 ps. A second study of extracted with the phases at its best lead of 312.2 ps
 (``study.py --candidates extracted --kinds timing --lead 312.2 --out build/release/lead_check3``) gave
-errors from -57.5 ps to +57.6 ps, as the first run predicts.
+errors from -57.5 ps to +57.6 ps, as the first run predicts, and the same check of fast at 273.5 ps
+(``--candidates fast --lead 273.5 --out build/release/lead_check3_fast``) gave -37.4 ps to +37.4 ps.
 
 The set-up time at ss is the latest offset ahead of the phase at which the release delay stays
 within 5 ps of its value at the earliest offset of the same direction (400 ps for rising steps,
