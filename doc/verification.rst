@@ -72,3 +72,5 @@ The kick's figures are compared with a hand figure in tests/test_array_kick.py, 
 The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
 
 The study of attempt 3 of Release path runs the release study's deck on release_array as signoff extracted it. A timing run of seven frames took about 6 minutes of one core at tt with nothing else running, and a candidate's twelve runs (pin loads, nine timing runs, power and set-up) took 40 to 60 minutes with five to eight runs sharing the 8 cores; the power runs of 16 frames at ff took 12 to 18 minutes each. Each candidate's three kick runs took 8 to 15 minutes each. None of these runs is part of .ci/run.
+
+On a clean clone of commit 019485e with an empty HOME and 8 cores, .ci/run took 40 min 49 s with 162 min of user time, while the study runs of attempt 3 shared the machine. Its sign-off took 1756 s in the benches and 428 s in the faults, and the tests took 157 s. The time on 2 cores is not measured; bitwise_dac 3e must bring it under 45 minutes.
