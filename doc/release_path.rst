@@ -8,7 +8,7 @@ the three groups and both directions. The design aims at 70 ps. Attempt 1, a lat
 every bit, is the path of today's block and spreads by 143 ps on the schematic. Attempt 2 is a
 schematic study of candidates for the next block, and its chosen stage is drawn in release_unit and
 release_array. Attempt 3 runs the study again on that array as signoff extracted it, where the drawn
-stage spreads by 115.2 ps, and judges six candidates there; a stage of twice the width spreads by
+stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice the width spreads by
 74.8 ps and is chosen for the timing rows, and it is not drawn yet.
 
 Attempt 3: the study on the extracted array
@@ -28,7 +28,7 @@ the drawn layout; an edit fails unless it finds its devices in all fifteen stage
 ``.venv/bin/python benches/release/study.py --candidates extracted swapped strong --array NETLIST
 --phb-shifts --kinds timing power setup --jobs 5 --out build/release/attempt3``
 
-with fast, low and fastlow run the same way into folders of their own, and ``--reread`` on the same
+with fast, low, fastlow and short run the same way into folders of their own, and ``--reread`` on the same
 options prints the figures again from the runs. Each candidate makes a run for its pin loads at tt,
 nine timing runs (tt, ss and ff, each with PHB 10 ps early, on time and 10 ps late), the power run at
 ff and the set-up sweep at ss; a run takes about 6 minutes of one core at tt. The kick is that of
@@ -60,6 +60,9 @@ attempt 2 probed an MSB unit.
        that the on switch stays at least 100 mV from triode at ss
    * - fastlow
      - as fast, with the switch drivers on VSW at 0.9 V
+   * - short
+     - as extracted, with every capacitor that has an end on a stage output (XP or XN) halved, for a
+       stage drawn with shorter outputs; the devices stay as drawn
 
 The level of VSW comes from operating points of one release_unit with the mirror at ss, its switch
 gate forced and OUTP at 0.57 V (``benches/release/switch_bias.py``): with the gate at 1.08 V the
@@ -165,6 +168,17 @@ phase_power gave 800.1 uW, against 801.1 uW from the pins' edge charge times the
      - 1009.9, 663.5
      - 149.2
      - 150.7
+   * - short
+     - 88.7, 86.7, 96.8, 101.5
+     - 282.7
+     - 44.4
+     - 39.4, 9.2, 22.3
+     - 24.6, 1.9, 17.9
+     - 1.39, 1.40, 1.70
+     - 225
+     - 892.4, 547.0
+     - 136.3
+     - 155.9
 
 Rise against fall and group against group are the figures of the runs with PHB on time. The kick
 tails of swapped and strong pass the 400 ps of the own row array_kick_tail at ss (445 ps and 415 ps
@@ -337,7 +351,10 @@ extractions of one layout differ (Verification time). Swapped and strong change 
 within 5 ps and the groups within 6 ps, but spreads by 157.6 ps and kicks up to 2.5 uA.
 Fastlow holds rise against fall within 7 ps and the groups within 5 ps at every corner, and at each
 corner its ten steps lie within 10 ps of each other, but its ss delays lie about 100 ps above its ff
-delays, so it spreads by 108.5 ps, and it kicks up to 2.7 uA.
+delays, so it spreads by 108.5 ps, and it kicks up to 2.7 uA. Short, the drawn stage with half the
+wiring capacitance on its outputs, spreads by 88.7 ps, gives the MSB 155.9 ps, the longest deadline
+of all, and draws 892.4 uW at ff, 61.0 uW less than the drawn stage, with the same set-up time; it
+kicks up to 1.70 uA, as the drawn stage does within the spread of two extractions.
 
 Fast is not drawn yet. Its stage, with 8 um PMOS in two fingers and NMOS up to 4 um, makes
 release_pair 22.5 um by 13.7 um and release_unit 28.1 um by 28.5 um where they are 15.4 um by
@@ -366,9 +383,10 @@ timing rows. The designs that would close the rest are these:
   replica release stage and switch pair in a delay-locked loop, which leaves only the mismatch
   between the replica and the array and the spread within one corner, 10 ps for fastlow;
 - a faster stage that costs no power: each stage output carries 14.7 fF of wiring inside the drawn
-  release_pair against about 5 fF of driver gate (5 um of gate 0.13 um long, estimated by hand), so
-  a stage drawn with shorter XP and XN lines gains part of what fast gains from devices of twice the
-  width, whose 131 uW more at ff puts the power row out of reach;
+  release_pair against about 5 fF of driver gate (5 um of gate 0.13 um long, estimated by hand), and
+  halving that wiring (short) takes the spread from 115.2 ps to 88.7 ps while the power falls by
+  61.0 uW, where devices of twice the width (fast) take it to 74.8 ps for 131.3 uW more; a stage
+  drawn with short outputs and devices between the two sizes is the next candidate for the unit;
 - switches kept out of triode at every corner with gate lines that still cross high: a driver whose
   pull-up is strong at a reduced high level, for example an NMOS follower from VDD beside the
   PMOS, or a regulated VSW with PMOS drivers in a well of their own, so that the agreement of low and
