@@ -77,7 +77,7 @@ Results
 Spreads are the range of the errors over tt, ss and ff, the three groups and both directions, with
 every PHB on time, 10 ps early and 10 ps late, and over all three shifts together. Rise against fall
 is the largest difference between the rising and falling delay of one step size of one group, and
-group against group the range of the groups' mean delays, each at its worst corner. The kick is the
+group against group the range of the groups' mean delays, each at each corner. The kick is the
 largest over the six codes and every edge at tt, ss and ff. The power is the power row's figure at
 ff, the supply times the mean current from VDD (IREF included) and both outputs, with VSW's power
 where there is one. The phase pins' power beside it is the charge that the six pins take from their
@@ -339,7 +339,7 @@ Decision
 No candidate holds every aim. Fast is the only one whose spread is within 80 ps: 74.8 ps with PHB on
 time and 72.5 ps with PHB 10 ps early, so one lead of 273.5 ps leaves every error within 37.4 ps,
 and it gives the quantizer 147.5 ps for the MSB where the drawn stage gives 126.0 ps. It is chosen
-for the timing rows, and it misses four other aims. It draws 1084.7 uW at ff in the power row's
+for the timing rows, and it misses three other aims and costs set-up time. It draws 1084.7 uW at ff in the power row's
 terms, 84.7 uW over the row's 1000 uW, where the drawn stage draws 953.4 uW, because its stages and
 drivers charge twice the gate area and its data lines carry twice the data devices; the phase pins
 take another 663.6 uW from the clock generator, where the drawn stage's take 557.0 uW. Its set-up time at ss grows to 154.0 ps, and a
@@ -359,7 +359,8 @@ kicks up to 1.70 uA, as the drawn stage does within the spread of two extraction
 Fast is not drawn yet. Its stage, with 8 um PMOS in two fingers and NMOS up to 4 um, makes
 release_pair 22.5 um by 13.7 um and release_unit 28.1 um by 28.5 um where they are 15.4 um by
 11.7 um and 21.3 um by 26.8 um, once the generator places the stage's NMOS and PMOS rows in common
-columns so that each column's gates still face each other (a trial at this commit, not kept).
+columns so that each column's gates still face each other (a trial of the generator made for this
+attempt and not kept).
 release_array's plan of the stage band, the tree pads and the lanes does not fit that unit: the
 tree wires under the stage band meet the VDD track below VBN. A trial with only the NMOS doubled
 (release_unit 22.5 um by 28.5 um) left the array no free Metal3 track for bit 3's data line. The
@@ -374,7 +375,7 @@ Why the spread stays near the window
 
 With one lead for every corner, the spread is what the delay changes from ff to ss plus what the
 steps of one corner differ. The gate part of fast still changes by 102 ps from ff to ss, and the
-output part changes the other way, by 40 ps to 70 ps, because the switches leave triode at ss only.
+output part changes the other way, by 40 ps to 65 ps, because the switches leave triode at ss only.
 Fastlow shows the rest: with its switches out of triode its steps agree within 10 ps at each
 corner, and only the change from corner to corner is left. Three attempts are now recorded for the
 timing rows. The designs that would close the rest are these:
