@@ -115,3 +115,9 @@ def test_short_outputs_halves_the_capacitors_on_the_stage_outputs_alone():
 def test_short_outputs_without_a_capacitor_on_them_fails():
     with pytest.raises(edits.EditError, match="no capacitor on a stage output"):
         edits.short_outputs(UNIT, units=1)
+
+
+def test_short_outputs_of_a_garbled_capacitor_fails():
+    wired = UNIT.replace(".ends release_array", "C1 XP VSS 1x0f\n.ends release_array")
+    with pytest.raises(edits.Unreadable, match="not a capacitance"):
+        edits.short_outputs(wired, units=1)

@@ -12,6 +12,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extracted import Unreadable, logical_lines, net  # noqa: E402
+from wiring import farads  # noqa: E402
 
 CELL = "release_array"
 UNITS = 15
@@ -41,19 +42,13 @@ class Device:
     def channel(self):
         return net(self.words[1]), net(self.words[3])
 
-    def param(self, name):
-        for word in self.words[6:]:
-            if word.lower().startswith(name + "="):
-                return word.split("=", 1)[1]
-        raise EditError(f"{self.words[0]} has no {name}")
-
     def text(self):
         return " ".join(self.words)
 
 
-def devices(lines):
-    """[Device] of every transistor line of the array's subcircuit, by its index in lines."""
-    found, inside = [], False
+def array_lines(lines):
+    """(index, words) of every line inside the array's subcircuit."""
+    inside = False
     for index, line in enumerate(lines):
         words = line.split()
         if not words:
@@ -63,8 +58,13 @@ def devices(lines):
             inside = len(words) > 1 and words[1] == CELL
         elif head == ".ends":
             inside = False
-        elif inside and head.startswith("x"):
-            found.append(Device(index, words))
+        elif inside:
+            yield index, words
+
+
+def devices(lines):
+    """[Device] of every transistor line of the array's subcircuit, by its index in lines."""
+    found = [Device(index, words) for index, words in array_lines(lines) if words[0].lower().startswith("x")]
     if not found:
         raise EditError(f"no transistor of {CELL} in the netlist")
     return found
@@ -195,24 +195,12 @@ def short_outputs(text, factor=0.5, units=UNITS):
         outputs |= set(clock.channel) - set(data.channel) - RAILS
     if len(outputs) != 2 * units:
         raise EditError(f"{len(outputs)} stage outputs found, where {units} stages have {2 * units}")
-    inside, count = False, 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
-        elif head == ".ends":
-            inside = False
-        elif inside and head.startswith("c") and len(words) >= 4 and {net(words[1]), net(words[2])} & outputs:
-            value = words[3]
-            scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}.get(value[-1].lower())
-            try:
-                farads = float(value[:-1]) * scale if scale else float(value)
-            except ValueError:
-                raise EditError(f"capacitor line '{line}' has no value")
-            words[3] = f"{farads * factor:.6g}"
+    count = 0
+    for index, words in array_lines(lines):
+        if words[0].lower().startswith("c") and {net(word) for word in words[1:3]} & outputs:
+            if len(words) < 4:
+                raise EditError(f"capacitor line '{lines[index]}' has no value")
+            words[3] = f"{farads(words[3]) * factor:.6g}"
             lines[index] = " ".join(words)
             count += 1
     if not count:
@@ -225,8 +213,8 @@ def fast_low_swing(text):
     return low_swing(fast(text))
 
 
-EDITS = {"fast": fast, "fast_low_swing": fast_low_swing, "short_outputs": short_outputs, "swapped": swapped, "strong": strong, "swapped_strong": swapped_strong, "low_swing": low_swing,
-         "swapped_low_swing": swapped_low_swing}
+EDITS = {"swapped": swapped, "strong": strong, "swapped_strong": swapped_strong, "fast": fast, "low_swing": low_swing,
+         "swapped_low_swing": swapped_low_swing, "fast_low_swing": fast_low_swing, "short_outputs": short_outputs}
 
 
 def main(argv):

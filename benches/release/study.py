@@ -35,6 +35,7 @@ import floorplan  # noqa: E402
 import lead as leads  # noqa: E402
 import stimulus  # noqa: E402
 import transient  # noqa: E402
+import wiring  # noqa: E402
 
 CORNERS = {
     "tt": ("mos_tt", 1.2, 27),
@@ -47,6 +48,7 @@ POWER_FRAMES, POWER_SEED = 16, 1
 LEAD = 150e-12  # lead of the runs; the study derives the best one from them
 PROVISIONAL_CCLOCK = 100e-15
 PINS = ("ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b")
+PINS_UPPER = tuple(pin.upper() for pin in PINS)
 # set-up sweep: bit 3 changes this long before PH1 rises, rising in odd frames and falling in even ones
 SETUP_PS = (400, 350, 200, 180, 160, 140, 120, 100, 80, 60, 40, 20)
 SETUP_SHIFT = 5e-12
@@ -181,9 +183,6 @@ def cells(switch=0.0):
 def array_netlist(text, balance=None, supply=0.0):
     """release_dac around an extracted release_array: each bit's input inverter, sized like the floorplan's for
     its extracted data line, and the dummy phase loads of balance at the pins."""
-    sys.path.insert(0, str(HERE.parent))
-    import wiring
-
     loads = wiring.capacitances(text, "release_array")
     lines = ["* release_dac around the extracted release_array, written by benches/release/study.py",
              ".subckt release_dac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS"]
@@ -206,8 +205,6 @@ def array_netlist(text, balance=None, supply=0.0):
     lines.append(".ends release_dac")
     return "\n".join(lines) + "\n"
 
-
-PINS_UPPER = tuple(pin.upper() for pin in PINS)
 
 
 def array_deck(body, supply=0.0):
@@ -466,8 +463,7 @@ def main(argv=None):
         loads = pin_capacitance(wave, CORNERS["tt"][1])
         for pin, value in loads.items():
             print(f"{name}.tt.{pin}_ff = {value * 1e15:.1f}")
-        cclock[name] = max(loads.values())
-        balance[name] = {pin.upper(): cclock[name] - value for pin, value in loads.items()}
+        cclock[name], balance[name] = balanced(loads)
         print(f"{name}.cclock_ff = {cclock[name] * 1e15:.1f}")
 
     shifts = (0.0,) + (PHB_SHIFTS if args.phb_shifts else ())
@@ -494,10 +490,15 @@ def reread(args):
                     results[(name, corner, kind, shift)] = transient.read(data)
     for name in args.candidates:
         pins = transient.read(args.out / name / "pins" / "transient.dat")
-        loads = pin_capacitance(pins, CORNERS["tt"][1])
-        balance = {pin.upper(): max(loads.values()) - value for pin, value in loads.items()}
+        _, balance = balanced(pin_capacitance(pins, CORNERS["tt"][1]))
         figures(name, results, args.lead * 1e-12, args.kinds, shifts, balance)
     return 0
+
+
+def balanced(loads):
+    """(heaviest pin load, {PIN: dummy load that brings it to the heaviest}) from {pin: load} in F."""
+    heaviest = max(loads.values())
+    return heaviest, {pin.upper(): heaviest - value for pin, value in loads.items()}
 
 
 def shift_tag(shift):

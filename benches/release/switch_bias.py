@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Common source of one release_unit against the high level of its switch gate, at ss.
 
-    PDK_ROOT=/opt/pdk .venv/bin/python benches/release/switch_bias.py [--out build/release/switch_bias]
+    .venv/bin/python benches/release/switch_bias.py [--out build/release/switch_bias]
+
+with PDK_ROOT set to the folder of the process kits.
 
 The library's release_unit and mirror netlists are simulated at operating points with 20 uA into
 IREF, OUTP at 0.57 V and OUTN at 0.60 V, the switch gates forced to the level under test and to 0 V,
