@@ -58,12 +58,12 @@ def flatten(subckts, name, scope, nets, prefix=""):
     return found
 
 
-def study_devices(s=1, sdrv=1):
+def study_devices(s=1, sdrv=1, **overrides):
     params, subckts = read_deck(STAGES)
     scope = {}
     for key, text in params.items():
         scope[key] = value(text, scope)
-    scope.update(s=s, sdrv=sdrv)
+    scope.update(s=s, sdrv=sdrv, **overrides)
     ports = subckts["release_pair_driven"][0]
     found = flatten(subckts, "release_pair_driven", scope, {port: port for port in ports})
     return Counter((model, *(RENAMED.get(net.upper(), net.upper()) for net in nets), w, l, ng)
@@ -89,6 +89,13 @@ def test_netlist_matches_the_study():
     assert cell_devices(text) == study
 
 
+def test_wider_fingers_match_the_study():
+    # the study's stage at twice its width with fingers of up to 8 um, whose local inverter keeps its 2 um NMOS
+    sizes = replace(RELEASE_SIZES, local_p=8.0, data_n=2.0, data_p=8.0, clock_n=4.0, clock_p=8.0, driver_n=2.0,
+                    driver_p=8.0, finger=8.0)
+    assert cell_devices(ReleasePair(sizes).netlist()) == study_devices(s=2, finger=8e-6, wln=1e-6)
+
+
 def test_gate_lines_follow_the_data():
     found = cell_devices(ReleasePair().netlist())
     assert ("sg13_lv_pmos", "GP", "XP", "VDD", "VDD", 4.0, 0.13, 1) in found
@@ -110,3 +117,17 @@ def test_library_writes_both_views(tmp_path):
 def test_bad_sizes(sizes):
     with pytest.raises(ValueError):
         ReleasePair(sizes)
+
+
+def test_fingers_split_only_past_the_longest():
+    sizes = replace(RELEASE_SIZES, clock_p=6.0, driver_p=6.005, finger=6.0)
+    pair = ReleasePair(sizes)
+    assert (pair.size["clock_p"].w, pair.size["clock_p"].ng) == (6.0, 1)
+    assert (pair.size["driver_p"].w, pair.size["driver_p"].ng) == (6.005, 2)
+    assert pair.size["data_p"].ng == 1
+
+
+@pytest.mark.parametrize("finger", [0, -4.0, "4", True, None])
+def test_bad_finger(finger):
+    with pytest.raises(ValueError):
+        ReleasePair(replace(RELEASE_SIZES, finger=finger))

@@ -3,7 +3,6 @@ from dataclasses import dataclass
 from .. import templates
 from ..tech import sg13g2 as tech
 from . import Primitive, Size, device
-from .retiming_latch import sized
 
 
 @dataclass(frozen=True)
@@ -19,11 +18,20 @@ class ReleaseSizes:
     driver_n: float = 1.0
     driver_p: float = 4.0
     length: float = 0.13
+    finger: float = 4.0  # um, the longest finger; a wider device is split into fingers of at most this width
     keeper_n: Size = Size(0.15, 0.5)
     keeper_p: Size = Size(0.15, 0.5)
 
 
 RELEASE_SIZES = ReleaseSizes()
+
+
+def fingered(width, length, finger):
+    """width over as few fingers as keep each at most finger um."""
+    fingers = max(1, -(-round(width * 1000) // round(finger * 1000)))
+    return Size(round(width, 3), length, fingers)
+
+
 SCALED = ("local_n", "local_p", "data_n", "data_p", "clock_n", "clock_p", "driver_n", "driver_p")
 
 
@@ -42,11 +50,13 @@ class ReleasePair(Primitive):
         self.name = name
         self.sizes = sizes
         self.size = {}
+        if not isinstance(sizes.finger, (int, float)) or isinstance(sizes.finger, bool) or sizes.finger <= 0:
+            raise ValueError(f"finger is the longest finger in um, not {sizes.finger!r}")
         for key in SCALED:
             width = getattr(sizes, key)
             if not isinstance(width, (int, float)) or isinstance(width, bool):
                 raise ValueError(f"{key} is a width in um, not {width!r}")
-            self.size[key] = sized(width, sizes.length).check("pmos" if key.endswith("_p") else "nmos")
+            self.size[key] = fingered(width, sizes.length, sizes.finger).check("pmos" if key.endswith("_p") else "nmos")
         self.size["keeper_n"] = sizes.keeper_n.check("nmos")
         self.size["keeper_p"] = sizes.keeper_p.check("pmos")
 
