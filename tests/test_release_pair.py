@@ -82,24 +82,24 @@ def cell_devices(text):
 
 
 def test_netlist_matches_the_study():
+    # the study's stage at twice its width with fingers of up to 8 um, whose local inverter keeps its 2 um NMOS
     text = ReleasePair().netlist()
     assert ".subckt release_pair DB PH PHB GP GN VDD VSS" in text
-    study = study_devices()
+    study = study_devices(s=2, finger=8e-6, wln=1e-6)
     assert sum(study.values()) == 18
     assert cell_devices(text) == study
 
 
-def test_wider_fingers_match_the_study():
-    # the study's stage at twice its width with fingers of up to 8 um, whose local inverter keeps its 2 um NMOS
-    sizes = replace(RELEASE_SIZES, local_p=8.0, data_n=2.0, data_p=8.0, clock_n=4.0, clock_p=8.0, driver_n=2.0,
-                    driver_p=8.0, finger=8.0)
-    assert cell_devices(ReleasePair(sizes).netlist()) == study_devices(s=2, finger=8e-6, wln=1e-6)
+def test_attempt_2_sizes_match_the_study():
+    sizes = replace(RELEASE_SIZES, local_p=4.0, data_n=1.0, data_p=4.0, clock_n=2.0, clock_p=4.0, driver_n=1.0,
+                    driver_p=4.0, finger=4.0)
+    assert cell_devices(ReleasePair(sizes).netlist()) == study_devices()
 
 
 def test_gate_lines_follow_the_data():
     found = cell_devices(ReleasePair().netlist())
-    assert ("sg13_lv_pmos", "GP", "XP", "VDD", "VDD", 4.0, 0.13, 1) in found
-    assert ("sg13_lv_pmos", "UP_P", "D", "VDD", "VDD", 4.0, 0.13, 1) in found
+    assert ("sg13_lv_pmos", "GP", "XP", "VDD", "VDD", 8.0, 0.13, 1) in found
+    assert ("sg13_lv_pmos", "UP_P", "D", "VDD", "VDD", 8.0, 0.13, 1) in found
     assert ("sg13_lv_nmos", "D", "DB", "VSS", "VSS", 2.0, 0.13, 1) in found
 
 
@@ -120,7 +120,7 @@ def test_bad_sizes(sizes):
 
 
 def test_fingers_split_only_past_the_longest():
-    sizes = replace(RELEASE_SIZES, clock_p=6.0, driver_p=6.005, finger=6.0)
+    sizes = replace(RELEASE_SIZES, clock_p=6.0, driver_p=6.005, data_p=4.0, finger=6.0)
     pair = ReleasePair(sizes)
     assert (pair.size["clock_p"].w, pair.size["clock_p"].ng) == (6.0, 1)
     assert (pair.size["driver_p"].w, pair.size["driver_p"].ng) == (6.005, 2)

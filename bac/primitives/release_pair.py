@@ -7,18 +7,25 @@ from . import Primitive, Size, device
 
 @dataclass(frozen=True)
 class ReleaseSizes:
-    """Widths in um of the release stage beside one switch pair, from the release study (benches/release/stages.sp)."""
+    """Widths in um of the release stage beside one switch pair.
+
+    The clocked inverters, data and clock devices alike, and the drivers are twice the width of the
+    stage that attempt 2 of Release path chose (benches/release/stages.sp at s = 2), the stage that
+    attempt 3 chose on the extracted array, with each device in one finger. The local inverter keeps
+    its 2 um NMOS, and its PMOS is as wide as the data PMOS beside it, so that their gates on DB face
+    each other for the Metal2 join.
+    """
 
     local_n: float = 2.0
-    local_p: float = 4.0
-    data_n: float = 1.0
-    data_p: float = 4.0
-    clock_n: float = 2.0
-    clock_p: float = 4.0
-    driver_n: float = 1.0
-    driver_p: float = 4.0
+    local_p: float = 8.0
+    data_n: float = 2.0
+    data_p: float = 8.0
+    clock_n: float = 4.0
+    clock_p: float = 8.0
+    driver_n: float = 2.0
+    driver_p: float = 8.0
     length: float = 0.13
-    finger: float = 4.0  # um, the longest finger; a wider device is split into fingers of at most this width
+    finger: float = 8.0  # um, the longest finger; a wider device is split into fingers of at most this width
     keeper_n: Size = Size(0.15, 0.5)
     keeper_p: Size = Size(0.15, 0.5)
 
