@@ -48,6 +48,12 @@ class Sizes:
 
 SIZES = Sizes()
 
+
+def fingered(width, length, finger):
+    """A device of width um over as few fingers as keep each at most finger um."""
+    fingers = max(1, -(-round(width * 1000) // round(finger * 1000)))
+    return Size(round(width, 3), length, fingers)
+
 HALF_VIA = tech.rule("Vn.a") // 2
 VIA_END = HALF_VIA + tech.rule("Mn.c1")
 WIRE = tech.WIDTH["Metal3"]

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .. import templates
 from ..tech import sg13g2 as tech
-from . import Primitive, Size, device
+from . import Primitive, Size, device, fingered
 
 
 @dataclass(frozen=True)
@@ -31,14 +31,6 @@ class ReleaseSizes:
 
 
 RELEASE_SIZES = ReleaseSizes()
-
-
-def fingered(width, length, finger):
-    """width over as few fingers as keep each at most finger um."""
-    fingers = max(1, -(-round(width * 1000) // round(finger * 1000)))
-    return Size(round(width, 3), length, fingers)
-
-
 SCALED = ("local_n", "local_p", "data_n", "data_p", "clock_n", "clock_p", "driver_n", "driver_p")
 
 

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .. import templates
-from . import Primitive, Size, device
+from . import Primitive, Size, device, fingered
 
 LOADS = (1, 2, 4, 8)
 LONGEST_FINGER = 4.0  # um, keeps the widest cell near 100 um
@@ -32,8 +32,7 @@ def check_pairs(pairs):
 
 
 def sized(width, length):
-    fingers = max(1, -(-round(width * 1000) // round(LONGEST_FINGER * 1000)))
-    return Size(round(width, 3), length, fingers)
+    return fingered(width, length, LONGEST_FINGER)
 
 
 class RetimingLatch(Primitive):
