@@ -57,7 +57,7 @@ from the clock generator, and the lighter phase pins carry dummy load up to the 
 
 The array is four rows of four slots, in which bit 3 takes a checkerboard and bits 2, 1 and 0 lie
 about the centre, with one dummy slot and a ring of dummy sources, each of which holds decoupling on VDD. It is built as release_array
-from one release_unit cell for each bit, 21.29 um by 26.84 um, and is signed off as a cell with the
+from one release_unit cell for each bit, 21.29 um by 32.58 um, and is signed off as a cell with the
 project's unit and array rows measured on it (datasheet). The map, the wiring and the figures of
 the study are in Release path.
 

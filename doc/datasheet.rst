@@ -97,13 +97,15 @@ A bit must reach its release stage its set-up time before its phase rises, and i
 lead before its target, so the latest time after the sampling edge at which the quantizer may
 deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a
 margin of 50 ps for the quantizer's own spread. The figures below come from attempt 3 of Release
-path, on release_array as signoff extracted it in the sign-off run of a clean clone of commit
-bf404d8 (the layout of be79dd4), with the bit input inverters of the study in front of it:
-``benches/release/study.py --candidates extracted --phb-shifts --kinds timing power setup``, whose
-figures ``--reread`` prints again from its runs. The lead that centres the errors from the driven
-sampling edge is 312.2 ps, and the set-up time at ss is 136.8 ps. ``benches/lead.py --setup`` prints
-the deadlines from a sign-off timing run; it takes the delays from the phase pins, whose midpoint in
-these runs is 315.1 ps, so its deadlines would come out 2.9 ps shorter.
+path, on release_array with the drawn stage of twice the width, as signoff extracted it in
+``signoff run build/variants/f8/stage_f8.toml --only drc,lvs,pex`` on the layout of commit 5dadc64,
+with the bit input inverters of the study in front of it: ``benches/release/study.py --candidates
+extracted --array build/signoff/stage_f8/netlists/release_array.spice --phb-shifts --kinds timing
+power setup``, whose figures ``--reread`` prints again from its runs. The lead that centres the
+errors from the driven sampling edge is 285.4 ps, and the set-up time at ss is 178.7 ps.
+``benches/lead.py --setup`` prints the deadlines from a sign-off timing run; it takes the delays
+from the phase pins, whose midpoint in these runs is 289.2 ps, so its deadlines would come out
+3.8 ps shorter.
 
 .. list-table:: Data deadlines of the drawn release array, after the sampling edge (Ts = 2.5 ns)
    :header-rows: 1
@@ -114,21 +116,21 @@ these runs is 315.1 ps, so its deadlines would come out 2.9 ps shorter.
      - Share of Ts
    * - bit 3 (MSB)
      - 625 ps
-     - 126.0 ps
-     - 0.050
+     - 110.9 ps
+     - 0.044
    * - bit 2
      - 1250 ps
-     - 751.0 ps
-     - 0.300
+     - 735.9 ps
+     - 0.294
    * - bits 1 and 0
      - 1875 ps
-     - 1376.0 ps
-     - 0.550
+     - 1360.9 ps
+     - 0.544
 
 The paper's premise is that the SAR quantizer feeds the MSB back 0.25 Ts after the sampling edge.
-With the drawn release path the quantizer has 0.05 Ts (126 ps) to decide the MSB, because the
-release path's 312 ps of lead and 137 ps of set-up time take 0.18 Ts of the MSB's quarter period.
-The stage that attempt 3 chose, not drawn yet, gives 147.5 ps (0.059 Ts): its lead of 273.5 ps is 38.7 ps shorter, and its set-up time of 154.0 ps is 17.2 ps longer. With no lead and no set-up time at all the quantizer would have 575 ps, the quarter period less the margin.
+With the drawn release path the quantizer has 0.044 Ts (110.9 ps) to decide the MSB, because the
+release path's 285 ps of lead and 179 ps of set-up time take 0.19 Ts of the MSB's quarter period.
+The stage of attempt 2, on the array of commit be79dd4, gave 126.0 ps: a lead of 312.2 ps, 26.8 ps longer, and a set-up time of 136.8 ps, 41.9 ps shorter. With no lead and no set-up time at all the quantizer would have 575 ps, the quarter period less the margin.
 
 Table of rows
 -------------
@@ -140,7 +142,7 @@ Every row of the specification and the project's own rows, with the worst corner
 Unit cell and mirror
 --------------------
 
-One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Every figure below comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit a8ff5e6 on 6 cores, read from its spec/values.csv.
+One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Every figure below comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 5dadc64 on 8 cores, whose release_unit has the stage of twice the width (Release path, attempt 3), read from its spec/values.csv.
 
 .. list-table::
    :header-rows: 1
@@ -161,9 +163,9 @@ One release_unit with the mirror, both extracted with R and C, with 20 uA into I
      - 0.456 %
      - at most 1 %
    * - sigma/mean of the unit current, 40 samples at 1.08 V (row unit_mismatch)
-     - 0.502 %
-     - 0.414 %
-     - 0.635 %
+     - 0.430 %
+     - 0.359 %
+     - 0.538 %
      - at most 1 %
 
 The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (1.32 V, -40 C, best-case R and C). The mismatch rows run at 1.08 V and each corner's temperature, with seeds fixed by signoff. Today's unit_source, which the block still uses, last gave 20.07 uA at ss, a span of 0.456 % at ff and a sigma/mean of 0.567 % at ff in the CI run of commit 8f347db, the last run in which these rows measured it.
@@ -171,7 +173,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of Release path, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), 21.29 um by 26.84 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart over 57 um. The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of commit be79dd4 puts the median piece of VDD 9.2 ohm from the pin, where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 26,766 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell (555.1 um2) and the array's outline.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of Release path, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), on a pitch of 21.29 um by 32.58 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart along part of their lanes (over 57 um in the layout of commit be79dd4). The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of the sign-off run of a clean clone of commit 5dadc64 puts the median piece of VDD 8.8 ohm from the pin (9.2 ohm in that of be79dd4, with the stage of attempt 2), where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 31,278 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array; with the stage of attempt 2 it took 26,766 um2, and the stage of twice the width makes each unit row 5.74 um taller. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell and the array's outline of that time.
 
 .. list-table::
    :header-rows: 1
@@ -201,9 +203,9 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
 .. image:: release_array.png
    :alt: layout of release_array, drawn by make picture from the layout of commit be79dd4
 
-The picture above is drawn by ``make picture`` from the layout of commit be79dd4.
+The picture above is drawn by ``make picture`` from the layout of commit 5dadc64.
 
-The figures below come from the sign-off run of a clean clone of commit be79dd4, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 7.3e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
+The figures below come from the sign-off run of the CI run of a clean clone of commit 5dadc64 on 8 cores, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 9.0e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -214,19 +216,19 @@ The figures below come from the sign-off run of a clean clone of commit be79dd4,
      - ff
      - Limit
    * - endpoint INL, worst sample (row array_inl)
-     - 0.022 LSB
      - 0.018 LSB
-     - 0.028 LSB
+     - 0.015 LSB
+     - 0.024 LSB
      - at most 0.2 LSB
    * - DNL, worst sample (row array_dnl)
-     - 0.037 LSB
      - 0.031 LSB
-     - 0.047 LSB
+     - 0.026 LSB
+     - 0.038 LSB
      - at most 0.2 LSB
    * - sigma/mean of the bit 0 unit current (row array_unit_sigma)
-     - 0.484 %
-     - 0.400 %
-     - 0.611 %
+     - 0.496 %
+     - 0.411 %
+     - 0.626 %
      - at most 1 %
 
 One sample (six operating points) takes about 13 s on one core. As a check by hand, a unit sigma of 0.5 % of 20 uA gives a DNL sigma at the 7 to 8 step of 2 x 0.1 uA x sqrt(15) / 40 uA = 0.019 LSB, and the largest of 40 samples lies near 2.5 sigma, about 0.05 LSB, as found. Today's centroid_array last gave a worst INL of 0.034 LSB, a worst DNL of 0.069 LSB and a unit sigma/mean of 0.613 %, all at ff, in the CI run of commit 8f347db.
@@ -234,7 +236,7 @@ One sample (six operating points) takes about 13 s on one core. As a check by ha
 Wiring and trees
 ~~~~~~~~~~~~~~~~
 
-The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extraction of release_array in the sign-off run of a clean clone of commit be79dd4, and for the gate lines on ``bac pex release_unit`` at commit e249559, whose unit cell is unchanged. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand, DB0's wire from its pin to its one unit is 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of Release path gives 32.7 fF against 59.2 fF extracted. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
+The wiring capacitance of each net is the sum of every extracted capacitor with one end on it, to ground and to other nets alike, from ``python3 benches/wiring.py`` on the extractions of release_array and release_unit in the sign-off run of the CI run of a clean clone of commit 5dadc64 on 8 cores. The gate lines GP and GN lie inside each unit cell, from the stage's driver to the switch gate. As a check by hand on the layout of commit be79dd4, whose unit was 5.7 um shorter, DB0's wire from its pin to its one unit was 163.5 um long (113.7 um on Metal5, 43.9 um on Metal4 and 5.9 um of risers), which at the 0.2 fF/um of Release path gives 32.7 fF against 59.2 fF extracted in that commit's sign-off run. The difference comes from its closer neighbours since the redraw: the lanes lie 0.24 um apart, and a VSS plate lies under the Metal4 over every source row.
 
 .. list-table::
    :header-rows: 1
@@ -244,40 +246,44 @@ The wiring capacitance of each net is the sum of every extracted capacitor with 
      - Skew at tt
      - Delay at tt
    * - PH1, PH1B
-     - 121.8 fF, 137.0 fF
-     - 1.19 ps, 1.31 ps
-     - 8.5 ps, 9.8 ps
+     - 137.2 fF, 154.9 fF
+     - 1.44 ps, 4.50 ps
+     - 12.6 ps, 17.8 ps
    * - PH2, PH2B
-     - 101.8 fF, 84.6 fF
-     - 2.24 ps, 1.86 ps
-     - 8.2 ps, 7.5 ps
+     - 114.7 fF, 96.1 fF
+     - 2.65 ps, 2.72 ps
+     - 11.4 ps, 11.4 ps
    * - PH3, PH3B
-     - 93.0 fF, 82.2 fF
-     - 3.04 ps, 2.84 ps
-     - 7.4 ps, 7.2 ps
+     - 105.2 fF, 94.0 fF
+     - 1.02 ps, 0.73 ps
+     - 9.0 ps, 9.1 ps
    * - DB3, DB2
-     - 162.7 fF, 107.3 fF
-     - 2.50 ps, 2.50 ps
-     - 16.0 ps, 10.7 ps
+     - 188.7 fF, 124.1 fF
+     - 3.13 ps, 3.11 ps
+     - 24.9 ps, 16.1 ps
    * - DB1, DB0
-     - 88.1 fF, 59.2 fF
-     - 0.14 ps, 0.11 ps
-     - 7.4 ps, 8.7 ps
+     - 102.0 fF, 69.9 fF
+     - 2.54 ps, 0.09 ps
+     - 13.0 ps, 11.8 ps
    * - GP, GN of one unit
-     - 5.9 fF, 6.5 fF
+     - 7.8 fF, 7.5 fF
+     -
+     -
+   * - XP, XN of one unit
+     - 17.9 fF, 18.0 fF
      -
      -
    * - OUTP, OUTN
-     - 192.0 fF, 180.7 fF
+     - 208.1 fF, 198.6 fF
      -
      -
 
-The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 3.04 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.16 fF into OUTN, PH3B 0.10 fF into each, PH1 9.3 fF into DB3 and DB0 4.4 fF into PH3B (``wiring.py --between``).
+The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 4.50 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less and from each data pin by 0.52 ohm, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.17 fF and 0.15 fF into OUTP and 0.28 fF and 0.17 fF into OUTN, PH3B 0.10 fF into each, PH1 10.31 fF into DB3 and DB0 5.05 fF into PH3B (``wiring.py --between`` on the same extraction).
 
 Output kick
 ~~~~~~~~~~~
 
-benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 3 ns after that, when the output has settled from that fall within 0.004 uA (design review finding 29), each group's phase rises for 500 ps while its complement falls, one group after the other and 0.7 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The bench also prints each code's drift, the level over the 100 ps that end the code less its held level. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit be79dd4 (``.ci/run`` on 6 cores), and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
+benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 3 ns after that, when the output has settled from that fall within 0.004 uA (design review finding 29), each group's phase rises for 500 ps while its complement falls, one group after the other and 0.7 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The bench also prints each code's drift, the level over the 100 ps that end the code less its held level. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit 5dadc64 (``.ci/run`` on 8 cores), on release_array with the stage of twice the width, and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -287,34 +293,34 @@ benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2
      - ss: kick (code), tail, charge
      - ff: kick (code), tail, charge
    * - PH1 rising
-     - 0.90 uA (8), 175 ps, +0.03 to +0.11 fC
-     - 1.39 uA (8), 195 ps, +0.04 to +0.09 fC
-     - 1.52 uA (8), 175 ps, +0.03 to +0.12 fC
+     - 1.13 uA (8), 285 ps, +0.08 to +0.17 fC
+     - 1.24 uA (8), 295 ps, +0.10 to +0.14 fC
+     - 1.98 uA (8), 325 ps, +0.10 to +0.19 fC
    * - PH1 falling
-     - 1.54 uA (8), 175 ps, -0.10 to -0.01 fC
-     - 1.61 uA (8), 215 ps, -0.08 to -0.02 fC
-     - 1.53 uA (8), 165 ps, -0.11 to -0.01 fC
+     - 1.92 uA (8), 215 ps, -0.16 to +0.03 fC
+     - 1.61 uA (8), 225 ps, -0.13 to -0.01 fC
+     - 2.17 uA (8), 195 ps, -0.18 to +0.03 fC
    * - PH2 rising
-     - 0.41 uA (3), 115 ps, -0.03 to +0.04 fC
-     - 0.64 uA (0), 175 ps, -0.01 to +0.04 fC
-     - 0.72 uA (3), 125 ps, -0.05 to +0.04 fC
+     - 0.58 uA (3), 205 ps, -0.02 to +0.07 fC
+     - 0.63 uA (0), 245 ps, +0.02 to +0.06 fC
+     - 0.93 uA (1), 175 ps, -0.04 to +0.07 fC
    * - PH2 falling
-     - 0.52 uA (8), 145 ps, -0.03 to +0.02 fC
-     - 0.93 uA (4), 205 ps, -0.03 to -0.01 fC
-     - 0.73 uA (8), 115 ps, -0.04 to +0.03 fC
+     - 0.54 uA (4), 155 ps, -0.06 to +0.02 fC
+     - 0.83 uA (4), 235 ps, -0.06 to -0.01 fC
+     - 0.60 uA (3), 135 ps, -0.07 to +0.02 fC
    * - PH3 rising
-     - 0.87 uA (0), 145 ps, -0.07 to +0.04 fC
-     - 0.92 uA (0), 215 ps, -0.04 to +0.03 fC
-     - 1.81 uA (0), 135 ps, -0.09 to +0.04 fC
+     - 0.81 uA (0), 175 ps, -0.05 to +0.05 fC
+     - 1.10 uA (0), 255 ps, -0.01 to +0.07 fC
+     - 1.73 uA (0), 155 ps, -0.07 to +0.04 fC
    * - PH3 falling
-     - 0.62 uA (1), 125 ps, -0.04 to +0.07 fC
-     - 1.16 uA (3), 225 ps, -0.04 to +0.02 fC
-     - 1.24 uA (0), 145 ps, -0.05 to +0.10 fC
+     - 0.65 uA (0), 125 ps, -0.04 to +0.08 fC
+     - 1.23 uA (1), 245 ps, -0.07 to +0.02 fC
+     - 1.28 uA (0), 165 ps, -0.04 to +0.11 fC
 
 .. image:: array_kick.png
    :alt: differential output current less its held level after each phase edge, for the six held codes at tt, ss and ff
 
-The own row array_kick_tail (at most 400 ps) is met at every corner, with 175 ps at tt, 225 ps at ss and 175 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.54 uA, 1.61 uA and 1.81 uA, and stands in signoff/pending. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.12 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group. Attempt 3 of Release path ran this bench on its candidates: a stage with its clock devices at the rails moved the largest kicks between edges (1.13 uA, 1.45 uA and 1.83 uA at tt, ss and ff) and lengthened a tail at ss to 445 ps, and the chosen stage of twice the width kicked 1.58 uA, 1.41 uA and 1.97 uA, neither better than the drawn stage within the spread of two extractions. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (Verification time), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC. Each corner's run of the six codes took about 8 minutes of one core in that run.
+The own row array_kick_tail (at most 400 ps) is met at every corner, with 285 ps at tt, 295 ps at ss and 325 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.92 uA, 1.61 uA and 2.17 uA, and stands in signoff/pending. With the stage of attempt 2 the sign-off run of a clean clone of commit be79dd4 gave 1.54 uA, 1.61 uA and 1.81 uA with tails of 175 ps, 225 ps and 175 ps, so the stage of twice the width kicks 0.38 uA more at tt and 0.36 uA more at ff, within the 0.55 uA by which two extractions of one layout differ (Verification time), and its tails are 70 ps to 150 ps longer. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.19 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group with the stage of attempt 2. Attempt 3 of Release path ran this bench on its candidates: a stage with its clock devices at the rails moved the largest kicks between edges (1.13 uA, 1.45 uA and 1.83 uA at tt, ss and ff) and lengthened a tail at ss to 445 ps. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (Verification time), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC.
 
 Cells
 -----
@@ -371,19 +377,19 @@ Cells
      - 93.2 fF
      - 20
    * - release_pair
-     - 179.6 um2
-     - 42.4 fF
+     - 268.0 um2
+     - 59.5 fF
      - 18
    * - release_unit
-     - 555.1 um2
-     - 87.8 fF
+     - 675.8 um2
+     - 104.0 fF
      - 24, of which 2 are tied dummies
    * - release_array
-     - 26766 um2
-     - 3637.3 fF
+     - 31278 um2
+     - 3984.0 fF
      - 493, of which 63 are in dummy sources and 21 decouple VDD
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 11.7 um, is the release stage that attempt 2 of Release path chose for every unit of the next block. It is signed off as a cell, and attempt 3 of Release path measures it inside the extracted release_array; its row comes from a one-cell run, ``signoff run build/release_pair/release_pair.toml --only drc,lvs,pex``, on a configuration that includes the specification and lists this cell alone. release_unit, 21.0 um by 26.4 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. Its row comes from the same kind of one-cell run (build/release_unit/release_unit.toml). The row of release_array comes from the figures release_array.area_um2 and release_array.wiring_fF of the report.json of the sign-off run of a clean clone of commit be79dd4; its 493 devices are counted from its netlist view. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 17.4 um, is the release stage of twice the width that attempt 3 of Release path chose and drew for every unit of the next block, each device in one finger; the stage of attempt 2 was 15.4 um by 11.7 um. It is signed off as a cell, and Release path measures it inside the extracted release_array. release_unit, 21.0 um by 32.2 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. The rows of release_pair, release_unit and release_array come from the figures CELL.area_um2 and CELL.wiring_fF of the report.json of the sign-off run of a clean clone of commit 5dadc64; their devices are counted from their netlist views. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
 
 Bias
 ----

@@ -161,8 +161,8 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 30
      - On release_array as signoff extracted it, the stage of attempt 2 takes 258 ps to 372 ps from the phase pin to the output's 50% crossing over tt, ss and ff, where the schematic study took 176 ps to 245 ps, and spreads by 115.2 ps, so one lead leaves errors of 57.6 ps either way. The gate part, from the pin to the crossing of the gate lines, spreads by 143 ps from ff to ss, because each stage output carries 14.7 fF of wiring and is pulled through two stacked devices. The output part changes the other way, by up to 70 ps, because the on switch works in triode at tt and ff and not at ss; there bits 1 and 0 alone rise up to 41 ps sooner than they fall. With that lead and 137 ps of set-up at ss, the quantizer has 126 ps (0.05 Ts) to decide the MSB, where the paper feeds it back at 0.25 Ts.
      - high
-     - Attempt 3 of Release path judged six candidates on the extracted array. The stage and drivers of twice the width (fast) cut the gate part to 83 ps to 185 ps and the spread to 74.8 ps; it is chosen for the timing rows and not yet drawn, because its unit is 28.1 um wide where the array is planned for 21.3 um, and it draws 1084.7 uW at ff against the power row's 1000 uW. Half the wiring on the stage outputs (short) takes the spread to 88.7 ps with 61.0 uW less. The lead is the midpoint of the extreme delays over tt, ss and ff (benches/lead.py), and each group's data deadline is printed beside it.
-     - study.py's timing, power and set-up runs on the extracted array with PHB -10, 0 and +10 ps and the kick bench on every edit (Release path, attempt 3); tests/test_release_study.py, tests/test_release_edits.py and tests/test_lead.py; drawing fast and its array (*open*)
+     - Attempt 3 of Release path judged six candidates on the extracted array. The stage and drivers of twice the width (fast) cut the gate part to 83 ps to 185 ps and the spread to 74.8 ps, and half the wiring on the stage outputs (short) takes the spread to 88.7 ps with 61.0 uW less. Fast is now drawn in release_pair with each device in one finger, which keeps the unit's width: on its own extraction it spreads by 75.5 ps, 37.8 ps either way at a lead of 285.4 ps, and draws 1176.2 uW at ff against the power row's 1000 uW, with 178.7 ps of set-up at ss; drawn stages of 1.5 times the width and with only the clock devices and drivers doubled spread by 88.1 ps and 113.0 ps. The lead is the midpoint of the extreme delays over tt, ss and ff (benches/lead.py), and each group's data deadline is printed beside it.
+     - study.py's timing, power and set-up runs on the extracted array with PHB -10, 0 and +10 ps and the kick bench on every edit and on each drawn stage's own extraction (Release path, attempt 3); tests/test_release_study.py, tests/test_release_edits.py, tests/test_lead.py, tests/test_release_variant.py and tests/test_release_pair.py; DRC, LVS and extraction of the drawn stage in the CI run; power row (*open*)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 

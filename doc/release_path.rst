@@ -9,7 +9,9 @@ every bit, is the path of today's block and spreads by 143 ps on the schematic. 
 schematic study of candidates for the next block, and its chosen stage is drawn in release_unit and
 release_array. Attempt 3 runs the study again on that array as signoff extracted it, where the drawn
 stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice the width spreads by
-74.8 ps and is chosen for the timing rows, and it is not drawn yet.
+74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
+spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
+release_pair now.
 
 Attempt 3: the study on the extracted array
 -------------------------------------------
@@ -356,19 +358,105 @@ wiring capacitance on its outputs, spreads by 88.7 ps, gives the MSB 155.9 ps, t
 of all, and draws 892.4 uW at ff, 61.0 uW less than the drawn stage, with the same set-up time; it
 kicks up to 1.70 uA, as the drawn stage does within the spread of two extractions.
 
-Fast is not drawn yet. Its stage, with 8 um PMOS in two fingers and NMOS up to 4 um, makes
-release_pair 22.5 um by 13.7 um and release_unit 28.1 um by 28.5 um where they are 15.4 um by
-11.7 um and 21.3 um by 26.8 um, once the generator places the stage's NMOS and PMOS rows in common
-columns so that each column's gates still face each other (a trial of the generator made for this
-attempt and not kept).
-release_array's plan of the stage band, the tree pads and the lanes does not fit that unit: the
-tree wires under the stage band meet the VDD track below VBN. A trial with only the NMOS doubled
-(release_unit 22.5 um by 28.5 um) left the array no free Metal3 track for bit 3's data line. The
-wider pitch also lengthens every tree, which the edit of the extracted array does not carry, and the
-power must come down by at least 85 uW at ff before the stage can stand in the block. Drawing it, with
-the array replanned for the new unit and the study rerun on that extraction, stays open in
-signoff/pending, and the drawn array keeps the stage of attempt 2 until then; its release_pair,
-release_unit and release_array keep their sign-off of commit be79dd4.
+The edit of fast keeps the drawn wiring and adds copies of each device (m = 2), so the chosen stage
+still had to be drawn and extracted before its figures could stand; that is the next part.
+
+The chosen stage drawn
+~~~~~~~~~~~~~~~~~~~~~~
+
+Fast's 8 um PMOS in two fingers would make release_pair 22.5 um by 13.7 um and release_unit 28.1 um
+wide, which release_array's plan of the stage band, the tree pads and the lanes does not fit (a trial
+of the generator, not kept). Drawn with each device in one finger, the stage grows in height
+only, and the unit keeps its width and its pins, so the array's plan holds. One wide finger behaves
+as the same width in fingers of 4 um at these sizes: at ss with 1.08 V on the gate and 0.54 V across
+it, a PMOS of 8 um in one finger gives 757.2 uA against 768.1 uA in two, and one of 6 um gives
+570.9 uA against 580.5 uA (``benches/release/finger_width.sp``). The models part from the split
+device only for far wider fingers, as a PMOS finger of 66 um showed in attempt 2.
+
+Three stages were drawn this way with ``benches/release/variant.py``, each through DRC, LVS and
+extraction by ``signoff run build/variants/NAME/stage_NAME.toml --only drc,lvs,pex``, a configuration
+that includes the specification and lists release_pair, release_unit and release_array, and each
+judged by the study on its own extraction (``study.py --candidates extracted --array
+build/signoff/stage_NAME/netlists/release_array.spice --phb-shifts --kinds timing power setup --out
+build/release/attempt3_draw_NAME``) and by the kick bench at tt, ss and ff with the header of the
+sign-off run of bf404d8:
+
+- f8, fast as drawn: data and clock devices and drivers of twice the width (NMOS 2 um data, 4 um
+  clock and 2 um driver, PMOS 8 um each), each in one finger, and the local inverter's PMOS 8 um so
+  that its gate faces the data PMOS's on DB for their Metal2 join (with 4 um the two gates do not
+  face each other and the pair does not draw). release_pair is 15.4 um by 17.4 um, release_unit
+  21.0 um by 32.2 um and release_array 131.0 um by 238.8 um;
+- m6: every device of f8 at 1.5 times the width of attempt 2 (PMOS 6 um in one finger), the local
+  inverter as attempt 2's: 15.4 um by 14.5 um, 21.0 um by 29.3 um and 131.0 um by 221.5 um;
+- h8: f8's clock devices and drivers with attempt 2's data devices and local inverter, which would
+  leave the data lines their load; its outline is f8's.
+
+.. list-table:: Drawn stages on their own extractions
+   :header-rows: 1
+
+   * - Stage
+     - Spread ps, PHB on time, early, late, all
+     - Best lead ps
+     - Worst error at best lead ps
+     - Rise against fall ps, tt, ss, ff
+     - Group against group ps, tt, ss, ff
+     - Kick uA, tt, ss, ff
+     - Longest kick tail ps
+     - Power at ff uW, block and phase pins
+     - Set-up at ss ps
+     - MSB deadline ps
+   * - f8
+     - 75.5, 72.8, 84.5, 87.4
+     - 285.4
+     - 37.8
+     - 44.9, 7.1, 28.2
+     - 22.1, 1.0, 16.2
+     - 1.97, 1.68, 2.24
+     - 325
+     - 1176.2, 724.2
+     - 178.7
+     - 110.9
+   * - m6
+     - 88.1, 86.2, 95.8, 101.0
+     - 293.6
+     - 44.0
+     - 42.0, 6.8, 23.7
+     - 22.5, 1.7, 16.2
+     - 1.81, 1.63, 2.06
+     - 245
+     - 1048.7, 638.9
+     - 150.3
+     - 131.2
+   * - h8
+     - 113.0, not run
+     - 324.2
+     - 56.5
+     - 47.4, 6.8, 30.3
+     - 24.3, 2.5, 18.1
+     - 2.07, 1.90, 2.28
+     - 355
+     - not run
+     - not run
+     - not run
+
+h8's PHB-shifted, power and set-up runs were stopped once its spread with PHB on time was known: the
+clock devices alone do not speed the stage, because each stage output is pulled through its data
+device too. f8 spreads as fast's edit did (75.5 ps against 74.8 ps), but costs more than the edit
+showed: 1176.2 uW at ff against 1084.7 uW and 178.7 ps of set-up against 154.0 ps; its kick of up
+to 2.24 uA against 1.97 uA lies within the 0.55 uA by which two extractions of one layout differ
+(Verification time). The edit kept attempt 2's local inverter, its 4 um PMOS on every data line,
+and the wiring of an array 34.4 um shorter; which of the two the extra power comes from was not
+measured.
+
+f8 is drawn in release_pair, release_unit and release_array, because it is the only drawn stage
+whose spread is within 80 ps with PHB on time, which the three timing rows need. It misses the
+power row by 176.2 uW in the study, where today's block misses it at 1603 uW to 2334 uW (datasheet),
+and leaves the MSB 110.9 ps, 15.1 ps less than the stage of attempt 2 gave; with PHB 10 ps late it
+spreads by 84.5 ps. The power row, the set-up
+time and the PHB skew stay open in signoff/pending with these figures. A second study of f8 with the
+phases at its best lead (``study.py --candidates extracted --kinds timing --lead 285.4 --array ...
+--out build/release/lead_check3_drawn``) gave errors from -37.8 ps to +37.6 ps, as the first run predicts. The array's rows on the new
+layout come from the CI run of a clean clone of commit 5dadc64, which signed off the three cells in DRC, LVS and extraction and ran the kick rows on the new array: 1.92 uA, 1.61 uA and 2.17 uA with tails of 285 ps to 325 ps (datasheet).
 
 Why the spread stays near the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -386,8 +474,11 @@ timing rows. The designs that would close the rest are these:
 - a faster stage that costs no power: each stage output carries 14.7 fF of wiring inside the drawn
   release_pair against about 5 fF of driver gate (5 um of gate 0.13 um long, estimated by hand), and
   halving that wiring (short) takes the spread from 115.2 ps to 88.7 ps while the power falls by
-  61.0 uW, where devices of twice the width (fast) take it to 74.8 ps for 131.3 uW more; a stage
-  drawn with short outputs and devices between the two sizes is the next candidate for the unit;
+  61.0 uW, where devices of twice the width (fast) take it to 74.8 ps for 131.3 uW more. Drawn,
+  devices between the two sizes (m6) spread by 88.1 ps for 1048.7 uW and those of twice the width
+  (f8) by 75.5 ps for 1176.2 uW, so the drawn stage's outputs, which carry its wiring in every
+  trial, are where the power and the delay must come from next: a stage whose clocked inverters
+  sit beside their drivers with short XP and XN, at f8's widths;
 - switches kept out of triode at every corner with gate lines that still cross high: a driver whose
   pull-up is strong at a reduced high level, for example an NMOS follower from VDD beside the
   PMOS, or a regulated VSW with PMOS drivers in a well of their own, so that the agreement of low and
@@ -432,18 +523,20 @@ output at every edge of its phase.
      - 1
      - 4
 
-The release pair is drawn as the library cell release_pair, 15.4 um by 11.7 um, which passes DRC,
-LVS and extraction as a cell and carries 42.4 fF of extracted wiring inside it (datasheet). Its
-netlist matches the study's release_pair_driven device for device (tests/test_release_pair.py).
-The unit cell release_unit joins it to the unit's source, cascode and switch pair in 21.0 um by
-26.4 um, inside the 22 um by 30 um slot of the floorplan.
+The release pair of attempt 2 was drawn as the library cell release_pair, 15.4 um by 11.7 um, which
+passed DRC, LVS and extraction as a cell and carried 42.4 fF of extracted wiring inside it. The unit
+cell release_unit joined it to the unit's source, cascode and switch pair in 21.0 um by 26.4 um,
+inside the 22 um by 30 um slot of the floorplan. Attempt 3's stage of twice the width replaced it
+(above); the library's netlist of that stage matches the study's release_pair_driven at s = 2 with
+fingers of up to 8 um and the local inverter's NMOS kept at 2 um, and with attempt 2's sizes it
+matches the study at s = 1, device for device (tests/test_release_pair.py).
 
 Each bit has one input inverter at its pin, NMOS n um and PMOS 2n um, which drives DB over a balanced
 tree to the bit's units. n is the tree's load over 10 fF: 16.6 for bit 3, 9.6 for bit 2, 6.6 for
 bit 1 and 3.0 for bit 0. One gate between the pin and the tree keeps the set-up time short, and the
-pin of bit 3 then presents about 60 fF to the quantizer. No finger is wider than 4 um, because the
-kit's models do not scale a single wide finger: one PMOS finger of 66 um gave 1.74 mA at ss with
-0.54 V across it, and seven fingers of the same total width gave 6.23 mA.
+pin of bit 3 then presents about 60 fF to the quantizer. No finger of the study is wider than 4 um,
+because the kit's models do not scale a single finger of tens of um: one PMOS finger of 66 um gave
+1.74 mA at ss with 0.54 V across it, and seven fingers of the same total width gave 6.23 mA.
 
 Ports
 ~~~~~
@@ -525,7 +618,7 @@ drivers give all six the same edge. In the layout this load is made of dummy clo
 start of each tree.
 
 The array of bitwise_dac 3d, release_array, draws this map with release_unit cells of 21.29 um by
-26.84 um (datasheet). Its trees are H-trees over the map, horizontal on Metal4 below each unit's
+26.84 um, 32.58 um tall since the stage of attempt 3 (datasheet). Its trees are H-trees over the map, horizontal on Metal4 below each unit's
 stage and vertical on Metal5 over it, pruned to the units of each net, so every unit of a net sees
 the same wire from its pin. The extracted wiring differs from the estimates above as follows.
 

@@ -71,6 +71,8 @@ The kick's figures are compared with a hand figure in tests/test_array_kick.py, 
 
 The release array's 120 linearity samples take about 21 minutes of core time with six operating points a sample and no capacitors in the DC deck; sixteen operating points with the capacitors would have taken about two hours (design review finding 24). centroid_array's samples took about 18 minutes. The block's linearity bench is not in the configuration yet, because its operating points fall back to gmin stepping (see signoff/pending).
 
-The study of attempt 3 of Release path runs the release study's deck on release_array as signoff extracted it. A timing run of seven frames took about 6 minutes of one core at tt with nothing else running, and a candidate's twelve runs (pin loads, nine timing runs, power and set-up) took 40 to 60 minutes with five to eight runs sharing the 8 cores; the power runs of 16 frames at ff took 12 to 18 minutes each. Each candidate's three kick runs took 8 to 15 minutes each. None of these runs is part of .ci/run.
+The study of attempt 3 of Release path runs the release study's deck on release_array as signoff extracted it. A timing run of seven frames took about 6 minutes of one core at tt with nothing else running, and a candidate's twelve runs (pin loads, nine timing runs, power and set-up) took 40 to 60 minutes with five to eight runs sharing the 8 cores; the power runs of 16 frames at ff took 12 to 18 minutes each. Each candidate's three kick runs took 8 to 15 minutes each. None of these runs is part of .ci/run. For the drawn stages, ``signoff run --only drc,lvs,pex`` on the configuration of the three cells that benches/release/variant.py writes took about 25 s for DRC, 10 s for LVS and 25 s for extraction, and the studies of f8 and m6, 24 runs with eight sharing the 8 cores, took 35 minutes from their first pin-load run to the last power run; their kick runs took about 7 minutes each beside them.
 
 On a clean clone of commit 019485e with an empty HOME and 8 cores, .ci/run took 40 min 49 s with 162 min of user time, while the study runs of attempt 3 shared the machine. Its sign-off took 1756 s in the benches and 428 s in the faults, and the tests took 157 s. The time on 2 cores is not measured; bitwise_dac 3e must bring it under 45 minutes.
+
+On a clean clone of commit 5dadc64, whose release_array has the stage of twice the width, .ci/run with an empty HOME and 8 cores took 34 min 20 s with 153 min of user time, while the three runs of the lead check of Release path shared the machine for its first 20 minutes. Of the sign-off, DRC took 69 s, LVS 14 s, extraction 54 s, the benches 1465 s and the faults 377 s, and the 770 tests took 139 s. The time on 2 cores is not measured.
