@@ -127,7 +127,13 @@ def test_fingers_split_only_past_the_longest():
     assert pair.size["data_p"].ng == 1
 
 
-@pytest.mark.parametrize("finger", [0, -4.0, "4", True, None])
+@pytest.mark.parametrize("finger", [0, -4.0, "4", True, None, 0.0004, float("inf"), float("nan")])
 def test_bad_finger(finger):
     with pytest.raises(ValueError):
         ReleasePair(replace(RELEASE_SIZES, finger=finger))
+
+
+@pytest.mark.parametrize("width", [float("inf"), float("nan"), 0.0004])
+def test_bad_width(width):
+    with pytest.raises(ValueError):
+        ReleasePair(replace(RELEASE_SIZES, clock_n=width))

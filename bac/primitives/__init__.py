@@ -1,3 +1,4 @@
+import math
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -50,7 +51,12 @@ SIZES = Sizes()
 
 
 def fingered(width, length, finger):
-    """A device of width um over as few fingers as keep each at most finger um."""
+    """A device of width um over as few fingers as keep each at most finger um, both on the 1 nm grid."""
+    for name, value in (("width", width), ("finger", finger)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"the {name} is a finite number of um, not {value!r}")
+        if round(value * 1000) <= 0:
+            raise ValueError(f"a {name} of {value} um is below the 1 nm grid")
     fingers = max(1, -(-round(width * 1000) // round(finger * 1000)))
     return Size(round(width, 3), length, fingers)
 

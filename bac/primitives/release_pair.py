@@ -49,7 +49,7 @@ class ReleasePair(Primitive):
         self.name = name
         self.sizes = sizes
         self.size = {}
-        if not isinstance(sizes.finger, (int, float)) or isinstance(sizes.finger, bool) or sizes.finger <= 0:
+        if not isinstance(sizes.finger, (int, float)) or isinstance(sizes.finger, bool) or not sizes.finger > 0:
             raise ValueError(f"finger is the longest finger in um, not {sizes.finger!r}")
         for key in SCALED:
             width = getattr(sizes, key)
