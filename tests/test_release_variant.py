@@ -43,3 +43,18 @@ def test_the_library_stage_writes_three_cells_and_a_configuration(tmp_path, monk
     config = (out / "stage_trial.toml").read_text()
     assert 'layout = "build/trial/gds/{cell}.gds"' in config
     assert 'include = "signoff/bitwise_dac.limits.toml"' in config
+
+
+@pytest.mark.parametrize("setting", ["finger=0.0004", "finger=inf", "clock_n=inf", "clock_n=nan"])
+def test_a_width_that_cannot_be_drawn_is_reported(tmp_path, monkeypatch, capsys, setting):
+    monkeypatch.setattr(variant, "ROOT", tmp_path)
+    assert variant.main(["variant.py", "build/trial", setting]) == 1
+    assert capsys.readouterr().err.startswith("variant: ")
+    assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("out", [".", "build", "build/."])
+def test_the_project_s_own_views_are_never_a_trial_s_folder(tmp_path, monkeypatch, out):
+    monkeypatch.setattr(variant, "ROOT", tmp_path)
+    with pytest.raises(variant.VariantError):
+        variant.write(out, [])

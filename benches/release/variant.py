@@ -74,6 +74,8 @@ def write(out, settings):
     out = Path(out)
     if out.is_absolute() or ".." in out.parts:
         raise VariantError(f"{out} must be a folder under the project's root, as signoff reads it from there")
+    if (ROOT / out).resolve() in ((ROOT).resolve(), (ROOT / "build").resolve()):
+        raise VariantError(f"{out} holds the project's own gds and netlists: name a folder of the trial")
     release = sizes(settings)
     with tempfile.TemporaryDirectory() as scratch:
         try:
