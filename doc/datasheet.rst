@@ -201,7 +201,7 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
      - 1.2 V supply and ground
 
 .. image:: release_array.png
-   :alt: layout of release_array, drawn by make picture from the layout of commit be79dd4
+   :alt: layout of release_array, drawn by make picture from the layout of commit 5dadc64
 
 The picture above is drawn by ``make picture`` from the layout of commit 5dadc64.
 

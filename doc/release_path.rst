@@ -370,7 +370,8 @@ of the generator, not kept). Drawn with each device in one finger, the stage gro
 only, and the unit keeps its width and its pins, so the array's plan holds. One wide finger behaves
 as the same width in fingers of 4 um at these sizes: at ss with 1.08 V on the gate and 0.54 V across
 it, a PMOS of 8 um in one finger gives 757.2 uA against 768.1 uA in two, and one of 6 um gives
-570.9 uA against 580.5 uA (``benches/release/finger_width.sp``). The models part from the split
+570.9 uA against 580.5 uA; an NMOS of 4 um gives 907.5 uA in one finger against 848.9 uA in two of
+2 um, so f8's clock NMOS is about 7 % stronger than fast's edit made it (``benches/release/finger_width.sp``). The models part from the split
 device only for far wider fingers, as a PMOS finger of 66 um showed in attempt 2.
 
 Three stages were drawn this way with ``benches/release/variant.py``, each through DRC, LVS and
@@ -450,7 +451,7 @@ measured.
 
 f8 is drawn in release_pair, release_unit and release_array, because it is the only drawn stage
 whose spread is within 80 ps with PHB on time, which the three timing rows need. It misses the
-power row by 176.2 uW in the study, where today's block misses it at 1603 uW to 2334 uW (datasheet),
+power row by 176.2 uW in the study, where today's block misses it at 1603 uW to 2335 uW (datasheet),
 and leaves the MSB 110.9 ps, 15.1 ps less than the stage of attempt 2 gave; with PHB 10 ps late it
 spreads by 84.5 ps. The power row, the set-up
 time and the PHB skew stay open in signoff/pending with these figures. A second study of f8 with the
@@ -471,8 +472,9 @@ timing rows. The designs that would close the rest are these:
 - a clock lead that follows the corner: the clock generator advances the phases by the delay of a
   replica release stage and switch pair in a delay-locked loop, which leaves only the mismatch
   between the replica and the array and the spread within one corner, 10 ps for fastlow;
-- a faster stage that costs no power: each stage output carries 14.7 fF of wiring inside the drawn
-  release_pair against about 5 fF of driver gate (5 um of gate 0.13 um long, estimated by hand), and
+- a faster stage that costs no power: each stage output carried 14.7 fF of wiring inside
+  release_pair as attempt 2 drew it, against about 5 fF of driver gate (5 um of gate 0.13 um long,
+  estimated by hand), where f8's carry 17.9 fF and 18.0 fF beside 10 um of driver gate (datasheet), and
   halving that wiring (short) takes the spread from 115.2 ps to 88.7 ps while the power falls by
   61.0 uW, where devices of twice the width (fast) take it to 74.8 ps for 131.3 uW more. Drawn,
   devices between the two sizes (m6) spread by 88.1 ps for 1048.7 uW and those of twice the width
