@@ -1,5 +1,7 @@
+import ast
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -117,3 +119,14 @@ def test_tap_row_writes_both_views(tmp_path):
     gds, spice = TapRow(5).gds(tmp_path)
     assert gds.stat().st_size > 0
     assert re.search(r"^\.subckt ptap_row VSS$", spice.read_text(), re.M)
+
+
+def test_the_package_face_only_hands_on_names():
+    import bac.primitives as face
+
+    tree = ast.parse(Path(face.__file__).read_text())
+    assert {type(node).__name__ for node in tree.body} <= {"Expr", "ImportFrom", "Assign"}
+    assert [target.id for node in tree.body if isinstance(node, ast.Assign) for target in node.targets] == ["__all__"]
+    for name in face.__all__:
+        value = getattr(face, name)
+        assert name.isupper() or value.__module__.startswith("bac.primitives.")
