@@ -64,7 +64,10 @@ let vdd = v(VDD)
 let ivdd = i(vdd)
 let ivtp = i(vtp)
 let ivtn = i(vtn)
-wrdata transient.dat CLK PH1 PH2 PH3 D3 D2 D1 D0 idiff vdd ivdd ivtp ivtn
+let iph1 = i(v.xclocks.vpin1)
+let iph2 = i(v.xclocks.vpin2)
+let iph3 = i(v.xclocks.vpin3)
+wrdata transient.dat CLK PH1 PH2 PH3 D3 D2 D1 D0 idiff vdd ivdd ivtp ivtn iph1 iph2 iph3
 .endc
 
 .end

@@ -254,6 +254,38 @@ def glitch(frames, group="msb"):
     return results
 
 
+PINS = ("ph1", "ph2", "ph3")  # the phase pins of the block's benches, each driven through a 0 V source
+MARGIN = 50e-12
+
+
+def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
+    """Power that the phase pins draw from the clock drivers' supply, in W.
+
+    A driver's supply gives charge to its pin only while the driver holds the pin high, so each
+    pin's net charge from margin before each rising edge to margin before the next fall, where the
+    coupled currents of the high state come and go through the same PMOS, is the charge that the
+    supply gives it in that period; the power is vdd times the mean of that charge over a period.
+    A pin named with a trailing b is a complement, high while its phase is low. Each pin's current
+    is the column 'i' + pin, into the pin."""
+    period = frames.edges[1] - frames.edges[0]
+    total = 0.0
+    for pin in pins:
+        phase, rises, falls = pin[:3], frames.phase_edges, frames.phase_ends
+        if pin.endswith("b"):
+            rises, falls = falls, rises
+        current = column(waves, "i" + pin)
+        charges = []
+        for rise in rises[phase]:
+            later = [fall for fall in falls[phase] if fall > rise]
+            if rise - margin < frames.time[0] or not later:
+                continue
+            charges.append(integral(frames.time, current, rise - margin, later[0] - margin))
+        if not charges:
+            raise Unreadable(f"no whole high state of {pin} in the waveform")
+        total += float(np.mean(charges))
+    return total * vdd / period
+
+
 def power(waves, frames):
     """Mean power from VDD, IREF included, and of both output currents, over every frame but the first."""
     start = frames.edges[1]
@@ -284,6 +316,9 @@ def report(bench, waves):
             lines.append(f"msb_fc = {charge * 1e15:.3f}")
     elif bench == "power":
         lines.append(f"total_uw = {power(waves, frames) * 1e6:.2f}")
+        # the phase pins' power comes from the clock generator's supply, which the row does not count
+        supply = mean_over(frames.time, column(waves, "vdd"), frames.edges[1], frames.end)
+        lines.append(f"phase_pins_uw = {phase_power(waves, frames, supply) * 1e6:.2f}")
     else:
         raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch and power")
     return lines

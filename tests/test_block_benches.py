@@ -68,6 +68,25 @@ def test_power_against_hand_calculation(latched):
     assert latched["power"]["total_uw"] == [pytest.approx(1.2 * 320, abs=0.1)]
 
 
+def test_phase_pin_power_against_hand_calculation(tmp_path):
+    # the stand-in with 100 fF on each phase pin: each of the three pins takes 100 fF x 1.2 V from
+    # its driver's supply at every rise, C V^2 f = 172.8 uW in all. The bench reads 179.6 uW, 4 %
+    # more, because 50 ps before each edge the driver's input already moves and kicks the pin 12 mV
+    # below 0 and 37 mV above 1.2 V, so each window sees a swing of 1.249 V
+    text = (CASES / "dac_latched.sp").read_text()
+    loads = "".join(f"cph{k} PH{k} VSS 100f\n" for k in (1, 2, 3))
+    loaded = tmp_path / "dac_loaded.sp"
+    loaded.write_text(text.replace(".ends bitwise_dac", loads + ".ends bitwise_dac"))
+    figures = run_transient(ROOT / "benches/power.sp", loaded, tmp_path / "power", "power")
+    assert figures["phase_pins_uw"] == [pytest.approx(3 * 100e-15 * 1.2 ** 2 / 2.5e-9 * 1e6, rel=0.05)]
+    assert figures["total_uw"] == [pytest.approx(1.2 * 320, abs=0.1)]
+
+
+def test_phase_pins_of_the_bare_stand_in_draw_nothing(latched):
+    # the bare stand-in's phase pins carry no capacitance
+    assert latched["power"]["phase_pins_uw"] == [pytest.approx(0, abs=0.5)]
+
+
 def test_common_source_probe_reaches_the_unit(latched):
     # the held bit undershoots by a few mV as the MSB falls
     assert latched["settle"]["cs_min_v"] == [pytest.approx(0.2, abs=0.01)]

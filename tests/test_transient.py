@@ -139,6 +139,12 @@ def test_power_against_hand_calculation():
     assert transient.power(columns, frames) == pytest.approx(1.2 * 650e-6, rel=1e-9)
 
 
+def test_power_report_without_the_pin_currents_fails():
+    # the block's power bench prints the phase pins' power too, so a run without their currents is unreadable
+    with pytest.raises(transient.Unreadable, match="iph1"):
+        transient.report("power", waves([0, 5, 10]))
+
+
 @pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
 def test_lowest_common_source_in_either_order(tmp_path, first, second):
     columns = waves([0, 8, 0])

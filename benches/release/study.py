@@ -618,30 +618,9 @@ def figures(name, results, lead, kinds, shifts, balance=None):
             print(f"{name}.ff.hold_{after}ps_ua = {excursion * 1e6:.1f}")
 
 
-def phase_power(waves, frames, vdd, margin=50e-12):
-    """Power that the six phase pins draw from the clock drivers' supply, in W.
-
-    A driver's supply gives charge to its pin only while the driver holds the pin high, so each
-    pin's net charge from MARGIN before each rising edge to MARGIN before the next fall, where the
-    coupled currents of the high state come and go through the same PMOS, is the charge that the
-    supply gives it in that period; the power is vdd times the mean of that charge over a period."""
-    period = frames.edges[1] - frames.edges[0]
-    total = 0.0
-    for pin in PINS:
-        phase, rises, falls = pin[:3], frames.phase_edges, frames.phase_ends
-        if pin.endswith("b"):
-            rises, falls = falls, rises
-        current = transient.column(waves, "i" + pin)
-        charges = []
-        for rise in rises[phase]:
-            later = [fall for fall in falls[phase] if fall > rise]
-            if rise - margin < frames.time[0] or not later:
-                continue
-            charges.append(transient.integral(frames.time, current, rise - margin, later[0] - margin))
-        if not charges:
-            raise transient.Unreadable(f"no whole high state of {pin} in the waveform")
-        total += float(np.mean(charges))
-    return total * vdd / period
+def phase_power(waves, frames, vdd):
+    """Power that the six phase pins draw from the clock drivers' supply, in W (transient.phase_power)."""
+    return transient.phase_power(waves, frames, vdd, PINS)
 
 
 if __name__ == "__main__":
