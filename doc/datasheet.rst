@@ -88,6 +88,8 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - -8.8 fC, -22.5 fC
      - none
 
+The power bench also prints the power that the three phase pins draw from the clock generator's supply, which the row does not count (design review finding 19): the charge that each pin takes from its driver while the driver holds it high, from 50 ps before each rise to 50 ps before the fall, times the supply, over a period (``benches/transient.py``). ``signoff sim signoff/bitwise_dac.toml power`` with this bench on the layout of commit ed3b017 gave 295.0 uW, 243.0 uW and 357.5 uW at tt, ss and ff, beside 1944.5 uW, 1603.0 uW and 2334.2 uW in the row's terms in the same runs. The bench is checked against C V^2 f on the stand-in block with 100 fF on each phase pin, 172.8 uW, where it reads 179.6 uW, because 50 ps before each edge the driver's input already kicks the pin by up to 37 mV (tests/test_block_benches.py).
+
 The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches, which gave 557.8 ps on the ss and ff timing runs of the CI run above, with the delays spread over 278 ps (377 ps to 656 ps). The lead rule is now the midpoint of the least and greatest delay over tt, ss and ff (Release path, attempt 3), and ``benches/lead.py`` computes it that way: on the timing runs of the CI run of a clean clone of commit 019485e, whose block is the same, it gives 514.7 ps, with a worst error of 141.8 ps either way. Today's block keeps 557 ps until the block of bitwise_dac 3e takes its lead from its own extracted timing run. With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
 
 Clock lead and data deadlines

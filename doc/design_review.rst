@@ -107,7 +107,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The six phase pins draw 546 uA at ff from the clock generator's supply in the power run (721 uW), which the power row does not count, and the dummy phase load is a third of it. Attempt 1 made PHB inside the block, where it was counted; counted the same way, the three PHB pins would bring driven to 1145 uW.
      - medium
      - Release path gives the clock generator's share beside the power row. Drivers sized for each pin, not dummy load, are the clock generator's task.
-     - the power bench printing the phase drivers' supply current beside total_uw (*open*)
+     - the power bench prints the phase pins' power (phase_pins_uw) beside total_uw, 357.5 uW at ff on today's block (datasheet), with a check against C V^2 f on a stand-in with 100 fF a pin (tests/test_block_benches.py); the block of bitwise_dac 3e, with PHB pins, is measured when it exists
    * - 20
      - The sign-off benches load the sampling clock's driver with 300 fF, while the next block's phase pins carry about 159 fF. The heavier load delays the reference edge by 13.4 ps at ss, 8.8 ps at tt and 6.0 ps at ff, so it narrows the spread by 7.4 ps and hides 3.7 ps of worst error.
      - medium
