@@ -4,6 +4,7 @@ import numbers
 from . import templates
 from .primitives import SIZES, Size
 from .blocks.bitwise_dac import BITS, BitwiseDac
+from .blocks.release_dac import ReleaseDac
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.release_array import ReleaseArray
@@ -78,6 +79,10 @@ class Library:
         units = {bit: self.release_unit(name=f"release_unit_{bit}") for bit in reversed(range(bits))}
         return ReleaseArray(units, self.mirror())
 
+    def release_dac(self):
+        """The next block: release_array with each bit's input inverter and the block's pins."""
+        return ReleaseDac(self.release_array())
+
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
 
@@ -98,5 +103,5 @@ class Library:
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
                 **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
                 "release_pair": self.release_pair(), "release_unit": self.release_unit(),
-                "release_array": self.release_array(),
+                "release_array": self.release_array(), "release_dac": self.release_dac(),
                 "bitwise_dac": self.bitwise_dac()}

@@ -1,0 +1,171 @@
+"""The next block: release_array with each bit's input inverter above it, and the block's pins."""
+
+import klayout.db as kdb
+
+from .. import templates
+from ..cell import Cell
+from ..primitives import HALF_VIA, VIA_END, WIRE
+from ..primitives.bit_input import BitInput
+from ..primitives.release_array import ReleaseArray
+from ..tech import sg13g2 as tech
+from ..tech.sg13g2 import snap, snap_up
+
+BITS = 4
+LOADS = {3: 26.9, 2: 16.4, 1: 12.2, 0: 8.0}  # um of NMOS: each data line's load over 10 fF (Release path)
+GAP = 1000  # nm between the rows of wires above the array
+STEP = 1000  # nm between the heights at which the data lines leave their lanes
+SIDE_GAP = 2000  # nm between the lanes and the nearest inverter, and between inverters
+PIN = 1000  # nm, length of a pin along its wire
+RING_OVERLAP = 600  # nm of a VSS strap over the top edge of the array's guard ring
+
+
+class ReleaseDac(Cell):
+    """release_array with an input inverter for each bit, which drives the bit's data line DB from D.
+
+    The array's trees leave at its top edge as Metal5 lanes. The phase and output lanes run on up to
+    the block's pins. Each data lane ends a height of its own above the array and turns on Metal4 to
+    its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right, and rises on
+    Metal3 to the inverter's output. The inverters' VSS straps reach down to the array's guard ring,
+    and their VDD taps join a Metal4 rail that the array's VDD lanes beside the outputs reach.
+    """
+
+    def __init__(self, array, loads=LOADS, name="release_dac"):
+        if not isinstance(array, ReleaseArray):
+            raise ValueError(f"the block's array is a ReleaseArray, not {type(array).__name__}")
+        if sorted(array.units) != list(range(BITS)):
+            raise ValueError(f"the block takes an array of bits 0 to {BITS - 1}, not {sorted(array.units)}")
+        self.array = array
+        self.inputs = {bit: BitInput(loads[bit], name=f"bit_input_{bit}") for bit in reversed(range(BITS))}
+        self.name = name
+        self.ports = (*(f"D{bit}" for bit in reversed(range(BITS))), "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B",
+                      "OUTP", "OUTN", "IREF", "VDD", "VSS")
+
+    def netlist(self):
+        lines = [f"* {self.name}", f".subckt {self.name} {' '.join(self.ports)}",
+                 f"XARRAY {' '.join(self.array.ports)} {self.array.name}"]
+        for bit, cell in self.inputs.items():
+            lines.append(f"XI{bit} D{bit} DB{bit} VDD VSS {cell.name}")
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines) + self.array.netlist() + "".join(cell.netlist() for cell in self.inputs.values())
+
+    # layout
+
+    def layout(self):
+        layout = kdb.Layout()
+        layout.dbu = tech.DBU
+        top = layout.create_cell(self.name)
+        self.top, self.layout_ = top, layout
+        source = self.array.layout()
+        array = templates.adopt(layout, source, self.array.name)
+        top.insert(kdb.CellInstArray(array.cell_index(), kdb.Trans()))
+        pins = templates.pin_boxes(source, source.cell(self.array.name))
+        edge = array.bbox().top
+        lanes = {port: box for port, (metal, box) in pins.items() if metal == "Metal5"}
+        vdd_lanes = self.vdd_lanes(layout, array, edge, lanes)
+
+        # inverters: bits 3 and 1 left of the lanes, nearest first, bits 2 and 0 right of them
+        built = {bit: cell.layout() for bit, cell in self.inputs.items()}
+        cells = {bit: templates.adopt(layout, built[bit], cell.name) for bit, cell in self.inputs.items()}
+        first = min(box.left for box in lanes.values())
+        last = max(box.right for box in list(lanes.values()) + vdd_lanes)
+        bottom = snap_up(edge + GAP + BITS * STEP + GAP, tech.GRID)
+        placed = {}
+        x = first - SIDE_GAP
+        for bit in (3, 1):
+            box = cells[bit].bbox()
+            origin = (snap(x - box.right), bottom - box.bottom)
+            placed[bit] = origin
+            x = origin[0] + box.left - SIDE_GAP
+        x = last + SIDE_GAP
+        for bit in (2, 0):
+            box = cells[bit].bbox()
+            origin = (snap_up(x - box.left), bottom - box.bottom)
+            placed[bit] = origin
+            x = origin[0] + box.right + SIDE_GAP
+        for bit, (ox, oy) in placed.items():
+            top.insert(kdb.CellInstArray(cells[bit].cell_index(), kdb.Trans(ox, oy)))
+        inner = {bit: templates.pin_boxes(built[bit], built[bit].cell(self.inputs[bit].name)) for bit in placed}
+        moved = {bit: {port: box.moved(*placed[bit]) for port, (_, box) in inner[bit].items()} for bit in placed}
+
+        # data lines: each lane up to its own height, Metal4 to the inverter, Metal3 up to its output trunk
+        for index, bit in enumerate(sorted(range(BITS), reverse=True)):
+            lane = lanes[f"DB{bit}"]
+            y = edge + GAP + index * STEP
+            x_lane = lane.center().x
+            self.box("Metal5", (lane.left, edge - WIRE, lane.right, y + VIA_END))
+            self.via("Via4", x_lane, y)
+            trunk = self.trunk(built[bit], self.inputs[bit].name).moved(*placed[bit])
+            x_trunk = trunk.center().x
+            low, high = sorted((x_lane, x_trunk))
+            self.box("Metal4", (low - VIA_END, y - WIRE // 2, high + VIA_END, y + WIRE // 2))
+            self.via("Via3", x_trunk, y)
+            self.box("Metal3", (trunk.left, y - VIA_END, trunk.right, trunk.top))
+
+        # VSS: straps from each inverter's bottom tap down onto the guard ring
+        ring_top = self.ring_top(layout, array)
+        for bit, ports in moved.items():
+            tap = ports["VSS"]
+            for left in (tap.left, tap.right - 2 * WIRE):
+                self.box("Metal2", (left, ring_top - RING_OVERLAP, left + 2 * WIRE, tap.top))
+
+        # VDD: a Metal4 rail over the inverters, down onto each top tap, and the array's VDD lanes up to it
+        rail = snap_up(max(ports["VDD"].top for ports in moved.values()) + GAP + WIRE, tech.GRID)
+        xs = [ports["VDD"].left for ports in moved.values()] + [ports["VDD"].right for ports in moved.values()]
+        self.box("Metal4", (min(xs), rail - WIRE, max(xs), rail + WIRE))
+        for bit, ports in moved.items():
+            tap = ports["VDD"]
+            for x in (tap.left + VIA_END + WIRE, tap.right - VIA_END - WIRE):
+                y = tap.center().y
+                self.via("Via2", x, y)
+                self.box("Metal3", (x - WIRE // 2, y - VIA_END, x + WIRE // 2, rail + VIA_END))
+                self.via("Via3", x, rail)
+        for lane in vdd_lanes:
+            self.box("Metal5", (lane.left, edge - WIRE, lane.right, rail + VIA_END))
+            self.via("Via4", lane.center().x, rail)
+
+        # pins: the phase and output lanes on up above the rail, each inverter's input, and the array's own
+        pin_top = rail + WIRE + GAP + PIN
+        for port in ("PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN"):
+            lane = lanes[port]
+            self.box("Metal5", (lane.left, edge - WIRE, lane.right, pin_top))
+            self.pin(port, "Metal5", (lane.left, pin_top - PIN, lane.right, pin_top))
+        for bit, ports in moved.items():
+            box = ports["D"]
+            self.pin(f"D{bit}", "Metal2", (box.left, box.bottom, box.right, box.top))
+        for port in ("IREF", "VDD", "VSS"):
+            metal, box = pins[port]
+            self.pin(port, metal, (box.left, box.bottom, box.right, box.top))
+        return layout
+
+    def vdd_lanes(self, layout, array, edge, lanes):
+        """The VDD lanes of Metal5 that reach the array's top edge beside the pins."""
+        found = kdb.Region(array.begin_shapes_rec(layout.layer(*tech.layer("Metal5")))).merged()
+        reach = [polygon.bbox() for polygon in found.each() if polygon.bbox().top == edge]
+        taken = {(box.left, box.right) for box in lanes.values()}
+        return [box for box in reach if (box.left, box.right) not in taken]
+
+    def ring_top(self, layout, array):
+        metal = kdb.Region(array.begin_shapes_rec(layout.layer(*tech.layer("Metal2")))).merged()
+        return max(polygon.bbox().top for polygon in metal.each())
+
+    def trunk(self, layout, name):
+        """The Metal3 trunk of an inverter's output, the only Metal3 that it draws."""
+        found = [polygon.bbox() for polygon in
+                 kdb.Region(layout.cell(name).begin_shapes_rec(layout.layer(*tech.layer("Metal3")))).merged().each()]
+        if len(found) != 1:
+            raise ValueError(f"{name} has {len(found)} Metal3 shapes, where its output trunk should be the only one")
+        return found[0]
+
+    def box(self, layer, box):
+        left, bottom, right, top = (int(v) for v in box)
+        self.top.shapes(self.layout_.layer(*tech.layer(layer))).insert(kdb.Box(left, bottom, right, top))
+
+    def via(self, layer, x, y):
+        self.box(layer, (x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA))
+
+    def pin(self, port, metal, box):
+        left, bottom, right, top = (int(v) for v in box)
+        shape = kdb.Box(left, bottom, right, top)
+        self.top.shapes(self.layout_.layer(*tech.layer(metal))).insert(shape)
+        self.top.shapes(self.layout_.layer(*tech.layer(metal, tech.PIN))).insert(shape)
+        self.top.shapes(self.layout_.layer(*tech.layer(metal, tech.LABEL))).insert(kdb.Text(port, kdb.Trans(shape.center())))
