@@ -390,8 +390,17 @@ Cells
      - 31278 um2
      - 3984.0 fF
      - 493, of which 63 are in dummy sources and 21 decouple VDD
+   * - release_dac
+     - 34270 um2
+     - 4112.3 fF
+     - 501, of which 63 are in dummy sources and 21 decouple VDD
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 17.4 um, is the release stage of twice the width that attempt 3 of Release path chose and drew for every unit of the next block, each device in one finger; the stage of attempt 2 was 15.4 um by 11.7 um. It is signed off as a cell, and Release path measures it inside the extracted release_array. release_unit, 21.0 um by 32.2 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. The rows of release_pair, release_unit and release_array come from the figures CELL.area_um2 and CELL.wiring_fF of the report.json of the sign-off run of a clean clone of commit 5dadc64; their devices are counted from their netlist views. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 17.4 um, is the release stage of twice the width that attempt 3 of Release path chose and drew for every unit of the next block, each device in one finger; the stage of attempt 2 was 15.4 um by 11.7 um. It is signed off as a cell, and Release path measures it inside the extracted release_array. release_unit, 21.0 um by 32.2 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. The rows of release_pair, release_unit and release_array come from the figures CELL.area_um2 and CELL.wiring_fF of the report.json of the sign-off run of a clean clone of commit 5dadc64; their devices are counted from their netlist views. release_dac, 131.0 um by 261.6 um, is the next block laid out whole: release_array with an input inverter for each bit above it (bit_input_3 to bit_input_0, NMOS of 26.9 um, 16.4 um, 12.2 um and 8.0 um and PMOS of twice that, in fingers of at most 4 um, each NMOS the bit's data line's load over 10 fF, from the wiring of the extraction of 5dadc64 and 10 fF a unit, as Release path sizes them), with the ports of the document bitwise_dac and the complements PH1B to PH3B. The phase and output lanes of the array's trees run on up to the block's pins on Metal5; each data lane turns on Metal4 at a height of its own to its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right; the inverters' VSS straps reach down onto the array's guard ring, and their VDD taps join a Metal4 rail that the array's two VDD lanes beside the outputs reach. Its row comes from a one-cell run, ``signoff run --only drc,lvs,pex`` on a configuration that includes the specification and lists this cell alone, on the layout of the commit that adds the cell; the CI run checks it with the other cells. The block's benches still run on today's block until bitwise_dac 3e moves them to this one. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+
+.. image:: release_dac.png
+   :alt: layout of release_dac, the array with the four input inverters above it, drawn by make picture
+
+The picture above is drawn by ``make picture`` from the layout of the commit that adds release_dac.
 
 Bias
 ----

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. The next block's unit cell, with its own release stage beside the switch pair (release_unit and release_pair), and its compact unit array (release_array, one unit cell for each bit, with balanced trees for the phases and the data lines) are laid out and signed off as cells, and the project's unit and array rows are measured on them. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. The next block's unit cell, with its own release stage beside the switch pair (release_unit and release_pair), and its compact unit array (release_array, one unit cell for each bit, with balanced trees for the phases and the data lines), with the whole next block around it (release_dac, the array with each bit's input inverter), are laid out and signed off as cells, and the project's unit and array rows are measured on them. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
 
 ## Set-up and use
 
