@@ -256,6 +256,8 @@ def glitch(frames, group="msb"):
 
 PINS = ("ph1", "ph2", "ph3")  # the phase pins of the block's benches, each driven through a 0 V source
 MARGIN = 50e-12
+# a pin that gives more charge back than this over its high states is read through a reversed source
+LEAST_CHARGE = -0.1e-15
 
 
 def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
@@ -282,7 +284,11 @@ def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
             charges.append(integral(frames.time, current, rise - margin, later[0] - margin))
         if not charges:
             raise Unreadable(f"no whole high state of {pin} in the waveform")
-        total += float(np.mean(charges))
+        charge = float(np.mean(charges))
+        if charge < LEAST_CHARGE:
+            raise Unreadable(f"{pin} gives {-charge * 1e15:.2f} fC back over its high state: its current is read "
+                             "out of the pin, not into it")
+        total += charge
     return total * vdd / period
 
 

@@ -139,6 +139,39 @@ def test_power_against_hand_calculation():
     assert transient.power(columns, frames) == pytest.approx(1.2 * 650e-6, rel=1e-9)
 
 
+def pin_currents(columns, charge):
+    """Each phase pin takes charge at its rise and gives it back at its fall."""
+    frames = transient.Frames(columns)
+    time = columns["time"]
+    for pin in transient.PINS:
+        wave = np.zeros_like(time)
+        for rise in frames.phase_edges[pin]:
+            wave += np.where(np.abs(time - rise - 10e-12) < 10e-12, charge / 20e-12, 0)
+        for fall in frames.phase_ends[pin]:
+            wave -= np.where(np.abs(time - fall - 10e-12) < 10e-12, charge / 20e-12, 0)
+        columns["i" + pin] = wave
+    return transient.Frames(columns)
+
+
+@pytest.mark.parametrize("charge, reads", [(0.0, True), (-0.05e-15, True), (-0.2e-15, False), (-100e-15, False)])
+def test_a_pin_current_out_of_the_pin_is_unreadable(charge, reads):
+    # a 0 V source written the other way round gives back what the pin took: just past -0.1 fC it fails
+    columns = waves([0, 8, 0, 8])
+    frames = pin_currents(columns, charge)
+    if reads:
+        assert transient.phase_power(columns, frames, 1.2) == pytest.approx(3 * charge * 1.2 / TS, abs=1e-9)
+    else:
+        with pytest.raises(transient.Unreadable, match="out of the pin"):
+            transient.phase_power(columns, frames, 1.2)
+
+
+def test_phase_power_against_hand_calculation():
+    # 100 fC a rise on each of three pins at 1.2 V over 2.5 ns: 144 uW
+    columns = waves([0, 8, 0, 8])
+    frames = pin_currents(columns, 100e-15)
+    assert transient.phase_power(columns, frames, 1.2) == pytest.approx(144e-6, rel=0.01)
+
+
 def test_power_report_without_the_pin_currents_fails():
     # the block's power bench prints the phase pins' power too, so a run without their currents is unreadable
     with pytest.raises(transient.Unreadable, match="iph1"):
