@@ -79,3 +79,22 @@ def test_a_block_needs_all_four_bits(lib):
 def test_bad_inverter_sizes(n):
     with pytest.raises(ValueError):
         BitInput(n)
+
+
+@pytest.mark.parametrize("loads", [{3: 26.9, 2: 16.4, 1: 12.2}, [26.9, 16.4, 12.2, 8.0], {3: 26.9, 2: 16.4, 1: 12.2, 0: 8.0, 4: 1}])
+def test_loads_name_every_bit(lib, loads):
+    with pytest.raises(ValueError, match="loads"):
+        ReleaseDac(lib.release_array(), loads=loads)
+
+
+@pytest.mark.parametrize("bit1, fits", [(184, True), (188, False), (240, False)])
+def test_inverters_past_the_guard_ring_are_refused(lib, bit1, fits):
+    # their VSS straps would land beside the ring, and LVS finds them tied only through the substrate; with
+    # the other loads as drawn, bit 1's inverter of 46 fingers of 4 um still fits left of bit 3's, and one of
+    # 47 fingers does not
+    dac = ReleaseDac(lib.release_array(), loads={3: 26.9, 2: 16.4, 1: bit1, 0: 8.0}, name="release_dac_wide")
+    if fits:
+        assert dac.layout().cell("release_dac_wide").bbox().left >= lib.release_array().layout().top_cell().bbox().left
+    else:
+        with pytest.raises(ValueError, match="reaches past the array's guard ring"):
+            dac.layout()

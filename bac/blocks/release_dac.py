@@ -34,6 +34,8 @@ class ReleaseDac(Cell):
             raise ValueError(f"the block's array is a ReleaseArray, not {type(array).__name__}")
         if sorted(array.units) != list(range(BITS)):
             raise ValueError(f"the block takes an array of bits 0 to {BITS - 1}, not {sorted(array.units)}")
+        if not isinstance(loads, dict) or sorted(loads) != list(range(BITS)):
+            raise ValueError(f"loads gives each of bits 0 to {BITS - 1} its inverter's NMOS width in um, not {loads!r}")
         self.array = array
         self.inputs = {bit: BitInput(loads[bit], name=f"bit_input_{bit}") for bit in reversed(range(BITS))}
         self.name = name
@@ -82,6 +84,13 @@ class ReleaseDac(Cell):
             origin = (snap_up(x - box.left), bottom - box.bottom)
             placed[bit] = origin
             x = origin[0] + box.right + SIDE_GAP
+        # the VSS straps land on the guard ring, so every inverter must lie over the array's width
+        outline = array.bbox()
+        for bit, (ox, oy) in placed.items():
+            box = cells[bit].bbox().moved(ox, oy)
+            if box.left < outline.left or box.right > outline.right:
+                raise ValueError(f"the inverter of bit {bit}, {self.inputs[bit].nmos.w:g} um, reaches past the array's "
+                                 f"guard ring, whose width is {outline.width() / 1000:g} um")
         for bit, (ox, oy) in placed.items():
             top.insert(kdb.CellInstArray(cells[bit].cell_index(), kdb.Trans(ox, oy)))
         inner = {bit: templates.pin_boxes(built[bit], built[bit].cell(self.inputs[bit].name)) for bit in placed}
