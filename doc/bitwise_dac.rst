@@ -60,8 +60,9 @@ about the centre, with one dummy slot and a ring of dummy sources, each of which
 from one release_unit cell for each bit, 21.29 um by 32.58 um, and is signed off as a cell with the
 project's unit and array rows measured on it (datasheet). The map, the wiring and the figures of
 the study are in Release path. The block itself is laid out as release_dac: the array with each
-bit's input inverter above it and the ports above, signed off as a cell while the benches still run
-on today's block (datasheet).
+bit's input inverter above it, the phase, output and data pins above those and IREF, VDD and VSS on
+the array's own pins below, signed off as a cell while the benches still run on today's block
+(datasheet).
 
 Transient testbenches
 ---------------------
