@@ -349,14 +349,17 @@ def export(design, layout, name):
         top.shapes(index(*rect.layer)).insert(kdb.Box(int(x0) - dx, int(y0) - dy, int(x1) + dx, int(y1) + dy))
     for pin in design.pins.values():
         (x0, y0), (x1, y1) = np.sort(np.asarray(pin.xy, dtype=int), axis=0)
-        box = kdb.Box(int(x0), int(y0), int(x1), int(y1))
-        metal = str(pin.layer[0])
-        top.shapes(index(metal, "drawing")).insert(box)
-        top.shapes(index(metal, "pin")).insert(box)
-        top.shapes(index(metal, "label")).insert(kdb.Text(pin.netname, kdb.Trans(box.center())))
+        insert_pin(layout, top, pin.netname, str(pin.layer[0]), kdb.Box(int(x0), int(y0), int(x1), int(y1)))
     for text in design.texts.values():
         top.shapes(index(*text.layer)).insert(kdb.Text(text.text, kdb.Trans(*(int(v) for v in text.xy))))
     return top
+
+
+def insert_pin(layout, cell, port, metal, box):
+    """A pin of cell: box on the metal's drawing and pin purposes, and the port's text on its label purpose."""
+    for purpose in ("drawing", "pin"):
+        cell.shapes(layout.layer(tech.LAYERS[metal][0], PURPOSES[purpose])).insert(box)
+    cell.shapes(layout.layer(tech.LAYERS[metal][0], PURPOSES["label"])).insert(kdb.Text(port, kdb.Trans(box.center())))
 
 
 def adopt(layout, source, name):

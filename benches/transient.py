@@ -292,12 +292,15 @@ def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
     return total * vdd / period
 
 
+def supply(waves, frames):
+    """Mean supply over every frame but the first."""
+    return mean_over(frames.time, column(waves, "vdd"), frames.edges[1], frames.end)
+
+
 def power(waves, frames):
     """Mean power from VDD, IREF included, and of both output currents, over every frame but the first."""
-    start = frames.edges[1]
     drawn = -column(waves, "ivdd") - column(waves, "ivtp") - column(waves, "ivtn")
-    supply = mean_over(frames.time, column(waves, "vdd"), start, frames.end)
-    return supply * mean_over(frames.time, drawn, start, frames.end)
+    return supply(waves, frames) * mean_over(frames.time, drawn, frames.edges[1], frames.end)
 
 
 def report(bench, waves):
@@ -323,8 +326,7 @@ def report(bench, waves):
     elif bench == "power":
         lines.append(f"total_uw = {power(waves, frames) * 1e6:.2f}")
         # the phase pins' power comes from the clock generator's supply, which the row does not count
-        supply = mean_over(frames.time, column(waves, "vdd"), frames.edges[1], frames.end)
-        lines.append(f"phase_pins_uw = {phase_power(waves, frames, supply) * 1e6:.2f}")
+        lines.append(f"phase_pins_uw = {phase_power(waves, frames, supply(waves, frames)) * 1e6:.2f}")
     else:
         raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch and power")
     return lines

@@ -173,8 +173,4 @@ class ReleaseDac(Cell):
         self.box(layer, (x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA))
 
     def pin(self, port, metal, box):
-        left, bottom, right, top = (int(v) for v in box)
-        shape = kdb.Box(left, bottom, right, top)
-        self.top.shapes(self.layout_.layer(*tech.layer(metal))).insert(shape)
-        self.top.shapes(self.layout_.layer(*tech.layer(metal, tech.PIN))).insert(shape)
-        self.top.shapes(self.layout_.layer(*tech.layer(metal, tech.LABEL))).insert(kdb.Text(port, kdb.Trans(shape.center())))
+        templates.insert_pin(self.layout_, self.top, port, metal, kdb.Box(*(int(v) for v in box)))
