@@ -3,7 +3,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bitwise_dac.toml
 # layouts whose guard ring and n-well taps bac rules checks
-RULED := build/gds/centroid_array.gds build/gds/release_array.gds build/gds/release_dac.gds build/gds/bitwise_dac.gds
+RULED := build/gds/centroid_array.gds build/gds/release_array.gds build/gds/bitwise_dac.gds
 
 .PHONY: venv gds rules signoff test sizing model picture clean
 
@@ -30,7 +30,7 @@ test: venv
 picture: gds
 	$(PY) doc/picture.py build/gds/centroid_array.gds doc/centroid_array.png
 	$(PY) doc/picture.py build/gds/release_array.gds doc/release_array.png
-	$(PY) doc/picture.py build/gds/release_dac.gds doc/release_dac.png
+	$(PY) doc/picture.py build/gds/bitwise_dac.gds doc/bitwise_dac.png
 
 sizing: venv
 	$(PY) benches/sizing/run.py

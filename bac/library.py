@@ -3,8 +3,7 @@ import numbers
 
 from . import templates
 from .primitives import SIZES, Size
-from .blocks.bitwise_dac import BITS, BitwiseDac
-from .blocks.release_dac import ReleaseDac
+from .blocks.bitwise_dac import BITS, BitwiseDac, check_groups
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.release_array import ReleaseArray
@@ -74,14 +73,12 @@ class Library:
     def release_unit(self, dummies=1, name=None):
         return ReleaseUnit(self.sizes, dummies=dummies, name=name)
 
-    def release_array(self, bits=4):
-        """The next block's unit array, one unit cell for each bit, so that a bit's unit can be sized alone."""
+    def release_array(self, bits=4, phases=None):
+        """The block's unit array, one unit cell for each bit, so that a bit's unit can be sized alone."""
         units = {bit: self.release_unit(name=f"release_unit_{bit}") for bit in reversed(range(bits))}
-        return ReleaseArray(units, self.mirror())
-
-    def release_dac(self):
-        """The next block: release_array with each bit's input inverter and the block's pins."""
-        return ReleaseDac(self.release_array())
+        if phases is None:
+            return ReleaseArray(units, self.mirror())
+        return ReleaseArray(units, self.mirror(), phases=phases)
 
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
@@ -90,10 +87,9 @@ class Library:
         return GuardRing(cell, kind)
 
     def bitwise_dac(self, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75)):
-        unit = self.unit_source()
-        weights = [2 ** bit for bit in reversed(range(BITS))]
-        latches = {bit: self.retiming_latch(2 ** bit) for bit in range(BITS)}
-        return BitwiseDac(self.centroid_array(unit, weights), latches, fs, groups, phases)
+        """The block on release_array, whose trees release each group's bits on the group's phase pin."""
+        released = {bit: index + 1 for index, group in enumerate(check_groups(groups)) for bit in group}
+        return BitwiseDac(self.release_array(BITS, released), fs=fs, groups=groups, phases=phases)
 
     def cells(self):
         """The cells that make gds builds and signoff checks, by name."""
@@ -101,7 +97,6 @@ class Library:
         switch = self.switch_pair()
         return {"switch_pair": switch, "unit_source": unit, "mirror": self.mirror(), "centroid_array": self.centroid_array(unit),
                 "unit_source_ptap_ring": self.guard_ring(unit, "ptap"), "switch_pair_ntap_ring": self.guard_ring(switch, "ntap"),
-                **{f"retiming_latch_{pairs}": self.retiming_latch(pairs) for pairs in (8, 4, 2, 1)},
                 "release_pair": self.release_pair(), "release_unit": self.release_unit(),
-                "release_array": self.release_array(), "release_dac": self.release_dac(),
+                "release_array": self.release_array(),
                 "bitwise_dac": self.bitwise_dac()}

@@ -3,7 +3,7 @@ bitwise_dac full-scale current, code 15 with the phase pulses held high
 vdd VDD 0 {vdd}
 vss VSS 0 0
 iref VDD IREF 20u
-xdac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS bitwise_dac
+xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
 
 vd3 D3 0 {vdd}
 vd2 D2 0 {vdd}
@@ -12,21 +12,15 @@ vd0 D0 0 {vdd}
 vph1 PH1 0 {vdd}
 vph2 PH2 0 {vdd}
 vph3 PH3 0 {vdd}
+vph1b PH1B 0 0
+vph2b PH2B 0 0
+vph3b PH3B 0 0
 
 voutp OUTP 0 0.6
 voutn OUTN 0 0.6
 
-* the mirror's and the latches' inner nodes need a first guess at code 15, or the operating
-* point takes gmin stepping (140 s on the extracted block instead of a few)
+* the mirror's inner nodes need a first guess, or the operating point may take gmin stepping
 .nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
-+ v(xdac.xl3.db)=0 v(xdac.xl3.phb)=0 v(xdac.xl3.xp)=0 v(xdac.xl3.ap)=0 v(xdac.xl3.bp)=0.3
-+ v(xdac.GP3)=1 v(xdac.xl3.xn)=1 v(xdac.xl3.an)=0.7 v(xdac.xl3.bn)=1 v(xdac.GN3)=0
-+ v(xdac.xl2.db)=0 v(xdac.xl2.phb)=0 v(xdac.xl2.xp)=0 v(xdac.xl2.ap)=0 v(xdac.xl2.bp)=0.3
-+ v(xdac.GP2)=1 v(xdac.xl2.xn)=1 v(xdac.xl2.an)=0.7 v(xdac.xl2.bn)=1 v(xdac.GN2)=0
-+ v(xdac.xl1.db)=0 v(xdac.xl1.phb)=0 v(xdac.xl1.xp)=0 v(xdac.xl1.ap)=0 v(xdac.xl1.bp)=0.3
-+ v(xdac.GP1)=1 v(xdac.xl1.xn)=1 v(xdac.xl1.an)=0.7 v(xdac.xl1.bn)=1 v(xdac.GN1)=0
-+ v(xdac.xl0.db)=0 v(xdac.xl0.phb)=0 v(xdac.xl0.xp)=0 v(xdac.xl0.ap)=0 v(xdac.xl0.bp)=0.3
-+ v(xdac.GP0)=1 v(xdac.xl0.xn)=1 v(xdac.xl0.an)=0.7 v(xdac.xl0.bn)=1 v(xdac.GN0)=0
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ bitwise_dac DC linearity, codes 0 to 15 on D3 to D0 with the phase pulses held h
 vdd VDD 0 {vdd}
 vss VSS 0 0
 iref VDD IREF 20u
-xdac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS bitwise_dac
+xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
 
 vd3 D3 0 0
 vd2 D2 0 0
@@ -16,6 +16,9 @@ vd0 D0 0 0
 vph1 PH1 0 {vdd}
 vph2 PH2 0 {vdd}
 vph3 PH3 0 {vdd}
+vph1b PH1B 0 0
+vph2b PH2B 0 0
+vph3b PH3B 0 0
 
 voutp OUTP 0 0.6
 voutn OUTN 0 0.6

@@ -3,14 +3,18 @@
 
     python3 benches/stimulus.py 0 15 0 2 0 1 0
     python3 benches/stimulus.py --random 32 --seed 1
+    python3 benches/stimulus.py --setup
 
 Each bit changes tsetup ahead of its group's phase edge in the frame that sets it, and holds
-until the same instant of the next frame.
+until the same instant of the next frame. With --setup, bit 3 toggles in every frame at the
+offsets of SETUP_PS ahead of PH1 and the other bits stay at 0.
 """
 
 import argparse
 import random
 import sys
+
+from transient import SETUP_PS
 
 BITS = 4
 PHASE = {3: "ts/4", 2: "ts/2", 1: "3*ts/4", 0: "3*ts/4"}
@@ -47,6 +51,22 @@ def source(bit, codes):
     return lines
 
 
+def setup_lines():
+    """Bit sources of the set-up sweep: frame k sets bit 3 to k % 2, SETUP_PS[k - 1] ahead of PH1.
+
+    The bit's ramp starts where PH1's would, ahead of it, so their 50% points lie the offset apart."""
+    points = ["0 0"]
+    for frame, ahead in enumerate(SETUP_PS, start=1):
+        start = f"t0+{frame}*ts+ts/4-lead-{ahead}p"
+        old, new = ("{vdd}", "0") if frame % 2 == 0 else ("0", "{vdd}")
+        points += [f"{{{start}}} {old}", f"{{{start}+tedge}} {new}"]
+    lines = ["* bit 3 of the set-up sweep, written by benches/stimulus.py --setup", f"vd3 d3_in 0 pwl({points[0]}"]
+    for index in range(1, len(points), 4):
+        lines.append("+ " + " ".join(points[index:index + 4]))
+    lines[-1] += ")"
+    return lines + [f"vd{bit} d{bit}_in 0 0" for bit in (2, 1, 0)]
+
+
 def deck_lines(codes, argv):
     lines = [f"* bits of codes {' '.join(map(str, codes))}, written by benches/stimulus.py {' '.join(argv)}"]
     for bit in reversed(range(BITS)):
@@ -60,7 +80,14 @@ def main(argv=None):
     parser.add_argument("codes", nargs="*", type=int)
     parser.add_argument("--random", type=int, help="frames of pseudo-random codes after a first frame of code 0")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--setup", action="store_true", help="the set-up sweep of bit 3 instead of codes")
     args = parser.parse_args(argv)
+    if args.setup:
+        if args.codes or args.random is not None:
+            print("stimulus: give codes, --random or --setup, not two of them", file=sys.stderr)
+            return 2
+        print("\n".join(setup_lines()))
+        return 0
     try:
         codes = codes_from(args)
     except ValueError as error:

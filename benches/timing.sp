@@ -4,8 +4,8 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vdr VDR 0 {vdd}
 iref VDD IREF 20u
-xdac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS bitwise_dac
-xclocks CLK PH1 PH2 PH3 VDR VSS bench_clocks
+xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
+xclocks CLK PH1 PH1B PH2 PH2B PH3 PH3B VDR VSS bench_clocks
 
 * bits of codes 0 15 0 2 0 1 0, written by benches/stimulus.py 0 15 0 2 0 1 0
 vd3 d3_in 0 pwl(0 0
@@ -34,16 +34,8 @@ rtn OUTN TN 100
 vtp TP 0 0.6
 vtn TN 0 0.6
 
-* code 0 with the latches transparent
+* code 0 with the release stages transparent
 .nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
-+ v(xdac.xl3.db)=1 v(xdac.xl3.phb)=0 v(xdac.xl3.xp)=1 v(xdac.xl3.ap)=0.7 v(xdac.xl3.bp)=1
-+ v(xdac.GP3)=0 v(xdac.xl3.xn)=0 v(xdac.xl3.an)=0 v(xdac.xl3.bn)=0.3 v(xdac.GN3)=1
-+ v(xdac.xl2.db)=1 v(xdac.xl2.phb)=0 v(xdac.xl2.xp)=1 v(xdac.xl2.ap)=0.7 v(xdac.xl2.bp)=1
-+ v(xdac.GP2)=0 v(xdac.xl2.xn)=0 v(xdac.xl2.an)=0 v(xdac.xl2.bn)=0.3 v(xdac.GN2)=1
-+ v(xdac.xl1.db)=1 v(xdac.xl1.phb)=0 v(xdac.xl1.xp)=1 v(xdac.xl1.ap)=0.7 v(xdac.xl1.bp)=1
-+ v(xdac.GP1)=0 v(xdac.xl1.xn)=0 v(xdac.xl1.an)=0 v(xdac.xl1.bn)=0.3 v(xdac.GN1)=1
-+ v(xdac.xl0.db)=1 v(xdac.xl0.phb)=0 v(xdac.xl0.xp)=1 v(xdac.xl0.ap)=0.7 v(xdac.xl0.bp)=1
-+ v(xdac.GP0)=0 v(xdac.xl0.xn)=0 v(xdac.xl0.an)=0 v(xdac.xl0.bn)=0.3 v(xdac.GN0)=1
 
 .control
 set num_threads=1

@@ -16,6 +16,8 @@ GUARD = 20e-12  # a settled level ends this long before the next bit or release 
 LATEST = 100e-12  # a step not crossed this long after its target is reported as late by at least that
 BAND = 0.01
 SHORTEST = 1e-9  # an unsettled step's window must be this long for its length to bound the settling time
+SETUP_PS = (400, 350, 200, 180, 160, 140, 120, 100, 80, 60, 40, 20)  # bit 3's offsets ahead of PH1, one a frame
+SETUP_SHIFT = 5e-12  # a release delay that moves this much from its earliest-set value marks the set-up time
 
 
 class Unreadable(Exception):
@@ -254,23 +256,55 @@ def glitch(frames, group="msb"):
     return results
 
 
-PINS = ("ph1", "ph2", "ph3")  # the phase pins of the block's benches, each driven through a 0 V source
+def setup_time(frames):
+    """(set-up in s, {(ahead in ps, direction): delay from the phase pin}) of the set-up sweep."""
+    delays = {}
+    steps = [(change, delay) for name, change, _, delay, _ in timing(frames) if name == "msb"]
+    if len(steps) != len(SETUP_PS):
+        raise Unreadable(f"{len(steps)} MSB steps in the set-up sweep, not {len(SETUP_PS)}")
+    for (change, delay), ahead in zip(steps, SETUP_PS):
+        delays[(ahead, "rise" if change > 0 else "fall")] = delay
+    return setup_from(delays), delays
+
+
+def setup_from(delays):
+    """Set-up time from {(ahead in ps, direction): delay in s}, each direction against its own earliest point.
+
+    Walking from the earliest offset to the latest, the set-up time lies where the delay's move
+    from the reference first passes SETUP_SHIFT, interpolated between the two offsets around it.
+    The sweep alternates direction, so each direction has its own reference. A sweep that never
+    moves that much gives its latest offset, a bound."""
+    worst = 0.0
+    for direction in ("rise", "fall"):
+        points = sorted(((ahead, delay) for (ahead, turn), delay in delays.items() if turn == direction), reverse=True)
+        if len(points) < 2:
+            raise Unreadable(f"fewer than two {direction} points in the set-up sweep")
+        reference = points[0][1]
+        found = points[-1][0]
+        for (before, old), (ahead, delay) in zip(points, points[1:]):
+            moved, last = abs(delay - reference), abs(old - reference)
+            if moved > SETUP_SHIFT:
+                found = before + (ahead - before) * (SETUP_SHIFT - last) / (moved - last)
+                break
+        worst = max(worst, found * 1e-12)
+    return worst
+
+
+PINS = ("ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b")  # the block's phase pins, each driven through a 0 V source
 MARGIN = 50e-12
 # a pin that gives more charge back than this over its high states is read through a reversed source
 LEAST_CHARGE = -0.1e-15
 
 
-def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
-    """Power that the phase pins draw from the clock drivers' supply, in W.
+def pin_charges(waves, frames, pins=PINS, margin=MARGIN):
+    """{pin: mean charge in C that the clock drivers' supply gives the pin in a period}.
 
     A driver's supply gives charge to its pin only while the driver holds the pin high, so each
     pin's net charge from margin before each rising edge to margin before the next fall, where the
     coupled currents of the high state come and go through the same PMOS, is the charge that the
-    supply gives it in that period; the power is vdd times the mean of that charge over a period.
-    A pin named with a trailing b is a complement, high while its phase is low. Each pin's current
-    is the column 'i' + pin, into the pin."""
-    period = frames.edges[1] - frames.edges[0]
-    total = 0.0
+    supply gives it in that period. A pin named with a trailing b is a complement, high while its
+    phase is low. Each pin's current is the column 'i' + pin, into the pin."""
+    found = {}
     for pin in pins:
         phase, rises, falls = pin[:3], frames.phase_edges, frames.phase_ends
         if pin.endswith("b"):
@@ -288,8 +322,19 @@ def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
         if charge < LEAST_CHARGE:
             raise Unreadable(f"{pin} gives {-charge * 1e15:.2f} fC back over its high state: its current is read "
                              "out of the pin, not into it")
-        total += charge
-    return total * vdd / period
+        found[pin] = charge
+    return found
+
+
+def phase_power(waves, frames, vdd, pins=PINS, margin=MARGIN):
+    """Power that the phase pins draw from the clock drivers' supply, in W: vdd times their charge a period."""
+    period = frames.edges[1] - frames.edges[0]
+    return sum(pin_charges(waves, frames, pins, margin).values()) * vdd / period
+
+
+def pin_loads(waves, frames, vdd, pins=PINS, margin=MARGIN):
+    """{pin: effective capacitance in F}, the charge that the pin takes at each rise over the supply."""
+    return {pin: charge / vdd for pin, charge in pin_charges(waves, frames, pins, margin).items()}
 
 
 def supply(waves, frames):
@@ -327,14 +372,22 @@ def report(bench, waves):
         lines.append(f"total_uw = {power(waves, frames) * 1e6:.2f}")
         # the phase pins' power comes from the clock generator's supply, which the row does not count
         lines.append(f"phase_pins_uw = {phase_power(waves, frames, supply(waves, frames)) * 1e6:.2f}")
+        loads = pin_loads(waves, frames, supply(waves, frames))
+        lines += [f"{pin}_load_ff = {load * 1e15:.1f}" for pin, load in loads.items()]
+        lines.append(f"heaviest_pin_ff = {max(loads.values()) * 1e15:.1f}")
+    elif bench == "setup":
+        found, delays = setup_time(frames)
+        for (ahead, direction), delay in delays.items():
+            lines.append(f"* msb {direction} set {ahead} ps ahead of PH1: {delay * 1e12:.2f} ps from the pin")
+        lines.append(f"setup_ps = {found * 1e12:.2f}")
     else:
-        raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch and power")
+        raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch, power and setup")
     return lines
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: transient.py timing|settle|glitch|power", file=sys.stderr)
+        print("usage: transient.py timing|settle|glitch|power|setup", file=sys.stderr)
         return 2
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transient.dat"
     try:

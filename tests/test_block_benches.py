@@ -68,23 +68,48 @@ def test_power_against_hand_calculation(latched):
     assert latched["power"]["total_uw"] == [pytest.approx(1.2 * 320, abs=0.1)]
 
 
-def test_phase_pin_power_against_hand_calculation(tmp_path):
-    # the stand-in with 100 fF on each phase pin: each of the three pins takes 100 fF x 1.2 V from
-    # its driver's supply at every rise, C V^2 f = 172.8 uW in all. The bench reads 179.6 uW, 4 %
-    # more, because 50 ps before each edge the driver's input already moves and kicks the pin 12 mV
-    # below 0 and 37 mV above 1.2 V, so each window sees a swing of 1.249 V
+PINS = ("PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B")
+
+
+def loaded_power(folder, loads):
+    """The power bench on the stand-in with a capacitor of loads[pin] fF on each pin."""
     text = (CASES / "dac_latched.sp").read_text()
-    loads = "".join(f"cph{k} PH{k} VSS 100f\n" for k in (1, 2, 3))
-    loaded = tmp_path / "dac_loaded.sp"
-    loaded.write_text(text.replace(".ends bitwise_dac", loads + ".ends bitwise_dac"))
-    figures = run_transient(ROOT / "benches/power.sp", loaded, tmp_path / "power", "power")
-    assert figures["phase_pins_uw"] == [pytest.approx(3 * 100e-15 * 1.2 ** 2 / 2.5e-9 * 1e6, rel=0.05)]
+    added = "".join(f"c{pin.lower()} {pin} VSS {value}f\n" for pin, value in loads.items())
+    loaded = folder / "dac_loaded.sp"
+    loaded.write_text(text.replace(".ends bitwise_dac", added + ".ends bitwise_dac"))
+    return run_transient(ROOT / "benches/power.sp", loaded, folder / "power", "power")
+
+
+def test_phase_pin_power_against_hand_calculation(tmp_path):
+    # the stand-in with 100 fF on each phase and complement pin: each of the six pins takes 100 fF x
+    # 1.2 V from its driver's supply at every rise, C V^2 f = 345.6 uW in all. The bench reads 358.6 uW
+    # and 103.5 fF to 104.0 fF a pin, 4 % more, because 50 ps before each edge the driver's input
+    # already moves and kicks the pin a few tens of mV past both rails, so each window sees a swing
+    # of about 1.25 V
+    figures = loaded_power(tmp_path, {pin: 100 for pin in PINS})
+    assert figures["phase_pins_uw"] == [pytest.approx(6 * 100e-15 * 1.2 ** 2 / 2.5e-9 * 1e6, rel=0.05)]
+    for pin in PINS:
+        assert figures[f"{pin.lower()}_load_ff"] == [pytest.approx(100, rel=0.05)], pin
+    assert figures["heaviest_pin_ff"] == [pytest.approx(100, rel=0.05)]
     assert figures["total_uw"] == [pytest.approx(1.2 * 320, abs=0.1)]
+
+
+@pytest.mark.parametrize("heavy", ["PH1B", "PH3"])
+def test_heaviest_pin_is_the_one_with_the_most_load(tmp_path, heavy):
+    # 100 fF on one pin and 50 fF on the others; the heavy pin is reported second in one case and
+    # fifth in the other, so neither the first nor the last figure passes for the greatest
+    loads = {pin: 100 if pin == heavy else 50 for pin in PINS}
+    figures = loaded_power(tmp_path, loads)
+    for pin, value in loads.items():
+        assert figures[f"{pin.lower()}_load_ff"] == [pytest.approx(value, rel=0.05)], pin
+    assert figures["heaviest_pin_ff"] == figures[f"{heavy.lower()}_load_ff"]
+    assert figures["heaviest_pin_ff"] == [pytest.approx(100, rel=0.05)]
 
 
 def test_phase_pins_of_the_bare_stand_in_draw_nothing(latched):
     # the bare stand-in's phase pins carry no capacitance
     assert latched["power"]["phase_pins_uw"] == [pytest.approx(0, abs=0.5)]
+    assert latched["power"]["heaviest_pin_ff"] == [pytest.approx(0, abs=0.5)]
 
 
 def test_common_source_probe_reaches_the_unit(latched):

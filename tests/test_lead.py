@@ -107,3 +107,49 @@ def test_delay_that_is_not_finite_fails(tmp_path, garbled):
     path.write_text(path.read_text().replace("msb_delay_ps = 400.00", f"msb_delay_ps = {garbled}", 1))
     with pytest.raises(lead.Unreadable, match="not a finite number"):
         lead.read(tmp_path)
+
+
+def test_centred_lead_against_hand_calculation(tmp_path):
+    # write() puts each error 545 ps under its delay, so the errors run from 400 - 545 = -145 ps to
+    # 620 - 545 = +75 ps at a lead of 300 ps: the centred lead is 300 + (-145 + 75) / 2 = 265 ps
+    runs(tmp_path, [450] * 10, [600] * 9 + [620], [400] * 10)
+    errors = lead.read(tmp_path, lead.ERROR, "error")
+    assert lead.centred(300, errors) == pytest.approx((265, -145, 75))
+
+
+@pytest.mark.parametrize("slow, fast", [(700, 250), (250, 700)])
+def test_centred_lead_with_unequal_extremes_in_either_order(tmp_path, slow, fast):
+    runs(tmp_path, [500] * 10, [slow] + [500] * 9, [500] * 9 + [fast])
+    errors = lead.read(tmp_path, lead.ERROR, "error")
+    # errors from 250 - 545 = -295 ps to 700 - 545 = +155 ps
+    assert lead.centred(300, errors) == pytest.approx((230, -295, 155))
+
+
+def test_command_centres_the_errors_of_the_runs_lead(tmp_path, capsys):
+    # pin delays 400 to 600 ps; errors of one step 10 ps later than its delay gives, as a phase
+    # pin that crosses 10 ps after the sampling clock would: -145 ps to +65 ps
+    runs(tmp_path, [450] * 10, [600] * 10, [400] * 10)
+    path = tmp_path / "ss" / "post.log"
+    path.write_text(path.read_text().replace("msb_error_ps = 55.00", "msb_error_ps = 65.00", 1))
+    assert lead.main([str(tmp_path), "--ran-at", "300", "--setup", "50"]) == 0
+    out = capsys.readouterr().out
+    assert "lead_ps = 260.0 (centres the errors)" in out  # 300 + (-145 + 65) / 2
+    assert "worst_error_ps = 105.0" in out
+    assert "msb.deadline_ps = 265.0" in out  # 625 - 260 - 50 - 50
+
+
+def test_garbled_error_fails(tmp_path):
+    for corner in ("tt", "ss", "ff"):
+        write(tmp_path, corner, [400] * 10)
+    path = tmp_path / "tt" / "post.log"
+    path.write_text(path.read_text().replace("bit2_error_ps = -145.00", "bit2_error_ps = x", 1))
+    with pytest.raises(lead.Unreadable, match="bit2_error_ps = x is not a number"):
+        lead.read(tmp_path, lead.ERROR, "error")
+    assert lead.main([str(tmp_path), "--ran-at", "300"]) == 1
+
+
+@pytest.mark.parametrize("ran_at", [0, -300, float("nan")])
+def test_runs_lead_that_is_no_lead_fails(tmp_path, ran_at):
+    runs(tmp_path, [450] * 10, [600] * 10, [400] * 10)
+    with pytest.raises(ValueError, match="not a lead"):
+        lead.centred(ran_at, lead.read(tmp_path, lead.ERROR, "error"))

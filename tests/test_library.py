@@ -50,3 +50,18 @@ def test_cli_builds_one_cell(tmp_path):
 def test_mirror_of_no_reference_devices_is_refused(options):
     with pytest.raises(ValueError, match="whole number"):
         bac.open("sg13g2").mirror(**options)
+
+
+def test_cells_hold_the_block_on_the_release_array():
+    cells = bac.open("sg13g2").cells()
+    assert cells["bitwise_dac"].array.name == "release_array"
+    assert "release_array" in cells and "release_dac" not in cells
+    assert not hasattr(bac.open("sg13g2"), "release_dac")
+    assert not [name for name in cells if name.startswith("retiming_latch")]
+
+
+@pytest.mark.parametrize("name", ["release_dac", "retiming_latch_8"])
+def test_cli_refuses_the_cells_that_left_the_library(tmp_path, capsys, name):
+    assert main(["gds", name, "--out", str(tmp_path)]) != 0
+    assert name in capsys.readouterr().err
+    assert not any(tmp_path.rglob("*"))

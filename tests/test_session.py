@@ -46,7 +46,9 @@ def test_session_cells_of_the_typed_form_are_made():
     ring = lib.guard_ring(arr, kind="ptap")
     dac = lib.bitwise_dac(fs=400e6, groups=[[3], [2], [1, 0]], phases=[0.25, 0.5, 0.75])
     assert ring.ports[-1] == "VSS" and "centroid_array" in ring.netlist()
-    assert dac.ports == ("OUTP", "OUTN", "D3", "D2", "D1", "D0", "PH1", "PH2", "PH3", "IREF", "VDD", "VSS")
+    assert dac.ports == ("D3", "D2", "D1", "D0", "PH1", "PH1B", "PH2", "PH2B", "PH3", "PH3B", "OUTP", "OUTN",
+                         "IREF", "VDD", "VSS")
+    assert dac.array.name == "release_array" and dac.array.phases == {3: 1, 2: 2, 1: 3, 0: 3}
 
 
 def test_four_groups_are_refused_with_the_reason(tmp_path):

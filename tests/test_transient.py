@@ -90,7 +90,7 @@ def test_exponential_step_against_hand_calculation():
     for _, _, settled, inside in transient.settling(frames):
         assert inside and settled == pytest.approx(delay + tau * math.log(100), abs=0.3e-12)
     for _, charge in transient.glitch(frames):
-        assert charge == pytest.approx(-8 * UNIT * (delay + tau), rel=2e-3)
+        assert charge * 1e15 == pytest.approx(-8 * UNIT * (delay + tau) * 1e15, rel=2e-3)
 
 
 def test_step_with_known_overshoot_against_hand_calculation():
@@ -99,7 +99,7 @@ def test_step_with_known_overshoot_against_hand_calculation():
     height, width, delay, tau = 40e-6, 200e-12, 30e-12, 0.2e-12
     frames = transient.Frames(waves([0, 8, 0], delay=delay, tau=tau, bump=(height, width)))
     for change, charge in transient.glitch(frames):
-        assert charge == pytest.approx(height * width / 2 - 8 * UNIT * (delay + tau), rel=5e-3)
+        assert charge * 1e15 == pytest.approx((height * width / 2 - 8 * UNIT * (delay + tau)) * 1e15, rel=5e-3)
     band = 0.01 * 8 * UNIT
     for _, _, settled, inside in transient.settling(frames):
         assert inside and settled == pytest.approx(delay + width / 2 * (2 - band / height), abs=0.5e-12)
@@ -140,15 +140,21 @@ def test_power_against_hand_calculation():
 
 
 def pin_currents(columns, charge):
-    """Each phase pin takes charge at its rise and gives it back at its fall."""
+    """Each phase pin takes charge at its rise and gives it back at its fall, a complement while its phase is low.
+
+    charge is one value for every pin or {pin: value}."""
     frames = transient.Frames(columns)
     time = columns["time"]
     for pin in transient.PINS:
+        rises, falls = frames.phase_edges[pin[:3]], frames.phase_ends[pin[:3]]
+        if pin.endswith("b"):
+            rises, falls = falls, rises
+        taken = charge[pin] if isinstance(charge, dict) else charge
         wave = np.zeros_like(time)
-        for rise in frames.phase_edges[pin]:
-            wave += np.where(np.abs(time - rise - 10e-12) < 10e-12, charge / 20e-12, 0)
-        for fall in frames.phase_ends[pin]:
-            wave -= np.where(np.abs(time - fall - 10e-12) < 10e-12, charge / 20e-12, 0)
+        for rise in rises:
+            wave += np.where(np.abs(time - rise - 10e-12) < 10e-12, taken / 20e-12, 0)
+        for fall in falls:
+            wave -= np.where(np.abs(time - fall - 10e-12) < 10e-12, taken / 20e-12, 0)
         columns["i" + pin] = wave
     return transient.Frames(columns)
 
@@ -159,17 +165,58 @@ def test_a_pin_current_out_of_the_pin_is_unreadable(charge, reads):
     columns = waves([0, 8, 0, 8])
     frames = pin_currents(columns, charge)
     if reads:
-        assert transient.phase_power(columns, frames, 1.2) == pytest.approx(3 * charge * 1.2 / TS, abs=1e-9)
+        assert transient.phase_power(columns, frames, 1.2) == pytest.approx(6 * charge * 1.2 / TS, abs=1e-9)
     else:
         with pytest.raises(transient.Unreadable, match="out of the pin"):
             transient.phase_power(columns, frames, 1.2)
 
 
-def test_phase_power_against_hand_calculation():
-    # 100 fC a rise on each of three pins at 1.2 V over 2.5 ns: 144 uW
+@pytest.mark.parametrize("pins, uw", [(transient.PINS, 288), (("ph1", "ph2", "ph3"), 144)])
+def test_phase_power_against_hand_calculation(pins, uw):
+    # 100 fC a rise at 1.2 V over 2.5 ns: 48 uW a pin, 288 uW for the six pins and 144 uW for the phases alone
     columns = waves([0, 8, 0, 8])
     frames = pin_currents(columns, 100e-15)
-    assert transient.phase_power(columns, frames, 1.2) == pytest.approx(144e-6, rel=0.01)
+    assert transient.phase_power(columns, frames, 1.2, pins=pins) == pytest.approx(uw * 1e-6, rel=0.01)
+
+
+CHARGES = {"ph1": 60e-15, "ph1b": 120e-15, "ph2": 30e-15, "ph2b": 90e-15, "ph3": 150e-15, "ph3b": 12e-15}
+
+
+def test_pin_loads_against_hand_calculation():
+    # a pin that takes 120 fC at each rise from 1.2 V carries 100 fF
+    columns = waves([0, 8, 0, 8])
+    frames = pin_currents(columns, CHARGES)
+    loads = transient.pin_loads(columns, frames, 1.2)
+    assert list(loads) == list(transient.PINS)
+    for pin, charge in CHARGES.items():
+        assert loads[pin] * 1e15 == pytest.approx(charge / 1.2 * 1e15, rel=0.01), pin
+
+
+def test_pin_loads_without_a_pin_current_fail():
+    columns = waves([0, 8, 0, 8])
+    frames = pin_currents(columns, CHARGES)
+    del columns["iph2b"]
+    with pytest.raises(transient.Unreadable, match="iph2b"):
+        transient.pin_loads(columns, frames, 1.2)
+
+
+@pytest.mark.parametrize("pin", ["ph1", "ph3b"])
+def test_pin_loads_of_a_reversed_pin_current_fail(pin):
+    columns = waves([0, 8, 0, 8])
+    frames = pin_currents(columns, CHARGES)
+    columns["i" + pin] = -columns["i" + pin]
+    with pytest.raises(transient.Unreadable, match=f"{pin} gives .* out of the pin"):
+        transient.pin_loads(columns, frames, 1.2)
+
+
+def test_power_report_prints_each_pin_load_and_the_heaviest(tmp_path):
+    columns = waves([0, 8])
+    pin_currents(columns, CHARGES)
+    found = figures(transient.report("power", transient.read(write(columns, tmp_path / "transient.dat"))))
+    for pin, charge in CHARGES.items():
+        assert found[f"{pin}_load_ff"] == [pytest.approx(charge / 1.2 * 1e15, abs=0.5)], pin
+    assert found["heaviest_pin_ff"] == [pytest.approx(125, abs=0.5)]
+    assert found["phase_pins_uw"] == [pytest.approx(sum(CHARGES.values()) * 1.2 / TS * 1e6, rel=0.01)]
 
 
 def test_power_report_without_the_pin_currents_fails():

@@ -50,8 +50,7 @@ PROVISIONAL_CCLOCK = 100e-15
 PINS = ("ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b")
 PINS_UPPER = tuple(pin.upper() for pin in PINS)
 # set-up sweep: bit 3 changes this long before PH1 rises, rising in odd frames and falling in even ones
-SETUP_PS = (400, 350, 200, 180, 160, 140, 120, 100, 80, 60, 40, 20)
-SETUP_SHIFT = 5e-12
+SETUP_PS, SETUP_SHIFT = transient.SETUP_PS, transient.SETUP_SHIFT
 # hold sweep: bit 3 toggles this long after PH1 starts to fall, so each frame holds the code of the one before
 HOLD_PS = (100, 50, 30, 15)
 EDGE = 30e-12
@@ -389,26 +388,11 @@ def setup_time(frames):
 
 
 def setup_from(delays):
-    """Set-up time from {(ahead in ps, direction): delay in s}, each direction against its own earliest point.
-
-    Walking from the earliest offset to the latest, the set-up time lies where the delay's move
-    from the reference first passes 5 ps, interpolated between the two offsets around it. The
-    sweep alternates direction, so each direction has its own reference. A sweep that never moves
-    5 ps gives its latest offset, a bound."""
-    worst = 0.0
-    for direction in ("rise", "fall"):
-        points = sorted(((ahead, delay) for (ahead, turn), delay in delays.items() if turn == direction), reverse=True)
-        if len(points) < 2:
-            raise StudyError(f"fewer than two {direction} points in the set-up sweep")
-        reference = points[0][1]
-        found = points[-1][0]
-        for (before, old), (ahead, delay) in zip(points, points[1:]):
-            moved, last = abs(delay - reference), abs(old - reference)
-            if moved > SETUP_SHIFT:
-                found = before + (ahead - before) * (SETUP_SHIFT - last) / (moved - last)
-                break
-        worst = max(worst, found * 1e-12)
-    return worst
+    """Set-up time from {(ahead in ps, direction): delay in s} (transient.setup_from)."""
+    try:
+        return transient.setup_from(delays)
+    except transient.Unreadable as error:
+        raise StudyError(str(error))
 
 
 # runs

@@ -2,9 +2,9 @@
 * 10 Ohm while its phase is above 0.6 V, and steers its weight times 20 uA ideally; the common
 * source of one MSB pair (CS3) follows the MSB's held bit from 0.2 V. Each output has 1 pF of its own, so
 * that with the bench's 200 fF and 100 Ohm it settles with tau = 120 ps, slow enough for the
-* bench's time step.
+* bench's time step. The complements PH1B to PH3B are ports only and draw nothing.
 
-.subckt bitwise_dac OUTP OUTN D3 D2 D1 D0 PH1 PH2 PH3 IREF VDD VSS
+.subckt bitwise_dac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS
 rin IREF VSS 10k
 g3 D3 h3 cur = (v(D3) - v(h3)) * 0.05 * (1 + tanh((v(PH1) - 0.6) * 200))
 g2 D2 h2 cur = (v(D2) - v(h2)) * 0.05 * (1 + tanh((v(PH2) - 0.6) * 200))
