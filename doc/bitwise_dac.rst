@@ -43,7 +43,7 @@ The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 i
 
 The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It centres the errors of the block's extracted timing run over tt, ss and ff, the groups and both directions (``benches/lead.py --ran-at``), so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
 
-A bit must be stable at the release stage for the set-up time that the extracted block needs at ss plus a margin of 50 ps, and held until 100 ps after its phase pulse ends. The setup bench measures that set-up time on the extracted block at ss, and the own row setup_time holds it within the 230 ps by which the transient benches change each bit ahead of its phase pulse (tsetup of benches/clock.sp) less the margin. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
+A bit must be stable at the release stage for the set-up time that the extracted block needs at ss plus a margin of 50 ps, and held until 100 ps after its phase pulse ends. The setup bench measures that set-up time on the extracted block at ss, and the own row setup_time holds it within the 320 ps by which the transient benches change each bit ahead of its phase pulse (tsetup of benches/clock.sp) less the margin. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and their LSB and settling figures are the worst of all those steps.
 
 Layout
 ------

@@ -50,7 +50,7 @@ PROVISIONAL_CCLOCK = 100e-15
 PINS = ("ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b")
 PINS_UPPER = tuple(pin.upper() for pin in PINS)
 # set-up sweep: bit 3 changes this long before PH1 rises, rising in odd frames and falling in even ones
-SETUP_PS, SETUP_SHIFT = transient.SETUP_PS, transient.SETUP_SHIFT
+SETUP_PS = (400, 350, 200, 180, 160, 140, 120, 100, 80, 60, 40, 20)
 # hold sweep: bit 3 toggles this long after PH1 starts to fall, so each frame holds the code of the one before
 HOLD_PS = (100, 50, 30, 15)
 EDGE = 30e-12

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block is laid out: the unit cell (current source, cascode and switch pair), the bias mirror, the common-centroid unit array with its guard ring, and a retiming latch with its driver for each bit. The next block's unit cell, with its own release stage beside the switch pair (release_unit and release_pair), and its compact unit array (release_array, one unit cell for each bit, with balanced trees for the phases and the data lines), with the whole next block around it (release_dac, the array with each bit's input inverter), are laid out and signed off as cells, and the project's unit and array rows are measured on them. Its full-scale and compliance rows are met. Its transient rows (timing, settling and power) are measured on the extracted block and missed, because the release path's gate lines are too slow, and its linearity rows on the whole block are not measured yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block (bitwise_dac) is laid out: its unit array (release_array, one unit cell for each bit with balanced trees for the phases and the data lines, a ring of dummies, a p+ guard ring and the bias mirror), whose unit cell (release_unit) holds the current source, the cascode, the switch pair and its own release stage (release_pair), and an input inverter for each bit above the array. The block and its cells are signed off, and so are the cells of the first layout of the block (unit_source, switch_pair, centroid_array and the ringed cells), which the block no longer uses. Its full-scale and compliance rows are met. Its timing, settling and power rows are measured on the extracted block and missed, and its linearity rows are not measured on the whole block yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ Two commands cover the project, each from a fresh clone:
 
 `make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks both arrays and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of the documents Unit sizing and Release path. Attempt 3 of Release path runs the same study on release_array as signoff extracted it: `.venv/bin/python benches/release/study.py --candidates extracted fast --array build/signoff/bitwise_dac/netlists/release_array.spice --phb-shifts --kinds timing power setup --jobs 7` (about 8 minutes of one core a run, 12 runs a candidate), and `python3 benches/release/edits.py EDIT NETLIST` writes the edited netlist of a candidate. `.venv/bin/python benches/release/variant.py build/variants/NAME KEY=VALUE ...` draws release_pair, release_unit and release_array with other stage widths (KEY one of ReleaseSizes' widths or finger) and writes the configuration `build/variants/NAME/stage_NAME.toml` for `signoff run ... --only drc,lvs,pex`, whose extraction the study then reads with `--array`.
 
-The transient benches (timing, settle, glitch, power) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing --setup PS` prints the clock lead that the run's delays give, the midpoint of the least and greatest delay over tt, ss and ff, and with the set-up time at ss each group's data deadline, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. After `bac pex release_array`, `python3 benches/wiring.py build/extracted/release_array.spice NET ...` prints each net's extracted wiring capacitance, `--between NET NET` the capacitance between two nets, and `--resistance NET` the least, median and largest resistance from the net's pin to its pieces. `.venv/bin/python doc/kick_picture.py build/signoff/bitwise_dac "NAME OF THE RUN" doc/array_kick.png` draws the output kick of release_array at every held code and corner from a full sign-off run. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
+The transient benches (timing, settle, glitch, power, setup) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing --ran-at PS --setup PS` prints the clock lead that centres the run's errors, from the lead that the run used (benches/clock.sp), and with the set-up time at ss (the setup bench's figure) each group's data deadline, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. After `bac pex release_array`, `python3 benches/wiring.py build/extracted/release_array.spice NET ...` prints each net's extracted wiring capacitance, `--between NET NET` the capacitance between two nets, and `--resistance NET` the least, median and largest resistance from the net's pin to its pieces. `.venv/bin/python doc/kick_picture.py build/signoff/bitwise_dac "NAME OF THE RUN" doc/array_kick.png` draws the output kick of release_array at every held code and corner from a full sign-off run. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
 A session in Python, from the project's root after `make signoff` has run once:
 
@@ -29,7 +29,7 @@ dac = lib.bitwise_dac(fs=400e6, groups=[[3], [2], [1, 0]], phases=[0.25, 0.5, 0.
 dac.gds(); dac.lvs(); dac.pex(); dac.bench('settle', corner='ss')
 ```
 
-Each cell writes its views with `gds()` to build/gds/NAME.gds and build/netlists/NAME.spice, each through a temporary name, so a failed write leaves the previous views whole. `lvs()`, `pex()`, `bench(name, corner)` and `mc(runs, vdd, bench)` call signoff on the views that `gds()` wrote and return its exit status, with its output passed through. Each writes to a folder of its own under build/signoff (NAME.lvs, NAME.pex, NAME.BENCH.CORNER, NAME.BENCH.mc), so the last full run's build/signoff/bitwise_dac stays as it was. lvs and pex check the cell alone, through a configuration of the cell that they write to build/signoff/NAME.cell.toml. The layout routes three phase pins, so `bitwise_dac` takes three groups and refuses any other number.
+Each cell writes its views with `gds()` to build/gds/NAME.gds and build/netlists/NAME.spice, each through a temporary name, so a failed write leaves the previous views whole. `lvs()`, `pex()`, `bench(name, corner)` and `mc(runs, vdd, bench)` call signoff on the views that `gds()` wrote and return its exit status, with its output passed through. Each writes to a folder of its own under build/signoff (NAME.lvs, NAME.pex, NAME.BENCH.CORNER, NAME.BENCH.mc), so the last full run's build/signoff/bitwise_dac stays as it was. lvs and pex check the cell alone, through a configuration of the cell that they write to build/signoff/NAME.cell.toml. The layout routes three phase pins, so `bitwise_dac` takes three groups and refuses any other number. In this session `unit_source`, `centroid_array` and `guard_ring` still give the cells of the first layout, which the block does not use: `bitwise_dac` builds its own release_array, and the layout and netlist do not depend on fs or the phases, which the benches do not take yet.
 
 The command line has the same steps:
 
