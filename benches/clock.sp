@@ -6,7 +6,7 @@
 * and greatest extracted delay from phase pin to output over tt, ss and ff (benches/lead.py on the
 * block's timing run, datasheet); cclock is the load of the heaviest phase pin of the extracted block,
 * and tsetup the block's extracted set-up time at ss with a 50 ps margin (datasheet)
-.param ts=2.5n lead=280.7p t0=50p tedge=30p pulse=500p tsetup=320p cclock=268f
+.param ts=2.5n lead=274.4p t0=50p tedge=30p pulse=500p tsetup=320p cclock=268f
 
 .subckt clock_driver IN OUT VDR VSS
 xn1 mid IN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4

@@ -3,7 +3,10 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, run_deck, run_transient
+from conftest import CASES, ROOT, load_script, run_deck, run_transient
+
+
+transient = load_script("benches/transient.py")
 
 
 def test_fullscale_is_the_current_sunk_from_outp(deck_runner):
@@ -115,3 +118,76 @@ def test_phase_pins_of_the_bare_stand_in_draw_nothing(latched):
 def test_common_source_probe_reaches_the_unit(latched):
     # the held bit undershoots by a few mV as the MSB falls
     assert latched["settle"]["cs_min_v"] == [pytest.approx(0.2, abs=0.01)]
+
+
+# the set-up bench: dac_setup.sp gives bit 3 to its latch as the lesser of D3 and D3 delayed, so a
+# rise must lead PH1 by the delay to be released on PH1's edge; with max in place of min a fall must.
+# The kit's driver lets D3 fall about 6 ps later than it rises, and PH1 always rises, so a fall
+# reaches the block 6 ps closer to PH1 than its offset
+FALL_LAG = 6
+SETUP_CASES = {"latched": ("dac_latched.sp", None, 0), "rise_200": ("dac_setup.sp", "rise", 200),
+               "fall_212": ("dac_setup.sp", "fall", 212), "fall_172": ("dac_setup.sp", "fall", 172)}
+
+
+@pytest.fixture(scope="module")
+def setup_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("setup")
+    runs = {}
+    for name, (cells, direction, needs) in SETUP_CASES.items():
+        text = (CASES / cells).read_text()
+        if direction:
+            text = text.replace("td=200p", f"td={needs}p")
+            if direction == "fall":
+                text = text.replace("min(v(D3)", "max(v(D3)")
+        (folder / f"{name}.sp").write_text(text)
+        figures = run_transient(ROOT / "benches/setup.sp", folder / f"{name}.sp", folder / name, "setup")
+        runs[name] = figures, transient.read(folder / name / "transient.dat")
+    return runs
+
+
+def test_setup_bit_crosses_each_offset_ahead_of_ph1(setup_runs):
+    # the bench's own drivers between the sources and the pins: a rise keeps its offset, a fall loses FALL_LAG
+    frames = transient.Frames(setup_runs["latched"][1])
+    d3 = setup_runs["latched"][1]["d3"]
+    for frame, ahead in enumerate(transient.SETUP_PS, start=1):
+        phase = frames.phase_edge("ph1", frame)
+        bit = transient.crossings(frames.time, d3, frames.threshold, rising=frame % 2 == 1)
+        bit = bit[(bit > frames.edges[frame - 1]) & (bit < phase)][-1]
+        assert (phase - bit) * 1e12 == pytest.approx(ahead - (0 if frame % 2 else FALL_LAG), abs=1), f"frame {frame}"
+
+
+def test_setup_of_the_latched_stand_in_is_the_latest_offset(setup_runs):
+    # every bit settles at least 94 ps ahead of PH1, so the hold node takes it through 0.1 ps at PH1's
+    # crossing and the output is at 50% tau ln 2 later in every frame; nothing moves, so the bench gives
+    # its bound, the later of the last rise (120 ps) and the last fall (100 ps)
+    figures, waves = setup_runs["latched"]
+    _, delays = transient.setup_time(transient.Frames(waves))
+    for key, delay in delays.items():
+        assert delay * 1e12 == pytest.approx(TAU * math.log(2) * 1e12, abs=5), key
+    assert figures["setup_ps"] == [pytest.approx(120, abs=0.01)]
+
+
+def late(name, ahead, direction):
+    """Hand value of how late in ps the bit reaches the latch of a stand-in after PH1's crossing."""
+    _, limited, needs = SETUP_CASES[name]
+    lag = FALL_LAG if direction == "fall" else 0
+    return max(0, needs - (ahead - lag)) if direction == limited else 0
+
+
+@pytest.mark.parametrize("name", ["rise_200", "fall_212", "fall_172"])
+def test_setup_delays_against_hand_calculation(setup_runs, name):
+    # released on PH1 the output is at 50% tau ln 2 after the pin; a bit that comes later releases itself
+    _, delays = transient.setup_time(transient.Frames(setup_runs[name][1]))
+    for (ahead, direction), delay in delays.items():
+        expected = TAU * math.log(2) * 1e12 + late(name, ahead, direction)
+        assert delay * 1e12 == pytest.approx(expected, abs=5), (ahead, direction)
+
+
+@pytest.mark.parametrize("name, expected", [("rise_200", 200 - 40 * 5 / 40), ("fall_212", 220 - 40 * 5 / (212 - 174)),
+                                            ("fall_172", 180 - 40 * 5 / (172 - 134))])
+def test_setup_against_hand_calculation(setup_runs, name, expected):
+    # rise_200: on time at 200 ps and 40 ps late at 160 ps, so 5 ps lies an eighth of the way between;
+    # fall_212: the falls set 220 ps and 180 ps ahead reach the block 214 ps and 174 ps ahead, on time and
+    # 38 ps late; fall_172 is the same a frame pair later, under the spec's 180 ps where the others are
+    # over it. The direction that never moves bounds the set-up at 120 ps or 100 ps, less in each case
+    assert setup_runs[name][0]["setup_ps"] == [pytest.approx(expected, abs=3)]

@@ -29,6 +29,7 @@ def pulse(time, starts, width, rise=10e-12):
 def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
     """Waveforms of an ideal DAC: each bit's current follows its phase edge after delay with time constant tau.
 
+    delay is one value or a list with one for each frame.
     bump=(height, width) adds a triangle of that height and base at the MSB edges, in the step's direction.
     swap releases bit 3 on the third phase and bits 1 and 0 on the first.
     """
@@ -47,7 +48,7 @@ def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
         for k in range(1, frames):
             change = level[k] - level[k - 1]
             if change:
-                start = edges[k] + fraction * TS + delay
+                start = edges[k] + fraction * TS + (delay[k] if isinstance(delay, list) else delay)
                 shape = 1 - np.exp(-np.clip(time - start, 0, None) / tau)
                 idiff += change * (1 << bit) * UNIT * shape
                 if bump and bit == 3:
@@ -334,6 +335,87 @@ def test_unknown_bench_fails():
         transient.report("noise", waves([0, 8]))
 
 
+# set-up sweep
+
+SETUP_PS = transient.SETUP_PS
+ON_TIME = {"rise": 50, "fall": 70}  # ps from the target to the start of a step whose bit came in time
+
+
+def sweep_waves(needs, frames=len(SETUP_PS) + 1, bit2=()):
+    """The set-up bench on an ideal DAC: bit 3 rises in odd frames and falls in even ones, SETUP_PS ahead of PH1.
+
+    A step of a direction in needs starts late by however much its bit came after needs[direction] ps
+    ahead of PH1. bit2 lists the frames that also hold bit 2."""
+    delays = []
+    for frame in range(frames):
+        direction = "rise" if frame % 2 else "fall"
+        ahead = SETUP_PS[(frame - 1) % len(SETUP_PS)]
+        delays.append((ON_TIME[direction] + max(0, needs.get(direction, 0) - ahead)) * 1e-12)
+    codes = [8 * (frame % 2) + 4 * (frame in bit2) for frame in range(frames)]
+    return waves(codes, delay=delays, tau=0.1e-12)
+
+
+def pin_delay(needs, ahead, direction):
+    """Hand value in ps: the pin leads the target by 150 ps, and a step of tau 0.1 ps is at 50% 0.07 ps in."""
+    return 150 + ON_TIME[direction] + max(0, needs.get(direction, 0) - ahead) + 0.1 * math.log(2)
+
+
+@pytest.mark.parametrize("needs, expected", [({"rise": 200}, 200 - 40 * 5 / 40), ({"fall": 250}, 260 - 40 * 5 / 30)])
+def test_setup_time_against_hand_calculation(needs, expected):
+    # a rise that needs 200 ps is on time at 200 ps and 40 ps late at 160 ps; a fall that needs 250 ps
+    # is on time at 260 ps and 30 ps late at 220 ps. The other direction never moves, so its bound,
+    # 120 ps or 100 ps, is the lesser
+    found, delays = transient.setup_time(transient.Frames(sweep_waves(needs)))
+    assert found == pytest.approx(expected * 1e-12, abs=0.1e-12)
+    assert list(delays) == [(ahead, "rise" if frame % 2 else "fall") for frame, ahead in enumerate(SETUP_PS, 1)]
+    for (ahead, direction), delay in delays.items():
+        assert delay * 1e12 == pytest.approx(pin_delay(needs, ahead, direction), abs=0.05), (ahead, direction)
+
+
+def test_setup_time_of_a_sweep_that_never_moves_is_the_later_last_offset():
+    found, _ = transient.setup_time(transient.Frames(sweep_waves({})))
+    assert found == pytest.approx(max(SETUP_PS[-2:]) * 1e-12, abs=1e-15)
+
+
+def test_setup_time_leaves_out_the_steps_of_other_groups():
+    # bit 2 steps up in frame 3 and down in frame 5, and the MSB's fourteen steps keep their offsets
+    plain = transient.setup_time(transient.Frames(sweep_waves({"rise": 200})))
+    found, delays = transient.setup_time(transient.Frames(sweep_waves({"rise": 200}, bit2=(3, 4))))
+    assert found == pytest.approx(plain[0], abs=0.01e-12)
+    assert delays == pytest.approx(plain[1], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("frames", [len(SETUP_PS), len(SETUP_PS) + 2])
+def test_setup_sweep_of_the_wrong_length_fails(frames):
+    # one step fewer or one more than the bench's offsets
+    with pytest.raises(transient.Unreadable, match=f"^{frames - 1} MSB steps in the set-up sweep, not {len(SETUP_PS)}$"):
+        transient.setup_time(transient.Frames(sweep_waves({}, frames)))
+
+
+def test_setup_report_prints_each_step_then_the_setup():
+    needs = {"rise": 200}
+    lines = transient.report("setup", sweep_waves(needs))
+    assert len(lines) == len(SETUP_PS) + 1
+    for line, (frame, ahead) in zip(lines, enumerate(SETUP_PS, 1)):
+        found = re.fullmatch(r"\* msb (rise|fall) set (\d+) ps ahead of PH1: (\S+) ps from the pin", line)
+        assert found, line
+        direction = "rise" if frame % 2 else "fall"
+        assert found.group(1, 2) == (direction, str(ahead))
+        assert float(found.group(3)) == pytest.approx(pin_delay(needs, ahead, direction), abs=0.06)
+    assert figures(lines) == {"setup_ps": [pytest.approx(195, abs=0.01)]}
+
+
+@pytest.mark.parametrize("codes, says", [([0, 8], f"1 MSB steps in the set-up sweep, not {len(SETUP_PS)}"),
+                                         (None, "No such file")])
+def test_setup_post_of_a_short_or_missing_run_fails(tmp_path, monkeypatch, capsys, codes, says):
+    if codes:
+        write(waves(codes), tmp_path / "transient.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert transient.main(["transient.py", "setup"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith("transient setup: ") and says in captured.err
+
+
 STIMULUS = ROOT / "benches" / "stimulus.py"
 
 
@@ -351,3 +433,60 @@ def test_stimulus_refuses_bad_codes(args, capsys):
     stimulus = load_script("benches/stimulus.py")
     assert stimulus.main(args) == 2
     assert "stimulus:" in capsys.readouterr().err
+
+
+def clock_values(vdd=1.2):
+    """The .param values of benches/clock.sp in seconds, and vdd."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    line = re.search(r"^\.param (.*)$", (ROOT / "benches" / "clock.sp").read_text(), re.M).group(1)
+    values = {"vdd": vdd}
+    for name, number, unit in re.findall(r"(\w+)=([\d.]+)([fpnu]?)", line):
+        values[name] = float(number) * scale.get(unit, 1)
+    return values
+
+
+def spice_value(text, values):
+    return eval(re.sub(r"(?<=\d)p", "e-12", text.strip("{}")), {}, dict(values))
+
+
+def test_setup_bit_is_set_each_offset_ahead_of_ph1():
+    # PH1's pulse of benches/clock.sp falls at its delay and rises again after its width, so frame k's rise
+    # starts at delay + tedge + width + (k - 1) ts and crosses 50% half an edge later
+    stimulus = load_script("benches/stimulus.py")
+    text = "\n".join(stimulus.setup_lines())
+    values = clock_values()
+    clock = re.search(r"^vph1 ph1_in VSS pulse\((.*)\)$", (ROOT / "benches" / "clock.sp").read_text(), re.M)
+    high, low, delay, fall, rise, width, period = (spice_value(field, values) for field in clock.group(1).split())
+    assert (high, low, period) == (1.2, 0, values["ts"])
+    body = re.search(r"^vd3 d3_in 0 pwl\((.*?)\)$", text, re.M | re.S).group(1).replace("\n+ ", " ").split()
+    points = list(zip(body[0::2], body[1::2]))
+    assert points[0] == ("0", "0") and len(points) == 2 * len(SETUP_PS) + 1
+    for frame, ahead in enumerate(SETUP_PS, start=1):
+        (start, old), (end, new) = points[2 * frame - 1:2 * frame + 1]
+        assert (old, new) == (("0", "{vdd}") if frame % 2 else ("{vdd}", "0")), f"frame {frame}"
+        start, end = spice_value(start, values), spice_value(end, values)
+        assert end - start == pytest.approx(values["tedge"], abs=1e-16)
+        middle = delay + fall + width + (frame - 1) * period + rise / 2
+        assert middle - (start + end) / 2 == pytest.approx(ahead * 1e-12, abs=0.01e-12), f"frame {frame}"
+    for bit in (2, 1, 0):
+        assert f"vd{bit} d{bit}_in 0 0" in text.splitlines()
+
+
+def test_setup_sources_are_the_generators():
+    text = (ROOT / "benches" / "setup.sp").read_text()
+    made = subprocess.run([sys.executable, str(STIMULUS), "--setup"], capture_output=True, text=True, check=True)
+    assert made.stdout.startswith("* bit 3 of the set-up sweep, written by benches/stimulus.py --setup\n")
+    assert made.stdout in text
+
+
+@pytest.mark.parametrize("args", [["--setup", "0", "8"], ["0", "8", "--setup"], ["--setup", "--random", "4"]])
+def test_stimulus_refuses_setup_with_codes(args, capsys):
+    stimulus = load_script("benches/stimulus.py")
+    assert stimulus.main(args) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith("stimulus:")
+
+
+def test_stimulus_refuses_setup_with_codes_on_the_command_line():
+    made = subprocess.run([sys.executable, str(STIMULUS), "--setup", "0", "8"], capture_output=True, text=True)
+    assert made.returncode == 2 and made.stdout == "" and "stimulus:" in made.stderr
