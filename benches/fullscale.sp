@@ -19,7 +19,9 @@ vph3b PH3B 0 0
 voutp OUTP 0 0.6
 voutn OUTN 0 0.6
 
-* the mirror's inner nodes need a first guess, or the operating point may take gmin stepping
+* the mirror's inner nodes need a first guess; with KLU the extracted block's operating point took
+* 6.5 s at ss where the default solver took 79 s, with the same current
+.option klu
 .nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
 
 .control

@@ -16,7 +16,8 @@ GUARD = 20e-12  # a settled level ends this long before the next bit or release 
 LATEST = 100e-12  # a step not crossed this long after its target is reported as late by at least that
 BAND = 0.01
 SHORTEST = 1e-9  # an unsettled step's window must be this long for its length to bound the settling time
-# bit 3's offsets ahead of PH1 in the setup bench, one a frame; rises and falls alternate, each 40 ps apart
+# bit 3's offsets ahead of PH1 in the setup bench, one a frame; rises and falls alternate, and below
+# 320 ps each direction's offsets lie 40 ps apart
 SETUP_PS = (400, 380, 320, 300, 280, 260, 240, 220, 200, 180, 160, 140, 120, 100)
 SETUP_SHIFT = 5e-12  # a release delay that moves this much from its earliest-set value marks the set-up time
 

@@ -136,6 +136,7 @@ def setup_runs(tmp_path_factory):
     for name, (cells, direction, needs) in SETUP_CASES.items():
         text = (CASES / cells).read_text()
         if direction:
+            assert "td=200p" in text and "min(v(D3)" in text
             text = text.replace("td=200p", f"td={needs}p")
             if direction == "fall":
                 text = text.replace("min(v(D3)", "max(v(D3)")
@@ -183,11 +184,17 @@ def test_setup_delays_against_hand_calculation(setup_runs, name):
         assert delay * 1e12 == pytest.approx(expected, abs=5), (ahead, direction)
 
 
-@pytest.mark.parametrize("name, expected", [("rise_200", 200 - 40 * 5 / 40), ("fall_212", 220 - 40 * 5 / (212 - 174)),
+# listed miss (tests:setup_stand_in in signoff/pending): on the stand-in's ideal switch the deck's 10 ps
+# step moves the release by up to 6 ps from frame to frame, which reads as a set-up 10 ps early
+MISS = pytest.mark.xfail(reason="tests:setup_stand_in, the setup deck's 10 ps step on the stand-in", strict=False)
+
+
+@pytest.mark.parametrize("name, expected", [pytest.param("rise_200", 200 - 40 * 5 / 40, marks=MISS),
+                                            ("fall_212", 220 - 40 * 5 / (212 - 174)),
                                             ("fall_172", 180 - 40 * 5 / (172 - 134))])
 def test_setup_against_hand_calculation(setup_runs, name, expected):
     # rise_200: on time at 200 ps and 40 ps late at 160 ps, so 5 ps lies an eighth of the way between;
     # fall_212: the falls set 220 ps and 180 ps ahead reach the block 214 ps and 174 ps ahead, on time and
-    # 38 ps late; fall_172 is the same a frame pair later, under the spec's 180 ps where the others are
-    # over it. The direction that never moves bounds the set-up at 120 ps or 100 ps, less in each case
+    # 38 ps late; fall_172 is the same a frame pair later, below the 180 ps offset where fall_212 is above
+    # it. The direction that never moves bounds the set-up at 120 ps or 100 ps, less in each case
     assert setup_runs[name][0]["setup_ps"] == [pytest.approx(expected, abs=3)]
