@@ -258,14 +258,23 @@ def glitch(frames, group="msb"):
     return results
 
 
-def setup_time(frames):
-    """(set-up in s, {(ahead in ps, direction): delay from the phase pin}) of the set-up sweep."""
-    delays = {}
+def setup_time(frames, waves):
+    """(set-up in s, {(ahead in ps, direction): delay from the phase pin}) of the set-up sweep.
+
+    Each offset is measured at the pins, from D3's 50% crossing to PH1's, because the drivers of D3
+    and PH1 carry different loads and the sources' offsets of SETUP_PS do not reach the pins unchanged."""
     steps = [(change, delay) for name, change, _, delay, _ in timing(frames) if name == "msb"]
     if len(steps) != len(SETUP_PS):
         raise Unreadable(f"{len(steps)} MSB steps in the set-up sweep, not {len(SETUP_PS)}")
-    for (change, delay), ahead in zip(steps, SETUP_PS):
-        delays[(ahead, "rise" if change > 0 else "fall")] = delay
+    edges = [frames.phase_edge("ph1", frame) for frame, name, *_ in frames.steps() if name == "msb"]
+    bit = column(waves, "d3")
+    changes = np.sort(np.concatenate([crossings(frames.time, bit, frames.threshold, rising) for rising in (True, False)]))
+    delays = {}
+    for (change, delay), edge in zip(steps, edges):
+        before = changes[changes < edge]
+        if not len(before) or edge - before[-1] > frames.period / 2:
+            raise Unreadable(f"D3 does not change in the half period ahead of the PH1 edge at {edge * 1e9:.3f} ns")
+        delays[(round((edge - before[-1]) * 1e12, 2), "rise" if change > 0 else "fall")] = delay
     return setup_from(delays), delays
 
 
@@ -378,9 +387,9 @@ def report(bench, waves):
         lines += [f"{pin}_load_ff = {load * 1e15:.1f}" for pin, load in loads.items()]
         lines.append(f"heaviest_pin_ff = {max(loads.values()) * 1e15:.1f}")
     elif bench == "setup":
-        found, delays = setup_time(frames)
+        found, delays = setup_time(frames, waves)
         for (ahead, direction), delay in delays.items():
-            lines.append(f"* msb {direction} set {ahead} ps ahead of PH1: {delay * 1e12:.2f} ps from the pin")
+            lines.append(f"* msb {direction} set {ahead:.2f} ps ahead of PH1 at the pins: {delay * 1e12:.2f} ps from the pin")
         lines.append(f"setup_ps = {found * 1e12:.2f}")
     else:
         raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch, power and setup")

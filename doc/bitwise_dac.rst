@@ -53,7 +53,7 @@ The block is release_array with the four input inverters above it. The array is 
 Transient testbenches
 ---------------------
 
-The timing, settle, glitch, power and setup benches share one clock generator (benches/clock.sp). The sampling clock, the three phase pulses and their three complements each pass through the same two-inverter driver of kit devices, on a supply of its own, and the sampling clock's driver carries cclock, the effective load of the heaviest phase pin of the extracted block (design review finding 20, datasheet). The frame starts at the 50% crossing of the driven sampling clock. The phase pulses are high when the transient starts, so the operating point sees the release stages transparent at code 0. The bits pass through the same drivers, and their sources are written by benches/stimulus.py from a list of codes. Each output is loaded by 200 fF to ground and 100 Ohm to a 0.6 V source, whose current is the output current.
+The timing, settle, glitch, power and setup benches share one clock generator (benches/clock.sp). The sampling clock, the three phase pulses and their three complements each pass through the same two-inverter driver of kit devices, on a supply of its own, and the sampling clock's driver carries cclock, the effective load of the heaviest phase pin of the extracted block (design review finding 20, datasheet). Every phase driver also carries a dummy load ahead of its pin's 0 V source, which brings it to cclock with its pin, so every driver carries one load and the drivers' own spread over corners is not charged to the block. The dummy loads are not counted in the pins' power or loads. The frame starts at the 50% crossing of the driven sampling clock. The phase pulses are high when the transient starts, so the operating point sees the release stages transparent at code 0. The bits pass through the same drivers, and their sources are written by benches/stimulus.py from a list of codes. Each output is loaded by 200 fF to ground and 100 Ohm to a 0.6 V source, whose current is the output current.
 
 benches/transient.py reads the waveforms that each deck writes and prints the figures. A bit is read at the falling edge of its phase, and a group's step is taken where its bits change between frames. The step's 50% level lies halfway between the ideal levels of the codes before and after it, on the staircase through the first frame's level, in which every code adds two unit currents. The step's error is its first crossing of that level after the sampling edge, less the target phase. A step that is never crossed gets the end of the waveform as its crossing, so its error is a lower bound and is marked so in the log. Because the staircase does not depend on later frames, a group released on the wrong phase still shows as late or early.
 

@@ -56,7 +56,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - With a lead of about 78 ps, PH1 rises at 547 ps, and a set-up time of Ts/8 asks for D3 at 235 ps after the sampling edge, about 3.4 FO4 delays at ss. No SAR comparator deciding a small input can meet that.
      - medium
      - The set-up time is what the extracted latch needs at ss plus a small margin. The timing and settle benches apply each bit at that latest instant and clear it at the next sampling edge.
-     - set-up run on the extracted latch (*open*); the schematic set-up sweep of attempt 2's stage at ss, 130 ps (Release path); the transient benches set each bit 200 ps ahead of its phase
+     - own row setup_time, the setup bench on the extracted block at ss (datasheet); the transient benches set each bit 320 ps ahead of its phase, the set-up time with the 50 ps margin
    * - 10
      - The mirror's reference branch is three unit devices in series. Drawn as three devices joined by metal, its two series nodes and its VSS and VBN wires carried the reference current through single vias and long narrow straps, and the extracted unit current came out 3.3 % to 4.1 % above the schematic's.
      - high
@@ -66,23 +66,23 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - On the extracted array every operating point started with gmin stepping, because the mirror's bias loop has no current at the zero start, and alterparam with reset reads the circuit again for every code. One linearity sample took 59 s, so 120 samples would not fit the CI budget on 2 cores.
      - high
      - The linearity bench gives the mirror's inner nodes a first guess, sets the codes with alter on the gate sources within one run, and uses the KLU solver. One sample takes about 8 s.
-     - the array's linearity bench in every sign-off run; the block's linearity bench, whose latches defeat a single first guess (*open*, bitwise_dac 3)
+     - the array's linearity bench in every sign-off run; the block's linearity bench (*open*, bitwise_dac 3f)
    * - 12
      - The schematic release path (PH through the bench driver, the latch, the driver and 8, 4, 2 or 1 unit pairs into 100 Ohm and 300 fF) takes 150 ps to 185 ps at tt, not 70 ps. With ideal 10 ps gate steps the switches and the output load alone take 69 ps, because the charge that the switch overlap capacitance injects into the outputs runs the wrong way through the 100 Ohm load. The gate part spreads like two or three gate delays, so with one 187 ps lead the error reaches +60 ps at ss and -83 ps at ff.
      - high
      - The spread, not the delay, is the designed figure. Attempt 2 puts a clocked inverter and a static driver beside every switch pair, with PH and PHB from the clock generator, and spreads by 69.3 ps on the schematic (findings 14 to 16).
-     - Release path (attempts 1 and 2); rows phase_msb, phase_bit2 and phase_lsb on the extracted block, missed (*open*, finding 13)
+     - Release path (attempts 1 to 3); rows phase_msb, phase_bit2 and phase_lsb on the extracted block on release_array (datasheet)
    * - 13
      - The extracted block takes 377 ps to 656 ps from the phase pin to the output's 50% crossing over tt, ss and ff, three to four times the schematic path of Release path (attempt 1), which carried the wiring capacitance but no wiring resistance. A probe of the extracted netlist at tt showed the MSB gate line rising within about 100 ps at its driver and over about 500 ps at the switch gates. With one lead the errors spread from -189 ps to +80 ps, and the falling steps settle with long tails. The block draws 1.6 mW to 2.3 mW in all, against 1 mW, most of it in the latches and drivers that charge these lines.
      - high
      - None in this layout. Attempt 2 puts the release stages beside the switch pairs, so every gate line is a stub of about 8 um, and the long lines become phase and data trees driven from outside the block's supply or only when a bit changes (bitwise_dac 3c to 3e).
-     - rows phase_msb, phase_bit2, phase_lsb, settling and power on the extracted block, missed (*open*)
+     - rows phase_msb, phase_bit2, phase_lsb, settling and power on the extracted block on release_array, which replaced this layout; settling and power missed (*open*, bitwise_dac 3i)
 
    * - 14
      - A clocked inverter that drives a switch gate puts its clock devices on that gate, and on every held unit the high line moves by 50 mV to 90 mV at each edge of its phase. At ff the eight held MSB units move the output by 91 uA at a PH1 edge, so a one-unit step of bit 0 crosses its 50% level more than 1.4 ns early in the sign-off timing bench whatever the lead, and no step settles within 1% (schematic release study, candidates unit, keeper and bit).
      - high
      - A static driver between each clocked inverter and its switch gate, so no clock device touches a switch gate. The output then moves by 1.9 uA to 3.2 uA at an edge, which still misses 1% of a one-unit step (0.4 uA).
-     - feedthrough, settling and sign-off timing figures of every candidate in the release study (Release path); rows phase_lsb and settling on the block of bitwise_dac 3e (*open*)
+     - feedthrough, settling and sign-off timing figures of every candidate in the release study (Release path); row phase_lsb on the block; row settling on the block, missed (*open*, bitwise_dac 3i)
    * - 15
      - With bits 3 and 2 at code 0, OUTN sits 30 mV below OUTP, and the switches work only 30 mV to 60 mV above triode at tt and ff. A step of bit 1 or bit 0 alone rises 24 ps to 27 ps sooner than it falls at tt, and the eight-unit MSB step runs 15 ps to 20 ps ahead of bits 2, 1 and 0, against 10 ps for each.
      - medium
@@ -92,37 +92,37 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The data path from a bit pin to its stages took over 200 ps at ss: each bit's input inverter was sized like bit 3's for each unit although bits 1 and 0 carry more tree wire a unit, two inverters sat at the pin, and wide single fingers, which the kit's models do not scale (a 66 um PMOS finger gave 1.74 mA at ss, seven fingers of the same width 6.23 mA), weakened the drivers. Bits reached their stages after the phase edge, which also lengthened the falling steps of bits 1 and 0.
      - medium
      - One input inverter at each pin, sized for its tree's load, and no finger wider than 4 um. The set-up time at ss is 130 ps.
-     - set-up sweep at ss in the release study; the extracted stage's set-up (*open*, bitwise_dac 3e)
+     - set-up sweep at ss in the release study; own row setup_time on the extracted block at ss
    * - 17
      - The timing figures of attempt 2 rest on the bench's own skew between PH and PHB: PHB crosses 2.6 ps to 8.9 ps after PH at the pins, and nothing bounds that skew. In the reviewer's runs with every PHB 10 ps later at tt, ss and ff, the spread grew from 69.3 ps to 89.2 ps, a worst error of 44.6 ps at the best lead, about 2 ps of spread for each ps of lag.
      - high
      - The next block's ports require PHB within 3 ps of the bench's skew at every corner, and a PHB made from PH by an inverter is ruled out (Release path, attempt 2).
-     - study runs with PHB shifted by -10, -5, +5 and +10 ps at tt, ss and ff (*open*); sign-off timing with the clock generator's PHB path (*open*, bitwise_dac 3e)
+     - study runs with PHB shifted by -10 and +10 ps at tt, ss and ff (Release path, attempt 3); sign-off timing with every PHB from a driver of its own in the clock generator, on time only (*open*, bitwise_dac 3i)
    * - 18
      - The plan's lead, the mean of the ss and ff delays, leaves driven 1.1 ps of the 40 ps window. With 2 fF more on each of D, XP, XN, GP and GN of every unit, the reviewer's runs lengthened the delays by 6 ps to 15 ps, and at the plan's lead of 223.2 ps bit 0 rising at ff erred by -43.8 ps, while the best lead kept 39.3 ps.
      - high
      - The next block takes its lead as the midpoint of the extreme errors on the extracted block, and the rise and fall fix of finding 15 is needed for margin.
-     - the best lead taken from the extracted timing run (*open*, bitwise_dac 3e); the local-capacitance case kept as a study run (*open*)
+     - the lead of benches/clock.sp, which centres the errors of the block's extracted timing runs (benches/lead.py --ran-at, datasheet); the local-capacitance case kept as a study run (*open*)
    * - 19
      - The six phase pins draw 546 uA at ff from the clock generator's supply in the power run (721 uW), which the power row does not count, and the dummy phase load is a third of it. Attempt 1 made PHB inside the block, where it was counted; counted the same way, the three PHB pins would bring driven to 1145 uW.
      - medium
      - Release path gives the clock generator's share beside the power row. Drivers sized for each pin, not dummy load, are the clock generator's task.
-     - the power bench prints the phase pins' power (phase_pins_uw) beside total_uw, 357.5 uW at ff on today's block (datasheet), with a check against C V^2 f on a stand-in with 100 fF a pin (tests/test_block_benches.py); the block of bitwise_dac 3e, with PHB pins, is measured when it exists
+     - the power bench prints the six phase pins' power (phase_pins_uw) and loads beside total_uw on the block (datasheet), with a check against C V^2 f on a stand-in with 100 fF a pin (tests/test_block_benches.py)
    * - 20
      - The sign-off benches load the sampling clock's driver with 300 fF, while the next block's phase pins carry about 159 fF. The heavier load delays the reference edge by 13.4 ps at ss, 8.8 ps at tt and 6.0 ps at ff, so it narrows the spread by 7.4 ps and hides 3.7 ps of worst error.
      - medium
-     - benches/clock.sp gets the extracted block's measured phase pin load and PHB drivers with the next block (bitwise_dac 3e).
-     - sign-off timing with the sampling clock's load equal to the measured pin load (*open*, bitwise_dac 3e)
+     - benches/clock.sp loads the sampling clock with 268 fF, the heaviest phase pin of the extracted block (PH1B, power bench at tt), and brings every phase driver to that load with a dummy load ahead of its pin, so every driver carries one load.
+     - the power bench's pin loads (PIN_load_ff, heaviest_pin_ff) in every sign-off run (datasheet); tests/test_block_benches.py
    * - 21
      - The study's settle runs use a lead of 150 ps, at which PH1 falls 350 ps after the target, and its kick holds the falling MSB step outside its band until 405 ps at tt and 411 ps at ff.
      - low
      - Release path gives settling at the best lead of 208.3 ps (125 ps to 353 ps for the MSB steps) and states that leads under about 170 ps with 500 ps pulses fail.
-     - the settle runs of the lead check (Release path); sign-off settling at the extracted lead (*open*, bitwise_dac 3e)
+     - the settle runs of the lead check (Release path); row settling on the block at its lead, missed (*open*, bitwise_dac 3i)
    * - 22
      - The first release_array took OUTP and OUTN along every unit row to spines over both dummy columns and joined them on buses above the field. The extraction gave each output 242 fF of wiring against the 100 fF that the release study assumed, which slows every step and its settling.
      - medium
      - Each output row ends at one Metal5 spine in the middle of the field, which leaves the array as the pin. With the VDD shields of finding 26, OUTP carries 187.4 fF and OUTN 175.3 fF. The 12.1 fF between them is not yet balanced.
-     - extraction of release_array with benches/wiring.py (datasheet); the block's settling with the new array (*open*, bitwise_dac 3e)
+     - extraction of release_array with benches/wiring.py (datasheet); row settling on the block, missed (*open*, bitwise_dac 3i)
    * - 23
      - With the trees' Metal4 wires stacked 0.44 um apart in the order PH1, PH1B, PH2, and so on, each phase ran beside its complement over every branch. PH1 and PH1B shared 77 fF, which the opposite edges of a phase and its complement double.
      - medium
@@ -142,7 +142,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - With the trees' lanes from 1.5 um into each unit, PH1's lane ran 0.42 um beside the OUTN spine in the middle of the field, and the extraction gave 4.83 fF from PH1 to OUTN against 0.49 fF to OUTP. Each PH1 edge then puts about 5.8 fC into one output alone, a differential kick at every MSB release.
      - medium
      - The output spines lie between two VDD spines and the output tracks between two VDD tracks, and the lanes started 2.5 um into a unit (finding 28 moved them to 6.3 um). PH1 coupled 0.46 fF to OUTN and 0.47 fF to OUTP. The independent review also found VBN and VCAS coupled unevenly to each phase and its complement (PH3B 2.85 fF and 4.79 fF, PH3 0.44 fF and under 0.8 fF), which left a slow tail after each phase edge. VDD tracks now lie between the bias tracks and the pads and tree wires, and PH3B couples 0.71 fF to VBN and 0.20 fF to VCAS.
-     - ``python3 benches/wiring.py --between`` on the extraction of release_array; glitch and settling of the block with the new array (*open*, bitwise_dac 3e)
+     - ``python3 benches/wiring.py --between`` on the extraction of release_array; stretch row glitch_msb on the block (datasheet); row settling on the block, missed (*open*, bitwise_dac 3i)
    * - 27
      - With code 10 held and the other groups' phases low, each PH3 edge moves the differential output of the extracted array by 8.6 uA to 13.2 uA over the corners and each PH1 edge by 3.0 uA to 5.4 uA, and after a PH1 edge the output takes 435 ps to 687 ps to return within 0.4 uA (1% of a one-unit step). PH2's edges move it by 0.6 uA to 2.7 uA. The schematic array kicks by 3.5 uA to 5.0 uA and returns in 126 ps to 173 ps.
      - high
@@ -152,7 +152,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - The settle window of a group runs to the next step, so every other phase edge falls inside it and must leave the output within the smallest step's band, 0.4 uA. A trace of finding 27 on copies of the extracted array at tt, one change at a time, found four causes. PH1 coupled 0.57 fF into the common-source nets of its units and 0.58 fF into their source-to-cascode nets, against 0.06 fF and 0.20 fF from PH1B, and the charge left through the cascode from the slow source-to-cascode node, which made the 685 ps tail. Above the field the VDD shields ended, and the PH3B trunk ran beside the OUTP spine (1.01 fF against 0.14 fF into OUTN). PH2's lane lay over the OUTP risers. VDD drooped by about 15 mV at every unit at each edge, because the field drew its supply from the pin on the mirror, through 47.6 ohm to the median piece of VDD (``benches/wiring.py --resistance VDD`` on the extraction of commit eb01412), and the switch gates follow VDD through the static drivers.
      - high
      - Redrawn in five steps. Steps 1 to 3 were measured at tt with code 10 held, by the code-10 deck of benches/array_kick.py at commit 0823507 with a 10 ps step, on signoff's extraction of each step's layout, and steps 4 and 5 over the six codes of the settle bench. (1) The trees' Metal5 lanes lie over the release stages, 0.44 um apart from 6.3 um into a unit, a VSS Metal3 plate lies under the trees' Metal4 wires over every source row, and the output spines lie between VDD spines up to their pins: 11.4 uA to 3.2 uA, with the tail 687 ps to 485 ps. (2) NMOS decoupling of 63 um by 2 um fills the band of the dummies of the unit rows: 2.0 uA. (3) A VDD line runs between the output risers and the lanes: 1.9 uA and 205 ps. (4) No data line lies beside a phase of its own group (PH1 to DB3 9.3 fF where it was 101.8 fF): 1.6 uA and 175 ps, and over the six codes 2.1 uA, 1.8 uA and 3.6 uA at tt, ss and ff in the CI run of commit 8c3fcd4, with tails past the window at every corner. (5) Every dummy holds the decoupling, VDD lines at the left edge of the columns keep the H-tree's half-pitch verticals from the next unit's cascode, and VDD enters on a pin in the middle of a 3 um bus with 3 um spines, 15.4 ohm from the median piece of VDD: 1.49 uA, 1.55 uA and 1.67 uA at tt, ss and ff over the six codes, with tails of 175 ps to 215 ps, in the sign-off run of a clean clone of commit 645dd71. (6) Six Metal3 risers, where there were two, join each unit's n-well tap strap to its row's VDD track, which puts the median piece of VDD 9.2 ohm from the pin. With the bench of finding 29 the sign-off run of a clean clone of commit be79dd4 gave 1.54 uA, 1.61 uA and 1.81 uA at tt, ss and ff, with tails of 175 ps to 225 ps and net charges of 0.12 fC at most. That is no better than step 5 within the 0.55 uA by which two extractions of one layout differ at ff (Verification time). PH1 and PH1B couple 0.18 fF and 0.15 fF into OUTP and 0.25 fF and 0.17 fF into OUTN, and PH3B 0.10 fF into each (``wiring.py --between`` on the extraction of 645dd71). Two parts remain, and both stay above the band. The largest kick, on the PH1 edges with code 8 held, is the release stage's own feedthrough: with every VDD and VSS piece of the extraction of 645dd71 tied to its pin it stays at 1.58 uA, 1.80 uA and 1.44 uA at tt, ss and ff, about 0.2 uA for each of the eight MSB units, and the schematic array, without any wiring, kicks 5.7 uA at the PH1 rise with code 10. There the held XP of an MSB unit rises 30 mV and its XN dips 94 mV as each shares charge with the node between its clock and data devices, and the drivers pass 4 mV to 9 mV onto the switch gates. Clock devices of equal width do not cancel it (8.0 uA with a 4 um NMOS, 5.2 uA with a 2 um PMOS). On the PH2 and PH3 edges, and on every edge with code 0, the supply networks carry most of the kick: tying them took the PH3 rise from 0.85 uA, 0.89 uA and 1.49 uA to 0.34 uA, 0.39 uA and 0.53 uA at tt, ss and ff, and at ff VDD alone took it to 0.45 uA and VSS alone to 0.90 uA. Attempt 3 of Release path judged the stage's candidates on this bench: with the clock devices at the rails (swapped) the largest kick went from 1.56 uA to 1.13 uA at tt and from 1.64 uA to 1.45 uA at ss, and rose from 1.63 uA to 1.83 uA at ff, while a PH3 rise with code 0 held at ss stayed outside the band for 445 ps; that is no better within the spread of two extractions, and the stage of twice the width (fast) kicked 1.58 uA, 1.41 uA and 1.97 uA. The supply of the block is drawn in bitwise_dac 3e; VSS reaches the field only over the tap stripes and the guard ring, 8.2 ohm from its pin at the median piece and up to 21 ohm in the units (``wiring.py --resistance VSS`` on the extraction of 645dd71).
-     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, array_kick_tail met at every corner and array_kick_peak missed (*open*); row settling on the block (*open*, bitwise_dac 3e)
+     - own rows array_kick_peak and array_kick_tail (benches/array_kick.py) at tt, ss and ff on the six codes of the settle bench, array_kick_tail met at every corner and array_kick_peak missed (*open*); row settling on the block, missed (*open*, bitwise_dac 3i)
    * - 29
      - benches/array_kick.py took each code's held level 1.5 ns after every phase fell, while the output was still settling from the fall. Run with no release edges on the extraction of 645dd71 at tt and ss, the output at ss with code 8 moved on by 0.09 uA after the held window, so every 1 ns window gained about -0.09 fC that no edge had put there, two rising edges read a charge of the wrong sign, and the ss charges of the datasheet were set by it.
      - medium

@@ -57,28 +57,50 @@ def deck_runner(tmp_path):
 
 CONFIG = ROOT / 'signoff' / 'bitwise_dac.toml'
 MODELS = 'ihp-sg13g2/libs.tech/ngspice'
+CLOCK = 'benches/clock.sp'
 
 
-def kit_header(vdd):
-    """What signoff puts ahead of a deck at tt: the kit's models, the supply and the configuration's includes."""
+def kit_header(vdd, clock=None):
+    """What signoff puts ahead of a deck at tt: the kit's models, the supply and the configuration's includes.
+
+    clock, if given, is included in place of benches/clock.sp."""
     kit = os.environ.get('PDK_ROOT')
     if not kit or not (Path(kit) / MODELS).is_dir():
         raise DeckFailed(f'PDK_ROOT does not hold {MODELS}')
     models = Path(kit) / MODELS
     includes = tomllib.loads(CONFIG.read_text()).get('spice', {}).get('include', [])
+    if clock and CLOCK not in includes:
+        raise DeckFailed(f'{CONFIG.name} does not include {CLOCK}')
     lines = [f'.lib {models}/models/cornerMOSlv.lib mos_tt', '.temp 27', f'.param vdd={vdd}']
-    lines += [f'.include {ROOT / path}' for path in includes]
+    lines += [f'.include {clock if clock and path == CLOCK else ROOT / path}' for path in includes]
     init = ['set num_threads=1', 'set ng_nomodcheck'] + [f'osdi {models}/osdi/{name}.osdi' for name in ('psp103', 'psp103_nqs')]
     return lines, '\n'.join(init) + '\n'
 
 
-def run_transient(deck, cells, folder, bench, vdd=1.2):
-    """Run a transient bench deck on stand-in cells with the kit's drivers, then its post script."""
+def unloaded_clock(folder):
+    """A copy of benches/clock.sp in folder whose phase drivers carry no dummy load."""
+    lines = (ROOT / CLOCK).read_text().splitlines(keepends=True)
+    zeroed = 0
+    for index, line in enumerate(lines):
+        if line.startswith('.param'):
+            lines[index], count = re.subn(r'\b(dummy\w*)=\S+', r'\1=0', line)
+            zeroed += count
+    if not zeroed:
+        raise DeckFailed(f'{CLOCK} sets no dummy load')
+    path = folder / 'clock.sp'
+    path.write_text(''.join(lines))
+    return path
+
+
+def run_transient(deck, cells, folder, bench, vdd=1.2, dummies=True):
+    """Run a transient bench deck on stand-in cells with the kit's drivers, then its post script.
+
+    With dummies false the phase drivers carry no dummy load, for hand calculations on unloaded drivers."""
     if shutil.which('ngspice') is None:
         raise DeckFailed('ngspice is not on PATH')
-    header, init = kit_header(vdd)
-    title, body = Path(deck).read_text().split('\n', 1)
     folder.mkdir(parents=True, exist_ok=True)
+    header, init = kit_header(vdd, None if dummies else unloaded_clock(folder))
+    title, body = Path(deck).read_text().split('\n', 1)
     (folder / '.spiceinit').write_text(init)
     (folder / 'deck.sp').write_text('\n'.join([title, *header, f'.include {Path(cells).resolve()}', body]))
     done = subprocess.run(['ngspice', '-b', 'deck.sp'], cwd=folder, capture_output=True, text=True, timeout=300)

@@ -341,18 +341,30 @@ SETUP_PS = transient.SETUP_PS
 ON_TIME = {"rise": 50, "fall": 70}  # ps from the target to the start of a step whose bit came in time
 
 
-def sweep_waves(needs, frames=len(SETUP_PS) + 1, bit2=()):
+def sweep_waves(needs, frames=len(SETUP_PS) + 1, bit2=(), shift=0):
     """The set-up bench on an ideal DAC: bit 3 rises in odd frames and falls in even ones, SETUP_PS ahead of PH1.
 
-    A step of a direction in needs starts late by however much its bit came after needs[direction] ps
-    ahead of PH1. bit2 lists the frames that also hold bit 2."""
-    delays = []
+    D3 crosses 50% shift ps later than its offset asks, and a step of a direction in needs starts late
+    by however much D3 came after needs[direction] ps ahead of PH1. bit2 lists the frames that also
+    hold bit 2."""
+    delays, turns = [], [(0, 0)]
     for frame in range(frames):
         direction = "rise" if frame % 2 else "fall"
-        ahead = SETUP_PS[(frame - 1) % len(SETUP_PS)]
+        ahead = SETUP_PS[(frame - 1) % len(SETUP_PS)] - shift
         delays.append((ON_TIME[direction] + max(0, needs.get(direction, 0) - ahead)) * 1e-12)
+        if frame:
+            # PH1 crosses 50% 475 ps after the sampling edge, and D3 moves over 10 ps
+            middle = frame * TS + 20e-12 + 475e-12 - ahead * 1e-12
+            turns += [(middle - 5e-12, 1 - frame % 2), (middle + 5e-12, frame % 2)]
     codes = [8 * (frame % 2) + 4 * (frame in bit2) for frame in range(frames)]
-    return waves(codes, delay=delays, tau=0.1e-12)
+    columns = waves(codes, delay=delays, tau=0.1e-12)
+    times, levels = zip(*turns)
+    columns["d3"] = 1.2 * np.interp(columns["time"], times, levels)
+    return columns
+
+
+def sweep(columns):
+    return transient.setup_time(transient.Frames(columns), columns)
 
 
 def pin_delay(needs, ahead, direction):
@@ -364,32 +376,65 @@ def pin_delay(needs, ahead, direction):
 def test_setup_time_against_hand_calculation(needs, expected):
     # a rise that needs 200 ps is on time at 200 ps and 40 ps late at 160 ps; a fall that needs 250 ps
     # is on time at 260 ps and 30 ps late at 220 ps. The other direction never moves, so its bound,
-    # 120 ps or 100 ps, is the lesser
-    found, delays = transient.setup_time(transient.Frames(sweep_waves(needs)))
+    # 120 ps or 100 ps, is the lesser. D3 and PH1 are exact, so the pins see the nominal offsets
+    found, delays = sweep(sweep_waves(needs))
     assert found == pytest.approx(expected * 1e-12, abs=0.1e-12)
     assert list(delays) == [(ahead, "rise" if frame % 2 else "fall") for frame, ahead in enumerate(SETUP_PS, 1)]
     for (ahead, direction), delay in delays.items():
         assert delay * 1e12 == pytest.approx(pin_delay(needs, ahead, direction), abs=0.05), (ahead, direction)
 
 
+def test_setup_time_follows_the_offsets_at_the_pins():
+    # D3 comes 7 ps later than every offset asks, so the rises reach the pins 393 ps to 113 ps ahead.
+    # A rise that needs 200 ps is on time at 233 ps and 7 ps late at 193 ps, so 5 ps lies 5/7 of the
+    # way between; the nominal offsets would put it 7 ps higher, at 211.43 ps
+    found, delays = sweep(sweep_waves({"rise": 200}, shift=7))
+    assert list(delays) == [(ahead - 7, "rise" if frame % 2 else "fall") for frame, ahead in enumerate(SETUP_PS, 1)]
+    assert found == pytest.approx((233 - 40 * 5 / 7) * 1e-12, abs=0.1e-12)
+
+
 def test_setup_time_of_a_sweep_that_never_moves_is_the_later_last_offset():
-    found, _ = transient.setup_time(transient.Frames(sweep_waves({})))
+    found, _ = sweep(sweep_waves({}))
     assert found == pytest.approx(max(SETUP_PS[-2:]) * 1e-12, abs=1e-15)
 
 
 def test_setup_time_leaves_out_the_steps_of_other_groups():
     # bit 2 steps up in frame 3 and down in frame 5, and the MSB's fourteen steps keep their offsets
-    plain = transient.setup_time(transient.Frames(sweep_waves({"rise": 200})))
-    found, delays = transient.setup_time(transient.Frames(sweep_waves({"rise": 200}, bit2=(3, 4))))
+    plain = sweep(sweep_waves({"rise": 200}))
+    found, delays = sweep(sweep_waves({"rise": 200}, bit2=(3, 4)))
     assert found == pytest.approx(plain[0], abs=0.01e-12)
     assert delays == pytest.approx(plain[1], abs=0.01e-12)
+
+
+def test_setup_time_of_a_d3_that_never_changes_fails():
+    # frames of a whole sweep, read against a d3 that stays low
+    columns = sweep_waves({})
+    frames = transient.Frames(columns)
+    columns["d3"] = np.zeros_like(columns["time"])
+    with pytest.raises(transient.Unreadable, match="D3 does not change in the half period ahead of the PH1 edge"):
+        transient.setup_time(frames, columns)
+
+
+def test_setup_time_of_a_d3_that_changes_after_ph1_fails():
+    # the second step's d3 held until 100 ps past its PH1 edge: its last change before that edge is
+    # the first step's, a frame back
+    columns = sweep_waves({})
+    frames = transient.Frames(columns)
+    first, second = frames.phase_edge("ph1", 1), frames.phase_edge("ph1", 2)
+    time = columns["time"]
+    held = np.interp(first + 1e-9, time, columns["d3"])
+    columns["d3"] = np.where((time > first) & (time < second + 100e-12), held, columns["d3"])
+    changes = np.concatenate([transient.crossings(time, columns["d3"], 0.6, rising) for rising in (True, False)])
+    assert not np.any((changes > first) & (changes < second))
+    with pytest.raises(transient.Unreadable, match="half period ahead of the PH1 edge at"):
+        transient.setup_time(frames, columns)
 
 
 @pytest.mark.parametrize("frames", [len(SETUP_PS), len(SETUP_PS) + 2])
 def test_setup_sweep_of_the_wrong_length_fails(frames):
     # one step fewer or one more than the bench's offsets
     with pytest.raises(transient.Unreadable, match=f"^{frames - 1} MSB steps in the set-up sweep, not {len(SETUP_PS)}$"):
-        transient.setup_time(transient.Frames(sweep_waves({}, frames)))
+        sweep(sweep_waves({}, frames))
 
 
 def test_setup_report_prints_each_step_then_the_setup():
@@ -397,10 +442,10 @@ def test_setup_report_prints_each_step_then_the_setup():
     lines = transient.report("setup", sweep_waves(needs))
     assert len(lines) == len(SETUP_PS) + 1
     for line, (frame, ahead) in zip(lines, enumerate(SETUP_PS, 1)):
-        found = re.fullmatch(r"\* msb (rise|fall) set (\d+) ps ahead of PH1: (\S+) ps from the pin", line)
+        found = re.fullmatch(r"\* msb (rise|fall) set (\S+) ps ahead of PH1 at the pins: (\S+) ps from the pin", line)
         assert found, line
         direction = "rise" if frame % 2 else "fall"
-        assert found.group(1, 2) == (direction, str(ahead))
+        assert found.group(1, 2) == (direction, f"{ahead:.2f}")
         assert float(found.group(3)) == pytest.approx(pin_delay(needs, ahead, direction), abs=0.06)
     assert figures(lines) == {"setup_ps": [pytest.approx(195, abs=0.01)]}
 
@@ -436,11 +481,11 @@ def test_stimulus_refuses_bad_codes(args, capsys):
 
 
 def clock_values(vdd=1.2):
-    """The .param values of benches/clock.sp in seconds, and vdd."""
+    """The .param values of benches/clock.sp in SI units, and vdd."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    line = re.search(r"^\.param (.*)$", (ROOT / "benches" / "clock.sp").read_text(), re.M).group(1)
+    lines = " ".join(re.findall(r"^\.param (.*)$", (ROOT / "benches" / "clock.sp").read_text(), re.M))
     values = {"vdd": vdd}
-    for name, number, unit in re.findall(r"(\w+)=([\d.]+)([fpnu]?)", line):
+    for name, number, unit in re.findall(r"(\w+)=([\d.]+)([fpnu]?)", lines):
         values[name] = float(number) * scale.get(unit, 1)
     return values
 
@@ -470,6 +515,22 @@ def test_setup_bit_is_set_each_offset_ahead_of_ph1():
         assert middle - (start + end) / 2 == pytest.approx(ahead * 1e-12, abs=0.01e-12), f"frame {frame}"
     for bit in (2, 1, 0):
         assert f"vd{bit} d{bit}_in 0 0" in text.splitlines()
+
+
+# pin loads of the power bench at tt on the block (datasheet)
+PIN_LOADS_FF = {"PH1": 215.4, "PH1B": 267.8, "PH2": 158.7, "PH2B": 153.4, "PH3": 137.6, "PH3B": 146.8}
+
+
+def test_every_phase_driver_carries_cclock():
+    text = (ROOT / "benches" / "clock.sp").read_text()
+    values = clock_values()
+    dummies = {}
+    for pin, complement, dummy, dummyb in re.findall(
+            r"^xp\d \S+ \S+ (\S+) (\S+) VDR VSS phase_pair dummy=\{(\w+)\} dummyb=\{(\w+)\}$", text, re.M):
+        dummies.update({pin: dummy, complement: dummyb})
+    assert set(dummies) == set(PIN_LOADS_FF)
+    for pin, load in PIN_LOADS_FF.items():
+        assert values[dummies[pin]] * 1e15 + load == pytest.approx(values["cclock"] * 1e15, abs=1), pin
 
 
 def test_setup_sources_are_the_generators():
