@@ -57,7 +57,7 @@ The timing, settle, glitch, power and setup benches share one clock generator (b
 
 benches/transient.py reads the waveforms that each deck writes and prints the figures. A bit is read at the falling edge of its phase, and a group's step is taken where its bits change between frames. The step's 50% level lies halfway between the ideal levels of the codes before and after it, on the staircase through the first frame's level, in which every code adds two unit currents. The step's error is its first crossing of that level after the sampling edge, less the target phase. A step that is never crossed gets the end of the waveform as its crossing, so its error is a lower bound and is marked so in the log. Because the staircase does not depend on later frames, a group released on the wrong phase still shows as late or early.
 
-The settling time runs from the target phase to the last instant at which the differential current lies more than 1% of the step away from its final value. The final value is averaged over the 100 ps that end 20 ps before the next release of a group that steps, or before the next change of a bit, whichever comes first. The edges of phases whose groups do not step fall inside the window, so their kick on the held units counts against the step's band. A step still moving there has not settled inside its window, and its figure is the window's length, a lower bound marked so in the log. The glitch figure is the charge of the differential current less an ideal step at the target phase over the step's frame, signed so that a late step is negative in both directions. Power is the supply voltage times the mean current drawn from VDD, IREF included, and from both output sources, over every frame but the first. The power bench runs 16 frames rather than the plan's 32, to keep the CI run within 60 minutes on 2 cores. It also prints the power that the six phase pins draw from the clock generator's supply (phase_pins_uw), which the row does not count, and each pin's effective load, the charge that it takes while its driver holds it high over the supply (PIN_load_ff and heaviest_pin_ff). The setup bench toggles bit 3 in every frame at a shorter offset ahead of PH1 (400 ps down to 20 ps), and the set-up time is the offset at which the MSB's delay from its phase pin has moved 5 ps from its value at the earliest offset, in either direction.
+The settling time runs from the target phase to the last instant at which the differential current lies more than 1% of the step away from its final value. The final value is averaged over the 100 ps that end 20 ps before the next release of a group that steps, or before the next change of a bit, whichever comes first. The edges of phases whose groups do not step fall inside the window, so their kick on the held units counts against the step's band. A step still moving there has not settled inside its window, and its figure is the window's length, a lower bound marked so in the log. The glitch figure is the charge of the differential current less an ideal step at the target phase over the step's frame, signed so that a late step is negative in both directions. Power is the supply voltage times the mean current drawn from VDD, IREF included, and from both output sources, over every frame but the first. The power bench runs 16 frames rather than the plan's 32, to keep the CI run within 60 minutes on 2 cores. It also prints the power that the six phase pins draw from the clock generator's supply (phase_pins_uw), which the row does not count, and each pin's effective load, the charge that it takes while its driver holds it high over the supply (PIN_load_ff and heaviest_pin_ff). The setup bench toggles bit 3 in every frame at a shorter offset ahead of PH1 (400 ps down to 100 ps at the sources), and the set-up time is the offset at which the MSB's delay from its phase pin has moved 5 ps from its value at the earliest offset, in either direction. Each offset is measured at the pins, from D3's 50% crossing to PH1's, because PH1's driver carries the load of every phase driver and D3's only the block's input.
 
 .. list-table::
    :header-rows: 1
