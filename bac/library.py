@@ -3,7 +3,7 @@ import numbers
 
 from . import templates
 from .primitives import SIZES, Size
-from .blocks.bitwise_dac import BITS, BitwiseDac, check_groups
+from .blocks.bitwise_dac import BITS, BitwiseDac, check_routed
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
 from .primitives.release_array import ReleaseArray
@@ -88,7 +88,7 @@ class Library:
 
     def bitwise_dac(self, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75)):
         """The block on release_array, whose trees release each group's bits on the group's phase pin."""
-        released = {bit: index + 1 for index, group in enumerate(check_groups(groups)) for bit in group}
+        released = {bit: index + 1 for index, group in enumerate(check_routed(groups)) for bit in group}
         return BitwiseDac(self.release_array(BITS, released), fs=fs, groups=groups, phases=phases)
 
     def cells(self):

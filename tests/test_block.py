@@ -172,6 +172,9 @@ def test_four_groups_are_refused_because_the_layout_routes_three_phases(lib):
     ({"phases": [0.25, 0.5, 1.0]}, "inside (0, 1)"),
     ({"fs": 0}, "above zero"),
     ({"fs": -400e6}, "above zero"),
+    ({"fs": float("nan")}, "finite frequency"),
+    ({"fs": float("inf")}, "finite frequency"),
+    ({"groups": [[3], [2, 1, 0]]}, "so give 3 groups"),
 ])
 def test_bad_arguments_are_refused(lib, route, options, words):
     with pytest.raises(ValueError, match=re.escape(words)):
@@ -179,3 +182,9 @@ def test_bad_arguments_are_refused(lib, route, options, words):
             lib.bitwise_dac(**options)
         else:
             BitwiseDac(lib.release_array(), **options)
+
+
+@pytest.mark.parametrize("groups", [[[3, 2], [1], [0]], [[3], [2, 1], [0]]])
+def test_groups_whose_trees_cannot_be_ordered_are_refused(lib, groups):
+    with pytest.raises(ValueError, match="no order of the trees"):
+        lib.bitwise_dac(groups=groups)

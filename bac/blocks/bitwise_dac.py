@@ -1,3 +1,4 @@
+import math
 import numbers
 
 import klayout.db as kdb
@@ -37,10 +38,7 @@ class BitwiseDac(Cell):
 
     def __init__(self, array, loads=LOADS, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75),
                  name="bitwise_dac"):
-        self.groups = check_groups(groups)
-        if len(self.groups) != ROUTED_PHASES:
-            raise ValueError(f"groups {groups!r} form {len(self.groups)} groups, but the layout routes "
-                             f"{ROUTED_PHASES} phase pins (PH1 to PH{ROUTED_PHASES}), so give {ROUTED_PHASES} groups")
+        self.groups = check_routed(groups)
         self.phases = check_phases(phases, self.groups)
         self.fs = check_rate(fs)
         if not isinstance(array, ReleaseArray):
@@ -225,6 +223,15 @@ def check_groups(groups):
     return [list(group) for group in groups]
 
 
+def check_routed(groups):
+    """check_groups, and the three groups whose phase pins the layout routes."""
+    checked = check_groups(groups)
+    if len(checked) != ROUTED_PHASES:
+        raise ValueError(f"groups {groups!r} form {len(checked)} groups, but the layout routes "
+                         f"{ROUTED_PHASES} phase pins (PH1 to PH{ROUTED_PHASES}), so give {ROUTED_PHASES} groups")
+    return checked
+
+
 def check_phases(phases, groups):
     if not isinstance(phases, (list, tuple)) or len(phases) != len(groups):
         raise ValueError(f"phases {phases!r} must give one phase for each of the {len(groups)} groups")
@@ -237,8 +244,8 @@ def check_phases(phases, groups):
 
 
 def check_rate(fs):
-    if not isinstance(fs, numbers.Real) or isinstance(fs, bool) or fs <= 0:
-        raise ValueError(f"fs = {fs!r}: the sample rate is a frequency above zero")
+    if not isinstance(fs, numbers.Real) or isinstance(fs, bool) or not math.isfinite(fs) or fs <= 0:
+        raise ValueError(f"fs = {fs!r}: the sample rate is a finite frequency above zero")
     return float(fs)
 
 

@@ -29,7 +29,7 @@ dac = lib.bitwise_dac(fs=400e6, groups=[[3], [2], [1, 0]], phases=[0.25, 0.5, 0.
 dac.gds(); dac.lvs(); dac.pex(); dac.bench('settle', corner='ss')
 ```
 
-Each cell writes its views with `gds()` to build/gds/NAME.gds and build/netlists/NAME.spice, each through a temporary name, so a failed write leaves the previous views whole. `lvs()`, `pex()`, `bench(name, corner)` and `mc(runs, vdd, bench)` call signoff on the views that `gds()` wrote and return its exit status, with its output passed through. Each writes to a folder of its own under build/signoff (NAME.lvs, NAME.pex, NAME.BENCH.CORNER, NAME.BENCH.mc), so the last full run's build/signoff/bitwise_dac stays as it was. lvs and pex check the cell alone, through a configuration of the cell that they write to build/signoff/NAME.cell.toml. The layout routes three phase pins, so `bitwise_dac` takes three groups and refuses any other number. In this session `unit_source`, `centroid_array` and `guard_ring` still give the cells of the first layout, which the block does not use: `bitwise_dac` builds its own release_array, and the layout and netlist do not depend on fs or the phases, which the benches do not take yet.
+Each cell writes its views with `gds()` to build/gds/NAME.gds and build/netlists/NAME.spice, each through a temporary name, so a failed write leaves the previous views whole. `lvs()`, `pex()`, `bench(name, corner)` and `mc(runs, vdd, bench)` call signoff on the views that `gds()` wrote and return its exit status, with its output passed through. Each writes to a folder of its own under build/signoff (NAME.lvs, NAME.pex, NAME.BENCH.CORNER, NAME.BENCH.mc), so the last full run's build/signoff/bitwise_dac stays as it was. lvs and pex check the cell alone, through a configuration of the cell that they write to build/signoff/NAME.cell.toml. The layout routes three phase pins, so `bitwise_dac` takes three groups and refuses any other number, and it refuses a grouping whose trees release_array cannot order (such as [[3, 2], [1], [0]]). In this session `unit_source`, `centroid_array` and `guard_ring` still give the cells of the first layout, which the block does not use: `bitwise_dac` builds its own release_array, and the layout and netlist do not depend on fs or the phases, which the benches do not take yet.
 
 The command line has the same steps:
 
