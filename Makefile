@@ -3,7 +3,7 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/bitwise_dac.toml
 # layouts whose guard ring and n-well taps bac rules checks
-RULED := build/gds/centroid_array.gds build/gds/release_array.gds build/gds/bitwise_dac.gds
+RULED := build/gds/release_array.gds build/gds/bitwise_dac.gds
 
 .PHONY: venv gds rules signoff test sizing model picture clean
 

@@ -48,7 +48,7 @@ A bit must be stable at the release stage for the set-up time that the extracted
 Layout
 ------
 
-The block is release_array with the four input inverters above it. The array is four rows of four slots, in which bit 3 takes a checkerboard and bits 2, 1 and 0 lie about the centre, with one dummy slot and a ring of dummy sources, each of which holds decoupling on VDD, inside a p+ guard ring tied to VSS, and the mirror below the ring. It is built from one release_unit cell for each bit, so that a bit's unit can be sized alone. The trees leave the array's top edge as Metal5 lanes. The phase and output lanes run on up to the block's pins. Each data lane turns on Metal4 at a height of its own to its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right. IREF, VDD and VSS are the array's own pins below it. The map, the wiring and the figures are in the datasheet and in Release path. The old block, centroid_array with a row of retiming latches above it, is no longer built. Its unit_source, switch_pair, centroid_array and ringed cells are still signed off as cells.
+The block is release_array with the four input inverters above it. The array is four rows of four slots, in which bit 3 takes a checkerboard and bits 2, 1 and 0 lie about the centre, with one dummy slot and a ring of dummy sources, each of which holds decoupling on VDD, inside a p+ guard ring tied to VSS, and the mirror below the ring. It is built from one release_unit cell for each bit, so that a bit's unit can be sized alone. The trees leave the array's top edge as Metal5 lanes. The phase and output lanes run on up to the block's pins. Each data lane turns on Metal4 at a height of its own to its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right. IREF, VDD and VSS are the array's own pins below it. The map, the wiring and the figures are in the datasheet and in Release path. The first layout of the block, centroid_array with a row of retiming latches above it, is no longer built. Its unit_source, switch_pair, centroid_array and ringed cells are still built by ``bac gds`` and are no longer signed off.
 
 Transient testbenches
 ---------------------
