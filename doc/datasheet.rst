@@ -1,12 +1,14 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in the document bitwise_dac. The whole block is laid out and passes DRC, LVS and extraction, with its unit cell, switch pair, bias mirror, unit array and four retiming latches signed off as cells too. The next block's release stage, unit cell and unit array (release_pair, release_unit and release_array) are signed off as cells, and the project's own unit and array rows are measured on them. Its full-scale and compliance rows of the specification are met. Its timing, settling and power rows are measured on the extracted block and missed, and its linearity rows are not yet measured on the whole block. Every one of them stands in signoff/pending with its reason.
+The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale, compliance and timing rows are met. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
+
+Every figure of this page comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 12c3742 on 2 cores, on the extracted netlists with R and C, unless the text names another run.
 
 Block
 -----
 
-The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) on the commit that carries this page, on the extracted block with R and C, with the phase pulses held high so that the latches are transparent.
+The DC rows are measured with the phase pulses held high and their complements low, so that the release stages are transparent.
 
 .. list-table::
    :header-rows: 1
@@ -17,27 +19,25 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - ff
      - Limit
    * - current sunk from OUTP at code 15, both outputs at 0.6 V (row full_scale)
-     - 300.90 uA
-     - 301.18 uA
-     - 299.95 uA
+     - 300.65 uA
+     - 300.95 uA
+     - 299.64 uA
      - 291 uA to 309 uA
    * - largest span of a group's current over OUTP = 0.4 V to 0.8 V, groups 8, 4, 2 + 1 and bit 0 alone (row compliance)
-     - 0.389 %
-     - 0.325 %
-     - 0.478 %
+     - 0.369 %
+     - 0.281 %
+     - 0.464 %
      - at most 1 %
    * - area (stretch row area)
-     - 65720 um2
+     - 34270 um2
      -
      -
      - none
 
-The linearity rows inl, dnl and unit_sigma are not yet measured on the whole block (see signoff/pending). The project's own unit and array rows below measure the next block's unit cell and array, release_unit and release_array, with their release stages held transparent.
-
 Transient figures
 -----------------
 
-The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of commit 8f347db on 2 cores, on the extracted block with R and C, read from the post logs of its timing, settle, glitch and power runs. The benches and the way each figure is taken are described in the document bitwise_dac. Each column gives the worst step at that corner; the timing rows list the most negative and the most positive error.
+The benches and the way each figure is taken are described in the document bitwise_dac. Each column gives the worst step at that corner, and the timing rows list the most negative and the most positive error.
 
 .. list-table::
    :header-rows: 1
@@ -48,68 +48,102 @@ The figures below come from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.
      - ff
      - Limit
    * - MSB error from 0.25 Ts (row phase_msb)
-     - -53 ps to -43 ps
-     - +67 ps to +80 ps
-     - -126 ps to -118 ps
+     - -33.7 ps to -27.4 ps
+     - +29.0 ps to +29.1 ps
+     - -36.6 ps to -29.6 ps
      - -40 ps to 40 ps
    * - bit 2 error from 0.5 Ts (row phase_bit2)
-     - -76 ps to -65 ps
-     - +27 ps to +30 ps
-     - -45 ps to -28 ps
+     - -7.9 ps to -1.4 ps
+     - +28.8 ps to +34.1 ps
+     - -18.6 ps to -13.5 ps
      - -40 ps to 40 ps
    * - bits 1 and 0 error from 0.75 Ts, group and each bit alone (row phase_lsb)
-     - -128 ps to -30 ps
-     - +20 ps to +77 ps
-     - -189 ps to +14 ps
+     - -37.1 ps to +9.3 ps
+     - +26.5 ps to +36.7 ps
+     - -31.3 ps to -5.4 ps
      - -40 ps to 40 ps
    * - delay from phase pin to output, every step
-     - 444 ps to 542 ps
-     - 599 ps to 656 ps
-     - 377 ps to 581 ps
+     - 252 ps to 298 ps
+     - 316 ps to 326 ps
+     - 255 ps to 283 ps
      -
    * - 1% settling from the target phase, worst step (row settling)
-     - 2543 ps
-     - 2680 ps
-     - 2576 ps
+     - 2893 ps
+     - 2874 ps
+     - 2906 ps
      - at most 400 ps
-   * - lowest common-source voltage of one MSB pair (CS3), from the settle run named below
-     - 0.377 V
-     - 0.341 V
-     - 0.399 V
+   * - lowest common-source voltage of one MSB unit (CS3)
+     - 0.529 V
+     - 0.463 V
+     - 0.535 V
      -
    * - power from VDD with IREF and both output currents, 16 random codes (row power)
-     - 1945 uW
-     - 1604 uW
-     - 2336 uW
+     - 1008 uW
+     - 844 uW
+     - 1193 uW
      - at most 1000 uW
+   * - power of the six phase pins from the clock generator's supply, not counted by the row
+     - 626 uW
+     - 515 uW
+     - 747 uW
+     -
    * - glitch charge at the MSB edge, rise and fall (stretch row glitch_msb)
-     - -9.6 fC, -23.2 fC
-     - -31.4 fC, -45.1 fC
-     - -8.8 fC, -22.5 fC
+     - -25.0 fC, -32.6 fC
+     - -35.2 fC, -38.0 fC
+     - -25.0 fC, -33.2 fC
      - none
+   * - set-up time of the MSB (own row setup_time)
+     - 
+     - 253.1 ps
+     - 
+     - at most 270 ps
 
-The power bench also prints the power that the three phase pins draw from the clock generator's supply, which the row does not count (design review finding 19): the charge that each pin takes from its driver while the driver holds it high, from 50 ps before each rise to 50 ps before the fall, times the supply, over a period (``benches/transient.py``). ``signoff sim signoff/bitwise_dac.toml power`` with this bench on the layout of commit ed3b017 gave 295.0 uW, 243.0 uW and 357.5 uW at tt, ss and ff, beside 1944.5 uW, 1603.0 uW and 2334.2 uW in the row's terms in the same runs. The bench is checked against C V^2 f on the stand-in block with 100 fF on each phase pin, 172.8 uW, where it reads 179.6 uW, because 50 ps before each edge the driver's input already kicks the pin by up to 37 mV (tests/test_block_benches.py).
+The timing rows are met with 2.9 ps to spare. The delay from the phase pins spreads by 74.4 ps (252.1 ps to 326.4 ps) over the corners, the groups and both directions, so the rows hold with one lead, but with little margin: the slowest steps are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt, which rise about 40 ps sooner than they fall, and of the MSB at ff, because the on switch works in triode at tt and ff (Release path). Two extractions of one layout lump the wiring differently, and each sign-off run extracts again. Over four runs with the phase drivers at one load (two timing runs at a lead of 274.4 ps, shifted to 285.6 ps, the CI run of a clean clone of commit df2f18d and the run of this page), the least error lay between -37.9 ps and -36.8 ps and the greatest between +36.7 ps and +38.1 ps. Without the dummy loads, five runs at one lead moved the worst error by up to 4.7 ps, and three more with a 10 ps step reached 40.5 ps at ss. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
-The clock lead is 557 ps in every bench and at every corner. It is the mean of the 20 delays from phase pin to output at ss and ff, set from an earlier run of the same benches, which gave 557.8 ps on the ss and ff timing runs of the CI run above, with the delays spread over 278 ps (377 ps to 656 ps). The lead rule is now the midpoint of the least and greatest delay over tt, ss and ff (Release path, attempt 3), and ``benches/lead.py`` computes it that way: on the timing runs of the CI run of a clean clone of commit 019485e, whose block is the same, it gives 514.7 ps, with a worst error of 141.8 ps either way. Today's block keeps 557 ps until the block of bitwise_dac 3e takes its lead from its own extracted timing run. With a spread that wide no single lead can hold the 40 ps window, which is the subject of design review finding 13. The shortest settling time of any step is 755 ps (bit 2 rising at ss). Bit 0 rising alone at ss is still moving when the next bit changes, so its 1701 ps is a lower bound. The CI run above probed the common source of the bit 0 pair (0.368 V, 0.328 V and 0.400 V). The MSB pair's figures come from ``signoff sim signoff/bitwise_dac.toml settle`` after the CS3 label was added. In that run every settling figure stayed within 5 ps of the CI run's but one, bit 2 rising at ss, which moved from 755 ps to 1425 ps. A bump of its output about 1.4 ns after the target reaches the edge of its 1% band in one run and stays just inside it in the other, so this figure is sensitive to any small change of the layout. The planted fault clocks_swapped moves the MSB step to +1033 ps to +1178 ps in the same run, but phase_msb already fails without it, so signoff does not count it as caught.
+The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - tt
+     - ss
+     - ff
+   * - PH1
+     - 216.8 fF
+     - 220.8 fF
+     - 214.9 fF
+   * - PH1B
+     - 265.2 fF
+     - 267.9 fF
+     - 264.0 fF
+   * - PH2
+     - 160.1 fF
+     - 163.9 fF
+     - 156.8 fF
+   * - PH2B
+     - 155.5 fF
+     - 157.1 fF
+     - 153.3 fF
+   * - PH3
+     - 140.1 fF
+     - 142.3 fF
+     - 136.9 fF
+   * - PH3B
+     - 149.6 fF
+     - 152.3 fF
+     - 145.7 fF
+
+The sampling clock's driver carries 268 fF, the heaviest pin's load (PH1B) in the power run at tt of ``signoff sim signoff/bitwise_dac.toml power --corner tt`` on the layout of commit 6821895, and every phase driver carries a dummy load ahead of its pin that brings it to 268 fF with that run's pin loads (benches/clock.sp). The phase pins' power and loads count the pins alone, after the 0 V source, and not the dummy loads. The bench is checked against C V^2 f on the stand-in block with 100 fF on each of the six pins (tests/test_block_benches.py).
 
 Clock lead and data deadlines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A bit must reach its release stage its set-up time before its phase rises, and its phase rises the
-lead before its target, so the latest time after the sampling edge at which the quantizer may
-deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a
-margin of 50 ps for the quantizer's own spread. The figures below come from attempt 3 of Release
-path, on release_array with the drawn stage of twice the width, as signoff extracted it in
-``signoff run build/variants/f8/stage_f8.toml --only drc,lvs,pex`` on the layout of commit 5dadc64,
-with the bit input inverters of the study in front of it: ``benches/release/study.py --candidates
-extracted --array build/signoff/stage_f8/netlists/release_array.spice --phb-shifts --kinds timing
-power setup``, whose figures ``--reread`` prints again from its runs. The lead that centres the
-errors from the driven sampling edge is 285.4 ps, and the set-up time at ss is 178.7 ps.
-``benches/lead.py --setup`` prints the deadlines from a sign-off timing run; it takes the delays
-from the phase pins, whose midpoint in these runs is 289.2 ps, so its deadlines would come out
-3.8 ps shorter.
+The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. With every driver at one load the phase pins cross with the sampling clock, and the midpoint of the delays from the pins gives the same lead within 0.3 ps. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
 
-.. list-table:: Data deadlines of the drawn release array, after the sampling edge (Ts = 2.5 ns)
+A bit must reach its release stage its set-up time before its phase rises, and its phase rises the lead before its target, so the latest time after the sampling edge at which the quantizer may deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a margin of 50 ps for the quantizer's own spread. The set-up time is 253.1 ps (own row setup_time): in the setup bench the MSB's falling step is 9.6 ps slower when D3 reaches its pin 223 ps ahead of PH1 than when it does so 383 ps ahead, while the rising step moves 5 ps only between 172 ps and 131 ps ahead. The transient benches set each bit 320 ps ahead of its phase.
+
+.. list-table:: Data deadlines of the block, after the sampling edge (Ts = 2.5 ns)
    :header-rows: 1
 
    * - Group
@@ -118,21 +152,18 @@ from the phase pins, whose midpoint in these runs is 289.2 ps, so its deadlines 
      - Share of Ts
    * - bit 3 (MSB)
      - 625 ps
-     - 110.9 ps
-     - 0.044
+     - 36.3 ps
+     - 0.015
    * - bit 2
      - 1250 ps
-     - 735.9 ps
-     - 0.294
+     - 661.3 ps
+     - 0.265
    * - bits 1 and 0
      - 1875 ps
-     - 1360.9 ps
-     - 0.544
+     - 1286.3 ps
+     - 0.515
 
-The paper's premise is that the SAR quantizer feeds the MSB back 0.25 Ts after the sampling edge.
-With the drawn release path the quantizer has 0.044 Ts (110.9 ps) to decide the MSB, because the
-release path's 285 ps of lead and 179 ps of set-up time take 0.19 Ts of the MSB's quarter period.
-The stage of attempt 2, on the array of commit be79dd4, gave 126.0 ps: a lead of 312.2 ps, 26.8 ps longer, and a set-up time of 136.8 ps, 41.9 ps shorter. With no lead and no set-up time at all the quantizer would have 575 ps, the quarter period less the margin.
+The paper's premise is that the SAR quantizer feeds the MSB back 0.25 Ts after the sampling edge. The block leaves the quantizer 0.015 Ts (36.3 ps) to decide the MSB, because the release path's 286 ps of lead and 253 ps of set-up time take most of the MSB's quarter period. Attempt 3 of Release path gave 110.9 ps on the extracted array with the bit inputs of its study (a lead of 285.4 ps and a set-up time of 178.7 ps). On the block the falling MSB needs 74 ps more set-up, and its cause is not traced yet.
 
 Table of rows
 -------------
@@ -144,7 +175,7 @@ Every row of the specification and the project's own rows, with the worst corner
 Unit cell and mirror
 --------------------
 
-One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Every figure below comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 5dadc64 on 8 cores, whose release_unit has the stage of twice the width (Release path, attempt 3), read from its spec/values.csv.
+One release_unit with the mirror, both extracted with R and C, with 20 uA into IREF, PH at VDD and PHB at 0 V, so that the unit's release stage is transparent, and DB at 0 V, so that the unit steers into OUTP. Its release stage is the stage of twice the width of Release path, attempt 3.
 
 .. list-table::
    :header-rows: 1
@@ -170,12 +201,12 @@ One release_unit with the mirror, both extracted with R and C, with 20 uA into I
      - 0.538 %
      - at most 1 %
 
-The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (1.32 V, -40 C, best-case R and C). The mismatch rows run at 1.08 V and each corner's temperature, with seeds fixed by signoff. Today's unit_source, which the block still uses, last gave 20.07 uA at ss, a span of 0.456 % at ff and a sigma/mean of 0.567 % at ff in the CI run of commit 8f347db, the last run in which these rows measured it.
+The corners are tt (1.2 V, 27 C), ss (1.08 V, 85 C, worst-case R and C) and ff (1.32 V, -40 C, best-case R and C). The mismatch rows run at 1.08 V and each corner's temperature, with seeds fixed by signoff. The first layout's unit_source last gave 20.07 uA at ss, a span of 0.456 % at ff and a sigma/mean of 0.567 % at ff in the CI run of commit 8f347db, the last run in which these rows measured it.
 
 Unit array
 ----------
 
-release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of Release path, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), on a pitch of 21.29 um by 32.58 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart along part of their lanes (over 57 um in the layout of commit be79dd4). The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of the sign-off run of a clean clone of commit 5dadc64 puts the median piece of VDD 8.8 ohm from the pin (9.2 ohm in that of be79dd4, with the stage of attempt 2), where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 31,278 um2 with its ring and mirror, against 53,216 um2 for today's centroid_array; with the stage of attempt 2 it took 26,766 um2, and the stage of twice the width makes each unit row 5.74 um taller. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell and the array's outline of that time.
+release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 by 4 map of Release path, with one dummy slot, one ring of dummies around the map, a p+ guard ring tied to VSS, and the mirror below the ring. Each bit has a unit cell of its own (release_unit_3 to release_unit_0), on a pitch of 21.29 um by 32.58 um, so a bit's unit can be sized alone. Each dummy is the unit's source row in the same outline, every terminal on VSS, with an NMOS capacitor of 63 um by 2 um from VDD to VSS where a unit has its stage. Each group's PH and PHB and each bit's data line (DB3 to DB0) reach their units over an H-tree from a pin above the ring, vertical on Metal5 lanes over the release stages and horizontal on Metal4, pruned to the units of the net, so every unit of a net sees the same wire from its pin. In the order of the lanes no phase lies beside its complement, and no data line beside a phase of its own group; the risers of a unit's PH and PHB still lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them, DB0 and PH3B lie 0.68 um apart along part of their lanes (over 57 um in the layout of commit be79dd4). The tree wires that cross a source row run over a VSS Metal3 plate, and VDD lines on Metal5 keep the lanes from the output risers and from the next column's cascode. OUTP and OUTN run along every unit row to one Metal5 spine each beside the trees' trunks, which leaves as the pin between two VDD spines. Each row's output tracks lie between two VDD tracks, and VDD tracks also keep VBN and VCAS apart from the trees. VBN, VCAS and VDD run to spines over the dummy columns, joined to the mirror below the ring by buses in the bottom dummy row. VDD enters on its pin in the middle of its bus, and its bus and spines are 3 um wide, and six Metal3 risers join each unit's n-well tap strap, which feeds its stage, to its row's VDD track. ``python3 benches/wiring.py --resistance VDD`` on the extraction of the sign-off run of a clean clone of commit 5dadc64 puts the median piece of VDD 8.8 ohm from the pin (9.2 ohm in that of be79dd4, with the stage of attempt 2), where it lay 47.6 ohm from the pin on the mirror in that of commit eb01412. The array takes 31,278 um2 with its ring and mirror, against 53,216 um2 for the first layout's centroid_array; with the stage of attempt 2 it took 26,766 um2, and the stage of twice the width makes each unit row 5.74 um taller. The redraw that brought the trees over the stages, the plate, the shields and the decoupling (design review finding 28) kept the unit cell and the array's outline of that time.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +238,7 @@ release_array holds the 15 units of bits 3 to 0 (8, 4, 2 and 1 units) on the 4 b
 
 The picture above is drawn by ``make picture`` from the layout of commit 5dadc64.
 
-The figures below come from the sign-off run of the CI run of a clean clone of commit 5dadc64 on 8 cores, on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In this run the largest difference was 9.0e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
+The figures below are taken on the extracted array with R and C, with the outputs held at 0.6 V, every phase high and every complement low. benches/array_dc.py sets codes 0, 1, 2, 4, 8 and 15 on the data lines in one run for each sample, builds codes 3 to 14 from the bit currents, and refuses a sample whose code 15 differs from the sum of its bits by more than 0.01 LSB. In the CI run of a clean clone of commit 5dadc64 the largest difference was 9.0e-5 LSB over all 120 samples, and on the array of commit a8ff5e6 the independent review found the six-point figures within 2.3e-5 LSB of all 16 codes set on the worst sample at ff (design review findings 24 and 26). The deck reads the extracted netlist without its capacitors, which carry no current in DC, because every operating point of the extracted array needs gmin stepping (design review finding 24). INL and DNL are in LSB of the differential current (40 uA), and each column gives the worst of 40 samples at 1.08 V and the corner's temperature.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +264,7 @@ The figures below come from the sign-off run of the CI run of a clean clone of c
      - 0.626 %
      - at most 1 %
 
-One sample (six operating points) takes about 13 s on one core. As a check by hand, a unit sigma of 0.5 % of 20 uA gives a DNL sigma at the 7 to 8 step of 2 x 0.1 uA x sqrt(15) / 40 uA = 0.019 LSB, and the largest of 40 samples lies near 2.5 sigma, about 0.05 LSB, as found. Today's centroid_array last gave a worst INL of 0.034 LSB, a worst DNL of 0.069 LSB and a unit sigma/mean of 0.613 %, all at ff, in the CI run of commit 8f347db.
+One sample (six operating points) takes about 13 s on one core. As a check by hand, a unit sigma of 0.5 % of 20 uA gives a DNL sigma at the 7 to 8 step of 2 x 0.1 uA x sqrt(15) / 40 uA = 0.019 LSB, and the largest of 40 samples lies near 2.5 sigma, about 0.05 LSB, as found. The first layout's centroid_array last gave a worst INL of 0.034 LSB, a worst DNL of 0.069 LSB and a unit sigma/mean of 0.613 %, all at ff, in the CI run of commit 8f347db.
 
 Wiring and trees
 ~~~~~~~~~~~~~~~~
@@ -280,12 +311,12 @@ The wiring capacitance of each net is the sum of every extracted capacitor with 
      -
      -
 
-The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed at 4.50 ps and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less and from each data pin by 0.52 ohm, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.17 fF and 0.15 fF into OUTP and 0.28 fF and 0.17 fF into OUTN, PH3B 0.10 fF into each, PH1 10.31 fF into DB3 and DB0 5.05 fF into PH3B (``wiring.py --between`` on the same extraction).
+The skew and delay come from benches/tree_skew.py in the same sign-off run. Each tree is driven in turn through the bench's clock driver, and the skew is the spread of the 50% crossings over every gate that the tree drives, the delay the latest of them after the pin's crossing. The row phase_tree_skew (at most 2 ps) is missed, at 4.51 ps in the run of this page and 4.50 ps in that of 5dadc64, and stands open as a tool item (design review finding 25): the extraction puts each net's wiring capacitance on a few nodes in equal parts, so the simulated skew follows where those parts sit. The extracted resistance from each phase pin to its gates spreads by 0.22 ohm or less and from each data pin by 0.52 ohm, and each tree's wire lengths to its units are equal on each layer. PH1 and PH1B couple 0.17 fF and 0.15 fF into OUTP and 0.28 fF and 0.17 fF into OUTN, PH3B 0.10 fF into each, PH1 10.31 fF into DB3 and DB0 5.05 fF into PH3B (``wiring.py --between`` on the same extraction).
 
 Output kick
 ~~~~~~~~~~~
 
-benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 3 ns after that, when the output has settled from that fall within 0.004 uA (design review finding 29), each group's phase rises for 500 ps while its complement falls, one group after the other and 0.7 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The bench also prints each code's drift, the level over the 100 ps that end the code less its held level. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the sign-off run of a clean clone of commit 5dadc64 (``.ci/run`` on 8 cores), on release_array with the stage of twice the width, and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
+benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2 and 1) in one transient, with the outputs loaded by 100 Ohm to 0.6 V and 200 fF as in the block's benches. Each code arrives with every phase high, all phases fall together 0.5 ns later, and 3 ns after that, when the output has settled from that fall within 0.004 uA (design review finding 29), each group's phase rises for 500 ps while its complement falls, one group after the other and 0.7 ns apart. After each edge the differential output current is compared, up to the next edge, with the level that the code held over the 100 ps before its first release. The kick is the largest difference, the tail the time from the edge to the last instant at which the difference exceeds 0.4 uA (1% of a one-unit step), and the charge the integral of the difference up to the next edge, which is what the modulator's integrator sees. A tail marked "or more" was still outside the band at the next edge. The bench also prints each code's drift, the level over the 100 ps that end the code less its held level. The table gives, for each edge, the largest kick over the six codes with its code, the longest tail and the range of the charge, from the array_kick runs of the run of this page, on release_array with the stage of twice the width, and is written by ``doc/kick_picture.py``, which also draws the picture below from the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -295,34 +326,34 @@ benches/array_kick.py holds each code of the settle bench in turn (0, 8, 4, 3, 2
      - ss: kick (code), tail, charge
      - ff: kick (code), tail, charge
    * - PH1 rising
-     - 1.13 uA (8), 285 ps, +0.08 to +0.17 fC
-     - 1.24 uA (8), 295 ps, +0.10 to +0.14 fC
-     - 1.98 uA (8), 325 ps, +0.10 to +0.19 fC
+     - 1.20 uA (8), 295 ps, +0.09 to +0.17 fC
+     - 1.32 uA (8), 295 ps, +0.10 to +0.14 fC
+     - 1.92 uA (8), 325 ps, +0.10 to +0.19 fC
    * - PH1 falling
-     - 1.92 uA (8), 215 ps, -0.16 to +0.03 fC
-     - 1.61 uA (8), 225 ps, -0.13 to -0.01 fC
-     - 2.17 uA (8), 195 ps, -0.18 to +0.03 fC
+     - 1.98 uA (8), 215 ps, -0.16 to +0.02 fC
+     - 1.70 uA (8), 235 ps, -0.13 to -0.02 fC
+     - 2.19 uA (8), 195 ps, -0.18 to +0.03 fC
    * - PH2 rising
-     - 0.58 uA (3), 205 ps, -0.02 to +0.07 fC
-     - 0.63 uA (0), 245 ps, +0.02 to +0.06 fC
-     - 0.93 uA (1), 175 ps, -0.04 to +0.07 fC
+     - 0.61 uA (3), 205 ps, -0.02 to +0.07 fC
+     - 0.58 uA (0), 245 ps, +0.02 to +0.06 fC
+     - 0.96 uA (3), 175 ps, -0.04 to +0.07 fC
    * - PH2 falling
-     - 0.54 uA (4), 155 ps, -0.06 to +0.02 fC
-     - 0.83 uA (4), 235 ps, -0.06 to -0.01 fC
-     - 0.60 uA (3), 135 ps, -0.07 to +0.02 fC
+     - 0.60 uA (4), 155 ps, -0.05 to +0.02 fC
+     - 0.85 uA (4), 235 ps, -0.06 to -0.01 fC
+     - 0.54 uA (3), 135 ps, -0.07 to +0.02 fC
    * - PH3 rising
-     - 0.81 uA (0), 175 ps, -0.05 to +0.05 fC
-     - 1.10 uA (0), 255 ps, -0.01 to +0.07 fC
-     - 1.73 uA (0), 155 ps, -0.07 to +0.04 fC
+     - 0.80 uA (4), 175 ps, -0.05 to +0.05 fC
+     - 0.86 uA (0), 255 ps, -0.02 to +0.06 fC
+     - 1.53 uA (0), 155 ps, -0.07 to +0.04 fC
    * - PH3 falling
-     - 0.65 uA (0), 125 ps, -0.04 to +0.08 fC
-     - 1.23 uA (1), 245 ps, -0.07 to +0.02 fC
-     - 1.28 uA (0), 165 ps, -0.04 to +0.11 fC
+     - 0.61 uA (4), 155 ps, -0.03 to +0.09 fC
+     - 1.10 uA (3), 245 ps, -0.06 to +0.03 fC
+     - 1.09 uA (0), 165 ps, -0.04 to +0.11 fC
 
 .. image:: array_kick.png
    :alt: differential output current less its held level after each phase edge, for the six held codes at tt, ss and ff
 
-The own row array_kick_tail (at most 400 ps) is met at every corner, with 285 ps at tt, 295 ps at ss and 325 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.92 uA, 1.61 uA and 2.17 uA, and stands in signoff/pending. With the stage of attempt 2 the sign-off run of a clean clone of commit be79dd4 gave 1.54 uA, 1.61 uA and 1.81 uA with tails of 175 ps, 225 ps and 175 ps, so the stage of twice the width kicks 0.38 uA more at tt and 0.36 uA more at ff, within the 0.55 uA by which two extractions of one layout differ (Verification time), and its tails are 70 ps to 150 ps longer. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.19 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group with the stage of attempt 2. Attempt 3 of Release path ran this bench on its candidates: a stage with its clock devices at the rails moved the largest kicks between edges (1.13 uA, 1.45 uA and 1.83 uA at tt, ss and ff) and lengthened a tail at ss to 445 ps. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (Verification time), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC.
+The own row array_kick_tail (at most 400 ps) is met at every corner, with 295 ps at tt, 295 ps at ss and 325 ps at ff. The own row array_kick_peak (at most 0.4 uA, the band of a one-unit step) is missed at every corner, with 1.98 uA, 1.70 uA and 2.19 uA, and stands in signoff/pending. The sign-off run of a clean clone of commit 5dadc64, the same layout, gave 1.92 uA, 1.61 uA and 2.17 uA. With the stage of attempt 2 the sign-off run of a clean clone of commit be79dd4 gave 1.54 uA, 1.61 uA and 1.81 uA with tails of 175 ps, 225 ps and 175 ps, so the stage of twice the width kicks 0.38 uA more at tt and 0.36 uA more at ff, within the 0.55 uA by which two extractions of one layout differ (Verification time), and its tails are 70 ps to 150 ps longer. Before the redraw of design review finding 28 the array kicked by up to 11.4 uA at tt with code 10 held, with tails of 687 ps. What remains is a short spike at each edge, and the net charge of any edge is 0.19 fC or less. The spikes on the PH1 edges with code 8 held, when the eight MSB units all steer into OUTP, are the release stage's own feedthrough, about 0.2 uA for each unit of the group with the stage of attempt 2. Attempt 3 of Release path ran this bench on its candidates: a stage with its clock devices at the rails moved the largest kicks between edges (1.13 uA, 1.45 uA and 1.83 uA at tt, ss and ff) and lengthened a tail at ss to 445 ps. Most of what the PH2 and PH3 edges kick with code 0, 3 or 4 held comes through the VDD and VSS networks (design review finding 28). Two extractions of one layout give peaks that differ by up to 0.55 uA at ff (Verification time), so a peak is known to about half a microampere, while a charge agrees within 0.005 fC.
 
 Cells
 -----
@@ -334,73 +365,37 @@ Cells
      - Area
      - Wiring capacitance
      - Devices in LVS
-   * - switch_pair
-     - 20.2 um2
-     - 6.5 fF
-     - 2
-   * - unit_source
-     - 1052.8 um2
-     - 43.8 fF
-     - 6, of which 2 are tied dummies
-   * - mirror
-     - 3647.9 um2
-     - 262.1 fF
-     - 49
-   * - centroid_array
-     - 53216 um2
-     - 3958.8 fF
-     - 265, of which 126 are in dummy units
-   * - unit_source_ptap_ring
-     - 1275.1 um2
-     - 43.8 fF
-     - 6
-   * - switch_pair_ntap_ring
-     - 71.0 um2
-     - 10.1 fF
-     - 2
    * - bitwise_dac
-     - 65720 um2
-     - 5241.5 fF
-     - 345
-   * - retiming_latch_8
-     - 1406.8 um2
-     - 502.9 fF
-     - 20
-   * - retiming_latch_4
-     - 812.5 um2
-     - 263.9 fF
-     - 20
-   * - retiming_latch_2
-     - 525.8 um2
-     - 148.9 fF
-     - 20
-   * - retiming_latch_1
-     - 385.9 um2
-     - 93.2 fF
-     - 20
-   * - release_pair
-     - 268.0 um2
-     - 59.5 fF
-     - 18
+     - 34270.3 um2
+     - 4112.3 fF
+     - 501, of which 63 are in dummy sources and 21 decouple VDD
+   * - release_array
+     - 31277.6 um2
+     - 3984.0 fF
+     - 493, of which 63 are in dummy sources and 21 decouple VDD
    * - release_unit
      - 675.8 um2
      - 104.0 fF
      - 24, of which 2 are tied dummies
-   * - release_array
-     - 31278 um2
-     - 3984.0 fF
-     - 493, of which 63 are in dummy sources and 21 decouple VDD
-   * - release_dac
-     - 34270 um2
-     - 4112.3 fF
-     - 501, of which 63 are in dummy sources and 21 decouple VDD
+   * - release_pair
+     - 268.0 um2
+     - 59.5 fF
+     - 18
+   * - mirror
+     - 3647.9 um2
+     - 262.1 fF
+     - 49
 
-Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run. The two ringed cells are the guard_ring generator's output around a unit and a switch pair. The four retiming latches, one for each bit, are described with their schematic timing in Release path; their release path does not yet meet the plan's 70 ps at tt. release_pair, 15.4 um by 17.4 um, is the release stage of twice the width that attempt 3 of Release path chose and drew for every unit of the next block, each device in one finger; the stage of attempt 2 was 15.4 um by 11.7 um. It is signed off as a cell, and Release path measures it inside the extracted release_array. release_unit, 21.0 um by 32.2 um, is the next block's unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source where unit_source has two. The rows of release_pair, release_unit and release_array come from the figures CELL.area_um2 and CELL.wiring_fF of the report.json of the sign-off run of a clean clone of commit 5dadc64; their devices are counted from their netlist views. release_dac, 131.0 um by 261.6 um, is the next block laid out whole: release_array with an input inverter for each bit above it (bit_input_3 to bit_input_0, NMOS of 26.9 um, 16.4 um, 12.2 um and 8.0 um and PMOS of twice that, in fingers of at most 4 um, each NMOS the bit's data line's load over 10 fF, from the wiring of the extraction of 5dadc64 and 10 fF a unit, as Release path sizes them), with the ports of the document bitwise_dac and the complements PH1B to PH3B. The phase and output lanes of the array's trees run on up to the block's pins on Metal5; each data lane turns on Metal4 at a height of its own to its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right; the inverters' VSS straps reach down onto the array's guard ring, and their VDD taps join a Metal4 rail that the array's two VDD lanes beside the outputs reach. Its row comes from a one-cell run, ``signoff run --only drc,lvs,pex`` on a configuration that includes the specification and lists this cell alone, on the layout of the commit that adds the cell; the CI run checks it with the other cells. The block's benches still run on today's block until bitwise_dac 3e moves them to this one. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in both arrays and in the block.
+The rows come from the figures CELL.area_um2 and CELL.wiring_fF of the run's report.json, and the devices are counted from the cells' netlist views. Each cell has zero errors in the kit's KLayout DRC deck (antenna and density rules are not run on cells) and matches its netlist view in LVS with its ports and device sizes, in the same run.
 
-.. image:: release_dac.png
-   :alt: layout of release_dac, the array with the four input inverters above it, drawn by make picture
+bitwise_dac, 131.0 um by 261.6 um, is release_array with an input inverter for each bit above it (bit_input_3 to bit_input_0, NMOS of 26.9 um, 16.4 um, 12.2 um and 8.0 um and PMOS of twice that, in fingers of at most 4 um, each NMOS the bit's data line's load over 10 fF, from the wiring of the extraction of commit 5dadc64 and 10 fF a unit, as Release path sizes them). The phase and output lanes of the array's trees run on up to the block's pins on Metal5. Each data lane turns on Metal4 at a height of its own to its inverter, bits 3 and 1 to the left of the lanes and bits 2 and 0 to the right. The inverters' VSS straps reach down onto the array's guard ring, and their VDD taps join a Metal4 rail that the array's two VDD lanes beside the outputs reach. The common source of the first MSB unit carries the label CS3, which the settle bench probes. ``bac rules`` finds the guard ring closed, contacted and tied to VSS in release_array and in the block.
 
-The picture above is drawn by ``make picture`` from the layout of the commit that adds release_dac.
+release_pair, 15.4 um by 17.4 um, is the release stage of twice the width that attempt 3 of Release path chose and drew for every unit, each device in one finger. release_unit, 21.0 um by 32.2 um, is the unit cell: the unit's source, cascode and switch pair with a release_pair beside them, whose drivers drive the switch gates inside the cell. Its source row is drawn for sources up to 24 um at 4.5 um, so a narrower source changes the devices and neither the outline nor the pins, and it has one tied dummy finger on each side of the source. The cells of the first layout (unit_source, switch_pair, centroid_array and the two ringed cells, the guard_ring generator's output around a unit and a switch pair) take no part in the block and are no longer signed off. In their last sign-off, the CI run of a clean clone of commit df2f18d, each passed DRC, LVS and extraction, with areas of 1052.8 um2, 20.2 um2, 53216.1 um2, 1275.1 um2 and 71.0 um2 and wiring of 43.8 fF, 6.5 fF, 3958.8 fF, 43.8 fF and 10.1 fF. The four retiming latches of that layout are no longer built as cells, and their generator serves the schematic study of attempt 1 of Release path.
+
+.. image:: bitwise_dac.png
+   :alt: layout of bitwise_dac, the array with the four input inverters above it, drawn by make picture
+
+The picture above is drawn by ``make picture`` from the layout of commit 12c3742.
 
 Bias
 ----

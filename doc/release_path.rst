@@ -5,13 +5,14 @@ The release path carries each group's phase edge to its switch gates. One clock 
 group, every direction and every corner, so the timing rows (40 ps either way) hold only if the
 delay from the phase pin to the output's 50% crossing spreads by at most 80 ps over tt, ss and ff,
 the three groups and both directions. The design aims at 70 ps. Attempt 1, a latch and a driver for
-every bit, is the path of today's block and spreads by 143 ps on the schematic. Attempt 2 is a
-schematic study of candidates for the next block, and its chosen stage is drawn in release_unit and
-release_array. Attempt 3 runs the study again on that array as signoff extracted it, where the drawn
+every bit, was the path of the first layout of the block and spreads by 143 ps on the schematic.
+Attempt 2 is a schematic study of candidates for the block on release_array, and its chosen stage is
+drawn in release_unit and release_array. Attempt 3 runs the study again on that array as signoff extracted it, where the drawn
 stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice the width spreads by
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
-release_pair now.
+release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742 and the timing rows are met (datasheet).
 
 Attempt 3: the study on the extracted array
 -------------------------------------------
