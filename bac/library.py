@@ -3,10 +3,10 @@ import numbers
 
 from . import templates
 from .primitives import SIZES, Size
-from .blocks.bitwise_dac import BITS, BitwiseDac, check_routed
+from .blocks.bitwise_dac import BITS, BitwiseDac, released_on
 from .primitives.centroid_array import CentroidArray
 from .primitives.mirror import Mirror
-from .primitives.release_array import ReleaseArray
+from .primitives.release_array import PHASES, ReleaseArray
 from .primitives.release_pair import ReleasePair
 from .primitives.release_unit import ReleaseUnit
 from .primitives.retiming_latch import RetimingLatch
@@ -76,9 +76,7 @@ class Library:
     def release_array(self, bits=4, phases=None):
         """The block's unit array, one unit cell for each bit, so that a bit's unit can be sized alone."""
         units = {bit: self.release_unit(name=f"release_unit_{bit}") for bit in reversed(range(bits))}
-        if phases is None:
-            return ReleaseArray(units, self.mirror())
-        return ReleaseArray(units, self.mirror(), phases=phases)
+        return ReleaseArray(units, self.mirror(), phases=PHASES if phases is None else phases)
 
     def tap_row(self, width, kind="ptap"):
         return TapRow(width, kind)
@@ -88,8 +86,7 @@ class Library:
 
     def bitwise_dac(self, fs=400e6, groups=([3], [2], [1, 0]), phases=(0.25, 0.5, 0.75)):
         """The block on release_array, whose trees release each group's bits on the group's phase pin."""
-        released = {bit: index + 1 for index, group in enumerate(check_routed(groups)) for bit in group}
-        return BitwiseDac(self.release_array(BITS, released), fs=fs, groups=groups, phases=phases)
+        return BitwiseDac(self.release_array(BITS, released_on(groups)), fs=fs, groups=groups, phases=phases)
 
     def cells(self):
         """The cells that make gds builds and signoff checks, by name."""

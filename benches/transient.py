@@ -382,8 +382,9 @@ def report(bench, waves):
     elif bench == "power":
         lines.append(f"total_uw = {power(waves, frames) * 1e6:.2f}")
         # the phase pins' power comes from the clock generator's supply, which the row does not count
-        lines.append(f"phase_pins_uw = {phase_power(waves, frames, supply(waves, frames)) * 1e6:.2f}")
-        loads = pin_loads(waves, frames, supply(waves, frames))
+        vdd = supply(waves, frames)
+        lines.append(f"phase_pins_uw = {phase_power(waves, frames, vdd) * 1e6:.2f}")
+        loads = pin_loads(waves, frames, vdd)
         lines += [f"{pin}_load_ff = {load * 1e15:.1f}" for pin, load in loads.items()]
         lines.append(f"heaviest_pin_ff = {max(loads.values()) * 1e15:.1f}")
     elif bench == "setup":

@@ -15,6 +15,14 @@ def write(folder, corner, delays):
     (folder / corner / "post.log").write_text("\n".join(lines) + "\n")
 
 
+def garbled(folder, corner, old, new):
+    """Runs of 400 ps at every corner, with old replaced by new once in that corner's post.log."""
+    for each in ("tt", "ss", "ff"):
+        write(folder, each, [400] * 10)
+    path = folder / corner / "post.log"
+    path.write_text(path.read_text().replace(old, new, 1))
+
+
 def runs(folder, tt, ss, ff):
     for corner, delays in (("tt", tt), ("ss", ss), ("ff", ff)):
         write(folder, corner, delays)
@@ -69,19 +77,13 @@ def test_missing_corner_fails(tmp_path):
 
 
 def test_garbled_delay_fails(tmp_path):
-    for corner in ("tt", "ss", "ff"):
-        write(tmp_path, corner, [400] * 10)
-    path = tmp_path / "ff" / "post.log"
-    path.write_text(path.read_text().replace("lsb_delay_ps = 400.00", "lsb_delay_ps = 4x0", 1))
+    garbled(tmp_path, "ff", "lsb_delay_ps = 400.00", "lsb_delay_ps = 4x0")
     with pytest.raises(lead.Unreadable, match="not a number"):
         lead.read(tmp_path)
 
 
 def test_unknown_group_fails(tmp_path):
-    for corner in ("tt", "ss", "ff"):
-        write(tmp_path, corner, [400] * 10)
-    path = tmp_path / "tt" / "post.log"
-    path.write_text(path.read_text().replace("bit2_delay_ps", "bit9_delay_ps", 1))
+    garbled(tmp_path, "tt", "bit2_delay_ps", "bit9_delay_ps")
     with pytest.raises(lead.Unreadable, match="bit9"):
         lead.read(tmp_path)
 
@@ -99,12 +101,9 @@ def test_no_delays_fail():
         lead.lead({})
 
 
-@pytest.mark.parametrize("garbled", ["nan", "inf", "-inf"])
-def test_delay_that_is_not_finite_fails(tmp_path, garbled):
-    for corner in ("tt", "ss", "ff"):
-        write(tmp_path, corner, [400] * 10)
-    path = tmp_path / "ss" / "post.log"
-    path.write_text(path.read_text().replace("msb_delay_ps = 400.00", f"msb_delay_ps = {garbled}", 1))
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_delay_that_is_not_finite_fails(tmp_path, value):
+    garbled(tmp_path, "ss", "msb_delay_ps = 400.00", f"msb_delay_ps = {value}")
     with pytest.raises(lead.Unreadable, match="not a finite number"):
         lead.read(tmp_path)
 
@@ -139,10 +138,7 @@ def test_command_centres_the_errors_of_the_runs_lead(tmp_path, capsys):
 
 
 def test_garbled_error_fails(tmp_path):
-    for corner in ("tt", "ss", "ff"):
-        write(tmp_path, corner, [400] * 10)
-    path = tmp_path / "tt" / "post.log"
-    path.write_text(path.read_text().replace("bit2_error_ps = -145.00", "bit2_error_ps = x", 1))
+    garbled(tmp_path, "tt", "bit2_error_ps = -145.00", "bit2_error_ps = x")
     with pytest.raises(lead.Unreadable, match="bit2_error_ps = x is not a number"):
         lead.read(tmp_path, lead.ERROR, "error")
     assert lead.main([str(tmp_path), "--ran-at", "300"]) == 1

@@ -45,7 +45,7 @@ class BitwiseDac(Cell):
             raise ValueError(f"the block's array is a ReleaseArray, not {type(array).__name__}")
         if sorted(array.units) != list(range(BITS)):
             raise ValueError(f"the block takes an array of bits 0 to {BITS - 1}, not {sorted(array.units)}")
-        wanted = {bit: index + 1 for index, group in enumerate(self.groups) for bit in group}
+        wanted = released_on(self.groups)
         if array.phases != wanted:
             raise ValueError(f"the array releases the bits on phases {array.phases}, not on those of groups "
                              f"{self.groups} ({wanted})")
@@ -230,6 +230,11 @@ def check_routed(groups):
         raise ValueError(f"groups {groups!r} form {len(checked)} groups, but the layout routes "
                          f"{ROUTED_PHASES} phase pins (PH1 to PH{ROUTED_PHASES}), so give {ROUTED_PHASES} groups")
     return checked
+
+
+def released_on(groups):
+    """{bit: the phase pin, 1 to 3, that releases it} of groups that check_routed accepts."""
+    return {bit: index + 1 for index, group in enumerate(check_routed(groups)) for bit in group}
 
 
 def check_phases(phases, groups):
