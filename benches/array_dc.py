@@ -45,7 +45,9 @@ def nets(text):
 
 
 def deck(header, netlist, vdd, known):
-    lines = [f"dc linearity of {CELL}", f".include {header}", f".include {netlist}", ".option klu",
+    # noopiter skips the direct Newton iterations, which never converge here, and goes straight to gmin
+    # stepping: a sample took 22.5 s of one core instead of 34 s, with every current the same
+    lines = [f"dc linearity of {CELL}", f".include {header}", f".include {netlist}", ".option klu noopiter",
              f"vdd VDD 0 {vdd}", "vss VSS 0 0", "iref VDD IREF 20u", "voutp OUTP 0 0.6", "voutn OUTN 0 0.6"]
     for group in (1, 2, 3):
         lines += [f"vph{group} PH{group} 0 {vdd}", f"vph{group}b PH{group}B 0 0"]

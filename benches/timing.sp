@@ -1,4 +1,4 @@
-bitwise_dac release timing, codes 0 15 0 2 0 1 0 in successive frames
+bitwise_dac release timing, codes 0 15 0 2 0 1 2 1 0 in successive frames
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -7,17 +7,19 @@ iref VDD IREF 20u
 xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
 xclocks CLK PH1 PH1B PH2 PH2B PH3 PH3B VDR VSS bench_clocks
 
-* bits of codes 0 15 0 2 0 1 0, written by benches/stimulus.py 0 15 0 2 0 1 0
+* bits of codes 0 15 0 2 0 1 2 1 0, written by benches/stimulus.py 0 15 0 2 0 1 2 1 0
 vd3 d3_in 0 pwl(0 0
 + {t0+1*ts+ts/4-lead-tsetup} 0 {t0+1*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/4-lead-tsetup} {vdd} {t0+2*ts+ts/4-lead-tsetup+tedge} 0)
 vd2 d2_in 0 pwl(0 0
 + {t0+1*ts+ts/2-lead-tsetup} 0 {t0+1*ts+ts/2-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/2-lead-tsetup} {vdd} {t0+2*ts+ts/2-lead-tsetup+tedge} 0)
 vd1 d1_in 0 pwl(0 0
 + {t0+1*ts+3*ts/4-lead-tsetup} 0 {t0+1*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+3*ts/4-lead-tsetup} {vdd} {t0+2*ts+3*ts/4-lead-tsetup+tedge} 0
-+ {t0+3*ts+3*ts/4-lead-tsetup} 0 {t0+3*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+4*ts+3*ts/4-lead-tsetup} {vdd} {t0+4*ts+3*ts/4-lead-tsetup+tedge} 0)
++ {t0+3*ts+3*ts/4-lead-tsetup} 0 {t0+3*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+4*ts+3*ts/4-lead-tsetup} {vdd} {t0+4*ts+3*ts/4-lead-tsetup+tedge} 0
++ {t0+6*ts+3*ts/4-lead-tsetup} 0 {t0+6*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+7*ts+3*ts/4-lead-tsetup} {vdd} {t0+7*ts+3*ts/4-lead-tsetup+tedge} 0)
 vd0 d0_in 0 pwl(0 0
 + {t0+1*ts+3*ts/4-lead-tsetup} 0 {t0+1*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+3*ts/4-lead-tsetup} {vdd} {t0+2*ts+3*ts/4-lead-tsetup+tedge} 0
-+ {t0+5*ts+3*ts/4-lead-tsetup} 0 {t0+5*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+6*ts+3*ts/4-lead-tsetup} {vdd} {t0+6*ts+3*ts/4-lead-tsetup+tedge} 0)
++ {t0+5*ts+3*ts/4-lead-tsetup} 0 {t0+5*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+6*ts+3*ts/4-lead-tsetup} {vdd} {t0+6*ts+3*ts/4-lead-tsetup+tedge} 0
++ {t0+7*ts+3*ts/4-lead-tsetup} 0 {t0+7*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+8*ts+3*ts/4-lead-tsetup} {vdd} {t0+8*ts+3*ts/4-lead-tsetup+tedge} 0)
 xdd3 d3_in D3 VDR VSS clock_driver
 xdd2 d2_in D2 VDR VSS clock_driver
 xdd1 d1_in D1 VDR VSS clock_driver
@@ -37,13 +39,17 @@ vtn TN 0 0.6
 * code 0 with the release stages transparent
 .nodeset v(xdac.xarray.xmirror.pbias)=0.6 v(xdac.xarray.xmirror.r1)=0.21 v(xdac.xarray.VBN)=0.36 v(xdac.xarray.VCAS)=0.52 v(IREF)=0.37
 
+* the lead as a column, from which benches/transient.py reckons the errors at the pins
+.csparam lead_s={lead}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 17.55n
+tran 20p 22.55n
 let idiff = i(vtn) - i(vtp)
-wrdata transient.dat CLK PH1 PH2 PH3 D3 D2 D1 D0 idiff
+let lead = lead_s + 0 * time
+wrdata transient.dat CLK PH1 PH1B PH2 PH2B PH3 PH3B D3 D2 D1 D0 idiff lead
 .endc
 
 .end

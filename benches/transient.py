@@ -176,11 +176,10 @@ class Frames:
         return found
 
 
-def timing(frames):
-    """(name, change, error from the target phase, delay from the phase pin, crossed) of every group step.
+def crossed(frames):
+    """(frame, group, phase, change, target, crossing, crossed) of every group step.
 
-    A step that the waveform never crosses gets the waveform's end as its crossing, so its error is a
-    lower bound, and crossed is False.
+    A step that the waveform never crosses gets the waveform's end as its crossing, and crossed is False.
 
     The step's midpoint lies halfway between the ideal levels of the codes before and after it, so
     an earlier step that has not settled, or a group released on the wrong phase, does not move it.
@@ -190,14 +189,89 @@ def timing(frames):
         found = crossings(frames.time, frames.idiff, level, rising=change > 0)
         found = found[found > frames.edges[frame]]
         if len(found):
-            crossed, seen = found[0], True
+            results.append((frame, name, phase, change, target, found[0], True))
         elif frames.end - target >= LATEST:
-            crossed, seen = frames.end, False
+            results.append((frame, name, phase, change, target, frames.end, False))
         else:
             raise Unreadable(f"frame {frame}: the waveform ends {(frames.end - target) * 1e12:.0f} ps after the "
                              f"target of the {name} step, before it could be judged")
-        results.append((name, change, crossed - target, crossed - frames.phase_edge(phase, frame), seen))
     return results
+
+
+def timing(frames):
+    """(name, change, error from the target phase, delay from the phase pin, crossed) of every group step.
+
+    A step that is never crossed has the waveform's end as its crossing, so its error is a lower bound.
+    """
+    return [(name, change, crossing - target, crossing - frames.phase_edge(phase, frame), seen)
+            for frame, name, phase, change, target, crossing, seen in crossed(frames)]
+
+
+def release_edge(frames, waves, phase, frame):
+    """(midpoint of PH's rise and PHB's fall at the pins in frame, PHB's fall less PH's rise)."""
+    rise = frames.phase_edge(phase, frame)
+    falls = crossings(frames.time, column(waves, phase + "b"), frames.threshold, rising=False)
+    inside = [t for t in falls if frames.edges[frame] <= t < frames.stop(frame)]
+    if len(inside) != 1:
+        raise Unreadable(f"{phase}b falls {len(inside)} times in frame {frame}")
+    return (rise + inside[0]) / 2, inside[0] - rise
+
+
+def lead_of(waves):
+    """The clock lead that the deck ran with, from its constant column 'lead'."""
+    values = column(waves, "lead")
+    if np.ptp(values) > 1e-15 or not values[0] > 0:
+        raise Unreadable("the column lead is not one lead above zero")
+    return float(values[0])
+
+
+def pin_timing(frames, waves):
+    """(name, change, error from the phase pins, delay from the phase pins, crossed) of every group step.
+
+    The phase edge of a step is the midpoint of its group's PH rise and PHB fall at the pins, and
+    the error is the output's crossing less that edge less the lead, so it does not depend on where
+    the sampling clock crosses.
+    """
+    lead = lead_of(waves)
+    results = []
+    for frame, name, phase, change, target, crossing, seen in crossed(frames):
+        edge, _ = release_edge(frames, waves, phase, frame)
+        results.append((name, change, crossing - edge - lead, crossing - edge, seen))
+    return results
+
+
+def pin_edges(frames, waves):
+    """{pin: (shortest, longest) 10% to 90% time of its release edges}, PH rising and PHB falling.
+
+    The levels are those of the sampling clock's swing, which the pins share with it."""
+    clock = column(waves, "clk")
+    low, high = clock.min(), clock.max()
+    found = {}
+    for _, _, phase, _ in GROUPS:
+        for pin, rising in ((phase, True), (phase + "b", False)):
+            wave = column(waves, pin)
+            start = crossings(frames.time, wave, low + (0.1 if rising else 0.9) * (high - low), rising)
+            stop = crossings(frames.time, wave, low + (0.9 if rising else 0.1) * (high - low), rising)
+            times = []
+            for middle in crossings(frames.time, wave, frames.threshold, rising):
+                before, after = start[start <= middle], stop[stop >= middle]
+                if len(before) and len(after):
+                    times.append(after[0] - before[-1])
+            if not times:
+                raise Unreadable(f"{pin} has no whole release edge")
+            found[pin] = (min(times), max(times))
+    return found
+
+
+def output_range(frames, waves):
+    """Least and greatest settled voltage of OUTP and OUTN, each the mean over the 100 ps that end a frame,
+    over every frame but the first."""
+    levels = []
+    for frame in range(1, len(frames.edges)):
+        stop = frames.stop(frame)
+        for name in ("outp", "outn"):
+            levels.append(mean_over(frames.time, column(waves, name), stop - WINDOW, stop))
+    return min(levels), max(levels)
 
 
 def settling(frames):
@@ -363,11 +437,22 @@ def report(bench, waves):
     """Lines 'name = value' for a bench."""
     frames = Frames(waves)
     lines = []
-    if bench == "timing":
-        for name, change, error, delay, crossed in timing(frames):
-            lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units"
-                         + ("" if crossed else ", not crossed before the waveform ends: the error is a lower bound"))
-            lines += [f"{name}_error_ps = {error * 1e12:.2f}", f"{name}_delay_ps = {delay * 1e12:.2f}"]
+    if bench in ("timing", "range"):
+        if bench == "range":
+            low, high = output_range(frames, waves)
+            lines += [f"outputs_low_v = {low:.4f}", f"outputs_high_v = {high:.4f}"]
+        steps = zip(crossed(frames), timing(frames), pin_timing(frames, waves))
+        for (frame, *_), (name, change, error, delay, seen), (_, _, pin_error, pin_delay, _) in steps:
+            lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units, code "
+                         f"{frames.codes[frame - 1]} to {frames.codes[frame]}"
+                         + ("" if seen else ", not crossed before the waveform ends: the error is a lower bound"))
+            lines += [f"{name}_error_ps = {error * 1e12:.2f}", f"{name}_delay_ps = {delay * 1e12:.2f}",
+                      f"{name}_pin_error_ps = {pin_error * 1e12:.2f}", f"{name}_pin_delay_ps = {pin_delay * 1e12:.2f}"]
+        for _, _, phase, _ in GROUPS:
+            skews = [release_edge(frames, waves, phase, frame)[1] for frame in range(1, len(frames.edges))]
+            lines.append(f"{phase}_skew_ps = {max(skews, key=abs) * 1e12:.2f}")
+        for pin, (shortest, longest) in pin_edges(frames, waves).items():
+            lines += [f"{pin}_edge_min_ps = {shortest * 1e12:.2f}", f"{pin}_edge_max_ps = {longest * 1e12:.2f}"]
     elif bench == "settle":
         for name, change, time, settled in settling(frames):
             lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units"
@@ -393,13 +478,13 @@ def report(bench, waves):
             lines.append(f"* msb {direction} set {ahead:.2f} ps ahead of PH1 at the pins: {delay * 1e12:.2f} ps from the pin")
         lines.append(f"setup_ps = {found * 1e12:.2f}")
     else:
-        raise Unreadable(f"no bench {bench}: benches are timing, settle, glitch, power and setup")
+        raise Unreadable(f"no bench {bench}: benches are timing, range, settle, glitch, power and setup")
     return lines
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: transient.py timing|settle|glitch|power|setup", file=sys.stderr)
+        print("usage: transient.py timing|range|settle|glitch|power|setup", file=sys.stderr)
         return 2
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "transient.dat"
     try:

@@ -1,7 +1,7 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale, compliance and timing rows are met. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
+The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale and compliance rows are met, and so are the timing rows phase_msb and phase_bit2 with both outputs at 0.6 V. The timing row phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions, and toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
 
 Every figure of this page comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 12c3742 on 2 cores, on the extracted netlists with R and C, unless the text names another run.
 
@@ -47,26 +47,41 @@ The benches and the way each figure is taken are described in the document bitwi
      - ss
      - ff
      - Limit
-   * - MSB error from 0.25 Ts (row phase_msb)
-     - -33.7 ps to -27.4 ps
-     - +29.0 ps to +29.1 ps
-     - -36.6 ps to -29.6 ps
+   * - MSB error from 0.25 Ts, outputs at 0.57 V to 0.60 V (row phase_msb)
+     - -35.7 ps to -28.8 ps
+     - +28.0 ps to +28.2 ps
+     - -38.4 ps to -31.2 ps
      - -40 ps to 40 ps
-   * - bit 2 error from 0.5 Ts (row phase_bit2)
-     - -7.9 ps to -1.4 ps
-     - +28.8 ps to +34.1 ps
-     - -18.6 ps to -13.5 ps
+   * - bit 2 error from 0.5 Ts, outputs at 0.57 V to 0.60 V (row phase_bit2)
+     - -9.8 ps to -3.7 ps
+     - +27.2 ps to +32.8 ps
+     - -20.2 ps to -15.8 ps
      - -40 ps to 40 ps
-   * - bits 1 and 0 error from 0.75 Ts, group and each bit alone (row phase_lsb)
-     - -37.1 ps to +9.3 ps
-     - +26.5 ps to +36.7 ps
-     - -31.3 ps to -5.4 ps
+   * - bits 1 and 0 error from 0.75 Ts, outputs at 0.57 V to 0.60 V, group, each bit alone and both in opposite directions (row phase_lsb)
+     - -74.3 ps to +28.5 ps
+     - +22.7 ps to +40.0 ps
+     - -77.1 ps to +5.2 ps
      - -40 ps to 40 ps
-   * - delay from phase pin to output, every step
-     - 252 ps to 298 ps
-     - 316 ps to 326 ps
-     - 255 ps to 283 ps
+   * - delay from phase pin to output, every step, outputs at 0.57 V to 0.60 V
+     - 215 ps to 318 ps
+     - 313 ps to 329 ps
+     - 211 ps to 293 ps
      -
+   * - MSB error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_msb)
+     - -7.2 ps to +10.7 ps, -22.1 ps to -20.3 ps
+     - +21.8 ps to +55.8 ps, +38.5 ps to +40.0 ps
+     - -20.6 ps to -11.0 ps, -56.1 ps to -46.6 ps
+     - -40 ps to 40 ps
+   * - bit 2 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_bit2)
+     - -10.5 ps to +17.7 ps, -29.9 ps to -24.1 ps
+     - +10.1 ps to +61.4 ps, +28.0 ps to +32.6 ps
+     - -18.6 ps to -3.9 ps, -56.5 ps to -41.3 ps
+     - -40 ps to 40 ps
+   * - bits 1 and 0 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_lsb)
+     - -90.3 ps to +35.6 ps, -35.6 ps to -25.2 ps
+     - -19.3 ps to +103.4 ps, +21.0 ps to +31.8 ps
+     - -48.7 ps to +10.0 ps, -86.7 ps to -29.0 ps
+     - -40 ps to 40 ps
    * - 1% settling from the target phase, worst step (row settling)
      - 2893 ps
      - 2874 ps
@@ -98,7 +113,7 @@ The benches and the way each figure is taken are described in the document bitwi
      - 
      - at most 270 ps
 
-The timing rows are met with 2.9 ps to spare. The delay from the phase pins spreads by 74.4 ps (252.1 ps to 326.4 ps) over the corners, the groups and both directions, so the rows hold with one lead, but with little margin: the slowest steps are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt, which rise about 40 ps sooner than they fall, and of the MSB at ff, because the on switch works in triode at tt and ff (Release path). Two extractions of one layout lump the wiring differently, and each sign-off run extracts again. Over four runs with the phase drivers at one load (two timing runs at a lead of 274.4 ps, shifted to 285.6 ps, the CI run of a clean clone of commit df2f18d and the run of this page), the least error lay between -37.9 ps and -36.8 ps and the greatest between +36.7 ps and +38.1 ps. Without the dummy loads, five runs at one lead moved the worst error by up to 4.7 ps, and three more with a 10 ps step reached 40.5 ps at ss. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
+The timing and range rows above come from ``signoff sim signoff/bitwise_dac.toml timing`` and ``timing_range --at vout=0.43`` and ``--at vout=0.8`` on the layout of commit 6b5c728, the layout of the run of this page. With both outputs at 0.6 V phase_msb and phase_bit2 are met with 1.6 ps to spare, and phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 74.3 ps early at tt and 77.1 ps early at ff, and the step from 2 to 1 crosses 40.0 ps late at ss. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises 47 ps sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 103.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 87 ps early, so no one lead can meet the rows over the output range. The slowest steps at 0.6 V are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt and ff. Two extractions of one layout lump the wiring differently, and each sign-off run extracts again; over four runs with the phase drivers at one load, the least error at 0.6 V without the steps from 1 to 2 and 2 to 1 lay between -37.9 ps and -36.8 ps and the greatest between +36.7 ps and +38.1 ps. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
 The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
 

@@ -48,6 +48,36 @@ def test_timing_delay_against_hand_calculation(latched):
             assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=10)
 
 
+def test_pin_errors_against_hand_calculation(latched):
+    # the stand-in releases at PH's 50% crossing, and PHB's driver carries another dummy load, so the
+    # pins' midpoint lies a few ps from PH's crossing; each pin error is that delay less the deck's lead
+    lead = clock_lead()
+    timing = latched["timing"]
+    for group in ("msb", "bit2", "lsb"):
+        for delay, error in zip(timing[f"{group}_pin_delay_ps"], timing[f"{group}_pin_error_ps"]):
+            assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=12)
+            assert error == pytest.approx(delay - lead, abs=0.01)
+    assert len(timing["lsb_pin_error_ps"]) == 8
+
+
+def test_range_bench_at_the_low_end_against_hand_calculation(tmp_path):
+    # with the sources at 0.43 V, 300 uA through 100 Ohm settles an output 30 mV lower, at 0.40 V
+    title, body = (ROOT / "benches/timing_range.sp").read_text().split("\n", 1)
+    deck = tmp_path / "timing_range.sp"
+    deck.write_text(f"{title}\n.param vout=0.43\n{body}")
+    found = run_transient(deck, CASES / "dac_latched.sp", tmp_path / "run", "range")
+    assert found["outputs_low_v"] == [pytest.approx(0.40, abs=0.002)]
+    assert found["outputs_high_v"] == [pytest.approx(0.43, abs=0.002)]
+    for group in ("msb", "bit2", "lsb"):
+        for delay in found[f"{group}_pin_delay_ps"]:
+            assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=12)
+
+
+def clock_lead():
+    """The lead of benches/clock.sp in ps."""
+    return float(re.search(r"\blead=([\d.]+)p", (ROOT / "benches/clock.sp").read_text()).group(1))
+
+
 def test_settling_against_hand_calculation(latched):
     # 1% at tau ln 100 after the release, which lies tau ln 2 ahead of the 50% point
     errors = latched["timing"]

@@ -40,6 +40,8 @@ def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
     columns = {"time": time, "clk": 1.2 * pulse(time, [e - 5e-12 for e in edges], TS / 2), "vdd": np.full_like(time, 1.2)}
     for phase, fraction in (("ph1", 0.25), ("ph2", 0.5), ("ph3", 0.75)):
         columns[phase] = 1.2 * pulse(time, [e + fraction * TS - lead - 5e-12 for e in edges], 500e-12)
+        columns[phase + "b"] = 1.2 - columns[phase]
+    columns["lead"] = np.full_like(time, lead)
     idiff = np.full_like(time, -15 * UNIT / 2)
     for bit in range(4):
         level = [(code >> bit & 1) for code in codes]
@@ -57,6 +59,8 @@ def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
     # bit states before the first frame
     idiff += sum((codes[0] >> bit & 1) * (1 << bit) for bit in range(4)) * UNIT
     columns["idiff"] = idiff
+    columns["outp"] = 0.6 - 100 * (idiff + 15 * UNIT / 2) / 2
+    columns["outn"] = 0.6 - 100 * (15 * UNIT / 2 - idiff) / 2
     columns["cs"] = 0.4 - 0.1 * pulse(time, [edges[-1] + 0.3e-9], 50e-12)
     columns["ivdd"] = np.full_like(time, -350e-6)
     columns["ivtp"] = np.full_like(time, -100e-6)
@@ -107,10 +111,10 @@ def test_step_with_known_overshoot_against_hand_calculation():
 
 
 def test_every_group_and_direction_is_timed():
-    frames = transient.Frames(waves([0, 15, 0, 2, 0, 1, 0], delay=60e-12))
+    frames = transient.Frames(waves([0, 15, 0, 2, 0, 1, 2, 1, 0], delay=60e-12))
     found = [(name, change) for name, change, _, _, _ in transient.timing(frames)]
     assert found == [("msb", 8), ("bit2", 4), ("lsb", 3), ("msb", -8), ("bit2", -4), ("lsb", -3),
-                     ("lsb", 2), ("lsb", -2), ("lsb", 1), ("lsb", -1)]
+                     ("lsb", 2), ("lsb", -2), ("lsb", 1), ("lsb", 1), ("lsb", -1), ("lsb", -1)]
     for _, _, error, delay, _ in transient.timing(frames):
         assert error == pytest.approx(60e-12 + 20e-12 * math.log(2), abs=0.3e-12)
         # the phase pin rises 150 ps ahead of the target
@@ -131,6 +135,102 @@ def test_late_and_early_steps_keep_their_sign(delay):
     _, _, error, from_pin, _ = transient.timing(transient.Frames(waves([0, 8], delay=delay, tau=0.1e-12, lead=250e-12)))[0]
     assert error == pytest.approx(delay, abs=0.2e-12)
     assert from_pin == pytest.approx(delay + 250e-12, abs=0.2e-12)
+
+
+def test_pin_errors_against_hand_calculation():
+    # the pins rise 150 ps ahead of the target, and a deck that says its lead is 140 ps puts every pin
+    # error 10 ps above the error from the sampling edge
+    columns = waves([0, 15, 0, 2, 0, 1, 2, 1, 0], delay=60e-12, lead=150e-12)
+    columns["lead"] = np.full_like(columns["time"], 140e-12)
+    frames = transient.Frames(columns)
+    for (_, _, error, _, _), (_, _, pin_error, pin_delay, _) in zip(transient.timing(frames),
+                                                                    transient.pin_timing(frames, columns)):
+        assert error == pytest.approx(60e-12 + 20e-12 * math.log(2), abs=0.3e-12)
+        assert pin_error == pytest.approx(error + 10e-12, abs=0.05e-12)
+        assert pin_delay == pytest.approx(error + 150e-12, abs=0.05e-12)
+
+
+def test_pin_error_runs_from_the_midpoint_of_ph_and_phb():
+    # PHB falling 10 ps after PH rises moves the pins' edge 5 ps later, so every pin error is 5 ps shorter
+    columns = waves([0, 15, 0], delay=60e-12)
+    late = waves([0, 15, 0], delay=60e-12)
+    for phase in ("ph1", "ph2", "ph3"):
+        late[phase + "b"] = np.interp(columns["time"] - 10e-12, columns["time"], columns[phase + "b"])
+    frames = transient.Frames(columns)
+    on_time = [pin_error for _, _, pin_error, _, _ in transient.pin_timing(frames, columns)]
+    shifted = [pin_error for _, _, pin_error, _, _ in transient.pin_timing(transient.Frames(late), late)]
+    assert len(on_time) == 6
+    for before, after in zip(on_time, shifted):
+        assert after == pytest.approx(before - 5e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("first, second", [(3e-12, -8e-12), (-8e-12, 3e-12), (8e-12, -3e-12), (-3e-12, 8e-12)])
+def test_largest_skew_of_a_phase_in_either_order(tmp_path, first, second):
+    columns = waves([0, 8, 0])
+    time = columns["time"]
+    # frame 1 gets the first skew and frame 2 the second
+    later = time >= 2 * TS + 20e-12
+    columns["ph1b"] = np.where(later, np.interp(time - second, time, columns["ph1b"]),
+                               np.interp(time - first, time, columns["ph1b"]))
+    lines = transient.report("timing", transient.read(write(columns, tmp_path / "transient.dat")))
+    worst = first if abs(first) > abs(second) else second
+    assert figures(lines)["ph1_skew_ps"] == [pytest.approx(worst * 1e12, abs=0.05)]
+
+
+def test_pin_edges_against_hand_calculation():
+    # the pins rise and fall linearly over 10 ps, 8 ps from 10% to 90%; PH2 rises over 20 ps in the
+    # second frame and over 10 ps in the third
+    columns = waves([0, 4, 0])
+    time, edges = columns["time"], [k * TS + 20e-12 for k in range(3)]
+    slow = 1.2 * pulse(time, [edges[1] + 0.5 * TS - 150e-12 - 10e-12], 500e-12, rise=20e-12)
+    columns["ph2"] = np.where((time >= edges[1]) & (time < edges[2]), slow, columns["ph2"])
+    found = transient.pin_edges(transient.Frames(columns), columns)
+    assert set(found) == {"ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b"}
+    assert found["ph1"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(8e-12, abs=0.05e-12))
+    assert found["ph3b"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(8e-12, abs=0.05e-12))
+    assert found["ph2"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(16e-12, abs=0.05e-12))
+
+
+def test_output_range_against_hand_calculation(tmp_path):
+    # code 15 puts 300 uA into OUTP's 100 Ohm and code 0 into OUTN's, each 30 mV below 0.6 V; a 20 mV
+    # spike at the MSB edge is not a settled level
+    columns = waves([0, 15, 0])
+    columns["outp"] = columns["outp"] - 0.02 * pulse(columns["time"], [TS + 20e-12 + 0.25 * TS], 40e-12)
+    path = write(columns, tmp_path / "transient.dat")
+    found = figures(transient.report("range", transient.read(path)))
+    assert found["outputs_low_v"] == [pytest.approx(0.57, abs=1e-4)]
+    assert found["outputs_high_v"] == [pytest.approx(0.6, abs=1e-4)]
+    assert len(found["msb_pin_error_ps"]) == 2
+
+
+@pytest.mark.parametrize("drop", ["ph2b", "lead"])
+def test_timing_without_a_complement_or_the_lead_fails(tmp_path, drop):
+    columns = waves([0, 4, 0])
+    del columns[drop]
+    with pytest.raises(transient.Unreadable, match=drop):
+        transient.report("timing", transient.read(write(columns, tmp_path / "transient.dat")))
+
+
+def test_range_without_the_outputs_fails(tmp_path):
+    columns = waves([0, 4, 0])
+    del columns["outn"]
+    with pytest.raises(transient.Unreadable, match="outn"):
+        transient.report("range", transient.read(write(columns, tmp_path / "transient.dat")))
+
+
+def test_lead_that_moves_fails():
+    columns = waves([0, 4, 0])
+    columns["lead"] = columns["lead"] + columns["time"] * 1e-3
+    with pytest.raises(transient.Unreadable, match="one lead"):
+        transient.pin_timing(transient.Frames(columns), columns)
+
+
+def test_complement_that_falls_twice_in_a_frame_fails():
+    columns = waves([0, 4, 0])
+    time = columns["time"]
+    columns["ph2b"] = columns["ph2b"] * (1 - pulse(time, [TS + 20e-12 + 0.1 * TS], 50e-12))
+    with pytest.raises(transient.Unreadable, match="ph2b falls 2 times"):
+        transient.pin_timing(transient.Frames(columns), columns)
 
 
 def test_power_against_hand_calculation():
@@ -464,7 +564,7 @@ def test_setup_post_of_a_short_or_missing_run_fails(tmp_path, monkeypatch, capsy
 STIMULUS = ROOT / "benches" / "stimulus.py"
 
 
-@pytest.mark.parametrize("bench", ["timing", "settle", "glitch", "power"])
+@pytest.mark.parametrize("bench", ["timing", "timing_range", "settle", "glitch", "power"])
 def test_bit_sources_are_the_generators(bench):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     found = re.search(r"^\* bits of codes .*? written by benches/stimulus.py (.*)$", text, re.M)

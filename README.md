@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block (bitwise_dac) is laid out: its unit array (release_array, one unit cell for each bit with balanced trees for the phases and the data lines, a ring of dummies, a p+ guard ring and the bias mirror), whose unit cell (release_unit) holds the current source, the cascode, the switch pair and its own release stage (release_pair), and an input inverter for each bit above the array. The block and its cells are signed off. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the ringed cells) are still built by `bac gds`, and are no longer signed off, because the block does not use them. Its full-scale, compliance and timing rows are met, the timing rows with a few picoseconds to spare. Its settling and power rows are measured on the extracted block and missed, and its linearity rows are not measured on the whole block yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block (bitwise_dac) is laid out: its unit array (release_array, one unit cell for each bit with balanced trees for the phases and the data lines, a ring of dummies, a p+ guard ring and the bias mirror), whose unit cell (release_unit) holds the current source, the cascode, the switch pair and its own release stage (release_pair), and an input inverter for each bit above the array. The block and its cells are signed off. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the ringed cells) are still built by `bac gds`, and are no longer signed off, because the block does not use them. Its full-scale and compliance rows are met. With both outputs at 0.6 V the timing rows phase_msb and phase_bit2 are met with a few picoseconds to spare, and phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions (code 1 to 2 crosses about 75 ps early at tt and ff). Toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group (the own rows range_msb, range_bit2 and range_lsb), because the delay of the release path follows the output voltage. Its settling and power rows are measured on the extracted block and missed, and its linearity rows are not measured on the whole block yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
 
 ## Set-up and use
 
@@ -15,7 +15,7 @@ Two commands cover the project, each from a fresh clone:
 
 `make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks release_array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of the documents Unit sizing and Release path. Attempt 3 of Release path runs the same study on release_array as signoff extracted it: `.venv/bin/python benches/release/study.py --candidates extracted fast --array build/signoff/bitwise_dac/netlists/release_array.spice --phb-shifts --kinds timing power setup --jobs 7` (about 8 minutes of one core a run, 12 runs a candidate), and `python3 benches/release/edits.py EDIT NETLIST` writes the edited netlist of a candidate. `.venv/bin/python benches/release/variant.py build/variants/NAME KEY=VALUE ...` draws release_pair, release_unit and release_array with other stage widths (KEY one of ReleaseSizes' widths or finger) and writes the configuration `build/variants/NAME/stage_NAME.toml` for `signoff run ... --only drc,lvs,pex`, whose extraction the study then reads with `--array`.
 
-The transient benches (timing, settle, glitch, power, setup) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing --ran-at PS --setup PS` prints the clock lead that centres the run's errors, from the lead that the run used (benches/clock.sp), and with the set-up time at ss (the setup bench's figure) each group's data deadline, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. After `bac pex release_array`, `python3 benches/wiring.py build/extracted/release_array.spice NET ...` prints each net's extracted wiring capacitance, `--between NET NET` the capacitance between two nets, and `--resistance NET` the least, median and largest resistance from the net's pin to its pieces. `.venv/bin/python doc/kick_picture.py build/signoff/bitwise_dac "NAME OF THE RUN" doc/array_kick.png` draws the output kick of release_array at every held code and corner from a full sign-off run. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
+The transient benches (timing, timing_range, settle, glitch, power, setup) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing --ran-at PS --setup PS` prints the clock lead that centres the run's errors, from the lead that the run used (benches/clock.sp), and with the set-up time at ss (the setup bench's figure) each group's data deadline, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. After `bac pex release_array`, `python3 benches/wiring.py build/extracted/release_array.spice NET ...` prints each net's extracted wiring capacitance, `--between NET NET` the capacitance between two nets, and `--resistance NET` the least, median and largest resistance from the net's pin to its pieces. `.venv/bin/python doc/kick_picture.py build/signoff/bitwise_dac "NAME OF THE RUN" doc/array_kick.png` draws the output kick of release_array at every held code and corner from a full sign-off run. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
 A session in Python, from the project's root after `make signoff` has run once:
 
