@@ -23,10 +23,10 @@ Ports
      - quantizer bits, D3 is the MSB; 1 steers the unit current to OUTP
    * - PH1, PH2, PH3
      - input
-     - 400 MHz phase pulses, 500 ps wide, whose rising edges release the groups
+     - 400 MHz phase pulses, 500 ps wide, whose rising edges release the groups. A group is released the clock lead after the midpoint of its PH's rise and its PHB's fall at the pins. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose edges at the pins take 37 ps to 97 ps from 10% to 90% over tt, ss and ff, with PHB falling 0 ps to 11 ps after PH rises (datasheet, Clock lead and data deadlines). Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss.
    * - PH1B, PH2B, PH3B
      - input
-     - complements of the phase pulses, from the clock generator
+     - complements of the phase pulses, from the clock generator, driven as PH1 to PH3
    * - OUTP, OUTN
      - output
      - differential current outputs

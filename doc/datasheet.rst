@@ -154,7 +154,7 @@ The sampling clock's driver carries 268 fF, the heaviest pin's load (PH1B) in th
 Clock lead and data deadlines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. With every driver at one load the phase pins cross with the sampling clock, and the midpoint of the delays from the pins gives the same lead within 0.3 ps. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
+The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. The lead runs at the pins from the midpoint of PH's rising and PHB's falling 50% crossings, at which the timing rows now hold, and the own rows range_msb, range_bit2 and range_lsb reckon each error from that midpoint. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose release edges at the pins take 56 ps to 68 ps from 10% to 90% at tt, 81 ps to 97 ps at ss and 37 ps to 46 ps at ff, and with PHB falling 0 ps to 11 ps after PH rises. Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss. A PHB 10 ps later than on time widened the spread of the delays from 75.5 ps to 84.5 ps in attempt 3 of Release path, more than one lead can centre. In the testbenches the midpoint of PH2 and PH2B and that of PH3 and PH3B cross within 2.1 ps of the time that the sampling clock and the lead give them, at every corner, while the midpoint of PH1 and PH1B crosses 5.5 ps to 5.6 ps ahead of it, so the benches give the MSB that much more lead at its pins. These edge times and skews come from ``signoff sim signoff/bitwise_dac.toml timing`` on the layout of commit 6b5c728. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
 
 A bit must reach its release stage its set-up time before its phase rises, and its phase rises the lead before its target, so the latest time after the sampling edge at which the quantizer may deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a margin of 50 ps for the quantizer's own spread. The set-up time is 253.1 ps (own row setup_time): in the setup bench the MSB's falling step is 9.6 ps slower when D3 reaches its pin 223 ps ahead of PH1 than when it does so 383 ps ahead, while the rising step moves 5 ps only between 172 ps and 131 ps ahead. The transient benches set each bit 320 ps ahead of its phase.
 
