@@ -163,6 +163,16 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - high
      - Attempt 3 of Release path judged six candidates on the extracted array. The stage and drivers of twice the width (fast) cut the gate part to 83 ps to 185 ps and the spread to 74.8 ps, and half the wiring on the stage outputs (short) takes the spread to 88.7 ps with 61.0 uW less. Fast is now drawn in release_pair with each device in one finger, which keeps the unit's width: on its own extraction it spreads by 75.5 ps, 37.8 ps either way at a lead of 285.4 ps, and draws 1176.2 uW at ff against the power row's 1000 uW, with 178.7 ps of set-up at ss; drawn stages of 1.5 times the width and with only the clock devices and drivers doubled spread by 88.1 ps and 113.0 ps. The lead is the midpoint of the extreme delays over tt, ss and ff (benches/lead.py), and each group's data deadline is printed beside it.
      - study.py's timing, power and set-up runs on the extracted array with PHB -10, 0 and +10 ps and the kick bench on every edit and on each drawn stage's own extraction (Release path, attempt 3); tests/test_release_study.py, tests/test_release_edits.py, tests/test_lead.py, tests/test_release_variant.py and tests/test_release_pair.py; DRC, LVS and extraction of the drawn stage in the CI run; power row (*open*)
+   * - 31
+     - With the on switch in triode, the step from code 1 to 2 (bit 1 rises, bit 0 falls) crosses 74 ps to 77 ps early at tt and ff.
+     - high
+     - Open, attempt 4 of Release path.
+     - row phase_lsb (*open*)
+   * - 32
+     - The same switch makes the release delay follow the output: up to 103 ps late at ss near 0.4 V, 87 ps early at ff near 0.8 V.
+     - high
+     - Open, attempt 4 of Release path.
+     - own rows range_msb, range_bit2, range_lsb (*open*)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 

@@ -12,7 +12,93 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742 and the timing rows are met (datasheet).
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, and with both outputs at 0.6 V phase_msb and phase_bit2 are met. Steps of bits 1 and 0 in opposite directions and outputs near either end of their range break the timing rows, because the on switch works in triode. Attempt 4 traces that on the extracted block and finds the repair: a switch drive whose high level follows the corner, which no drawn cell has yet.
+
+Attempt 4: the release delay against the output voltage
+--------------------------------------------------------
+
+The timing bench steps bits 1 and 0 in opposite directions, and the timing_range bench holds the
+outputs near 0.4 V and near 0.8 V (datasheet). Both cases break the timing rows on the drawn block,
+and both come from one cause. With its gate at VDD the on switch works in triode at tt and ff, and
+at ss too when its drain is near 0.4 V, so its common source follows its drain. A unit steered into
+the higher output must raise its common source and draws that charge from the output, which speeds
+the step, and a unit steered into the lower one must lower it, which slows the step. With bits 3
+and 2 at code 0, OUTN sits 26 mV below OUTP, and in the timing run of the datasheet bit 0 alone
+rises 46.6 ps sooner than it falls at tt. In the step from code 1 to 2, bit 1's two units carry the
+output through its 50% level before bit 0's unit has begun to fall, 74.3 ps early. The switch's threshold on its gate moves with its
+drain as well, so the delay follows the output voltage.
+
+``benches/release/block_study.py`` edits copies of the block as the sign-off run of commit 6b5c728
+extracted it (edits.py) and runs the timing deck at 0.6 V and the timing_range deck at
+0.43 V and 0.8 V on them, at tt, ss and ff, with the lead of 285.6 ps. Its figures are the errors
+reckoned from the phase pins, and the study command is
+
+``.venv/bin/python benches/release/block_study.py --candidates NAME [--vsw ...] [--vco ...] --run
+build/signoff/bitwise_dac --out build/release/attempt4_NAME --jobs 4``
+
+.. list-table:: Candidates of attempt 4 on the extracted block
+   :header-rows: 1
+
+   * - Candidate
+     - Edit
+     - Errors at tt, ss, ff over the three cases ps
+     - Spread ps
+     - Worst at the best lead ps
+   * - drawn
+     - none
+     - -90.4 to +36.9, -20.3 to +104.2, -79.4 to +11.4
+     - 194.5
+     - 97.3
+   * - cascoded
+     - an NMOS of 5 um by 0.13 um between every switch and its output, its gate on an ideal 0.79 V
+     - +7.3 to +123.2, +58.8 to +175.3, +8.8 to +88.8
+     - 168.0
+     - 84.0
+   * - low_swing at 0.8 V
+     - the switch drivers' PMOS sources on an ideal 0.8 V through 1 ohm (``--vsw tt=0.8 ss=0.8 ff=0.8``)
+     - +8.8 to +25.2, +84.7 to +112.2, -43.7 to -27.6
+     - 156.0
+     - 78.0
+   * - low_swing tracking
+     - as low_swing, at 0.9 V at ss, 0.8 V at tt and 0.72 V at ff
+     - +8.8 to +25.2, +49.5 to +65.9, -2.5 to +16.1
+     - 68.4
+     - 34.2
+   * - regulated
+     - the drivers' PMOS on VSW, held by the transistor-level regulator of edits.py
+     - +9.5 to +38.2, +46.7 to +78.3, +39.6 to +71.9
+     - 68.8
+     - 34.4
+
+The output cascodes keep the switches' drains still, but a cascode whose switch is off floats up and
+must be pulled down again at its next step, so they spread the steps of one corner by up to 117 ps.
+Switch drivers whose PMOS pull up to a level below VDD keep the switches out of triode: with 0.8 V
+at every corner each corner's steps agree within 28 ps over all three cases, the steps of bits 1 and
+0 in opposite directions among them, and move by at most 6 ps from one end of the output range to
+the other. But ss then lies about 90 ps behind tt and ff about 50 ps ahead, because the stage's own
+delay changes by that much from ff to ss, and the triode switch, whose slower output part at tt and
+ff offset it in the drawn block, no longer does. The level is also a strong lever on the delay: at
+ss, 0.9 V in place of 0.8 V takes 34 ps to 46 ps off every step. A level that rises at ss and falls
+at ff by about that much leaves a spread of 68.4 ps, which one lead of 317.3 ps would centre within
+34.2 ps.
+
+Such a level comes from a diode-connected NMOS of 0.3 um by 4 um in strong inversion, whose gate
+rises at ss, where the carriers are slow and the threshold high, and falls at ff. The regulated
+candidate buffers it for the 30 drivers: a PMOS copy of a unit sink's current feeds the diode, a symmetric OTA compares VSW with it, and through a poly resistor and MOS
+capacitor that lag its output, an NMOS follower and a pull-down it drives the diode that a PMOS pass
+device of 16 um mirrors onto VSW, with 1450 um2 of NMOS decoupling and a bleed to VSS (edits.py
+names every device). It holds VSW at 0.792 V, 0.898 V and 0.683 V at tt, ss and ff with
+code 15 set (``--cases fullscale compliance``). Its steps spread by 68.8 ps, so a lead of 329.5 ps
+would leave every error within 34.4 ps over the three cases and corners. The full-scale current is
+296.2 uA to 299.9 uA and the largest span of a group's current over 0.4 V to 0.8 V 0.57 %, at ff,
+where the drawn block gives 299.6 uA to 301.0 uA and 0.46 % on the same extraction.
+
+The regulated drive is the repair, and it is not drawn yet. It changes the architecture: a supply
+net for the drivers in every unit, decoupling beside the field, and a regulator below it that needs
+a poly resistor and a MIM capacitor, which the library does not draw yet. Its current, its loop's
+stability over its loads, the droop of VSW and its start-up were not judged in the project's runs,
+nor were the kick, the settling and the power, and the new lead moves the set-up time and the data
+deadlines. It therefore goes to the review that an architecture change takes before it is drawn.
 
 Attempt 3: the study on the extracted array
 -------------------------------------------

@@ -46,8 +46,8 @@ class Device:
         return " ".join(self.words)
 
 
-def array_lines(lines):
-    """(index, words) of every line inside the array's subcircuit."""
+def array_lines(lines, cell=CELL):
+    """(index, words) of every line inside the subcircuit cell, the array's unless named."""
     inside = False
     for index, line in enumerate(lines):
         words = line.split()
@@ -55,18 +55,18 @@ def array_lines(lines):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
+            inside = len(words) > 1 and words[1] == cell
         elif head == ".ends":
             inside = False
         elif inside:
             yield index, words
 
 
-def devices(lines):
-    """[Device] of every transistor line of the array's subcircuit, by its index in lines."""
-    found = [Device(index, words) for index, words in array_lines(lines) if words[0].lower().startswith("x")]
+def devices(lines, cell=CELL):
+    """[Device] of every transistor line of the subcircuit cell, by its index in lines."""
+    found = [Device(index, words) for index, words in array_lines(lines, cell) if words[0].lower().startswith("x")]
     if not found:
-        raise EditError(f"no transistor of {CELL} in the netlist")
+        raise EditError(f"no transistor of {cell} in the netlist")
     return found
 
 
@@ -154,11 +154,15 @@ def strong(text, factor=2, units=UNITS):
     return written(lines, [multiplied(device, factor) for device in drivers(devices(lines), units)])
 
 
-def low_swing(text, units=UNITS, supply="VSW"):
-    """The switch drivers' PMOS sources on a supply of their own, a new port of the array, so that the
-    switch gates swing from 0 to that supply instead of VDD; each PMOS keeps its n-well on VDD."""
+def low_swing(text, units=UNITS, supply="VSW", cell=CELL, source=None, port=True):
+    """The switch drivers' PMOS sources on a supply of their own, so that the switch gates swing from 0 to
+    that supply instead of VDD; each PMOS keeps its n-well on VDD.
+
+    The supply is a new port of the cell, or with source (a SPICE value) a source inside the cell from
+    VSS through 1 ohm, for a cell whose ports a bench fixes; without port and source it is left for the
+    caller to drive."""
     lines = logical_lines(text)
-    pulls = [device for device in drivers(devices(lines), units) if device.words[5].endswith("pmos")]
+    pulls = [device for device in drivers(devices(lines, cell), units) if device.words[5].endswith("pmos")]
     if len(pulls) != 2 * units:
         raise EditError(f"{len(pulls)} PMOS drive the switch gates, where {units} units have {2 * units}")
     for device in pulls:
@@ -168,11 +172,94 @@ def low_swing(text, units=UNITS, supply="VSW"):
         device.words[ends[0]] = supply
     for index, line in enumerate(lines):
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == CELL:
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             if supply in words:
-                raise EditError(f"{CELL} already has a port {supply}")
-            lines[index] = line + " " + supply
+                raise EditError(f"{cell} already has a port {supply}")
+            if source is not None:
+                lines[index] = f"{line}\nv{supply} {supply}_source VSS {source}\nr{supply} {supply}_source {supply} 1"
+            elif port:
+                lines[index] = line + " " + supply
     return written(lines, pulls)
+
+
+def cascoded(text, units=UNITS, cell=CELL, bias="{vco}", size="w=5u l=0.13u"):
+    """An NMOS of size between every switch and its output, its gate on a source of bias inside the cell,
+    so that each switch's drain sits at a level set by the bias instead of following the output."""
+    lines = logical_lines(text)
+    switches = [device for device in devices(lines, cell) if set(device.channel) & OUTPUTS]
+    if len(switches) != 2 * units:
+        raise EditError(f"{len(switches)} switches found, where {units} units have {2 * units}")
+    for device in switches:
+        end = 1 if net(device.words[1]) in OUTPUTS else 3
+        name, output, bulk, model = device.words[0], device.words[end], device.words[4], device.words[5]
+        device.words[end] = f"{name}_drain"
+        lines[device.index] = f"{device.text()}\n{name}_cascode {output} cascode_bias {name}_drain {bulk} {model} {size}"
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            lines[index] = f"{line}\nvcascode cascode_bias VSS {bias}"
+    return "\n".join(lines) + "\n"
+
+
+# a regulator of the low-swing supply from the unit-source bias: a PMOS copy of a unit sink's current into
+# a strong-inversion NMOS diode gives the reference, which tracks the corner (0.79 V at tt, 0.90 V at ss,
+# 0.68 V at ff); a symmetric OTA compares VSW with it, and its output, through a lag network and a follower,
+# pulls on the diode that the pass PMOS mirrors (name, kind, drain or first end, gate or second end, source,
+# size); a MOS bulk is its rail
+REGULATOR = (
+    ("weaks", "nmos", "weak", "bias", "VSS", "w=2.25u l=4.5u"),
+    ("weakd", "pmos", "weak", "weak", "VDD", "w=4u l=2u m=4"),
+    ("refp", "pmos", "vref", "weak", "VDD", "w=4u l=2u m=8"),
+    ("refn", "nmos", "vref", "vref", "VSS", "w=0.3u l=4u"),
+    ("tail", "nmos", "tail", "bias", "VSS", "w=2.25u l=4.5u m=3"),
+    ("ina", "nmos", "sense", "vref", "tail", "w=2u l=0.3u"),
+    ("inb", "nmos", "other", "VSW", "tail", "w=2u l=0.3u"),
+    ("lda", "pmos", "sense", "sense", "VDD", "w=2u l=0.3u"),
+    ("ldb", "pmos", "other", "other", "VDD", "w=2u l=0.3u"),
+    ("push", "pmos", "drive", "sense", "VDD", "w=2u l=0.3u"),
+    ("cross", "pmos", "fold", "other", "VDD", "w=2u l=0.3u"),
+    ("foldd", "nmos", "fold", "fold", "VSS", "w=1u l=1u"),
+    ("pull", "nmos", "drive", "fold", "VSS", "w=1u l=1u"),
+    ("ry", "rhigh", "drive", "lag", "VSS", "w=0.5e-6 l=45e-6"),
+    ("lagc", "nmos", "VSS", "lag", "VSS", "w=10u l=5u m=2"),
+    ("cff", "cap_cmim", "VSW", "sense", None, "w=14u l=14u"),
+    ("follow", "nmos", "VDD", "drive", "shifted", "w=0.5u l=1u"),
+    ("fsink", "nmos", "shifted", "bias", "VSS", "w=2.25u l=4.5u"),
+    ("drv", "nmos", "gate", "shifted", "VSS", "w=2u l=0.2u"),
+    ("diode", "pmos", "gate", "gate", "VDD", "w=1u l=0.13u"),
+    ("pass", "pmos", "VSW", "gate", "VDD", "w=8u l=0.13u m=2"),
+    ("bleed", "nmos", "VSW", "bias", "VSS", "w=2.25u l=4.5u m=4"),
+    ("dec", "nmos", "VSS", "VSW", "VSS", "w=10u l=5u m=29"),
+)
+RAIL_NETS = {"VSW", "VDD", "VSS"}
+
+
+def regulator_lines(bias, prefix="xreg"):
+    """The regulator's lines, its inner nets prefixed, bias the node of the unit sources' gate."""
+    named = lambda node: bias if node == "bias" else node if node in RAIL_NETS else f"{prefix}_{node}"
+    lines = []
+    for name, kind, first, second, third, size in REGULATOR:
+        if kind in ("nmos", "pmos"):
+            bulk = "VSS" if kind == "nmos" else "VDD"
+            lines.append(f"{prefix}{name} {named(first)} {named(second)} {named(third)} {bulk} sg13_lv_{kind} {size}")
+        elif kind == "rhigh":
+            lines.append(f"{prefix}{name} {named(first)} {named(second)} {named(third)} rhigh {size}")
+        else:
+            lines.append(f"{prefix}{name} {named(first)} {named(second)} {kind} {size}")
+    return lines
+
+
+def regulated(text, units=UNITS, cell=CELL, bias="XARRAY_VBN"):
+    """The switch drivers' PMOS on VSW, held by REGULATOR inside the cell, fed from a node of net bias."""
+    edited = logical_lines(low_swing(text, units, "VSW", cell, port=False))
+    found = sorted({device.words[2] for device in devices(edited, cell) if device.gate == bias})
+    if not found:
+        raise EditError(f"no device of {cell} has its gate on {bias}")
+    for index, line in enumerate(edited):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            edited[index] = "\n".join([line] + regulator_lines(found[0]))
+    return "\n".join(edited) + "\n"
 
 
 def swapped_strong(text):

@@ -1,0 +1,124 @@
+import pytest
+
+from conftest import load_script
+from test_release_edits import UNIT as EDITS_UNIT
+
+study = load_script("benches/release/block_study.py")
+edits = load_script("benches/release/edits.py")
+
+# the unit of the edits' tests, named as the block, with the extraction's pieces on OUTN and VDD
+UNIT = (EDITS_UNIT.replace("release_array", "bitwise_dac").replace("XSWN OUTN GN", "XSWN OUTN__2 GN")
+        .replace("XMPOP GP XP VDD VDD", "XMPOP GP XP VDD__3 VDD"))
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+
+
+def test_cascoded_puts_a_device_between_each_switch_and_its_output():
+    after = devices(edits.cascoded(UNIT, units=1, cell="bitwise_dac", bias="0.79"))
+    assert after["XSWP"][1] == "XSWP_drain" and after["XSWN"][1] == "XSWN_drain"
+    assert after["XSWP_cascode"][:6] == ["XSWP_cascode", "OUTP", "cascode_bias", "XSWP_drain", "VSS", "sg13_lv_nmos"]
+    # the output's piece is kept
+    assert after["XSWN_cascode"][1] == "OUTN__2"
+    assert "vcascode cascode_bias VSS 0.79" in edits.cascoded(UNIT, units=1, cell="bitwise_dac", bias="0.79")
+
+
+def test_cascoded_of_a_missing_switch_fails():
+    garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XSWN"))
+    with pytest.raises(edits.EditError, match="1 switches found, where 1 units have 2"):
+        edits.cascoded(garbled, units=1, cell="bitwise_dac")
+
+
+def test_low_swing_with_a_source_keeps_the_ports():
+    text = edits.low_swing(UNIT, units=1, cell="bitwise_dac", source="{vsw}")
+    after = devices(text)
+    assert after["XMPOP"][3] == "VSW" and after["XMNOP"][3] == "VSW" and after["XMPOP"][4] == "VDD"
+    assert ".subckt bitwise_dac DB PH1 PH1B OUTP OUTN VBN VCAS VDD VSS\n" in text
+    assert "vVSW VSW_source VSS {vsw}\nrVSW VSW_source VSW 1" in text
+
+
+def test_edits_of_another_cell_fail():
+    with pytest.raises(edits.EditError, match="no transistor of release_array"):
+        edits.low_swing(UNIT, units=1)
+
+
+def test_levels_name_every_corner_once():
+    assert study.levels(["ss=0.9", "tt=0.8", "ff=0.72"]) == {"ss": 0.9, "tt": 0.8, "ff": 0.72}
+    assert study.levels(None) == {}
+
+
+@pytest.mark.parametrize("words", [["tt=0.8", "ss=0.9"], ["tt=0.8", "tt=0.8", "ff=0.7"], ["tt=0.8", "ss=x", "ff=0.7"],
+                                   ["tt=0.8", "sf=0.9", "ff=0.7"]])
+def test_levels_of_a_missing_repeated_garbled_or_unknown_corner_fail(words):
+    with pytest.raises(ValueError):
+        study.levels(words)
+
+
+def test_a_candidate_without_its_levels_is_refused(capsys):
+    assert study.main(["--candidates", "low_swing"]) == 2
+    assert "needs --vsw" in capsys.readouterr().err
+
+
+def test_deck_puts_the_parameters_ahead_of_the_bench_and_flattens_the_nodesets():
+    text = study.deck("low", [".temp 85", ".param vdd=1.08"], {"vsw": 0.9})
+    lines = text.splitlines()
+    assert lines[0].startswith("bitwise_dac release timing at an end of the output range")
+    assert lines[1:6] == [".temp 85", ".param vdd=1.08", ".include cells.spice", ".param vsw=0.9", ".param vout=0.43"]
+    assert "v(xdac.xarray_xmirror_pbias)=0.6" in text and "xarray.xmirror" not in text
+
+
+def test_header_without_the_netlist_include_fails(tmp_path):
+    folder = tmp_path / "spec" / "timing" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt\n.temp 27\n.end\n")
+    with pytest.raises(study.transient.Unreadable, match="no .include cells.spice"):
+        study.header(tmp_path, "tt")
+    with pytest.raises(study.transient.Unreadable):
+        study.header(tmp_path, "ss")
+
+
+@pytest.mark.parametrize("first, second", [((-5.0, 30.0), (-12.0, 20.0)), ((-12.0, 20.0), (-5.0, 30.0))])
+def test_summary_takes_the_least_and_greatest_in_either_order(first, second):
+    results = {}
+    for key, (low, high) in (("a", first), ("b", second)):
+        results[key] = {f"{group}_pin_error_ps": [low + index, high - index] for index, group in enumerate(study.GROUPS)}
+    assert study.summary(results) == (-12.0, 30.0)
+
+
+def test_summary_of_no_run_fails():
+    with pytest.raises(study.transient.Unreadable):
+        study.summary({})
+
+
+def test_regulated_feeds_the_drivers_from_the_regulator():
+    text = edits.regulated(UNIT, units=1, cell="bitwise_dac", bias="VBN")
+    after = devices(text)
+    assert after["XMPOP"][3] == "VSW" and after["XMNOP"][3] == "VSW"
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("xreg")}
+    assert len(lines) == len(edits.REGULATOR)
+    assert lines["xregpass"][1:6] == ["VSW", "xreg_gate", "VDD", "VDD", "sg13_lv_pmos"]
+    assert lines["xreginb"][2] == "VSW" and lines["xregina"][2] == "xreg_vref"
+    assert lines["xregtail"][2] == "VBN" and lines["xregry"][4] == "rhigh"
+    assert ".subckt bitwise_dac DB PH1 PH1B OUTP OUTN VBN VCAS VDD VSS\n" in text
+
+
+def test_regulated_without_the_bias_net_fails():
+    with pytest.raises(edits.EditError, match="no device of bitwise_dac has its gate on XARRAY_VBN"):
+        edits.regulated(UNIT, units=1, cell="bitwise_dac")
+
+
+def test_a_supplied_candidate_prints_its_supply_in_a_dc_deck_only():
+    dc = study.deck("fullscale", [], {}, supply=True)
+    lines = dc.splitlines()
+    assert lines[-1] == ".end" and lines[-5:-1] == [".control", "let vsw_v = v(xdac.VSW)", "print vsw_v", ".endc"]
+    assert "vsw_v" not in study.deck("timing", [], {}, supply=True)
+    assert "vsw_v" not in study.deck("fullscale", [], {})
+
+
+def test_figures_of_a_dc_deck_come_from_its_log(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: x\nifs_ua = 2.98700e+02\nvsw_v = 7.9e-01\n")
+    assert study.figures(tmp_path, "fullscale") == {"ifs_ua": [298.7], "vsw_v": [0.79]}
+    (tmp_path / "run.log").write_text("Error: no such vector\n")
+    with pytest.raises(study.transient.Unreadable, match="no figure"):
+        study.figures(tmp_path, "fullscale")

@@ -13,7 +13,7 @@ Two commands cover the project, each from a fresh clone:
 | `make signoff` | makes the virtual environment, builds every layout and netlist from source, and runs the sign-off |
 | `make test` | makes the virtual environment and runs the tests (pytest) |
 
-`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks release_array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of the documents Unit sizing and Release path. Attempt 3 of Release path runs the same study on release_array as signoff extracted it: `.venv/bin/python benches/release/study.py --candidates extracted fast --array build/signoff/bitwise_dac/netlists/release_array.spice --phb-shifts --kinds timing power setup --jobs 7` (about 8 minutes of one core a run, 12 runs a candidate), and `python3 benches/release/edits.py EDIT NETLIST` writes the edited netlist of a candidate. `.venv/bin/python benches/release/variant.py build/variants/NAME KEY=VALUE ...` draws release_pair, release_unit and release_array with other stage widths (KEY one of ReleaseSizes' widths or finger) and writes the configuration `build/variants/NAME/stage_NAME.toml` for `signoff run ... --only drc,lvs,pex`, whose extraction the study then reads with `--array`.
+`make gds` builds the layouts into build/gds and the netlists into build/netlists, and `make rules` checks release_array and the block with `bac rules`, as `make signoff` does before the sign-off. `make sizing`, `.venv/bin/python benches/release/run.py` (attempt 1) and `.venv/bin/python benches/release/study.py --jobs 7` (attempt 2, about 15 minutes on 7 cores) rerun the schematic studies of the documents Unit sizing and Release path. Attempt 3 of Release path runs the same study on release_array as signoff extracted it: `.venv/bin/python benches/release/study.py --candidates extracted fast --array build/signoff/bitwise_dac/netlists/release_array.spice --phb-shifts --kinds timing power setup --jobs 7` (about 8 minutes of one core a run, 12 runs a candidate), and `python3 benches/release/edits.py EDIT NETLIST` writes the edited netlist of a candidate. `.venv/bin/python benches/release/variant.py build/variants/NAME KEY=VALUE ...` draws release_pair, release_unit and release_array with other stage widths (KEY one of ReleaseSizes' widths or finger) and writes the configuration `build/variants/NAME/stage_NAME.toml` for `signoff run ... --only drc,lvs,pex`, whose extraction the study then reads with `--array`. Attempt 4 of Release path edits copies of the block as a sign-off run extracted it and runs the timing, timing_range, full-scale and compliance decks on them at tt, ss and ff: `.venv/bin/python benches/release/block_study.py --candidates NAME [--vsw tt=V ss=V ff=V] [--vco tt=V ss=V ff=V] --jobs 4` (about 5 minutes of one core a timing run, nine a candidate).
 
 The transient benches (timing, timing_range, settle, glitch, power, setup) share the clock generator of benches/clock.sp, and benches/transient.py turns their waveforms into figures. After a sign-off run, `.venv/bin/python benches/lead.py build/signoff/bitwise_dac/spec/timing --ran-at PS --setup PS` prints the clock lead that centres the run's errors, from the lead that the run used (benches/clock.sp), and with the set-up time at ss (the setup bench's figure) each group's data deadline, and `.venv/bin/python doc/spec_table.py build/signoff/bitwise_dac "NAME OF THE RUN"` writes the datasheet's table of rows. After `bac pex release_array`, `python3 benches/wiring.py build/extracted/release_array.spice NET ...` prints each net's extracted wiring capacitance, `--between NET NET` the capacitance between two nets, and `--resistance NET` the least, median and largest resistance from the net's pin to its pieces. `.venv/bin/python doc/kick_picture.py build/signoff/bitwise_dac "NAME OF THE RUN" doc/array_kick.png` draws the output kick of release_array at every held code and corner from a full sign-off run. `bac rules FILE.gds` checks what signoff does not judge: a closed p+ guard ring tied to VSS around the unit array, and a tap in every n-well.
 
