@@ -70,6 +70,12 @@ build/signoff/bitwise_dac --out build/release/attempt4_NAME --jobs 4``
      - 68.8
      - 34.4
 
+.. image:: attempt4.png
+   :alt: every step's error from the phase pins for each candidate of attempt 4, at tt, ss and ff in the three cases, with the window of 40 ps either way of each candidate's best lead
+
+The picture is drawn by ``python doc/attempt4_picture.py doc/attempt4.png NAME=FOLDER ...`` from the
+study's runs above, one panel a candidate, blue at tt, red at ss and green at ff.
+
 The output cascodes keep the switches' drains still, but a cascode whose switch is off floats up and
 must be pulled down again at its next step, so they spread the steps of one corner by up to 117 ps.
 Switch drivers whose PMOS pull up to a level below VDD keep the switches out of triode: with 0.8 V
