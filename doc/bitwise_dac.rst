@@ -69,7 +69,7 @@ The settling time runs from the target phase to the last instant at which the di
      - 0 15 0 2 0 1 2 1 0
      - msb_error_ps, bit2_error_ps and lsb_error_ps for every step, each step's delay from its phase pin (msb_delay_ps, bit2_delay_ps, lsb_delay_ps), the errors reckoned from the pins (msb_pin_error_ps and the like), ph1_skew_ps to ph3_skew_ps, and each pin's edge times
    * - timing_range
-     - 0 15 0 8 7 4 3 1 2 1 0, with the output sources at 0.43 V and at 0.8 V
+     - 0 15 0 8 7 4 3 1 0 1 2 1 3, with the output sources at 0.43 V and at 0.8 V
      - as the timing bench, and outputs_low_v and outputs_high_v, the least and greatest settled output voltage
    * - settle
      - 0 8 0 4 0 3 0 2 0 1 0 0

@@ -68,19 +68,19 @@ The benches and the way each figure is taken are described in the document bitwi
      - 211 ps to 293 ps
      -
    * - MSB error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_msb)
-     - -7.2 ps to +10.7 ps, -22.1 ps to -20.3 ps
-     - +21.8 ps to +55.8 ps, +38.5 ps to +40.0 ps
-     - -20.6 ps to -11.0 ps, -56.1 ps to -46.6 ps
+     - -6.1 ps to +11.4 ps, -23.7 ps to -21.9 ps
+     - +22.7 ps to +56.4 ps, +37.2 ps to +38.7 ps
+     - -19.6 ps to -10.0 ps, -58.1 ps to -48.0 ps
      - -40 ps to 40 ps
    * - bit 2 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_bit2)
-     - -10.5 ps to +17.7 ps, -29.9 ps to -24.1 ps
-     - +10.1 ps to +61.4 ps, +28.0 ps to +32.6 ps
-     - -18.6 ps to -3.9 ps, -56.5 ps to -41.3 ps
+     - -10.1 ps to +18.4 ps, -31.3 ps to -25.6 ps
+     - +9.9 ps to +61.6 ps, +26.7 ps to +31.7 ps
+     - -18.4 ps to -2.7 ps, -58.1 ps to -43.4 ps
      - -40 ps to 40 ps
    * - bits 1 and 0 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_lsb)
-     - -90.3 ps to +35.6 ps, -35.6 ps to -25.2 ps
-     - -19.3 ps to +103.4 ps, +21.0 ps to +31.8 ps
-     - -48.7 ps to +10.0 ps, -86.7 ps to -29.0 ps
+     - -90.6 ps to +37.7 ps, -35.1 ps to -26.9 ps
+     - -18.8 ps to +104.8 ps, +21.7 ps to +31.2 ps
+     - -47.7 ps to +12.4 ps, -83.8 ps to -29.0 ps
      - -40 ps to 40 ps
    * - 1% settling from the target phase, worst step (row settling)
      - 2893 ps
@@ -113,7 +113,7 @@ The benches and the way each figure is taken are described in the document bitwi
      - 
      - at most 270 ps
 
-The timing and range rows above come from ``signoff sim signoff/bitwise_dac.toml timing`` and ``timing_range --at vout=0.43`` and ``--at vout=0.8`` on the layout of commit 6b5c728, the layout of the run of this page. With both outputs at 0.6 V phase_msb and phase_bit2 are met with 1.6 ps to spare, and phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 74.3 ps early at tt and 77.1 ps early at ff, and the step from 2 to 1 crosses 40.0 ps late at ss. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises 47 ps sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 103.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 87 ps early, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies the repair, a switch drive whose high level follows the corner, which is not drawn yet. The slowest steps at 0.6 V are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt and ff. Two extractions of one layout lump the wiring differently, and each sign-off run extracts again; over four runs with the phase drivers at one load, the least error at 0.6 V without the steps from 1 to 2 and 2 to 1 lay between -37.9 ps and -36.8 ps and the greatest between +36.7 ps and +38.1 ps. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
+The timing and range rows above come from ``signoff sim signoff/bitwise_dac.toml timing`` and ``timing_range --at vout=0.43`` and ``--at vout=0.8`` on the layout of commit 6b5c728, the layout of the run of this page. The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds. With both outputs at 0.6 V phase_msb and phase_bit2 are met with 1.6 ps to spare, and phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 74.3 ps early at tt and 77.1 ps early at ff, and the step from 2 to 1 crosses 40.0 ps late at ss. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises 47 ps sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 104.8 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 84 ps early, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies the repair, a switch drive whose high level follows the corner, which is not drawn yet. The slowest steps at 0.6 V are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt and ff. Two extractions of one layout lump the wiring differently, and each sign-off run extracts again: leaving out the steps from 1 to 2 and 2 to 1, the least error at 0.6 V is -38.4 ps (MSB at ff) in the timing run above and was -37.1 ps in the CI run of a clean clone of commit 12c3742, on the same layout. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
 The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
 
@@ -154,7 +154,7 @@ The sampling clock's driver carries 268 fF, the heaviest pin's load (PH1B) in th
 Clock lead and data deadlines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. The lead runs at the pins from the midpoint of PH's rising and PHB's falling 50% crossings, at which the timing rows now hold, and the own rows range_msb, range_bit2 and range_lsb reckon each error from that midpoint. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose release edges at the pins take 56 ps to 68 ps from 10% to 90% at tt, 81 ps to 97 ps at ss and 37 ps to 46 ps at ff, and with PHB falling 0 ps to 11 ps after PH rises. Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss. A PHB 10 ps later than on time widened the spread of the delays from 75.5 ps to 84.5 ps in attempt 3 of Release path, more than one lead can centre. In the testbenches the midpoint of PH2 and PH2B and that of PH3 and PH3B cross within 2.1 ps of the time that the sampling clock and the lead give them, at every corner, while the midpoint of PH1 and PH1B crosses 5.5 ps to 5.6 ps ahead of it, so the benches give the MSB that much more lead at its pins. These edge times and skews come from ``signoff sim signoff/bitwise_dac.toml timing`` on the layout of commit 6b5c728. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
+The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. The lead runs at the pins from the midpoint of PH's rising and PHB's falling 50% crossings, at which the timing rows now hold, and the own rows range_msb, range_bit2 and range_lsb reckon each error from that midpoint. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose release edges at the pins take 56 ps to 68 ps from 10% to 90% at tt, 81 ps to 97 ps at ss and 37 ps to 46 ps at ff, and with PHB falling 0 ps to 11 ps after PH rises. Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss. A PHB 10 ps later than on time widened the spread of the delays from 75.5 ps to 84.5 ps in attempt 3 of Release path, more than one lead can centre. In the testbenches the midpoint of PH2 and PH2B and that of PH3 and PH3B cross within 2.1 ps of the time that the sampling clock and the lead give them, at every corner, while at the MSB's steps the midpoint of PH1 and PH1B crosses 5.5 ps to 6.4 ps ahead of it, so the benches give the MSB that much more lead at its pins. These edge times and skews come from ``signoff sim signoff/bitwise_dac.toml timing`` on the layout of commit 6b5c728. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
 
 A bit must reach its release stage its set-up time before its phase rises, and its phase rises the lead before its target, so the latest time after the sampling edge at which the quantizer may deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a margin of 50 ps for the quantizer's own spread. The set-up time is 253.1 ps (own row setup_time): in the setup bench the MSB's falling step is 9.6 ps slower when D3 reaches its pin 223 ps ahead of PH1 than when it does so 383 ps ahead, while the rising step moves 5 ps only between 172 ps and 131 ps ahead. The transient benches set each bit 320 ps ahead of its phase.
 

@@ -169,7 +169,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Open, attempt 4 of Release path.
      - row phase_lsb (*open*)
    * - 32
-     - The same switch makes the release delay follow the output: up to 103 ps late at ss near 0.4 V, 87 ps early at ff near 0.8 V.
+     - The same switch makes the release delay follow the output: up to 105 ps late at ss near 0.4 V, 84 ps early at ff near 0.8 V.
      - high
      - Open, attempt 4 of Release path.
      - own rows range_msb, range_bit2, range_lsb (*open*)

@@ -30,7 +30,9 @@ drain as well, so the delay follows the output voltage.
 
 ``benches/release/block_study.py`` edits copies of the block as the sign-off run of commit 6b5c728
 extracted it (edits.py) and runs the timing deck at 0.6 V and the timing_range deck at
-0.43 V and 0.8 V on them, at tt, ss and ff, with the lead of 285.6 ps. Its figures are the errors
+0.43 V and 0.8 V on them, at tt, ss and ff, with the lead of 285.6 ps. The runs below used the
+timing_range deck of commit 3140572, codes 0 15 0 8 7 4 3 1 2 1 0, before the deck took the rises of
+bit 1 and bit 0 alone. Its figures are the errors
 reckoned from the phase pins, and the study command is
 
 ``.venv/bin/python benches/release/block_study.py --candidates NAME [--vsw ...] [--vco ...] --run
@@ -84,7 +86,7 @@ at every corner each corner's steps agree within 28 ps over all three cases, the
 the other. But ss then lies about 90 ps behind tt and ff about 50 ps ahead, because the stage's own
 delay changes by that much from ff to ss, and the triode switch, whose slower output part at tt and
 ff offset it in the drawn block, no longer does. The level is also a strong lever on the delay: at
-ss, 0.9 V in place of 0.8 V takes 34 ps to 46 ps off every step. A level that rises at ss and falls
+ss, 0.9 V in place of 0.8 V takes 28 ps to 54 ps off every step. A level that rises at ss and falls
 at ff by about that much leaves a spread of 68.4 ps, which one lead of 317.3 ps would centre within
 34.2 ps.
 

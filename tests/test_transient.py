@@ -191,6 +191,44 @@ def test_pin_edges_against_hand_calculation():
     assert found["ph2"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(16e-12, abs=0.05e-12))
 
 
+def test_pin_edges_time_phb_on_its_fall():
+    # PHB falls over 10 ps (8 ps from 90% to 10%) and rises over 30 ps; only the fall releases a group
+    columns = waves([0, 4, 0])
+    time = columns["time"]
+    rises = [k * TS + 20e-12 + 0.5 * TS - 150e-12 - 5e-12 for k in range(3)]
+    slow = np.ones_like(time)
+    for start in rises:
+        fall = np.clip((time - start) / 10e-12, 0, 1)
+        back = np.clip((time - start - 500e-12) / 30e-12, 0, 1)
+        slow = np.minimum(slow, 1 - fall + back)
+    columns["ph2b"] = 1.2 * np.clip(slow, 0, 1)
+    found = transient.pin_edges(transient.Frames(columns), columns)
+    assert found["ph2b"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(8e-12, abs=0.05e-12))
+
+
+@pytest.mark.parametrize("slow_frame", [0, 1, 2])
+def test_pin_edges_pick_the_shortest_and_longest_wherever_they_lie(slow_frame):
+    # one of PH2's three rises takes 20 ps (16 ps from 10% to 90%), the others 10 ps (8 ps)
+    columns = waves([0, 4, 0])
+    time = columns["time"]
+    edges = [k * TS + 20e-12 for k in range(4)]
+    slow = 1.2 * pulse(time, [edges[slow_frame] + 0.5 * TS - 150e-12 - 10e-12], 500e-12, rise=20e-12)
+    inside = (time >= edges[slow_frame]) & (time < edges[slow_frame + 1])
+    columns["ph2"] = np.where(inside, slow, columns["ph2"])
+    found = transient.pin_edges(transient.Frames(columns), columns)
+    assert found["ph2"] == (pytest.approx(8e-12, abs=0.05e-12), pytest.approx(16e-12, abs=0.05e-12))
+
+
+@pytest.mark.parametrize("codes, low, high", [([15, 0, 15], 0.57, 0.6), ([0, 15, 0, 15], 0.57, 0.6),
+                                              ([0, 8, 15], 0.57, 0.6), ([15, 7, 0], 0.57, 0.6)])
+def test_output_range_in_either_order(tmp_path, codes, low, high):
+    # the least and the greatest settled level come first, last or in between
+    path = write(waves(codes), tmp_path / "transient.dat")
+    frames = transient.Frames(transient.read(path))
+    assert transient.output_range(frames, transient.read(path)) == (pytest.approx(low, abs=1e-4),
+                                                                    pytest.approx(high, abs=1e-4))
+
+
 def test_output_range_against_hand_calculation(tmp_path):
     # code 15 puts 300 uA into OUTP's 100 Ohm and code 0 into OUTN's, each 30 mV below 0.6 V; a 20 mV
     # spike at the MSB edge is not a settled level
