@@ -12,7 +12,7 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, and with both outputs at 0.6 V phase_msb and phase_bit2 are met. Steps of bits 1 and 0 in opposite directions and outputs near either end of their range break the timing rows, because the on switch works in triode. Attempt 4 traces that on the extracted block and finds the repair: a switch drive whose high level follows the corner, which no drawn cell has yet.
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, and with both outputs at 0.6 V phase_msb and phase_bit2 are met. Steps of bits 1 and 0 in opposite directions and outputs near either end of their range break the timing rows, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn.
 
 Attempt 4: the release delay against the output voltage
 --------------------------------------------------------
@@ -101,12 +101,31 @@ would leave every error within 34.4 ps over the three cases and corners. The ful
 296.2 uA to 299.9 uA and the largest span of a group's current over 0.4 V to 0.8 V 0.57 %, at ff,
 where the drawn block gives 299.6 uA to 301.0 uA and 0.46 % on the same extraction.
 
-The regulated drive is the repair, and it is not drawn yet. It changes the architecture: a supply
-net for the drivers in every unit, decoupling beside the field, and a regulator below it that needs
-a poly resistor and a MIM capacitor, which the library does not draw yet. Its current, its loop's
-stability over its loads, the droop of VSW and its start-up were not judged in the project's runs,
-nor were the kick, the settling and the power, and the new lead moves the set-up time and the data
-deadlines. It therefore goes to the review that an architecture change takes before it is drawn.
+The regulated drive changes the architecture: a supply net for the drivers in every unit,
+decoupling beside the field, and a regulator below it that needs a poly resistor and a MIM
+capacitor, which the library does not draw yet. It went to the review that an architecture change
+takes, by one reviewer who had no part in it and was given the requirements and the changed
+documents, and who ran copies of the study's decks, which are not kept in the project. The review
+found five faults, each with its failing case, so the regulated drive is not drawn:
+
+- the low swing adds about 44 ps to every delay, and at the lead of 329.5 ps with the set-up time of
+  253.1 ps and the 50 ps margin the MSB's data deadline is -7.6 ps;
+- VSW droops with the codes, by 16 mV to 23 mV on the power bench and by 41.5 mV with codes 0 and 15
+  alternating at ss, so the MSB's delay follows the code history and the setup bench gives 335.5 ps
+  at ss against the own row's 270 ps;
+- the regulator's offset has a sigma of about 11 mV over 40 mismatch samples, which puts a step
+  outside the timing rows in 9 of the 40 samples by a linear estimate (43.5 ps and -48.8 ps on two
+  samples simulated);
+- with the switches out of triode the common source of the MSB falls to 0.24 V at tt and 0.17 V at
+  ff during a rise, and the MSB's rise settles in 1012 ps at tt and 1242 ps at ff, where the drawn
+  block takes 422 ps and 406 ps;
+- the power row stays missed at ff (1144.6 uW).
+
+It found the loop stable at the three corners with code 15 held (79 to 85 degrees of phase margin)
+and the regulator alone starting from supply ramps of 1 ns to 10 us. The next design of the
+release path must therefore shorten the delay that the low swing adds, hold VSW within a few
+millivolts at every code, match the reference and the OTA for the timing rows over mismatch, and
+keep the common source up at the edges.
 
 Attempt 3: the study on the extracted array
 -------------------------------------------

@@ -7,9 +7,9 @@ picture = load_script("doc/attempt4_picture.py")
 
 
 def runs(folder, delay):
-    """One run's waveform in the folder of every case and corner."""
+    """One run's waveform, on a 1 ps step, in the folder of every case and corner."""
     folder.mkdir(parents=True)
-    made = write(waves([0, 8, 0], delay=delay, lead=150e-12), folder / "transient.dat")
+    made = write(waves([0, 8, 0], delay=delay, lead=150e-12, step=1e-12), folder / "transient.dat")
     for case in ("timing", "low", "high"):
         for corner in ("tt", "ss", "ff"):
             (folder / case / corner).mkdir(parents=True)

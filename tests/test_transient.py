@@ -26,7 +26,7 @@ def pulse(time, starts, width, rise=10e-12):
     return wave
 
 
-def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
+def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False, step=STEP):
     """Waveforms of an ideal DAC: each bit's current follows its phase edge after delay with time constant tau.
 
     delay is one value or a list with one for each frame.
@@ -34,7 +34,7 @@ def waves(codes, delay=50e-12, tau=20e-12, lead=150e-12, bump=None, swap=False):
     swap releases bit 3 on the third phase and bits 1 and 0 on the first.
     """
     frames = len(codes)
-    time = np.arange(0, frames * TS + STEP / 2, STEP)
+    time = np.arange(0, frames * TS + step / 2, step)
     edges = [k * TS + 20e-12 for k in range(frames)]
     # pulses rise over 10 ps, so each starts 5 ps ahead of its 50% point
     columns = {"time": time, "clk": 1.2 * pulse(time, [e - 5e-12 for e in edges], TS / 2), "vdd": np.full_like(time, 1.2)}
