@@ -223,7 +223,7 @@ def test_pin_edges_pick_the_shortest_and_longest_wherever_they_lie(slow_frame):
                                               ([0, 8, 15], 0.57, 0.6), ([15, 7, 0], 0.57, 0.6)])
 def test_output_range_in_either_order(tmp_path, codes, low, high):
     # the least and the greatest settled level come first, last or in between
-    path = write(waves(codes), tmp_path / "transient.dat")
+    path = write(waves(codes, step=1e-12), tmp_path / "transient.dat")
     frames = transient.Frames(transient.read(path))
     assert transient.output_range(frames, transient.read(path)) == (pytest.approx(low, abs=1e-4),
                                                                     pytest.approx(high, abs=1e-4))
@@ -232,7 +232,7 @@ def test_output_range_in_either_order(tmp_path, codes, low, high):
 def test_output_range_against_hand_calculation(tmp_path):
     # code 15 puts 300 uA into OUTP's 100 Ohm and code 0 into OUTN's, each 30 mV below 0.6 V; a 20 mV
     # spike at the MSB edge is not a settled level
-    columns = waves([0, 15, 0])
+    columns = waves([0, 15, 0], step=1e-12)
     columns["outp"] = columns["outp"] - 0.02 * pulse(columns["time"], [TS + 20e-12 + 0.25 * TS], 40e-12)
     path = write(columns, tmp_path / "transient.dat")
     found = figures(transient.report("range", transient.read(path)))
