@@ -6,11 +6,10 @@
 reads tt/post.log, ss/post.log and ff/post.log below that folder, as signoff leaves them. A change
 of the lead moves every step's error from its target by the same amount, so the lead that centres
 the errors over corners, groups and edges lies midway between the least and greatest error, and the
-worst error left at that lead is half their spread. With --ran-at, the lead that the runs used, the
-lead is that lead plus the midpoint of the errors, which the timing rows judge from the driven
-sampling edge. Without it, the lead is the midpoint of the least and greatest delay from the phase
-pins (design review finding 18), which is the same lead only where every phase pin crosses with the
-sampling clock.
+worst error left at that lead is half their spread. Each delay and error is reckoned from the
+midpoint of the group's PH rise and PHB fall at the pins, so the lead is the midpoint of the least
+and greatest delay, and with --ran-at, the lead that the runs used, it is also that lead plus the
+midpoint of the errors, which the timing rows judge.
 
 With --setup, the extracted set-up time at ss in ps, each group's data deadline is printed: the
 latest time after the sampling edge at which its bit may arrive, which is its target phase less
@@ -24,13 +23,14 @@ import sys
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff")
-STEPS = 10  # group steps of the timing deck
+STEPS = 14  # group steps of the timing deck, codes 0 15 0 2 0 1 2 1 0 8 0
 TS = 2500.0  # ps, the sampling period at 400 MHz
 TARGETS = {"msb": 0.25, "bit2": 0.5, "lsb": 0.75}  # target phase of each group, in periods
 MARGIN = 50.0  # ps kept between a bit's arrival and its set-up time, for the quantizer's own spread
 PAPER_MSB = 0.25  # the paper's premise: the MSB is fed back a quarter period after the sampling edge
-DELAY = re.compile(r"^(\w+)_delay_ps = (\S+)$", re.M)
-ERROR = re.compile(r"^(\w+)_error_ps = (\S+)$", re.M)
+# a group's name has no underscore, so msb_clock_error_ps is not an error of group msb_clock
+DELAY = re.compile(r"^([^\W_]+)_delay_ps = (\S+)$", re.M)
+ERROR = re.compile(r"^([^\W_]+)_error_ps = (\S+)$", re.M)
 
 
 class Unreadable(Exception):

@@ -1,4 +1,4 @@
-bitwise_dac release timing, codes 0 15 0 2 0 1 2 1 0 in successive frames
+bitwise_dac release timing, codes 0 15 0 2 0 1 2 1 0 8 0 in successive frames
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -7,9 +7,10 @@ iref VDD IREF 20u
 xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
 xclocks CLK PH1 PH1B PH2 PH2B PH3 PH3B VDR VSS bench_clocks
 
-* bits of codes 0 15 0 2 0 1 2 1 0, written by benches/stimulus.py 0 15 0 2 0 1 2 1 0
+* bits of codes 0 15 0 2 0 1 2 1 0 8 0, written by benches/stimulus.py 0 15 0 2 0 1 2 1 0 8 0
 vd3 d3_in 0 pwl(0 0
-+ {t0+1*ts+ts/4-lead-tsetup} 0 {t0+1*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/4-lead-tsetup} {vdd} {t0+2*ts+ts/4-lead-tsetup+tedge} 0)
++ {t0+1*ts+ts/4-lead-tsetup} 0 {t0+1*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/4-lead-tsetup} {vdd} {t0+2*ts+ts/4-lead-tsetup+tedge} 0
++ {t0+9*ts+ts/4-lead-tsetup} 0 {t0+9*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+10*ts+ts/4-lead-tsetup} {vdd} {t0+10*ts+ts/4-lead-tsetup+tedge} 0)
 vd2 d2_in 0 pwl(0 0
 + {t0+1*ts+ts/2-lead-tsetup} 0 {t0+1*ts+ts/2-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/2-lead-tsetup} {vdd} {t0+2*ts+ts/2-lead-tsetup+tedge} 0)
 vd1 d1_in 0 pwl(0 0
@@ -46,7 +47,7 @@ vtn TN 0 0.6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 22.55n
+tran 20p 27.55n
 let idiff = i(vtn) - i(vtp)
 let lead = lead_s + 0 * time
 wrdata transient.dat CLK PH1 PH1B PH2 PH2B PH3 PH3B D3 D2 D1 D0 idiff lead

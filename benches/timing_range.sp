@@ -1,4 +1,4 @@
-bitwise_dac release timing at an end of the output range, codes 0 15 0 8 7 4 3 1 0 1 2 1 3 in successive frames
+bitwise_dac release timing at an end of the output range, codes 0 15 0 8 7 4 3 1 0 1 2 1 3 8 0 in successive frames
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -7,10 +7,11 @@ iref VDD IREF 20u
 xdac D3 D2 D1 D0 PH1 PH1B PH2 PH2B PH3 PH3B OUTP OUTN IREF VDD VSS bitwise_dac
 xclocks CLK PH1 PH1B PH2 PH2B PH3 PH3B VDR VSS bench_clocks
 
-* bits of codes 0 15 0 8 7 4 3 1 0 1 2 1 3, written by benches/stimulus.py 0 15 0 8 7 4 3 1 0 1 2 1 3
+* bits of codes 0 15 0 8 7 4 3 1 0 1 2 1 3 8 0, written by benches/stimulus.py 0 15 0 8 7 4 3 1 0 1 2 1 3 8 0
 vd3 d3_in 0 pwl(0 0
 + {t0+1*ts+ts/4-lead-tsetup} 0 {t0+1*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/4-lead-tsetup} {vdd} {t0+2*ts+ts/4-lead-tsetup+tedge} 0
-+ {t0+3*ts+ts/4-lead-tsetup} 0 {t0+3*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+4*ts+ts/4-lead-tsetup} {vdd} {t0+4*ts+ts/4-lead-tsetup+tedge} 0)
++ {t0+3*ts+ts/4-lead-tsetup} 0 {t0+3*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+4*ts+ts/4-lead-tsetup} {vdd} {t0+4*ts+ts/4-lead-tsetup+tedge} 0
++ {t0+13*ts+ts/4-lead-tsetup} 0 {t0+13*ts+ts/4-lead-tsetup+tedge} {vdd} {t0+14*ts+ts/4-lead-tsetup} {vdd} {t0+14*ts+ts/4-lead-tsetup+tedge} 0)
 vd2 d2_in 0 pwl(0 0
 + {t0+1*ts+ts/2-lead-tsetup} 0 {t0+1*ts+ts/2-lead-tsetup+tedge} {vdd} {t0+2*ts+ts/2-lead-tsetup} {vdd} {t0+2*ts+ts/2-lead-tsetup+tedge} 0
 + {t0+4*ts+ts/2-lead-tsetup} 0 {t0+4*ts+ts/2-lead-tsetup+tedge} {vdd} {t0+6*ts+ts/2-lead-tsetup} {vdd} {t0+6*ts+ts/2-lead-tsetup+tedge} 0)
@@ -19,13 +20,13 @@ vd1 d1_in 0 pwl(0 0
 + {t0+4*ts+3*ts/4-lead-tsetup} 0 {t0+4*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+5*ts+3*ts/4-lead-tsetup} {vdd} {t0+5*ts+3*ts/4-lead-tsetup+tedge} 0
 + {t0+6*ts+3*ts/4-lead-tsetup} 0 {t0+6*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+7*ts+3*ts/4-lead-tsetup} {vdd} {t0+7*ts+3*ts/4-lead-tsetup+tedge} 0
 + {t0+10*ts+3*ts/4-lead-tsetup} 0 {t0+10*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+11*ts+3*ts/4-lead-tsetup} {vdd} {t0+11*ts+3*ts/4-lead-tsetup+tedge} 0
-+ {t0+12*ts+3*ts/4-lead-tsetup} 0 {t0+12*ts+3*ts/4-lead-tsetup+tedge} {vdd})
++ {t0+12*ts+3*ts/4-lead-tsetup} 0 {t0+12*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+13*ts+3*ts/4-lead-tsetup} {vdd} {t0+13*ts+3*ts/4-lead-tsetup+tedge} 0)
 vd0 d0_in 0 pwl(0 0
 + {t0+1*ts+3*ts/4-lead-tsetup} 0 {t0+1*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+2*ts+3*ts/4-lead-tsetup} {vdd} {t0+2*ts+3*ts/4-lead-tsetup+tedge} 0
 + {t0+4*ts+3*ts/4-lead-tsetup} 0 {t0+4*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+5*ts+3*ts/4-lead-tsetup} {vdd} {t0+5*ts+3*ts/4-lead-tsetup+tedge} 0
 + {t0+6*ts+3*ts/4-lead-tsetup} 0 {t0+6*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+8*ts+3*ts/4-lead-tsetup} {vdd} {t0+8*ts+3*ts/4-lead-tsetup+tedge} 0
 + {t0+9*ts+3*ts/4-lead-tsetup} 0 {t0+9*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+10*ts+3*ts/4-lead-tsetup} {vdd} {t0+10*ts+3*ts/4-lead-tsetup+tedge} 0
-+ {t0+11*ts+3*ts/4-lead-tsetup} 0 {t0+11*ts+3*ts/4-lead-tsetup+tedge} {vdd})
++ {t0+11*ts+3*ts/4-lead-tsetup} 0 {t0+11*ts+3*ts/4-lead-tsetup+tedge} {vdd} {t0+13*ts+3*ts/4-lead-tsetup} {vdd} {t0+13*ts+3*ts/4-lead-tsetup+tedge} 0)
 xdd3 d3_in D3 VDR VSS clock_driver
 xdd2 d2_in D2 VDR VSS clock_driver
 xdd1 d1_in D1 VDR VSS clock_driver
@@ -52,7 +53,7 @@ vtn TN 0 {vout}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 32.55n
+tran 20p 37.55n
 let idiff = i(vtn) - i(vtp)
 let lead = lead_s + 0 * time
 wrdata transient.dat CLK PH1 PH1B PH2 PH2B PH3 PH3B D3 D2 D1 D0 OUTP OUTN idiff lead

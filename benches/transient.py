@@ -441,13 +441,15 @@ def report(bench, waves):
         if bench == "range":
             low, high = output_range(frames, waves)
             lines += [f"outputs_low_v = {low:.4f}", f"outputs_high_v = {high:.4f}"]
+        # the timing rows judge the error reckoned from the phase pins, where the documents run the
+        # lead; the error from the sampling clock is printed beside it
         steps = zip(crossed(frames), timing(frames), pin_timing(frames, waves))
-        for (frame, *_), (name, change, error, delay, seen), (_, _, pin_error, pin_delay, _) in steps:
+        for (frame, *_), (name, change, clock_error, _, seen), (_, _, error, delay, _) in steps:
             lines.append(f"* {name} {'rise' if change > 0 else 'fall'} of {abs(change)} units, code "
                          f"{frames.codes[frame - 1]} to {frames.codes[frame]}"
                          + ("" if seen else ", not crossed before the waveform ends: the error is a lower bound"))
             lines += [f"{name}_error_ps = {error * 1e12:.2f}", f"{name}_delay_ps = {delay * 1e12:.2f}",
-                      f"{name}_pin_error_ps = {pin_error * 1e12:.2f}", f"{name}_pin_delay_ps = {pin_delay * 1e12:.2f}"]
+                      f"{name}_clock_error_ps = {clock_error * 1e12:.2f}"]
         for _, _, phase, _ in GROUPS:
             skews = [release_edge(frames, waves, phase, frame)[1] for frame in range(1, len(frames.edges))]
             lines.append(f"{phase}_skew_ps = {max(skews, key=abs) * 1e12:.2f}")

@@ -38,7 +38,7 @@ def errors(module, folder):
         for corner in module.CORNERS:
             run = Path(folder) / case / corner
             figures = module.figures(run, case)
-            found[(case, corner)] = [value for group in module.GROUPS for value in figures.get(f"{group}_pin_error_ps", [])]
+            found[(case, corner)] = [value for group in module.GROUPS for value in figures.get(f"{group}_error_ps", [])]
             if not found[(case, corner)]:
                 raise module.transient.Unreadable(f"{run}: no step")
     return found

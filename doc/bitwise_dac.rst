@@ -43,7 +43,7 @@ The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 i
 
 The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It centres the errors of the block's extracted timing run over tt, ss and ff, the groups and both directions (``benches/lead.py --ran-at``), so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
 
-A bit must be stable at the release stage for the set-up time that the extracted block needs at ss plus a margin of 50 ps, and held until 100 ps after its phase pulse ends. The setup bench measures that set-up time on the extracted block at ss, and the own row setup_time holds it within the 320 ps by which the transient benches change each bit ahead of its phase pulse (tsetup of benches/clock.sp) less the margin. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and the timing bench also steps bits 1 and 0 in opposite directions (codes 1 to 2 and 2 to 1). Their LSB and settling figures are the worst of all those steps.
+A bit must be stable at the release stage for the set-up time that the extracted block needs at ss plus a margin of 50 ps, and held until 100 ps after its phase pulse ends. The setup bench measures that set-up time on the extracted block at ss, and the own row setup_time holds it within the 320 ps by which the transient benches change each bit ahead of its phase pulse (tsetup of benches/clock.sp) less the margin. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and the timing bench also steps bits 1 and 0 in opposite directions (codes 1 to 2 and 2 to 1) and the MSB alone from 8 to 0. Their LSB and settling figures are the worst of all those steps.
 
 Layout
 ------
@@ -55,9 +55,9 @@ Transient testbenches
 
 The timing, settle, glitch, power and setup benches share one clock generator (benches/clock.sp). The sampling clock, the three phase pulses and their three complements each pass through the same two-inverter driver of kit devices, on a supply of its own, and the sampling clock's driver carries cclock, the effective load of the heaviest phase pin of the extracted block (design review finding 20, datasheet). Every phase driver also carries a dummy load ahead of its pin's 0 V source, which brings it to cclock with its pin, so every driver carries one load and the drivers' own spread over corners is not charged to the block. The dummy loads are not counted in the pins' power or loads. The frame starts at the 50% crossing of the driven sampling clock. The phase pulses are high when the transient starts, so the operating point sees the release stages transparent at code 0. The bits pass through the same drivers, and their sources are written by benches/stimulus.py from a list of codes. Each output is loaded by 200 fF to ground and 100 Ohm to a 0.6 V source, whose current is the output current.
 
-benches/transient.py reads the waveforms that each deck writes and prints the figures. A bit is read at the falling edge of its phase, and a group's step is taken where its bits change between frames. The step's 50% level lies halfway between the ideal levels of the codes before and after it, on the staircase through the first frame's level, in which every code adds two unit currents. The step's error is its first crossing of that level after the sampling edge, less the target phase. A step that is never crossed gets the end of the waveform as its crossing, so its error is a lower bound and is marked so in the log. Because the staircase does not depend on later frames, a group released on the wrong phase still shows as late or early.
+benches/transient.py reads the waveforms that each deck writes and prints the figures. A bit is read at the falling edge of its phase, and a group's step is taken where its bits change between frames. The step's 50% level lies halfway between the ideal levels of the codes before and after it, on the staircase through the first frame's level, in which every code adds two unit currents. The step's crossing is its first crossing of that level after the sampling edge. Its error, which the timing rows judge, is that crossing less the lead after the midpoint of its group's PH rise and PHB fall at the pins, where the lead runs from, so it does not depend on where the sampling clock crosses; the error from the sampling clock's target phase is printed beside it. A step that is never crossed gets the end of the waveform as its crossing, so its error is a lower bound and is marked so in the log. Because the staircase does not depend on later frames, a group released on the wrong phase still shows as late or early.
 
-The settling time runs from the target phase to the last instant at which the differential current lies more than 1% of the step away from its final value. The final value is averaged over the 100 ps that end 20 ps before the next release of a group that steps, or before the next change of a bit, whichever comes first. The edges of phases whose groups do not step fall inside the window, so their kick on the held units counts against the step's band. A step still moving there has not settled inside its window, and its figure is the window's length, a lower bound marked so in the log. The glitch figure is the charge of the differential current less an ideal step at the target phase over the step's frame, signed so that a late step is negative in both directions. Power is the supply voltage times the mean current drawn from VDD, IREF included, and from both output sources, over every frame but the first. The power bench runs 16 frames rather than the plan's 32, to keep the CI run within 60 minutes on 2 cores. It also prints the power that the six phase pins draw from the clock generator's supply (phase_pins_uw), which the row does not count, and each pin's effective load, the charge that it takes while its driver holds it high over the supply (PIN_load_ff and heaviest_pin_ff). The timing_range bench runs the timing bench's measurement with both output sources at one end of the output range, 0.43 V or 0.8 V, so that the outputs settle between 0.40 V and 0.43 V or between 0.77 V and 0.80 V. It reckons each error from the phase pins: a step's error is its crossing less the lead after the midpoint of its group's PH rise and PHB fall at the pins, so it does not depend on where the sampling clock crosses. The timing bench prints these errors as well, each phase's largest skew of PHB's fall against PH's rise, and the shortest and longest 10% to 90% time of every pin's release edge. The setup bench toggles bit 3 in every frame at a shorter offset ahead of PH1 (400 ps down to 100 ps at the sources), and the set-up time is the offset at which the MSB's delay from its phase pin has moved 5 ps from its value at the earliest offset, in either direction. Each offset is measured at the pins, from D3's 50% crossing to PH1's, because PH1's driver carries the load of every phase driver and D3's only the block's input.
+The settling time runs from the target phase to the last instant at which the differential current lies more than 1% of the step away from its final value. The final value is averaged over the 100 ps that end 20 ps before the next release of a group that steps, or before the next change of a bit, whichever comes first. The edges of phases whose groups do not step fall inside the window, so their kick on the held units counts against the step's band. A step still moving there has not settled inside its window, and its figure is the window's length, a lower bound marked so in the log. The glitch figure is the charge of the differential current less an ideal step at the target phase over the step's frame, signed so that a late step is negative in both directions. Power is the supply voltage times the mean current drawn from VDD, IREF included, and from both output sources, over every frame but the first. The power bench runs 16 frames rather than the plan's 32, to keep the CI run within 60 minutes on 2 cores. It also prints the power that the six phase pins draw from the clock generator's supply (phase_pins_uw), which the row does not count, and each pin's effective load, the charge that it takes while its driver holds it high over the supply (PIN_load_ff and heaviest_pin_ff). The timing_range bench runs the timing bench's measurement with both output sources at one end of the output range, 0.43 V or 0.8 V, so that the outputs settle between 0.40 V and 0.43 V or between 0.77 V and 0.80 V. Both benches print each phase's largest skew of PHB's fall against PH's rise, and the shortest and longest 10% to 90% time of every pin's release edge. The setup bench toggles bit 3 in every frame at a shorter offset ahead of PH1 (400 ps down to 100 ps at the sources), and the set-up time is the offset at which the MSB's delay from its phase pin has moved 5 ps from its value at the earliest offset, in either direction. Each offset is measured at the pins, from D3's 50% crossing to PH1's, because PH1's driver carries the load of every phase driver and D3's only the block's input.
 
 .. list-table::
    :header-rows: 1
@@ -66,10 +66,10 @@ The settling time runs from the target phase to the last instant at which the di
      - Codes, one a frame
      - Figures
    * - timing
-     - 0 15 0 2 0 1 2 1 0
-     - msb_error_ps, bit2_error_ps and lsb_error_ps for every step, each step's delay from its phase pin (msb_delay_ps, bit2_delay_ps, lsb_delay_ps), the errors reckoned from the pins (msb_pin_error_ps and the like), ph1_skew_ps to ph3_skew_ps, and each pin's edge times
+     - 0 15 0 2 0 1 2 1 0 8 0
+     - msb_error_ps, bit2_error_ps and lsb_error_ps for every step, reckoned from the pins, each step's delay from the midpoint of its pins (msb_delay_ps and the like), the errors from the sampling clock (msb_clock_error_ps and the like), ph1_skew_ps to ph3_skew_ps, and each pin's edge times
    * - timing_range
-     - 0 15 0 8 7 4 3 1 0 1 2 1 3, with the output sources at 0.43 V and at 0.8 V
+     - 0 15 0 8 7 4 3 1 0 1 2 1 3 8 0, with the output sources at 0.43 V and at 0.8 V
      - as the timing bench, and outputs_low_v and outputs_high_v, the least and greatest settled output voltage
    * - settle
      - 0 8 0 4 0 3 0 2 0 1 0 0

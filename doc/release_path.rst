@@ -31,8 +31,8 @@ drain as well, so the delay follows the output voltage.
 ``benches/release/block_study.py`` edits copies of the block as the sign-off run of commit 6b5c728
 extracted it (edits.py) and runs the timing deck at 0.6 V and the timing_range deck at
 0.43 V and 0.8 V on them, at tt, ss and ff, with the lead of 285.6 ps. The runs below used the
-timing_range deck of commit 3140572, codes 0 15 0 8 7 4 3 1 2 1 0, before the deck took the rises of
-bit 1 and bit 0 alone. Its figures are the errors
+timing_range deck of commit 3140572, codes 0 15 0 8 7 4 3 1 2 1 0, which lacked the rises of bit 1
+and bit 0 alone and the MSB's fall alone that the deck now steps. Its figures are the errors
 reckoned from the phase pins, and the study command is
 
 ``.venv/bin/python benches/release/block_study.py --candidates NAME [--vsw ...] [--vco ...] --run

@@ -41,23 +41,19 @@ def latched(tmp_path_factory):
             for bench in ("timing", "settle", "glitch", "power")}
 
 
-def test_timing_delay_against_hand_calculation(latched):
-    # 50% at tau ln 2 after the phase pin crosses
-    for group in ("msb", "bit2", "lsb"):
-        for delay in latched["timing"][f"{group}_delay_ps"]:
-            assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=10)
-
-
-def test_pin_errors_against_hand_calculation(latched):
-    # the stand-in releases at PH's 50% crossing, and PHB's driver carries another dummy load, so the
-    # pins' midpoint lies a few ps from PH's crossing; each pin error is that delay less the deck's lead
+def test_timing_delay_and_error_against_hand_calculation(latched):
+    # the stand-in releases at PH's 50% crossing, 50% of the output follows tau ln 2 later, and PHB's
+    # driver carries another dummy load, so the pins' midpoint lies a few ps from PH's crossing; each
+    # error is the delay from that midpoint less the deck's lead
     lead = clock_lead()
     timing = latched["timing"]
     for group in ("msb", "bit2", "lsb"):
-        for delay, error in zip(timing[f"{group}_pin_delay_ps"], timing[f"{group}_pin_error_ps"]):
+        for delay, error in zip(timing[f"{group}_delay_ps"], timing[f"{group}_error_ps"], strict=True):
             assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=12)
             assert error == pytest.approx(delay - lead, abs=0.01)
-    assert len(timing["lsb_pin_error_ps"]) == 8
+    # codes 0 15 0 2 0 1 2 1 0 8 0: the MSB steps four times, bits 1 and 0 eight
+    assert [len(timing[f"{group}_error_ps"]) for group in ("msb", "bit2", "lsb")] == [4, 2, 8]
+    assert len(timing["msb_clock_error_ps"]) == 4
 
 
 def test_range_bench_at_the_low_end_against_hand_calculation(tmp_path):
@@ -69,7 +65,7 @@ def test_range_bench_at_the_low_end_against_hand_calculation(tmp_path):
     assert found["outputs_low_v"] == [pytest.approx(0.40, abs=0.002)]
     assert found["outputs_high_v"] == [pytest.approx(0.43, abs=0.002)]
     for group in ("msb", "bit2", "lsb"):
-        for delay in found[f"{group}_pin_delay_ps"]:
+        for delay in found[f"{group}_delay_ps"]:
             assert delay == pytest.approx(TAU * math.log(2) * 1e12, abs=12)
 
 
@@ -81,8 +77,10 @@ def clock_lead():
 def test_settling_against_hand_calculation(latched):
     # 1% at tau ln 100 after the release, which lies tau ln 2 ahead of the 50% point
     errors = latched["timing"]
-    # settle steps: msb up and down, bit 2 up and down, then six steps of the lsb group
-    releases = errors["msb_error_ps"] + errors["bit2_error_ps"] + [errors["lsb_error_ps"][0]] * 6
+    # settle steps: msb up and down, bit 2 up and down, then six steps of the lsb group, each reckoned
+    # from the sampling clock's target as the settle bench reckons it
+    releases = (errors["msb_clock_error_ps"][:2] + errors["bit2_clock_error_ps"]
+                + [errors["lsb_clock_error_ps"][0]] * 6)
     settled = latched["settle"]["t1pct_ps"]
     assert len(settled) == 10
     for value, error in zip(settled, releases):
@@ -91,7 +89,7 @@ def test_settling_against_hand_calculation(latched):
 
 def test_glitch_against_hand_calculation(latched):
     # released early by -release, so the output leads the ideal step by 320 uA * (-release - tau)
-    release = latched["timing"]["msb_error_ps"][0] - TAU * math.log(2) * 1e12
+    release = latched["timing"]["msb_clock_error_ps"][0] - TAU * math.log(2) * 1e12
     for charge in latched["glitch"]["msb_fc"]:
         assert charge == pytest.approx(-320e-6 * (release * 1e-12 + TAU) * 1e15, rel=0.03)
 

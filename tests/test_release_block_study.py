@@ -82,7 +82,7 @@ def test_header_without_the_netlist_include_fails(tmp_path):
 def test_summary_takes_the_least_and_greatest_in_either_order(first, second):
     results = {}
     for key, (low, high) in (("a", first), ("b", second)):
-        results[key] = {f"{group}_pin_error_ps": [low + index, high - index] for index, group in enumerate(study.GROUPS)}
+        results[key] = {f"{group}_error_ps": [low + index, high - index] for index, group in enumerate(study.GROUPS)}
     assert study.summary(results) == (-12.0, 30.0)
 
 

@@ -150,6 +150,19 @@ def test_pin_errors_against_hand_calculation():
         assert pin_delay == pytest.approx(error + 150e-12, abs=0.05e-12)
 
 
+def test_report_judges_the_error_from_the_pins(tmp_path):
+    # as above: the timing rows' figure (msb_error_ps) is the pin error, 10 ps above the error from the
+    # sampling clock (msb_clock_error_ps), and the delay runs from the pins, 150 ps above that error
+    columns = waves([0, 15, 0, 8, 0], delay=60e-12, lead=150e-12)
+    columns["lead"] = np.full_like(columns["time"], 140e-12)
+    found = figures(transient.report("timing", transient.read(write(columns, tmp_path / "transient.dat"))))
+    assert len(found["msb_error_ps"]) == 4
+    for error, clock, delay in zip(found["msb_error_ps"], found["msb_clock_error_ps"], found["msb_delay_ps"], strict=True):
+        assert clock == pytest.approx(60 + 20 * math.log(2), abs=0.3)
+        assert error == pytest.approx(clock + 10, abs=0.02)
+        assert delay == pytest.approx(clock + 150, abs=0.02)
+
+
 def test_pin_error_runs_from_the_midpoint_of_ph_and_phb():
     # PHB falling 10 ps after PH rises moves the pins' edge 5 ps later, so every pin error is 5 ps shorter
     columns = waves([0, 15, 0], delay=60e-12)
@@ -238,7 +251,7 @@ def test_output_range_against_hand_calculation(tmp_path):
     found = figures(transient.report("range", transient.read(path)))
     assert found["outputs_low_v"] == [pytest.approx(0.57, abs=1e-4)]
     assert found["outputs_high_v"] == [pytest.approx(0.6, abs=1e-4)]
-    assert len(found["msb_pin_error_ps"]) == 2
+    assert len(found["msb_error_ps"]) == 2
 
 
 @pytest.mark.parametrize("drop", ["ph2b", "lead"])

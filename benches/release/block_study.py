@@ -166,7 +166,7 @@ def figures(folder, case):
 
 def summary(results):
     """(least, greatest) pin error of a candidate over every corner, case, group and step."""
-    errors = [value for found in results.values() for group in GROUPS for value in found.get(f"{group}_pin_error_ps", [])]
+    errors = [value for found in results.values() for group in GROUPS for value in found.get(f"{group}_error_ps", [])]
     if not errors:
         raise transient.Unreadable("no pin error in the runs")
     return min(errors), max(errors)
@@ -217,8 +217,8 @@ def main(argv=None):
                 print(f"{candidate}.{case}.{corner}.{name} = {', '.join(f'{value:.6g}' for value in values)}")
             continue
         for group in GROUPS:
-            errors = found[f"{group}_pin_error_ps"]
-            print(f"{candidate}.{case}.{corner}.{group}_pin_error_ps = {min(errors):.2f} .. {max(errors):.2f}")
+            errors = found[f"{group}_error_ps"]
+            print(f"{candidate}.{case}.{corner}.{group}_error_ps = {min(errors):.2f} .. {max(errors):.2f}")
         if "outputs_low_v" in found:
             print(f"{candidate}.{case}.{corner}.outputs_v = {found['outputs_low_v'][0]:.4f} .. "
                   f"{found['outputs_high_v'][0]:.4f}")
