@@ -1,7 +1,7 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale and compliance rows are met, and so are the timing rows phase_msb and phase_bit2 with both outputs at 0.6 V. The timing row phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions, and toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
+The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale and compliance rows are met, and so is the timing row phase_bit2 with both outputs at 0.6 V. There phase_msb fails at ss on the MSB's step from 8 to 0, and phase_lsb on the steps in which bits 1 and 0 move in opposite directions, and toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
 
 Every figure of this page comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 12c3742 on 2 cores, on the extracted netlists with R and C, unless the text names another run.
 
@@ -48,39 +48,39 @@ The benches and the way each figure is taken are described in the document bitwi
      - ff
      - Limit
    * - MSB error from 0.25 Ts, outputs at 0.57 V to 0.60 V (row phase_msb)
-     - -35.7 ps to -28.8 ps
-     - +28.0 ps to +28.2 ps
-     - -38.4 ps to -31.2 ps
+     - -28.5 ps to -4.9 ps
+     - +34.6 ps to +40.6 ps
+     - -31.1 ps to -17.4 ps
      - -40 ps to 40 ps
    * - bit 2 error from 0.5 Ts, outputs at 0.57 V to 0.60 V (row phase_bit2)
-     - -9.8 ps to -3.7 ps
-     - +27.2 ps to +32.8 ps
-     - -20.2 ps to -15.8 ps
+     - -6.3 ps to +0.0 ps
+     - +29.6 ps to +35.1 ps
+     - -15.7 ps to -11.2 ps
      - -40 ps to 40 ps
    * - bits 1 and 0 error from 0.75 Ts, outputs at 0.57 V to 0.60 V, group, each bit alone and both in opposite directions (row phase_lsb)
-     - -74.3 ps to +28.5 ps
-     - +22.7 ps to +40.0 ps
-     - -77.1 ps to +5.2 ps
+     - -81.9 ps to +25.5 ps
+     - +14.7 ps to +36.8 ps
+     - -92.2 ps to +2.2 ps
      - -40 ps to 40 ps
-   * - delay from phase pin to output, every step, outputs at 0.57 V to 0.60 V
-     - 215 ps to 318 ps
-     - 313 ps to 329 ps
-     - 211 ps to 293 ps
+   * - delay from the phase pins to the output, every step, outputs at 0.57 V to 0.60 V
+     - 204 ps to 311 ps
+     - 300 ps to 326 ps
+     - 193 ps to 288 ps
      -
-   * - MSB error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_msb)
-     - -6.1 ps to +11.4 ps, -23.7 ps to -21.9 ps
-     - +22.7 ps to +56.4 ps, +37.2 ps to +38.7 ps
-     - -19.6 ps to -10.0 ps, -58.1 ps to -48.0 ps
+   * - MSB error, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_msb)
+     - -6.5 ps to +11.8 ps, -22.1 ps to -18.7 ps
+     - +22.4 ps to +57.5 ps, +38.7 ps to +41.1 ps
+     - -19.9 ps to -9.5 ps, -56.1 ps to -46.1 ps
      - -40 ps to 40 ps
-   * - bit 2 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_bit2)
-     - -10.1 ps to +18.4 ps, -31.3 ps to -25.6 ps
-     - +9.9 ps to +61.6 ps, +26.7 ps to +31.7 ps
-     - -18.4 ps to -2.7 ps, -58.1 ps to -43.4 ps
+   * - bit 2 error, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_bit2)
+     - -9.8 ps to +18.7 ps, -29.4 ps to -23.6 ps
+     - +10.8 ps to +62.7 ps, +28.3 ps to +33.5 ps
+     - -18.1 ps to -2.8 ps, -55.6 ps to -40.9 ps
      - -40 ps to 40 ps
-   * - bits 1 and 0 error from the pins, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_lsb)
-     - -90.6 ps to +37.7 ps, -35.1 ps to -26.9 ps
-     - -18.8 ps to +104.8 ps, +21.7 ps to +31.2 ps
-     - -47.7 ps to +12.4 ps, -83.8 ps to -29.0 ps
+   * - bits 1 and 0 error, outputs at 0.40 V to 0.43 V and at 0.77 V to 0.80 V (own row range_lsb)
+     - -93.8 ps to +34.1 ps, -35.9 ps to -25.8 ps
+     - -21.8 ps to +102.4 ps, +19.9 ps to +32.4 ps
+     - -56.0 ps to +8.8 ps, -86.1 ps to -28.7 ps
      - -40 ps to 40 ps
    * - 1% settling from the target phase, worst step (row settling)
      - 2893 ps
@@ -113,7 +113,7 @@ The benches and the way each figure is taken are described in the document bitwi
      - 
      - at most 270 ps
 
-The timing and range rows above come from ``signoff sim signoff/bitwise_dac.toml timing`` and ``timing_range --at vout=0.43`` and ``--at vout=0.8`` on the layout of commit 6b5c728, the layout of the run of this page. The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds. With both outputs at 0.6 V phase_msb and phase_bit2 are met with 1.6 ps to spare, and phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 74.3 ps early at tt and 77.1 ps early at ff, and the step from 2 to 1 crosses 40.0 ps late at ss. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises 47 ps sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 104.8 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 84 ps early, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The slowest steps at 0.6 V are those of bits 1 and 0 at ss, and the fastest those of bit 1 or bit 0 rising alone at tt and ff. Two extractions of one layout lump the wiring differently, and each sign-off run extracts again: leaving out the steps from 1 to 2 and 2 to 1, the least error at 0.6 V is -38.4 ps (MSB at ff) in the timing run above and was -37.1 ps in the CI run of a clean clone of commit 12c3742, on the same layout. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
+The timing and range rows above come from the CI run of a clean clone of commit 27e864c on 8 cores, on the layout of commit 6b5c728, the layout of the run of this page. Every error is reckoned at the pins: a step's crossing less the lead after the midpoint of its group's PH rise and PHB fall (Clock lead and data deadlines). The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds (``signoff sim signoff/bitwise_dac.toml timing_range --at vout=0.43`` and ``--at vout=0.8`` of the same commit and layout). With both outputs at 0.6 V phase_bit2 is met with 4.9 ps to spare. phase_msb fails at ss on the MSB's step from 8 to 0 with bits 2 to 0 at 0, at +40.6 ps, and at +41.0 ps in a second sign-off run of the same decks and layout, which extracted it again; the MSB's step from 0 to 8 crosses at +37.0 ps. phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 81.9 ps early at tt and 92.2 ps early at ff. Leaving out the steps from 1 to 2 and 2 to 1, the errors at 0.6 V run from -36.9 ps (bit 1 alone rising at tt) to +40.6 ps. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 102.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 86 ps early and the MSB's steps at ss up to 41.1 ps late, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
 The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
 
@@ -154,7 +154,7 @@ The sampling clock's driver carries 268 fF, the heaviest pin's load (PH1B) in th
 Clock lead and data deadlines
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The clock lead is 285.6 ps in every bench and at every corner. It centres the errors of the block's timing runs, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. The lead runs at the pins from the midpoint of PH's rising and PHB's falling 50% crossings, at which the timing rows now hold, and the own rows range_msb, range_bit2 and range_lsb reckon each error from that midpoint. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose release edges at the pins take 56 ps to 68 ps from 10% to 90% at tt, 81 ps to 97 ps at ss and 37 ps to 46 ps at ff, and with PHB falling 0 ps to 11 ps after PH rises. Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss. A PHB 10 ps later than on time widened the spread of the delays from 75.5 ps to 84.5 ps in attempt 3 of Release path, more than one lead can centre. In the testbenches the midpoint of PH2 and PH2B and that of PH3 and PH3B cross within 2.1 ps of the time that the sampling clock and the lead give them, at every corner, while at the MSB's steps the midpoint of PH1 and PH1B crosses 5.5 ps to 6.4 ps ahead of it, so the benches give the MSB that much more lead at its pins. These edge times and skews come from ``signoff sim signoff/bitwise_dac.toml timing`` on the layout of commit 6b5c728. In the CI run of a clean clone of commit 12c3742 on 2 cores, ``benches/lead.py --ran-at 285.6`` gives a centring lead of 285.4 ps, with errors from -37.1 ps to +36.7 ps at 285.6 ps and delays from the pins that spread by 74.4 ps.
+The clock lead is 285.6 ps in every bench and at every corner. It was chosen to centre the errors of the block's timing runs of an earlier deck, which stepped no bits in opposite directions, as ``benches/lead.py --ran-at`` gives it: two runs of ``signoff sim signoff/bitwise_dac.toml timing`` at tt, ss and ff on the layout of commit 6821895, with the dummy loads and a lead of 274.4 ps, erred from -26.6 ps to +49.2 ps and from -26.7 ps to +48.8 ps, which a lead of 285.7 ps and 285.5 ps centre. The lead runs at the pins from the midpoint of PH's rising and PHB's falling 50% crossings, from which the timing rows and the own rows range_msb, range_bit2 and range_lsb reckon each error. The lead and the timing figures hold with each phase pin driven as in the testbenches, by a two-inverter driver of NMOS 8 um then 32 um and PMOS 16 um then 64 um (L 0.13 um) that carries 268 fF with its pin, whose release edges at the pins take 56 ps to 68 ps from 10% to 90% at tt, 81 ps to 97 ps at ss and 37 ps to 46 ps at ff, and with PHB falling 0 ps to 11 ps after PH rises. Slower edges release the groups later, more at ss than at ff, and with one sg13g2_buf_16 on each pin phase_msb fails at ss. A PHB 10 ps later than on time widened the spread of the delays from 75.5 ps to 84.5 ps in attempt 3 of Release path, more than one lead can centre. In the testbenches the midpoint of PH2 and PH2B and that of PH3 and PH3B cross within 2.1 ps of the time that the sampling clock and the lead give them, at every corner, while at the MSB's steps the midpoint of PH1 and PH1B crosses 5.5 ps to 6.4 ps ahead of it, so the benches give the MSB that much more lead at its pins. These edge times and skews come from ``signoff sim signoff/bitwise_dac.toml timing`` on the layout of commit 6b5c728. In the CI run of a clean clone of commit 27e864c, ``benches/lead.py --ran-at 285.6`` gives errors from -92.2 ps to +40.6 ps and delays from the pins that spread by 132.9 ps, more than one lead can centre; without the steps from 1 to 2 and 2 to 1 the errors spread by 77.5 ps.
 
 A bit must reach its release stage its set-up time before its phase rises, and its phase rises the lead before its target, so the latest time after the sampling edge at which the quantizer may deliver a group's bit is the group's target less the lead, less the set-up time at ss, less a margin of 50 ps for the quantizer's own spread. The set-up time is 253.1 ps (own row setup_time): in the setup bench the MSB's falling step is 9.6 ps slower when D3 reaches its pin 223 ps ahead of PH1 than when it does so 383 ps ahead, while the rising step moves 5 ps only between 172 ps and 131 ps ahead. The transient benches set each bit 320 ps ahead of its phase.
 

@@ -164,15 +164,20 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Attempt 3 of Release path judged six candidates on the extracted array. The stage and drivers of twice the width (fast) cut the gate part to 83 ps to 185 ps and the spread to 74.8 ps, and half the wiring on the stage outputs (short) takes the spread to 88.7 ps with 61.0 uW less. Fast is now drawn in release_pair with each device in one finger, which keeps the unit's width: on its own extraction it spreads by 75.5 ps, 37.8 ps either way at a lead of 285.4 ps, and draws 1176.2 uW at ff against the power row's 1000 uW, with 178.7 ps of set-up at ss; drawn stages of 1.5 times the width and with only the clock devices and drivers doubled spread by 88.1 ps and 113.0 ps. The lead is the midpoint of the extreme delays over tt, ss and ff (benches/lead.py), and each group's data deadline is printed beside it.
      - study.py's timing, power and set-up runs on the extracted array with PHB -10, 0 and +10 ps and the kick bench on every edit and on each drawn stage's own extraction (Release path, attempt 3); tests/test_release_study.py, tests/test_release_edits.py, tests/test_lead.py, tests/test_release_variant.py and tests/test_release_pair.py; DRC, LVS and extraction of the drawn stage in the CI run; power row (*open*)
    * - 31
-     - With the on switch in triode, the step from code 1 to 2 (bit 1 rises, bit 0 falls) crosses 74 ps to 77 ps early at tt and ff.
+     - With the on switch in triode, the step from code 1 to 2 (bit 1 rises, bit 0 falls) crosses 82 ps to 92 ps early at tt and ff.
      - high
      - Open, attempt 4 of Release path.
      - row phase_lsb (*open*)
    * - 32
-     - The same switch makes the release delay follow the output: up to 105 ps late at ss near 0.4 V, 84 ps early at ff near 0.8 V.
+     - The same switch makes the release delay follow the output: up to 102 ps late at ss near 0.4 V, 86 ps early at ff near 0.8 V.
      - high
      - Open, attempt 4 of Release path.
      - own rows range_msb, range_bit2, range_lsb (*open*)
+   * - 33
+     - At ss with the outputs at 0.6 V the MSB's step from 8 to 0, which the timing bench did not step, crosses 40.6 ps and 41.0 ps late from the pins on two extractions.
+     - high
+     - Open, attempt 4 of Release path; the fault clocks_swapped waits on the row.
+     - row phase_msb (*open*)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.
 
@@ -181,3 +186,5 @@ Findings 17 to 21 come from an independent review of attempt 2. One reviewer who
 Findings 22 to 25 were found while the next block's unit array was built, extracted and measured, finding 28 while its kick was traced and the array redrawn, and finding 30 when the release study was run on the extracted array (Release path, attempt 3). An independent review of attempt 3, by one reviewer who had no part in it and was given the requirements and the changed documents, recomputed the study's figures from its runs without running ngspice. It reproduced every spread, lead, error, agreement, power, set-up time and deadline of the candidates' table, the delay table, the kick peaks and tails, the gate and output parts and the lead check, and it counted the devices that each edit changes on the extracted netlist. It found nine faults, each shown with a failing case and each mended: the phase pins' power counted the bench's dummy loads; the datasheet called the study's best lead the midpoint of the delays, from which benches/lead.py differs by 2.9 ps; four figures of the text did not match the runs (a spread of 73.2 ps for 74.8 ps, 8 ps for 1.4 ps, 4 ps for 4.2 ps, and the set-up rule's reference); benches/lead.py accepted a delay of nan; no test covered the best lead, the PHB spreads or the deadlines of study.py's figures; and the kick row compared attempt 3's kicks with those of another extraction. It did not check the lead of today's block from a sign-off run, the trial unit's width, the operating point behind VSW or the triode claims. A second independent review, of the drawn stage of attempt 3, by one reviewer who had no part in it and was given the requirements, the changed documents and the runs, reprinted the three drawn stages' figures from their runs, regenerated the table of rows and the kick table from the CI run of a clean clone of 5dadc64, compared every layout and netlist of the head with that run's, recomputed the deadlines and wiring figures and ran benches/release/finger_width.sp. It found four faults, each shown with a failing case and each mended: the picture's alt text named the layout of be79dd4; a finger or width below the 1 nm grid or not finite crashed the generator and variant.py instead of being refused; Release path gave attempt 2's wiring of the stage outputs as the drawn stage's; and it cited the power row at 2334 uW where the datasheet gives 2335 uW. It noted that variant.py would write a trial into the project's own build folder, which it now refuses. It reran no study, kick or sign-off, and did not check the run times or the spacing of DB0 and PH3B. A third independent review, of the power bench's phase-pin figure and of release_dac, by one reviewer who had no part in them and was given the requirements and the changed documents, reproduced the datasheet's phase-pin and power figures from their runs and the stand-in's 179.6 uW, ran the ff timing deck with the old and the new clock generator on one extraction (at most 0.42 ps apart), recomputed the inverters' sizes from the extracted data lines, and ran DRC and LVS on release_dac and on variants with other loads and maps. It found three faults, each shown with a failing case and each mended: a pin current read through a reversed 0 V source gave a negative power instead of failing; inverters wide enough to reach past the array's guard ring were drawn, and LVS found them tied to VSS only through the substrate; and the document bitwise_dac placed all of the block's ports above the array. It did not run the extraction of release_dac or any bench on it. Finding 29, and the split of what remains in finding 28 between the stage and the supplies, come from an independent review of that redraw, in which one reviewer who had no part in it was given the requirements and the changed documents and reran the kick bench on copies of the extracted array of 645dd71. It reproduced the kick table, the wiring figures, the VDD resistance, the tree skew and the decoupling's devices, and found that the datasheet's statement that no phase lies beside its complement and no data line beside a phase of its own group holds for the order of the Metal5 lanes and not everywhere: a unit's PH and PHB risers lie 0.21 um apart over about 2 um, and where pruning empties the lanes between them DB0 and PH3B lie 0.68 um apart over 57 um (4.4 fF). It did not run DRC, the tests, the faults or the block's benches. Findings 26 and 27 were also reported, with their failing cases, by an independent review of that array, in which one reviewer who had no part in it was given the requirements, the specification and the changed documents and worked cases on the extracted array. It reproduced the array's rows, the superposition of benches/array_dc.py against all 16 codes set at ff on the worst sample (within 2.3e-5 LSB), the wiring figures and the tree skew, and did not check DRC, the guard-ring rule, the faults or the tests.
 
 The block on release_array (bitwise_dac 3e) had an independent review by one reviewer who had no part in it, given the requirements, the plan's Timing and Testbenches and the change up to commit df2f18d. It reran the timing bench at tt, ss and ff (errors from -36.45 ps to +36.37 ps, centred by the lead of 285.6 ps), the setup bench at ss (250.66 ps), the full-scale bench with KLU, and the four faults (full scale 210.39 uA with msb_width_halved, the MSB step +1194 ps late with clocks_swapped, "guard ring" from bac rules), and read the pin loads against cclock. It found five faults, each shown with a failing case: the tests of the stand-in benches failed once the phase drivers carried dummy loads, because their hand values assume unloaded drivers; the pending row of the setup bench's stand-in case gave an earlier figure; the datasheet still described the first layout's block and lead; the document bitwise_dac gave the setup sweep's last offset as 20 ps; and a grouping of two got the trees' refusal instead of the group count's, while the README said only the count was refused. Each was mended, and the set-up offsets are now measured at the pins. It also found that a sample rate of nan or inf was accepted, which is now refused. It did not run DRC, LVS, switch_output_short, the settle, glitch and power benches at ss and ff, or the array's benches.
+
+Findings 31 to 33 were found when the timing bench first stepped bits 1 and 0 in opposite directions and the MSB alone from 8 to 0, and when the timing_range bench held the outputs near the ends of their range.

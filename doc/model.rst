@@ -214,8 +214,7 @@ Extracted group delays
 ss and ff give the error in ps of each group's 50 % crossing from its target phase of 0.25, 0.5 or
 0.75 Ts, with Ts = 2.5 ns. Each group's delay is its target plus the error.
 
-A corner holds several values of a row: the rising and the falling step, and for phase_lsb also
-bit 1 alone and bit 0 alone. The model takes their mean, and also the worst value, which is the one
+A corner holds several values of a row, one for each step of the group in the timing bench. The model takes their mean, and also the worst value, which is the one
 farthest from the target (the later one of two equally far). The file is refused when it is
 missing or older than build/gds/bitwise_dac.gds, with a message that names ``make signoff``, and
 when its header is not row,where,value,unit,netlist, a line lacks a field, a timing value is no

@@ -12,7 +12,7 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, and with both outputs at 0.6 V phase_msb and phase_bit2 are met. Steps of bits 1 and 0 in opposite directions and outputs near either end of their range break the timing rows, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn.
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn.
 
 Attempt 4: the release delay against the output voltage
 --------------------------------------------------------
