@@ -2,9 +2,9 @@
 * driver each, on a supply of their own; the phases start high, so the operating point sees the
 * release stages transparent
 * each phase driver reaches its pin through a 0 V source, so the power bench can read the pin's charge
-* lead is the clock generator's advance of the phases on the sampling edge, the midpoint of the least
-* and greatest extracted delay from phase pin to output over tt, ss and ff (benches/lead.py on the
-* block's timing run, datasheet); cclock is the load of the heaviest phase pin of the extracted block,
+* lead is the clock generator's advance of the phases on the sampling edge, chosen as the midpoint of
+* the least and greatest extracted delay from the phase pins to the output over tt, ss and ff on a
+* timing deck without steps of bits 1 and 0 in opposite directions (benches/lead.py, datasheet); cclock is the load of the heaviest phase pin of the extracted block,
 * and tsetup the block's extracted set-up time at ss with a 50 ps margin (datasheet)
 .param ts=2.5n lead=285.6p t0=50p tedge=30p pulse=500p tsetup=320p cclock=268f
 * each phase driver carries a dummy load ahead of its pin's 0 V source that brings it to cclock, from

@@ -41,7 +41,7 @@ Release timing
 
 The frame starts at the quantizer's sampling edge and lasts Ts = 2.5 ns. Bit 3 is released at 0.25 Ts, bit 2 at 0.5 Ts and bits 1 and 0 at 0.75 Ts. Every unit holds its own release stage: a local inverter, two clocked inverters whose clock devices take the group's PH and PHB, a weak keeper, and two static drivers that drive the switch gates inside the cell. The stage is transparent while its phase pulse is high and holds the bit for the rest of the period, so the rising phase edge reaches the switch gates through one clocked gate and one driver. Each bit has one input inverter above the array (bit_input_3 to bit_input_0), sized for the load of its data line DB, which reaches the bit's units over a balanced tree, and each group's PH and PHB reach its units over balanced trees from the pins above the array. The stage, its sizes and the studies that chose it are in Release path.
 
-The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It centres the errors of the block's extracted timing run over tt, ss and ff, the groups and both directions (``benches/lead.py --ran-at``), so the timing rows judge the spread of the block's own delay. The datasheet gives its value and the run that measured it.
+The phase pulses lead their target phases by one clock lead, the same for the three phases, at every corner and in every testbench. It was chosen to centre the errors of the block's extracted timing run over tt, ss and ff, the groups and both directions (``benches/lead.py --ran-at``), on a deck that stepped no bits in opposite directions, so that the timing rows judge the spread of the block's own delay; with those steps the errors spread by more than one lead can centre. The datasheet gives its value and the runs behind it.
 
 A bit must be stable at the release stage for the set-up time that the extracted block needs at ss plus a margin of 50 ps, and held until 100 ps after its phase pulse ends. The setup bench measures that set-up time on the extracted block at ss, and the own row setup_time holds it within the 320 ps by which the transient benches change each bit ahead of its phase pulse (tsetup of benches/clock.sp) less the margin. The timing and settle benches step every group, and also bit 1 alone and bit 0 alone, and the timing bench also steps bits 1 and 0 in opposite directions (codes 1 to 2 and 2 to 1) and the MSB alone from 8 to 0. Their LSB and settling figures are the worst of all those steps.
 

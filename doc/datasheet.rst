@@ -113,7 +113,7 @@ The benches and the way each figure is taken are described in the document bitwi
      - 
      - at most 270 ps
 
-The timing and range rows above come from the CI run of a clean clone of commit 27e864c on 8 cores, on the layout of commit 6b5c728, the layout of the run of this page. Every error is reckoned at the pins: a step's crossing less the lead after the midpoint of its group's PH rise and PHB fall (Clock lead and data deadlines). The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds (``signoff sim signoff/bitwise_dac.toml timing_range --at vout=0.43`` and ``--at vout=0.8`` of the same commit and layout). With both outputs at 0.6 V phase_bit2 is met with 4.9 ps to spare. phase_msb fails at ss on the MSB's step from 8 to 0 with bits 2 to 0 at 0, at +40.6 ps, and at +41.0 ps in a second sign-off run of the same decks and layout, which extracted it again; the MSB's step from 0 to 8 crosses at +37.0 ps. phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 81.9 ps early at tt and 92.2 ps early at ff. Leaving out the steps from 1 to 2 and 2 to 1, the errors at 0.6 V run from -36.9 ps (bit 1 alone rising at tt) to +40.6 ps. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 102.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 86 ps early and the MSB's steps at ss up to 41.1 ps late, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
+The timing and range rows above come from the CI run of a clean clone of commit 27e864c on 8 cores, on the layout of commit 6b5c728, the layout of the run of this page. Every error is reckoned at the pins: a step's crossing less the lead after the midpoint of its group's PH rise and PHB fall (Clock lead and data deadlines). The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds (``signoff sim signoff/bitwise_dac.toml timing_range --at vout=0.43`` and ``--at vout=0.8`` of the same commit and layout). With both outputs at 0.6 V phase_bit2 is met with 4.9 ps to spare. phase_msb fails at ss on the MSB's step from 8 to 0 with bits 2 to 0 at 0, at +40.6 ps, and at +41.0 ps in a second sign-off run of the same timing deck and layout, which extracted it again; the MSB's step from 0 to 8 crosses at +37.0 ps. phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 81.9 ps early at tt and 92.2 ps early at ff. Leaving out the steps from 1 to 2 and 2 to 1, the errors at 0.6 V run from -36.9 ps (bit 1 alone rising at tt) to +40.6 ps. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 102.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 86 ps early and the MSB's steps at ss up to 41.1 ps late, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
 The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
 

@@ -187,4 +187,4 @@ Findings 22 to 25 were found while the next block's unit array was built, extrac
 
 The block on release_array (bitwise_dac 3e) had an independent review by one reviewer who had no part in it, given the requirements, the plan's Timing and Testbenches and the change up to commit df2f18d. It reran the timing bench at tt, ss and ff (errors from -36.45 ps to +36.37 ps, centred by the lead of 285.6 ps), the setup bench at ss (250.66 ps), the full-scale bench with KLU, and the four faults (full scale 210.39 uA with msb_width_halved, the MSB step +1194 ps late with clocks_swapped, "guard ring" from bac rules), and read the pin loads against cclock. It found five faults, each shown with a failing case: the tests of the stand-in benches failed once the phase drivers carried dummy loads, because their hand values assume unloaded drivers; the pending row of the setup bench's stand-in case gave an earlier figure; the datasheet still described the first layout's block and lead; the document bitwise_dac gave the setup sweep's last offset as 20 ps; and a grouping of two got the trees' refusal instead of the group count's, while the README said only the count was refused. Each was mended, and the set-up offsets are now measured at the pins. It also found that a sample rate of nan or inf was accepted, which is now refused. It did not run DRC, LVS, switch_output_short, the settle, glitch and power benches at ss and ff, or the array's benches.
 
-Findings 31 to 33 were found when the timing bench first stepped bits 1 and 0 in opposite directions and the MSB alone from 8 to 0, and when the timing_range bench held the outputs near the ends of their range.
+Findings 31 to 33 were found on runs of codes and output voltages that the benches did not step or hold then; the timing bench now steps bits 1 and 0 in opposite directions and the MSB alone from 8 to 0, and the timing_range bench holds the outputs near the ends of their range.

@@ -228,8 +228,9 @@ is printed as a fault with the reason and is not run, and the command then retur
 clipped to fit.
 
 The tables below were printed by ``bac model delays --values VALUES --gds GDS`` with the
-values.csv and the GDS of the sign-off run in the CI run of commit 8f347db on 2 cores, the run of
-the datasheet's transient figures, in a clean clone of that commit. The command took 266 s on one
+values.csv and the GDS of the sign-off run in the CI run of commit 8f347db on 2 cores, then the run of
+the datasheet's transient figures, in a clean clone of that commit; the timing rows now judge
+errors reckoned from the phase pins, and the tables have not been printed again. The command took 266 s on one
 core.
 
 ==========  =========  ======  =======  ========  ========  =========

@@ -24,8 +24,8 @@ at ss too when its drain is near 0.4 V, so its common source follows its drain. 
 the higher output must raise its common source and draws that charge from the output, which speeds
 the step, and a unit steered into the lower one must lower it, which slows the step. With bits 3
 and 2 at code 0, OUTN sits 26 mV below OUTP, and in the timing run of the datasheet bit 0 alone
-rises 46.6 ps sooner than it falls at tt. In the step from code 1 to 2, bit 1's two units carry the
-output through its 50% level before bit 0's unit has begun to fall, 74.3 ps early. The switch's threshold on its gate moves with its
+rises 47.0 ps sooner than it falls at tt. In the step from code 1 to 2, bit 1's two units carry the
+output through its 50% level before bit 0's unit has begun to fall, 81.9 ps early. The switch's threshold on its gate moves with its
 drain as well, so the delay follows the output voltage.
 
 ``benches/release/block_study.py`` edits copies of the block as the sign-off run of commit 6b5c728

@@ -1,7 +1,7 @@
 Verification time
 =================
 
-The CI of the landing of commit a0904d9 passed in 2580 s. .ci/run on a clean clone of commit 27e864c with an empty HOME on 8 cores, which runs of the release study shared for its first 25 minutes, exited 0 in 1852 s: SIGNOFF OPEN, the spec in 1330 s, the faults in 326 s and 941 tests passed. The fault clocks_swapped ran but is not judged while phase_msb fails without it (signoff/pending). Its timing bench runs 11 frames at each corner and its timing_range bench 15 frames in each of six runs, against 9 and 13 in commit a0904d9, 18 more frames of about 20 s of one core each, which adds about 4 % to the benches' core time; no run of commit 27e864c on 2 cores was made. On the layout of commit 6b5c728 at ss, the timing deck of commit 27e864c with a 2 ps time step moved no error by more than 1.0 ps from the deck's 20 ps step (the MSB's step from 8 to 0: +40.91 ps against +40.98 ps) and took 784 s against 185 s of one core, and a largest step of 5 ps came within 1.0 ps in 351 s, so the deck keeps its 20 ps step.
+The CI of the landing of commit a0904d9 passed in 2580 s. .ci/run on a clean clone of commit 27e864c with an empty HOME on 8 cores, which runs of the release study shared for its first 25 minutes, exited 0 in 1852 s: SIGNOFF OPEN, the spec in 1330 s, the faults in 326 s and 941 tests passed. The fault clocks_swapped ran but is not judged while phase_msb fails without it (signoff/pending). Its timing bench runs 11 frames at each corner and its timing_range bench 15 frames in each of six runs, against 9 and 13 in commit a0904d9, 18 more frames of about 20 s of one core each, which adds about 4 % to the benches' core time; no run of commit 27e864c on 2 cores was made. On the layout of commit 6b5c728 at ss, the timing deck of commit 27e864c with a 2 ps time step moved no error reckoned from the pins by more than 1.0 ps from the deck's 20 ps step (the MSB's step from 8 to 0: +40.91 ps against +40.98 ps) and took 784 s against 185 s of one core, and a largest step of 5 ps came within 1.0 ps in 351 s, so the deck keeps its 20 ps step.
 
 .ci/run on a clean clone of commit 12c3742 with an empty HOME, confined to 2 cores with ``taskset -c 0,1`` and with nothing else simulating on the machine, took 50 min 44 s up to the end of the sign-off (set-up, build, bac rules and the sign-off). Of the sign-off, DRC took 44 s, LVS 9 s, extraction 32 s, the benches 2642 s and the faults 364 s, as signoff printed them. Its fault msb_width_halved did not apply, because its patch named a line of bac/library.py that commit 12c3742 had changed, so that run failed before the tests, which take about 2 minutes on 2 cores. The patch was mended in commit e8d9d95, whose .ci/run on a clean clone with an empty HOME on 8 cores passed in 28 min 7 s with 120 min of user time: SIGNOFF OPEN, the four faults caught, and 893 tests passed. Its timing errors ran from -38.5 ps to +35.5 ps. On commit df2f18d, whose configuration still signed off the first layout's unit_source, switch_pair, centroid_array and ringed cells, the whole of .ci/run took 45 min 17 s on 2 cores, with 39 s of DRC, 21 s of LVS, 53 s of extraction, 2265 s of benches, 311 s of faults and 103 s of tests, while other simulations ran on the machine's other cores. The benches of the two runs took 71 and 83 minutes of core time for the same decks, so a run on 2 cores varies by about a sixth between runs, and the whole of .ci/run is expected near 50 minutes there, past the 45 minutes that bitwise_dac 3e asks and within the 60 of CI.
 

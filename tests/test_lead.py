@@ -160,3 +160,14 @@ def test_clock_errors_are_not_read_as_a_group(tmp_path):
     path.write_text(path.read_text().replace("* msb step\n", "* msb step\nmsb_clock_error_ps = 900.00\n"))
     errors = lead.read(tmp_path, lead.ERROR, "error")
     assert lead.centred(300, errors) == pytest.approx((300 + (-145 + 55) / 2, -145, 55))
+
+
+def test_a_step_too_many_fails(tmp_path):
+    # fifteen steps at ss, one past the timing deck's fourteen
+    for corner in ("tt", "ff"):
+        write(tmp_path, corner, [500] * 14)
+    write(tmp_path, "ss", [600] * 14)
+    path = tmp_path / "ss" / "post.log"
+    path.write_text(path.read_text() + "* lsb step\nlsb_error_ps = 55.00\nlsb_delay_ps = 600.00\n")
+    with pytest.raises(lead.Unreadable, match="15 delays"):
+        lead.read(tmp_path)

@@ -702,3 +702,47 @@ def test_stimulus_refuses_setup_with_codes(args, capsys):
 def test_stimulus_refuses_setup_with_codes_on_the_command_line():
     made = subprocess.run([sys.executable, str(STIMULUS), "--setup", "0", "8"], capture_output=True, text=True)
     assert made.returncode == 2 and made.stdout == "" and "stimulus:" in made.stderr
+
+
+@pytest.mark.parametrize("after, judged", [(90e-12, False), (110e-12, True)])
+def test_step_never_crossed_is_judged_only_past_latest(after, judged):
+    # the output never moves; with a 500 ps lead the third phase falls at the lsb target, and a
+    # waveform that ends 90 ps after it, short of LATEST's 100 ps, cannot judge the step, while one
+    # that ends 110 ps after it gives a lower bound of 110 ps
+    columns = waves([0, 3], lead=500e-12)
+    columns["idiff"] = waves([0, 0], lead=500e-12)["idiff"]
+    keep = columns["time"] <= TS + 20e-12 + 0.75 * TS + after
+    frames = transient.Frames({name: values[keep] for name, values in columns.items()})
+    if not judged:
+        with pytest.raises(transient.Unreadable, match="before it could be judged"):
+            transient.timing(frames)
+        return
+    (_, _, error, _, crossed), = transient.timing(frames)
+    assert not crossed and error == pytest.approx(after, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("swing, readable", [(0.45, False), (0.55, True)])
+def test_clock_swing_just_under_and_over_half_a_volt(swing, readable):
+    columns = waves([0, 8, 0])
+    for name in ("clk", "ph1", "ph1b", "ph2", "ph2b", "ph3", "ph3b", "d0", "d1", "d2", "d3"):
+        columns[name] = columns[name] * swing / 1.2
+    if readable:
+        assert len(transient.timing(transient.Frames(columns))) == 2
+    else:
+        with pytest.raises(transient.Unreadable, match="less than 0.5 V"):
+            transient.Frames(columns)
+
+
+@pytest.mark.parametrize("value", [0.0, -150e-12, float("nan")])
+def test_lead_column_that_is_no_lead_fails(value):
+    columns = waves([0, 8, 0])
+    columns["lead"] = np.full_like(columns["time"], value)
+    with pytest.raises(transient.Unreadable, match="not one lead above zero"):
+        transient.pin_timing(transient.Frames(columns), columns)
+
+
+def test_lead_column_that_moves_fails():
+    columns = waves([0, 8, 0])
+    columns["lead"] = columns["lead"] + 1e-12 * columns["time"] / columns["time"][-1]
+    with pytest.raises(transient.Unreadable, match="not one lead above zero"):
+        transient.pin_timing(transient.Frames(columns), columns)
