@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/attempt4.png from the runs of benches/release/block_study.py: every step's error from the
+"""Generates doc/attempt4.png and doc/attempt5.png from the runs of benches/release/block_study.py: every step's error from the
 phase pins, for each candidate, corner and case, beside the window that one lead would leave it.
 
     python doc/attempt4_picture.py doc/attempt4.png drawn=build/release/attempt4_drawn/drawn \\

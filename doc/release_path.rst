@@ -12,7 +12,62 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn.
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn. Attempt 5 narrows the switches, which removes most of the output's part at ss but not the rise against fall near 0.4 V, and leaves ss about 90 ps behind ff.
+
+Attempt 5: narrower switches
+----------------------------
+
+The switch pair is two NMOS of 5 um by 0.13 um, whose common source carries their diffusion with
+the cascode's drain. The candidates narrow2 and narrow4 of ``benches/release/block_study.py`` divide
+both switches' widths and diffusion areas by 2 and by 4 in every unit (edits.py), and were run as
+attempt 4's candidates, on the extraction of the second sign-off run of the timing deck of commit
+27e864c (datasheet) with the lead of 285.6 ps:
+
+``.venv/bin/python benches/release/block_study.py --candidates drawn narrow2 narrow4 --cases timing
+low high --run RUN --out build/release/attempt5 --jobs 8``
+
+.. list-table:: Candidates of attempt 5, errors from the phase pins over the three cases
+   :header-rows: 1
+
+   * - Candidate
+     - tt ps
+     - ss ps
+     - ff ps
+     - Spread ps
+   * - drawn, W 5 um
+     - -92.3 to +37.5
+     - -20.5 to +104.7
+     - -87.1 to +12.0
+     - 196.9
+   * - narrow2, W 2.5 um
+     - -108.4 to +0.5
+     - -25.2 to +61.7
+     - -135.8 to -29.4
+     - 197.5
+   * - narrow4, W 1.25 um
+     - -108.8 to -22.6
+     - -23.6 to +8.0
+     - -149.2 to -51.0
+     - 157.2
+
+.. image:: attempt5.png
+   :alt: every step's error from the phase pins for the drawn switches and the switches of half and a quarter of their width, at tt, ss and ff in the three cases
+
+The picture is drawn by ``python doc/attempt4_picture.py doc/attempt5.png drawn=build/release/attempt5/drawn
+narrow2=build/release/attempt5/narrow2 narrow4=build/release/attempt5/narrow4``.
+
+A narrower switch needs more gate-source voltage for its 20 uA, so its gate lets it go sooner, and
+every step comes 40 ps to 90 ps earlier. At a quarter of the width ss keeps every step within 31.6
+ps over all three cases, at 0.8 V the steps of one corner agree within 16 ps at tt and 20 ps at ff,
+and at 0.6 V bit 0 alone rises 10 ps sooner than it falls at tt, where the drawn switches give
+47 ps, but 37 ps sooner at ff, against 27 ps. Two faults remain. With the outputs near 0.4 V the switch is still in deep triode,
+and a bit alone still rises 41 ps sooner than it falls at tt and 52 ps at ff, so the step from 1 to
+2 crosses 149.2 ps early at ff. And as with attempt 4's fixed low swing, once the output part no
+longer offsets the stage, ss lies about 90 ps behind ff. The figures agree with the cause traced in
+attempt 4: with the output near 0.4 V no width keeps the switch out of triode while its gate goes to
+VDD, and the charge of the common source, moved by the 30 mV between the outputs, takes tens of
+picoseconds of a unit's 20 uA. A repair must keep the switch in saturation at 0.4 V and still hold
+the stage's delay from ff to ss within the window, so narrower switches are not drawn.
 
 Attempt 4: the release delay against the output voltage
 --------------------------------------------------------

@@ -122,3 +122,43 @@ def test_figures_of_a_dc_deck_come_from_its_log(tmp_path):
     (tmp_path / "run.log").write_text("Error: no such vector\n")
     with pytest.raises(study.transient.Unreadable, match="no figure"):
         study.figures(tmp_path, "fullscale")
+
+
+def test_narrowed_divides_each_switch_width_and_area_alone():
+    text = UNIT.replace("XSWP OUTP GP cs VSS sg13_lv_nmos w=5u", "XSWP OUTP GP cs VSS sg13_lv_nmos ad=1.2p as=0.9p w=5u")
+    before, after = devices(text), devices(edits.narrowed(text, 4, units=1, cell="bitwise_dac"))
+    assert "w=1.25u" in after["XSWP"] and "ad=0.3p" in after["XSWP"] and "as=0.225p" in after["XSWP"]
+    assert "w=1.25u" in after["XSWN"] and "l=0.13u" in after["XSWN"]
+    assert {name: words for name, words in after.items() if not name.startswith("XSW")} == \
+        {name: words for name, words in before.items() if not name.startswith("XSW")}
+
+
+def test_narrow_candidates_divide_by_2_and_by_4(monkeypatch):
+    seen = []
+    monkeypatch.setattr(study.edits, "narrowed", lambda text, factor, cell: seen.append((factor, cell)) or text)
+    study.CANDIDATES["narrow2"][0]("", None)
+    study.CANDIDATES["narrow4"][0]("", None)
+    assert seen == [(2, "bitwise_dac"), (4, "bitwise_dac")]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos", "0 values of w"),
+    ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u w=5u", "2 values of w"),
+    ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=five", "not a number"),
+])
+def test_narrowed_of_a_missing_or_garbled_width_fails(old, new, message):
+    assert old in UNIT
+    with pytest.raises(edits.EditError, match=message):
+        edits.narrowed(UNIT.replace(old, new), 2, units=1, cell="bitwise_dac")
+
+
+@pytest.mark.parametrize("factor", [0, -2, float("nan")])
+def test_narrowed_by_no_factor_fails(factor):
+    with pytest.raises(edits.EditError, match="no width"):
+        edits.narrowed(UNIT, factor, units=1, cell="bitwise_dac")
+
+
+def test_narrowed_of_a_missing_switch_fails():
+    garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XSWP"))
+    with pytest.raises(edits.EditError, match="1 switches found, where 1 units have 2"):
+        edits.narrowed(garbled, 2, units=1, cell="bitwise_dac")

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Release timing of edited copies of the extracted block at tt, ss and ff, with the outputs at 0.6 V and at
-both ends of their range (attempt 4 of Release path).
+both ends of their range (attempts 4 and 5 of Release path).
 
     .venv/bin/python benches/release/block_study.py --candidates drawn low_swing --vsw ss=0.9 tt=0.8 ff=0.72
 
@@ -55,13 +55,23 @@ def cascoded(text, levels):
     return edits.cascoded(text, cell=CELL, bias="{vco}")
 
 
+def narrow2(text, levels):
+    """Every switch at half its width, W 2.5 um."""
+    return edits.narrowed(text, 2, cell=CELL)
+
+
+def narrow4(text, levels):
+    """Every switch at a quarter of its width, W 1.25 um."""
+    return edits.narrowed(text, 4, cell=CELL)
+
+
 def regulated(text, levels):
     """The switch drivers' PMOS on VSW from the transistor-level regulator of edits.py."""
     return edits.regulated(text, cell=CELL)
 
 
 CANDIDATES = {"drawn": (drawn, None), "low_swing": (low_swing, "vsw"), "cascoded": (cascoded, "vco"),
-              "regulated": (regulated, None)}
+              "regulated": (regulated, None), "narrow2": (narrow2, None), "narrow4": (narrow4, None)}
 SUPPLIED = ("low_swing", "regulated")  # candidates whose switch drivers pull up to VSW
 
 

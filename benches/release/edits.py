@@ -6,6 +6,7 @@ finds the devices that it changes by their nets and fails unless it finds one se
 the array's fifteen stages.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -199,6 +200,31 @@ def cascoded(text, units=UNITS, cell=CELL, bias="{vco}", size="w=5u l=0.13u"):
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
             lines[index] = f"{line}\nvcascode cascode_bias VSS {bias}"
     return "\n".join(lines) + "\n"
+
+
+def narrowed(text, factor, units=UNITS, cell=CELL):
+    """Every switch at its width divided by factor, with its drain and source areas divided alike, so that
+    the common source carries less diffusion and the switch needs a larger gate-source voltage."""
+    if not factor > 0:
+        raise EditError(f"a width divided by {factor} is no width")
+    lines = logical_lines(text)
+    switches = [device for device in devices(lines, cell) if set(device.channel) & OUTPUTS]
+    if len(switches) != 2 * units:
+        raise EditError(f"{len(switches)} switches found, where {units} units have {2 * units}")
+    for device in switches:
+        for key in ("w", "ad", "as"):
+            found = [index for index, word in enumerate(device.words) if index > 5 and word.lower().startswith(key + "=")]
+            # a schematic netlist gives no areas, an extracted one gives each once
+            if len(found) != 1 and (key == "w" or found):
+                raise EditError(f"{device.words[0]} has {len(found)} values of {key}, not one")
+            if not found:
+                continue
+            value = device.words[found[0]].split("=", 1)[1]
+            match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([a-z]?)", value, re.I)
+            if not match:
+                raise EditError(f"{device.words[0]} has {key}={value}, not a number")
+            device.words[found[0]] = f"{key}={float(match.group(1)) / factor:.6g}{match.group(2)}"
+    return written(lines, switches)
 
 
 # a regulator of the low-swing supply from the unit-source bias: a PMOS copy of a unit sink's current into
