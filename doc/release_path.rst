@@ -63,10 +63,8 @@ and at 0.6 V bit 0 alone rises 10 ps sooner than it falls at tt, where the drawn
 47 ps, but 37 ps sooner at ff, against 27 ps. Two faults remain. With the outputs near 0.4 V the switch is still in deep triode,
 and a bit alone still rises 41 ps sooner than it falls at tt and 52 ps at ff, so the step from 1 to
 2 crosses 149.2 ps early at ff. And as with attempt 4's fixed low swing, once the output part no
-longer offsets the stage, ss lies about 90 ps behind ff. The figures agree with the cause traced in
-attempt 4: with the output near 0.4 V no width keeps the switch out of triode while its gate goes to
-VDD, and the charge of the common source, moved by the 30 mV between the outputs, takes tens of
-picoseconds of a unit's 20 uA. A repair must keep the switch in saturation at 0.4 V and still hold
+longer offsets the stage, ss lies about 90 ps behind ff. With the output near 0.4 V no width keeps the
+switch out of triode while its gate goes to VDD. A repair must keep the switch in saturation at 0.4 V and still hold
 the stage's delay from ff to ss within the window, so narrower switches are not drawn.
 
 Attempt 4: the release delay against the output voltage
