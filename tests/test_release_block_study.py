@@ -145,6 +145,7 @@ def test_narrow_candidates_divide_by_2_and_by_4(monkeypatch):
     ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos", "0 values of w"),
     ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u w=5u", "2 values of w"),
     ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=five", "not a number"),
+    ("XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5u", "XSWN OUTN__2 GN cs VSS sg13_lv_nmos w=5uF", "not a number"),
 ])
 def test_narrowed_of_a_missing_or_garbled_width_fails(old, new, message):
     assert old in UNIT

@@ -6,14 +6,13 @@ finds the devices that it changes by their nets and fails unless it finds one se
 the array's fifteen stages.
 """
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from extracted import Unreadable, logical_lines, net  # noqa: E402
-from wiring import farads  # noqa: E402
+from wiring import VALUE, farads  # noqa: E402
 
 CELL = "release_array"
 UNITS = 15
@@ -220,8 +219,9 @@ def narrowed(text, factor, units=UNITS, cell=CELL):
             if not found:
                 continue
             value = device.words[found[0]].split("=", 1)[1]
-            match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([a-z]?)", value, re.I)
-            if not match:
+            match = VALUE.match(value)
+            # wiring's values may end in F, for farads; a width or an area may not
+            if not match or value != match.group(1) + match.group(2):
                 raise EditError(f"{device.words[0]} has {key}={value}, not a number")
             device.words[found[0]] = f"{key}={float(match.group(1)) / factor:.6g}{match.group(2)}"
     return written(lines, switches)
