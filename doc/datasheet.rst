@@ -1,7 +1,7 @@
 bitwise_dac datasheet
 =====================
 
-The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale and compliance rows are met, and so is the timing row phase_bit2 with both outputs at 0.6 V. There phase_msb fails at ss on the MSB's step from 8 to 0, and phase_lsb on the steps in which bits 1 and 0 move in opposite directions, and toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
+The block is described in the document bitwise_dac. It is laid out whole as bitwise_dac: the unit array release_array, whose fifteen units (release_unit_3 to release_unit_0, each a release_unit with its own release_pair), ring of dummy sources, guard ring and mirror are its cells, and an input inverter for each bit above the array (bit_input_3 to bit_input_0). The block passes DRC, LVS and extraction, and so do release_pair, release_unit, release_array and the mirror as cells of their own. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the two ringed cells) are no longer signed off, because the block does not use them (Cells). Its full-scale and compliance rows are met, and so is the timing row phase_bit2 with both outputs at 0.6 V. There phase_msb lies on its limit at ss on the MSB's step from 8 to 0, missed on three extractions of four, phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions, and toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group. Its settling and power rows are missed, and its linearity rows are not yet measured on the whole block. Every row that is not met stands in signoff/pending with its reason.
 
 Every figure of this page comes from ``signoff run signoff/bitwise_dac.toml`` (signoff 1.6c) in the CI run of a clean clone of commit 12c3742 on 2 cores, on the extracted netlists with R and C, unless the text names another run.
 
@@ -113,7 +113,7 @@ The benches and the way each figure is taken are described in the document bitwi
      - 
      - at most 270 ps
 
-The timing and range rows above come from the CI run of a clean clone of commit 27e864c on 8 cores, on the layout of commit 6b5c728, the layout of the run of this page. Every error is reckoned at the pins: a step's crossing less the lead after the midpoint of its group's PH rise and PHB fall (Clock lead and data deadlines). The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds (``signoff sim signoff/bitwise_dac.toml timing_range --at vout=0.43`` and ``--at vout=0.8`` of the same commit and layout). With both outputs at 0.6 V phase_bit2 is met with 4.9 ps to spare. phase_msb fails at ss on the MSB's step from 8 to 0 with bits 2 to 0 at 0, at +40.6 ps, and at +41.0 ps in a second sign-off run of the same timing deck and layout, which extracted it again; the MSB's step from 0 to 8 crosses at +37.0 ps. phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 81.9 ps early at tt and 92.2 ps early at ff. Leaving out the steps from 1 to 2 and 2 to 1, the errors at 0.6 V run from -36.9 ps (bit 1 alone rising at tt) to +40.6 ps. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 102.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 86 ps early and the MSB's steps at ss up to 41.1 ps late, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
+The timing and range rows above come from the CI run of a clean clone of commit 27e864c on 8 cores, on the layout of commit 6b5c728, the layout of the run of this page. Every error is reckoned at the pins: a step's crossing less the lead after the midpoint of its group's PH rise and PHB fall (Clock lead and data deadlines). The output voltages named in the rows are the settled levels at the ends of the frames; at the steps the outputs swing to 0.38 V to 0.45 V and to 0.75 V to 0.83 V for a few tens of picoseconds (``signoff sim signoff/bitwise_dac.toml timing_range --at vout=0.43`` and ``--at vout=0.8`` of the same commit and layout). With both outputs at 0.6 V phase_bit2 is met with 4.9 ps to spare. phase_msb fails at ss on the MSB's step from 8 to 0 with bits 2 to 0 at 0, at +40.6 ps, and at +41.0 ps in a second sign-off run of the same timing deck and layout, which extracted it again; the CI runs of clean clones of c11521a and 3bdda87, on the same layout, gave +41.2 ps and +39.7 ps, so the step lies on the limit and the row's verdict follows the extraction; the MSB's step from 0 to 8 crosses at +37.0 ps. phase_lsb fails on the step from code 1 to 2, in which bit 1 rises and bit 0 falls: it crosses 81.9 ps early at tt and 92.2 ps early at ff. Leaving out the steps from 1 to 2 and 2 to 1, the errors at 0.6 V run from -36.9 ps (bit 1 alone rising at tt) to +40.6 ps. The on switch works in triode at tt and ff, so its common source follows its output, and with bits 3 and 2 at code 0 OUTN sits 26 mV below OUTP. A unit steered into OUTP must raise its common source, which draws charge from OUTP and speeds the step, and one steered into OUTN must lower it, which slows the step, so bit 0 alone rises sooner than it falls at tt. In the step from 1 to 2 bit 1's two units then carry the output through its 50% level before bit 0's unit has begun to fall. The same dependence makes the delay follow the output voltage: with the outputs at 0.40 V to 0.43 V the switches work in triode at ss too, and the falling steps there cross up to 102.4 ps late, while with the outputs at 0.77 V to 0.80 V every step at ff crosses 29 ps to 86 ps early and the MSB's steps at ss up to 41.1 ps late, so no one lead can meet the rows over the output range. Attempt 4 of Release path traces the cause on the extracted block and studies a switch drive whose high level follows the corner; its review found five faults, so no repair is drawn yet. The settling row is missed by 26 of the 30 steps, because every phase edge moves the held output by more than the 0.4 uA band of a one-unit step (Output kick). The power row is missed at tt and ff, and the phase pins draw 747 uW more at ff from the clock generator. The power bench needs its 16 frames: on the runs of commit ab89f70, the same figure over the first 8 frames read 12 % lower at every corner, because the power follows the codes.
 
 The power bench also gives each phase pin's load, the charge that it takes from its driver while the driver holds it high, over the supply:
 

@@ -174,7 +174,7 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
      - Open, attempts 4 and 5 of Release path.
      - own rows range_msb, range_bit2, range_lsb (*open*)
    * - 33
-     - At ss with the outputs at 0.6 V the MSB's step from 8 to 0, which the timing bench did not step, crosses 40.6 ps and 41.0 ps late from the pins on two extractions.
+     - At ss with the outputs at 0.6 V the MSB's step from 8 to 0, which the timing bench did not step, crosses 39.7 ps to 41.2 ps late from the pins on four extractions.
      - high
      - Open, attempts 4 and 5 of Release path; the fault clocks_swapped waits on the row.
      - row phase_msb (*open*)

@@ -2,7 +2,7 @@
 
 backstep-cells is a layout-generator library, the Python package `bac`, for the IHP SG13G2 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), and the analog blocks built with it. Device templates and placement and routing grids come from laygo2. Device geometry, boolean operations and GDS writing use klayout.db. Every device is drawn by the library on its own grid, and no kit PCell or kit cell is used.
 
-The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block (bitwise_dac) is laid out: its unit array (release_array, one unit cell for each bit with balanced trees for the phases and the data lines, a ring of dummies, a p+ guard ring and the bias mirror), whose unit cell (release_unit) holds the current source, the cascode, the switch pair and its own release stage (release_pair), and an input inverter for each bit above the array. The block and its cells are signed off. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the ringed cells) are still built by `bac gds`, and are no longer signed off, because the block does not use them. Its full-scale and compliance rows are met. With both outputs at 0.6 V the timing row phase_bit2 is met with a few picoseconds to spare, phase_msb fails at ss on the MSB's step from 8 to 0 (about 41 ps late from the phase pins), and phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions (code 1 to 2 crosses 82 ps early at tt and 92 ps early at ff). Toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group (the own rows range_msb, range_bit2 and range_lsb), because the delay of the release path follows the output voltage. Its settling and power rows are measured on the extracted block and missed, and its linearity rows are not measured on the whole block yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
+The first block is the 4-bit bitwise-ELD feedback DAC of a continuous-time delta-sigma modulator: 15 NMOS current-steering units of 20 uA in binary groups of 8, 4, 2 and 1, whose groups are released at 0.25, 0.5 and 0.75 of the 2.5 ns frame. The whole block (bitwise_dac) is laid out: its unit array (release_array, one unit cell for each bit with balanced trees for the phases and the data lines, a ring of dummies, a p+ guard ring and the bias mirror), whose unit cell (release_unit) holds the current source, the cascode, the switch pair and its own release stage (release_pair), and an input inverter for each bit above the array. The block and its cells are signed off. The cells of the first layout of the block (unit_source, switch_pair, centroid_array and the ringed cells) are still built by `bac gds`, and are no longer signed off, because the block does not use them. Its full-scale and compliance rows are met. With both outputs at 0.6 V the timing row phase_bit2 is met with a few picoseconds to spare, phase_msb lies on its limit at ss on the MSB's step from 8 to 0 (39.7 ps to 41.2 ps late from the phase pins over four extractions of the layout), and phase_lsb fails on the steps in which bits 1 and 0 move in opposite directions (code 1 to 2 crosses 82 ps early at tt and 92 ps early at ff). Toward the ends of the 0.4 V to 0.8 V output range the timing rows fail for every group (the own rows range_msb, range_bit2 and range_lsb), because the delay of the release path follows the output voltage. Its settling and power rows are measured on the extracted block and missed, and its linearity rows are not measured on the whole block yet. The datasheet is doc/datasheet.rst and the project's design review table is doc/design_review.rst. The behavioural model of the second-order CIFB modulator that the DAC serves, with its bitwise ELD coefficients, is the package bac.model (doc/model.rst).
 
 ## Set-up and use
 
