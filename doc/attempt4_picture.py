@@ -33,7 +33,7 @@ def errors(module, folder):
     """{(case, corner): [pin errors in ps]} of the timing cases of one candidate's runs."""
     found = {}
     for case, (_, _, report) in module.CASES.items():
-        if report is None:
+        if report not in ("timing", "range"):
             continue
         for corner in module.CORNERS:
             run = Path(folder) / case / corner

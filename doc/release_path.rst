@@ -12,7 +12,79 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn. Attempt 5 narrows the switches, which removes most of the output's part at ss but not the rise against fall near 0.4 V, and leaves ss about 90 ps behind ff.
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn. Attempt 5 narrows the switches, which removes most of the output's part at ss but not the rise against fall near 0.4 V, and leaves ss about 90 ps behind ff. Attempt 6 keeps the output part off the switch with output cascodes that always carry a small current and shortens the stage by removing the drivers; with ideal cascode gate and currents every timing case lies within 40 ps on the extracted block, and the rest of its benches are not yet run.
+
+Attempt 6: output cascodes kept on, and no drivers
+--------------------------------------------------
+
+The candidates of ``benches/release/block_study.py`` below edit the block as the sign-off run of a
+checkout of commit f80e96f extracted it, and run the timing deck and the timing_range deck at 0.43 V
+and 0.8 V at tt, ss and ff with the lead of 285.6 ps (edits.py): direct removes every unit's four
+drivers and joins each gate line to the other rail's stage output, kept puts an NMOS of 5 um by
+0.13 um between each switch and its output, its gate on an ideal source (``--vco``), with an ideal
+current from its source to VSS, and direct_kept does both. The command is
+
+``.venv/bin/python benches/release/block_study.py --candidates NAME --vco tt=V ss=V ff=V --cases timing
+low high --run build/signoff/bitwise_dac --out build/release/attempt6 --jobs 8``
+
+.. list-table:: Candidates of attempt 6, errors from the phase pins over the three cases
+   :header-rows: 1
+
+   * - Candidate
+     - Cascode gate V, tt, ss, ff
+     - Errors ps
+     - Spread ps
+   * - drawn
+     - none
+     - -90.4 to +104.2
+     - 194.6
+   * - direct
+     - none
+     - -1456.5 to +64.6
+     - 1521.1
+   * - kept1, 1 uA
+     - 0.79, 0.79, 0.79
+     - -1.4 to +97.4
+     - 98.8
+   * - kept3, 3 uA
+     - 0.79, 0.79, 0.79
+     - -8.1 to +91.1
+     - 99.1
+   * - kept1
+     - 0.70, 0.70, 0.70
+     - -39.5 to +99.1
+     - 138.6
+   * - direct_kept1
+     - 0.70, 0.70, 0.70
+     - -59.0 to +41.6
+     - 100.6
+   * - direct_kept1
+     - 0.79, 0.86, 0.72
+     - -47.3 to +36.4
+     - 83.8
+   * - direct_kept1
+     - 0.79, 0.79, 0.79
+     - -32.3 to +34.9
+     - 67.2
+   * - direct_kept05, 0.5 uA
+     - 0.79, 0.79, 0.79
+     - -29.8 to +38.9
+     - 68.7
+
+A cascode that always carries its small current holds its switch's drain still, so the switch no
+longer sees its output: with kept the steps at 0.43 V and at 0.8 V lie within a few picoseconds of
+those at 0.6 V, and the steps of bits 1 and 0 in opposite directions cross with the others. What
+is left is the stage, whose delay at ss lies about 75 ps behind ff. Without the drivers kept's steps come
+about 35 ps sooner at tt, 30 ps at ff and 55 ps at ss, and ss then lies about 40 ps behind ff. On
+their own the drivers' removal fails: at 0.8 V at tt and ss bit 0's unit flips 700 ps to 1170 ps
+before its phase, its stage output held by the keeper alone; this was not traced, and with the
+cascodes it did not happen in these runs. With both, and the cascode gate at 0.79 V at every corner, every step of the three
+cases lies within -32.3 ps to +34.9 ps with the present lead, and with 0.5 uA, which would keep the full-scale
+current at code 15 within its row (300 uA and 15 times 0.5 uA), within -29.8 ps to +38.9 ps. A
+gate that follows the corner (higher at ss, lower at ff) or lies lower does worse. The full-scale
+and compliance decks on direct_kept05 found no operating point with the ideal currents, so those
+rows, the settling, power and set-up benches, mismatch and a transistor-level cascode bias and
+bleed are not yet run; the candidate is not drawn.
 
 Attempt 5: narrower switches
 ----------------------------

@@ -163,3 +163,57 @@ def test_narrowed_of_a_missing_switch_fails():
     garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XSWP"))
     with pytest.raises(edits.EditError, match="1 switches found, where 1 units have 2"):
         edits.narrowed(garbled, 2, units=1, cell="bitwise_dac")
+
+
+def test_direct_drives_each_gate_line_from_the_other_rails_stage_output():
+    text = edits.direct(UNIT, units=1, cell="bitwise_dac")
+    after = devices(text)
+    assert not {"XMPON", "XMPOP", "XMNON", "XMNOP"} & set(after)
+    # GP followed XP through an inverter, so it takes XN; the driver's pieces are kept
+    assert "rdirect0 GP XN 1" in text and "rdirect1 GN XP 1" in text
+    assert after["XSWP"][2] == "GP" and after["XMPKP"][:3] == ["XMPKP", "XP", "XN"]
+
+
+def test_direct_of_a_missing_driver_or_switch_fails():
+    garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XMNON"))
+    with pytest.raises(edits.EditError, match="3 devices drive the switch gates, where 1 units have 4"):
+        edits.direct(garbled, units=1, cell="bitwise_dac")
+    garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XSWN"))
+    with pytest.raises(edits.EditError, match="1 nets gate the switches, where 1 units have 2"):
+        edits.direct(garbled, units=1, cell="bitwise_dac")
+
+
+def test_direct_of_drivers_on_two_stage_outputs_fails():
+    garbled = UNIT.replace("XMPOP GP XP", "XMPOP GP XN")
+    with pytest.raises(edits.EditError, match="the drivers of GP have their gates on two nets"):
+        edits.direct(garbled, units=1, cell="bitwise_dac")
+
+
+def test_kept_bleeds_each_cascodes_source():
+    text = edits.kept(UNIT, "0.5u", units=1, cell="bitwise_dac", bias="0.79")
+    assert "iXSWP_cascode XSWP_drain VSS 0.5u" in text and "iXSWN_cascode XSWN_drain VSS 0.5u" in text
+    assert devices(text)["XSWP_cascode"][1:4] == ["OUTP", "cascode_bias", "XSWP_drain"]
+
+
+def test_kept_of_a_missing_switch_fails():
+    garbled = "\n".join(line for line in UNIT.splitlines() if not line.startswith("XSWP"))
+    with pytest.raises(edits.EditError, match="1 switches found, where 1 units have 2"):
+        edits.kept(garbled, "1u", units=1, cell="bitwise_dac")
+
+
+def test_kept_candidates_bleed_the_currents_that_attempt_6_names(monkeypatch):
+    seen = []
+    monkeypatch.setattr(study.edits, "kept", lambda text, bleed, cell, bias: seen.append((text, bleed)) or text)
+    monkeypatch.setattr(study.edits, "direct", lambda text, cell: "direct " + text)
+    for name in ("kept1", "kept3", "direct_kept1", "direct_kept05"):
+        study.CANDIDATES[name][0]("unit", None)
+    assert seen == [("unit", "1u"), ("unit", "3u"), ("direct unit", "1u"), ("direct unit", "0.5u")]
+
+
+def test_figures_of_a_settle_run_print_every_name(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(study, "prepare", lambda *args: None)
+    monkeypatch.setattr(study, "simulate", lambda *args: None)
+    monkeypatch.setattr(study, "figures", lambda folder, case: {"t1pct_ps": [418.0, 300.5], "cs_min_v": [0.25]})
+    assert study.main(["--cases", "settle", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "drawn.settle.ss.t1pct_ps = 300.5 .. 418" in out and "spread" not in out

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Release timing of edited copies of the extracted block at tt, ss and ff, with the outputs at 0.6 V and at
-both ends of their range (attempts 4 and 5 of Release path).
+both ends of their range (attempts 4 to 6 of Release path).
 
     .venv/bin/python benches/release/block_study.py --candidates drawn low_swing --vsw ss=0.9 tt=0.8 ff=0.72
 
@@ -34,6 +34,9 @@ CORNERS = ("tt", "ss", "ff")
 CASES = {"timing": ("benches/timing.sp", None, "timing"),
          "low": ("benches/timing_range.sp", 0.43, "range"),
          "high": ("benches/timing_range.sp", 0.8, "range"),
+         "settle": ("benches/settle.sp", None, "settle"),
+         "power": ("benches/power.sp", None, "power"),
+         "setup": ("benches/setup.sp", None, "setup"),
          "fullscale": ("benches/fullscale.sp", None, None),
          "compliance": ("benches/compliance.sp", None, None)}
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
@@ -55,6 +58,26 @@ def cascoded(text, levels):
     return edits.cascoded(text, cell=CELL, bias="{vco}")
 
 
+def kept1(text, levels):
+    """As cascoded, with 1 uA from every cascode's source to VSS."""
+    return edits.kept(text, "1u", cell=CELL, bias="{vco}")
+
+
+def kept3(text, levels):
+    """As cascoded, with 3 uA from every cascode's source to VSS."""
+    return edits.kept(text, "3u", cell=CELL, bias="{vco}")
+
+
+def direct_kept1(text, levels):
+    """direct and kept1 together."""
+    return edits.kept(edits.direct(text, cell=CELL), "1u", cell=CELL, bias="{vco}")
+
+
+def direct_kept05(text, levels):
+    """direct, with cascodes and 0.5 uA from every cascode's source to VSS."""
+    return edits.kept(edits.direct(text, cell=CELL), "0.5u", cell=CELL, bias="{vco}")
+
+
 def narrow2(text, levels):
     """Every switch at half its width, W 2.5 um."""
     return edits.narrowed(text, 2, cell=CELL)
@@ -65,13 +88,20 @@ def narrow4(text, levels):
     return edits.narrowed(text, 4, cell=CELL)
 
 
+def direct(text, levels):
+    """Every switch gate driven straight from the other rail's stage output, without the static drivers."""
+    return edits.direct(text, cell=CELL)
+
+
 def regulated(text, levels):
     """The switch drivers' PMOS on VSW from the transistor-level regulator of edits.py."""
     return edits.regulated(text, cell=CELL)
 
 
 CANDIDATES = {"drawn": (drawn, None), "low_swing": (low_swing, "vsw"), "cascoded": (cascoded, "vco"),
-              "regulated": (regulated, None), "narrow2": (narrow2, None), "narrow4": (narrow4, None)}
+              "regulated": (regulated, None), "narrow2": (narrow2, None), "narrow4": (narrow4, None),
+              "direct": (direct, None), "kept1": (kept1, "vco"), "kept3": (kept3, "vco"),
+              "direct_kept1": (direct_kept1, "vco"), "direct_kept05": (direct_kept05, "vco")}
 SUPPLIED = ("low_swing", "regulated")  # candidates whose switch drivers pull up to VSW
 
 
@@ -226,6 +256,10 @@ def main(argv=None):
             for name, values in found.items():
                 print(f"{candidate}.{case}.{corner}.{name} = {', '.join(f'{value:.6g}' for value in values)}")
             continue
+        if CASES[case][2] not in ("timing", "range"):
+            for name, values in found.items():
+                print(f"{candidate}.{case}.{corner}.{name} = {min(values):.6g} .. {max(values):.6g}")
+            continue
         for group in GROUPS:
             errors = found[f"{group}_error_ps"]
             print(f"{candidate}.{case}.{corner}.{group}_error_ps = {min(errors):.2f} .. {max(errors):.2f}")
@@ -233,7 +267,7 @@ def main(argv=None):
             print(f"{candidate}.{case}.{corner}.outputs_v = {found['outputs_low_v'][0]:.4f} .. "
                   f"{found['outputs_high_v'][0]:.4f}")
     for candidate in args.candidates:
-        if not any(CASES[case][2] for case in args.cases):
+        if not any(CASES[case][2] in ("timing", "range") for case in args.cases):
             continue
         least, greatest = summary({key: found for key, found in results.items() if key[0] == candidate})
         print(f"{candidate}.pin_error_ps = {least:.2f} .. {greatest:.2f}")

@@ -201,6 +201,21 @@ def cascoded(text, units=UNITS, cell=CELL, bias="{vco}", size="w=5u l=0.13u"):
     return "\n".join(lines) + "\n"
 
 
+def kept(text, bleed, units=UNITS, cell=CELL, bias="{vco}", size="w=5u l=0.13u"):
+    """As cascoded, with a current of bleed from every cascode's source to VSS, so that the cascode of the
+    switch that is off keeps conducting and its source stays down."""
+    lines = logical_lines(cascoded(text, units, cell, bias, size))
+    added = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 3 and words[0].endswith("_cascode") and words[3].endswith("_drain"):
+            lines[index] = f"{line}\ni{words[0]} {words[3]} VSS {bleed}"
+            added += 1
+    if added != 2 * units:
+        raise EditError(f"{added} cascodes found, where {units} units have {2 * units}")
+    return "\n".join(lines) + "\n"
+
+
 def narrowed(text, factor, units=UNITS, cell=CELL):
     """Every switch at its width divided by factor, with its drain and source areas divided alike, so that
     the common source carries less diffusion and the switch needs a larger gate-source voltage."""
@@ -225,6 +240,52 @@ def narrowed(text, factor, units=UNITS, cell=CELL):
                 raise EditError(f"{device.words[0]} has {key}={value}, not a number")
             device.words[found[0]] = f"{key}={float(match.group(1)) / factor:.6g}{match.group(2)}"
     return written(lines, switches)
+
+
+def direct(text, units=UNITS, cell=CELL, ohms=1):
+    """Every switch gate driven straight from a stage output, without the static drivers.
+
+    A driver inverts its rail's stage output, and the two stage outputs of a unit are complementary, so
+    each gate line takes the other rail's stage output: the edit removes the four drivers of every unit
+    and joins, through ohms, the node where each gate line met its driver's drain to the node where the
+    other rail's stage output met its driver's gate. The gate lines and stage outputs keep their drawn
+    wiring."""
+    lines = logical_lines(text)
+    found = devices(lines, cell)
+    switches = [device for device in found if set(device.channel) & OUTPUTS]
+    gates = {device.gate for device in switches}
+    gone = drivers(found, units)
+    # the stage output and the node of each gate line at its drivers
+    behind, ends = {}, {}
+    for device in gone:
+        line = [index for index in (1, 3) if net(device.words[index]) in gates]
+        if len(line) != 1:
+            raise EditError(f"{device.words[0]} has {len(line)} ends on a switch gate, not one")
+        gate_line = net(device.words[line[0]])
+        if behind.setdefault(gate_line, device.words[2]) and net(behind[gate_line]) != device.gate:
+            raise EditError(f"the drivers of {gate_line} have their gates on two nets")
+        ends.setdefault(gate_line, device.words[line[0]])
+    pairs = {}
+    for device in switches:
+        source = [node for node in device.channel if node not in OUTPUTS]
+        if len(source) != 1:
+            raise EditError(f"{device.words[0]} has {len(source)} ends off the outputs, not one")
+        pairs.setdefault(source[0], []).append(device.gate)
+    if len(pairs) != units or any(len(set(pair)) != 2 for pair in pairs.values()):
+        raise EditError(f"{len(pairs)} switch pairs with two gate lines found, where the block has {units}")
+    joins = []
+    for first, second in pairs.values():
+        for gate_line, other in ((first, second), (second, first)):
+            if gate_line not in ends or other not in behind:
+                raise EditError(f"{gate_line} has no driver")
+            joins.append(f"rdirect{len(joins)} {ends[gate_line]} {behind[other]} {ohms}")
+    for device in gone:
+        lines[device.index] = f"* removed driver {device.words[0]}"
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            lines[index] = "\n".join([line] + joins)
+    return "\n".join(lines) + "\n"
 
 
 # a regulator of the low-swing supply from the unit-source bias: a PMOS copy of a unit sink's current into
