@@ -166,17 +166,17 @@ Each finding below is a failing case worked through the plan of the bitwise DAC 
    * - 31
      - With the on switch in triode, the step from code 1 to 2 (bit 1 rises, bit 0 falls) crosses 82 ps to 92 ps early at tt and ff.
      - high
-     - Open, attempts 4 and 5 of Release path.
+     - Open after attempts 4 to 6 of Release path: attempt 6, drawn with output cascodes held on by bleeds and no drivers, ran every step 4 ps to 121 ps late and lost compliance and phase_bit2; the earlier circuit stands.
      - row phase_lsb (*open*)
    * - 32
      - The same switch makes the release delay follow the output: up to 102 ps late at ss near 0.4 V, 86 ps early at ff near 0.8 V.
      - high
-     - Open, attempts 4 and 5 of Release path.
+     - Open after attempts 4 to 6 of Release path (finding 31).
      - own rows range_msb, range_bit2, range_lsb (*open*)
    * - 33
      - At ss with the outputs at 0.6 V the MSB's step from 8 to 0, which the timing bench did not step, crosses 39.7 ps to 41.2 ps late from the pins on four extractions.
      - high
-     - Open, attempts 4 and 5 of Release path; the fault clocks_swapped waits on the row.
+     - Open after attempts 4 to 6 of Release path (finding 31); the fault clocks_swapped waits on the row.
      - row phase_msb (*open*)
 
 Findings 7 to 9 come from a second reading of the plan and the specification. Each was checked by reasoning through the plan, and none has been simulated on the extracted block yet, because the block and its transient benches are not built. Findings 10 to 12 were found while the unit, the mirror, the array and the latches were built, and finding 13 when the transient benches first ran on the extracted block. Findings 14 to 16 come from the schematic release study of attempt 2.

@@ -12,7 +12,7 @@ stage spreads by 115.2 ps, and judges seven candidates there; a stage of twice t
 74.8 ps and is chosen for the timing rows. Drawn with each device in one finger and extracted, it
 spreads by 75.5 ps and draws 1176.2 uW at ff against the power row's 1000 uW; it is the stage of
 release_pair now. In the block, with the sign-off benches and every phase driver at one load, its
-delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn. Attempt 5 narrows the switches, which removes most of the output's part at ss but not the rise against fall near 0.4 V, and leaves ss about 90 ps behind ff. Attempt 6 keeps the output part off the switch with output cascodes that always carry a small current and shortens the stage by removing the drivers; with ideal cascode gate and currents every timing case lies within 40 ps on the extracted block, and the rest of its benches are not yet run.
+delays from the phase pins spread by 74.4 ps in the CI run of a clean clone of commit 12c3742, on a timing deck without the steps that now break the rows: steps of bits 1 and 0 in opposite directions, the MSB's step from 8 to 0 at ss, and outputs near either end of their range, because the on switch works in triode. Attempt 4 traces that on the extracted block and studies a switch drive whose high level follows the corner, which meets every timing case on the extracted block but, as its review found, breaks the MSB's data deadline, the set-up time and the timing rows over mismatch, so it is not drawn. Attempt 5 narrows the switches, which removes most of the output's part at ss but not the rise against fall near 0.4 V, and leaves ss about 90 ps behind ff. Attempt 6 keeps the output part off the switch with output cascodes that always carry a small current and shortens the stage by removing the drivers; edited into the extracted block with an ideal cascode gate and currents, every timing case lies within 40 ps, but drawn it misses the timing rows by more than the drawn block of attempt 3 and loses the compliance row at ss, so release_pair and release_unit keep attempt 3's stage.
 
 Attempt 6: output cascodes kept on, and no drivers
 --------------------------------------------------
@@ -81,10 +81,24 @@ before its phase, its stage output held by the keeper alone; this was not traced
 cascodes it did not happen in these runs. With both, and the cascode gate at 0.79 V at every corner, every step of the three
 cases lies within -32.3 ps to +34.9 ps with the present lead, and with 0.5 uA, which would keep the full-scale
 current at code 15 within its row (300 uA and 15 times 0.5 uA), within -29.8 ps to +38.9 ps. A
-gate that follows the corner (higher at ss, lower at ff) or lies lower does worse. The full-scale
-and compliance decks on direct_kept05 found no operating point with the ideal currents, so those
-rows, the settling, power and set-up benches, mismatch and a transistor-level cascode bias and
-bleed are not yet run; the candidate is not drawn.
+gate that follows the corner (higher at ss, lower at ff) or lies lower does worse.
+
+Drawn, as benches/release/attempt6.patch holds it, the candidate passes DRC and LVS: release_pair
+loses its drivers, each switch reaches its output through a cascode of 5 um by 0.13 um whose gate
+VOC comes from three NMOS diodes fed by a copy of the reference current (0.81 V to 0.82 V), and a
+bleed of 0.15 um by 0.6 um from the source's drain, its gate on VCAS, keeps each cascode on. The
+sign-off run of that patch on commit 0c90919 met the full-scale row (293.2 uA to 296.4 uA) and
+drew 749 uW to 1051 uW, against 844 uW to 1193 uW for the library's block in the sign-off run of
+the same checkout without the patch, but its timing errors
+ran from +4.2 ps to +120.7 ps over tt, ss and ff (bit 2 from +57.1 ps to +103.5 ps, where the library's block meets
+phase_bit2), up to +122.5 ps over the output range, and its compliance reached 1.74 % at ss
+against 1 %, where the library's block meets the row. Its bleeds carry 0.15 uA to 0.27 uA each at code 15 (the
+full-scale run's OUTN current over 15). Its errors are all late, most for the groups that step
+after another in the same frame, and its settling times run from 844 ps to 2886 ps. One-off edits of
+copies of an earlier drawing's extraction at tt, which the project does not keep, found the cause
+in the wiring on the switches' drains, about 10 fF on bit 0's unit here and none on the drains of
+the edited candidates above: with an ideal VOC and ideal bleeds the late steps stayed late, and
+with that wiring also cut to a tenth they came early. The library's block keeps attempt 3's stage.
 
 Attempt 5: narrower switches
 ----------------------------
