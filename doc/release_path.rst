@@ -94,11 +94,15 @@ ran from +4.2 ps to +120.7 ps over tt, ss and ff (bit 2 from +57.1 ps to +103.5 
 phase_bit2), up to +122.5 ps over the output range, and its compliance reached 1.74 % at ss
 against 1 %, where the library's block meets the row. Its bleeds carry 0.15 uA to 0.27 uA each at code 15 (the
 full-scale run's OUTN current over 15). Its errors are all late, most for the groups that step
-after another in the same frame, and its settling times run from 844 ps to 2886 ps. One-off edits of
-copies of an earlier drawing's extraction at tt, which the project does not keep, found the cause
-in the wiring on the switches' drains, about 10 fF on bit 0's unit here and none on the drains of
-the edited candidates above: with an ideal VOC and ideal bleeds the late steps stayed late, and
-with that wiring also cut to a tenth they came early. The library's block keeps attempt 3's stage.
+after another in the same frame, and its settling times run from 844 ps to 2886 ps. The candidate drained of ``benches/release/block_study.py``
+cuts the wiring capacitance on every switch's drain, about 10 fF on bit 0's unit where the edited
+candidates above carry none, to a tenth in that run's extraction (``--candidates drained --cases
+timing low high --run`` the patch's sign-off run): every step then lies within -37.6 ps to +33.4 ps
+at 0.6 V, and within -49.8 ps to +33.6 ps over the three cases, a spread of 83.3 ps. The drawing
+misses the timing rows through the wiring on its switch drains: with a tenth of it the copy meets
+them at 0.6 V with the present lead and misses the low end of the range at tt by about 10 ps, while
+the compliance row, a DC figure, does not change with it.
+The library's block keeps attempt 3's stage.
 
 Attempt 5: narrower switches
 ----------------------------

@@ -217,3 +217,36 @@ def test_figures_of_a_settle_run_print_every_name(tmp_path, monkeypatch, capsys)
     assert study.main(["--cases", "settle", "--out", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "drawn.settle.ss.t1pct_ps = 300.5 .. 418" in out and "spread" not in out
+
+
+# attempt 6's drawing, as the cascoded edit gives it, with wiring on each switch drain, a common source and
+# an output
+CASCODED = edits.cascoded(UNIT, units=1, cell="bitwise_dac", bias="0.79").replace(
+    ".ends bitwise_dac", "C1 XSWP_drain__a VSS 10f\nC2 XSWN_drain OUTN__2 4f\nC3 cs VSS 8f\n.ends bitwise_dac")
+
+
+def capacitors(text):
+    return {line.split()[0]: float(line.split()[3].rstrip("f")) * (1e-15 if line.split()[3].endswith("f") else 1)
+            for line in text.splitlines() if line.startswith("C")}
+
+
+def test_drained_scales_the_wiring_on_each_switch_drain_alone():
+    after = capacitors(edits.drained(CASCODED, 0.1, units=1, cell="bitwise_dac"))
+    assert after["C1"] == pytest.approx(1e-15) and after["C2"] == pytest.approx(4e-16)
+    assert after["C3"] == pytest.approx(8e-15)
+
+
+def test_drained_of_the_block_without_output_cascodes_fails():
+    # there the switches hold the outputs, and their other ends are one common source
+    text = UNIT.replace(".ends bitwise_dac", "C1 cs VSS 8f\n.ends bitwise_dac")
+    with pytest.raises(edits.EditError, match="1 switch drains found beside the outputs, where 1 units have 2"):
+        edits.drained(text, 0.1, units=1, cell="bitwise_dac")
+
+
+def test_drained_without_a_capacitor_or_factor_fails():
+    bare = edits.cascoded(UNIT, units=1, cell="bitwise_dac", bias="0.79")
+    with pytest.raises(edits.EditError, match="no capacitor on a switch drain"):
+        edits.drained(bare, 0.1, units=1, cell="bitwise_dac")
+    for factor in (0, -0.1):
+        with pytest.raises(edits.EditError, match="above zero"):
+            edits.drained(CASCODED, factor, units=1, cell="bitwise_dac")

@@ -78,6 +78,11 @@ def direct_kept05(text, levels):
     return edits.kept(edits.direct(text, cell=CELL), "0.5u", cell=CELL, bias="{vco}")
 
 
+def drained(text, levels):
+    """attempt 6 as drawn, with a tenth of the wiring capacitance on every switch's drain."""
+    return edits.drained(text, 0.1, cell=CELL)
+
+
 def narrow2(text, levels):
     """Every switch at half its width, W 2.5 um."""
     return edits.narrowed(text, 2, cell=CELL)
@@ -101,7 +106,8 @@ def regulated(text, levels):
 CANDIDATES = {"drawn": (drawn, None), "low_swing": (low_swing, "vsw"), "cascoded": (cascoded, "vco"),
               "regulated": (regulated, None), "narrow2": (narrow2, None), "narrow4": (narrow4, None),
               "direct": (direct, None), "kept1": (kept1, "vco"), "kept3": (kept3, "vco"),
-              "direct_kept1": (direct_kept1, "vco"), "direct_kept05": (direct_kept05, "vco")}
+              "direct_kept1": (direct_kept1, "vco"), "direct_kept05": (direct_kept05, "vco"),
+              "drained": (drained, None)}
 SUPPLIED = ("low_swing", "regulated")  # candidates whose switch drivers pull up to VSW
 
 

@@ -382,6 +382,33 @@ def short_outputs(text, factor=0.5, units=UNITS):
     return "\n".join(lines) + "\n"
 
 
+def drained(text, factor=0.1, units=UNITS, cell=CELL):
+    """Every capacitor with an end on a switch's drain scaled by factor, for the drawing of attempt 6
+    (benches/release/attempt6.patch), whose output cascodes stand between the switches and the outputs,
+    so that the drains are the output cascodes' other channel ends; the devices stay as drawn."""
+    if not factor > 0:
+        raise EditError(f"the factor must be above zero, not {factor}")
+    lines = logical_lines(text)
+    drains = set()
+    for device in devices(lines, cell):
+        ends = set(device.channel)
+        if ends & OUTPUTS:
+            drains |= ends - OUTPUTS
+    if len(drains) != 2 * units:
+        raise EditError(f"{len(drains)} switch drains found beside the outputs, where {units} units have {2 * units}")
+    count = 0
+    for index, words in array_lines(lines, cell):
+        if words[0].lower().startswith("c") and {net(word) for word in words[1:3]} & drains:
+            if len(words) < 4:
+                raise EditError(f"capacitor line '{lines[index]}' has no value")
+            words[3] = f"{farads(words[3]) * factor:.6g}"
+            lines[index] = " ".join(words)
+            count += 1
+    if not count:
+        raise EditError("no capacitor on a switch drain")
+    return "\n".join(lines) + "\n"
+
+
 def fast_low_swing(text):
     """Stages and drivers of twice the width, with the switch drivers on a supply of their own."""
     return low_swing(fast(text))
