@@ -226,8 +226,7 @@ CASCODED = edits.cascoded(UNIT, units=1, cell="bitwise_dac", bias="0.79").replac
 
 
 def capacitors(text):
-    return {line.split()[0]: float(line.split()[3].rstrip("f")) * (1e-15 if line.split()[3].endswith("f") else 1)
-            for line in text.splitlines() if line.startswith("C")}
+    return {line.split()[0]: edits.farads(line.split()[3]) for line in text.splitlines() if line.startswith("C")}
 
 
 def test_drained_scales_the_wiring_on_each_switch_drain_alone():

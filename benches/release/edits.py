@@ -262,7 +262,8 @@ def direct(text, units=UNITS, cell=CELL, ohms=1):
         if len(line) != 1:
             raise EditError(f"{device.words[0]} has {len(line)} ends on a switch gate, not one")
         gate_line = net(device.words[line[0]])
-        if behind.setdefault(gate_line, device.words[2]) and net(behind[gate_line]) != device.gate:
+        behind.setdefault(gate_line, device.words[2])
+        if net(behind[gate_line]) != device.gate:
             raise EditError(f"the drivers of {gate_line} have their gates on two nets")
         ends.setdefault(gate_line, device.words[line[0]])
     pairs = {}
@@ -359,6 +360,22 @@ def swapped_low_swing(text):
     return low_swing(swapped(text))
 
 
+def scaled(lines, nets, factor, cell, what):
+    """The netlist of lines with every capacitor of cell that has an end on one of nets scaled by factor;
+    what names those nets in the error when there is none."""
+    count = 0
+    for index, words in array_lines(lines, cell):
+        if words[0].lower().startswith("c") and {net(word) for word in words[1:3]} & nets:
+            if len(words) < 4:
+                raise EditError(f"capacitor line '{lines[index]}' has no value")
+            words[3] = f"{farads(words[3]) * factor:.6g}"
+            lines[index] = " ".join(words)
+            count += 1
+    if not count:
+        raise EditError(f"no capacitor on {what}")
+    return "\n".join(lines) + "\n"
+
+
 def short_outputs(text, factor=0.5, units=UNITS):
     """Every capacitor with an end on a stage output (the clock devices' node that is not the inner one)
     scaled by factor, for a stage drawn with shorter XP and XN lines; the devices stay as drawn."""
@@ -369,17 +386,7 @@ def short_outputs(text, factor=0.5, units=UNITS):
         outputs |= set(clock.channel) - set(data.channel) - RAILS
     if len(outputs) != 2 * units:
         raise EditError(f"{len(outputs)} stage outputs found, where {units} stages have {2 * units}")
-    count = 0
-    for index, words in array_lines(lines):
-        if words[0].lower().startswith("c") and {net(word) for word in words[1:3]} & outputs:
-            if len(words) < 4:
-                raise EditError(f"capacitor line '{lines[index]}' has no value")
-            words[3] = f"{farads(words[3]) * factor:.6g}"
-            lines[index] = " ".join(words)
-            count += 1
-    if not count:
-        raise EditError("no capacitor on a stage output")
-    return "\n".join(lines) + "\n"
+    return scaled(lines, outputs, factor, CELL, "a stage output")
 
 
 def drained(text, factor=0.1, units=UNITS, cell=CELL):
@@ -396,17 +403,7 @@ def drained(text, factor=0.1, units=UNITS, cell=CELL):
             drains |= ends - OUTPUTS
     if len(drains) != 2 * units:
         raise EditError(f"{len(drains)} switch drains found beside the outputs, where {units} units have {2 * units}")
-    count = 0
-    for index, words in array_lines(lines, cell):
-        if words[0].lower().startswith("c") and {net(word) for word in words[1:3]} & drains:
-            if len(words) < 4:
-                raise EditError(f"capacitor line '{lines[index]}' has no value")
-            words[3] = f"{farads(words[3]) * factor:.6g}"
-            lines[index] = " ".join(words)
-            count += 1
-    if not count:
-        raise EditError("no capacitor on a switch drain")
-    return "\n".join(lines) + "\n"
+    return scaled(lines, drains, factor, cell, "a switch drain")
 
 
 def fast_low_swing(text):
